@@ -1,0 +1,221 @@
+Design review
+=============
+
+The plan of the bandpass amplifier was reviewed twice before design work
+began. The first review worked twelve cases by hand and with single-device
+ngspice runs, and each finding changed the plan. The second review read the
+plan and the specification only. This page keeps both, with the test or run
+that covers each finding. Where that test does not exist yet, the entry says
+so and names the work that will add it, and the open item stands in
+signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - With the first-cut sizes at tt, each folding sink in weak inversion has
+       more gm (49 uS) than a pair device (33 uS) and adds 2.6 to 3.1 uVrms
+       at the input. The total reaches 6.7 uV before the pseudo-resistors,
+       against a limit of 6 uV. An excess factor of 1.2 had hidden this.
+     - high
+     - Budget every device from its own table densities. Run the sinks at
+       low gm/ID, with long stacks or poly-resistor degeneration. Add the
+       pseudo-resistors' 2 kT/C2 with its share of the band, and keep f_l
+       near 1 Hz.
+     - Not yet. The device-by-device noise print of ``arbuno predict``
+       comes with the closed forms and the sizer, and the signoff noise row
+       with the amplifier's benches (bpamp_sky130:spec:noise).
+   * - R2
+     - Headroom at ss, 1.62 V and -40 C, and at 85 C. The pair needs 1.01 V
+       and the sink stack 0.25 V, which leaves vref between 0.50 and 0.53 V.
+       SKY130 mirrors at 80 mV deliver 75% to 89% of their current, so the
+       output branch, with 12% of the sink current, falls to 0.02 uA or
+       below at ff and 85 C, and the gain fails.
+     - high
+     - Budget each stacked device at its real VDS at every corner, bias the
+       sinks from a replica, and give the output branch a share that covers
+       the worst error and the mismatch spread. Table pfet_01v8_lvt too and
+       choose the pair's flavour by worst-corner margin. Predict a tail out
+       of saturation, and stop when no vref remains.
+     - Partly. The sizes and the pair's layout script take either flavour,
+       and the drawn pair is pfet_01v8_lvt. The op bench with its branch
+       currents and the unit test of an empty window come with the sizer.
+   * - R3
+     - A bias DAC that moves only the tail. Any code more than 14% above the
+       default drives the output branch current negative.
+     - high
+     - The DAC switches the reference that feeds the tail, the sinks and the
+       cascode biases together.
+     - Not yet. The co-simulation bench of gain and bandwidth selection
+       (arbuno:select:corners).
+   * - R4
+     - The planted fault tail_doubled. Every microampere from vdd returns
+       through the sinks or the bias branches, which the tail does not set,
+       so the supply current rises by about 1% while the cascodes turn off.
+     - medium
+     - No change to the design. The fault names the current row, and its
+       miss stays listed with this reason, which blocks a release.
+     - Not yet. The signoff fault item tail_doubled
+       (arbuno:faults:tail_doubled).
+   * - R5
+     - The planted fault pair_quartered. The pair's flicker noise rises about
+       nine times while Cin falls sixteen times, so the faulted figure sits
+       within a few per cent of 6 uV. A bench that divides output noise by
+       the midband gain would also read the row 14% to 21% low.
+     - medium
+     - The noise row is ngspice's input-referred density integrated over the
+       band. The tool predicts the faulted figure at every corner, and a
+       miss stays listed.
+     - Not yet. The unit test of the faulted prediction comes with the sizer,
+       and the fault item with the amplifier (arbuno:faults:pair_quartered).
+   * - R6
+     - The noise comparison of use case 2. Eq. 12 integrates to infinity,
+       while the band to 10 kHz holds 53% to 63% of it, and the kit's
+       thermal density is 0.43 (pair) and 1.54 (sink) times 2qI. The
+       prediction then reads 34% to 56% high in power.
+     - medium
+     - The band figure integrates each device's spectrum with the response
+       over the band. Eq. 12 stays as the whole-band figure against a
+       whole-band .noise run. The 30% limit applies to the rms figure.
+     - Not yet. The noise rows of ``arbuno check`` and the unit test of the
+       band share (arbuno:predict:noise).
+   * - R7
+     - Eqs. 10 and 13 give V_Lo = 7.1 V and DR = 81 dB on a 1.8 V supply.
+       The folded cascode clips at 15 mV on the floating gate, where one
+       branch turns off, so V_Li is 20 mV and DR about 53 dB.
+     - medium
+     - Report eqs. 10 and 13 as printed beside the clip-limited figures, and
+       size Cw with the smaller.
+     - Not yet. The unit test of the clip point comes with the closed forms,
+       and the THD bench at 0.5 Vpp with the amplifier
+       (bpamp_sky130:spec:thd).
+   * - R8
+     - The Miller buffer at ss, 1.62 V and -40 C follows 0.25 to 0.75 V. A
+       pfet_01v8 input tops out at 0.5 to 0.6 V, and an nfet_01v8 input
+       cannot go below 0.52 V.
+     - high
+     - A pfet_01v8_lvt input pair, and an input-range row locked with the
+       buffer's limits.
+     - Not yet. The buffer's input-range row (mbuf_sky130:spec:input_range,
+       whose limits also follow case S2 below).
+   * - R9
+     - A specification with a key given twice, with max NaN or with max Inf.
+       Tcl's dict keeps the last value, NaN compares false both ways and Inf
+       removes the limit, so every planned check passes.
+     - medium
+     - Read key and value pairs, reject repeats at every level, and accept
+       only finite decimal numbers, naming the file, the key and the reason.
+     - Not yet for the specification reader, which comes with the tool's
+       core. The sizes reader already follows the rule: tests/sizes.test and
+       tests/layout.test refuse a repeated key at the top and inside a
+       group, NaN, Inf and a hexadecimal number.
+   * - R10
+     - CI on 2 cores. Each SKY130 ngspice run loads models for about 4 s,
+       the amplifier's signoff makes up to 93 runs, three layout faults
+       re-extract about 380 MIM units each, and the planned tables make 84
+       runs, which is 23 to 28 core-minutes before any analysis.
+     - medium
+     - Budget each stage in core-minutes for 2 cores, one table run per kit
+       and corner, the fewest THD periods, and the core count recorded with
+       each time.
+     - Partly. The README's CI table gives each stage's time with its core
+       count, from a measured run. The stages of tables, benches and faults
+       are not built yet.
+   * - R11
+     - Each side's 113 + 1 + 1 units become a 13 by 13 block with its dummy
+       ring, CL adds 38 units, and the real pitch is 8.84 um or 9.48 um. The
+       arrays alone take 29,000 to 37,000 um2, not 24,000 um2.
+     - low
+     - Count whole units, dummies and the real pitch in the tool's area
+       estimate.
+     - Partly. bpamp_caparray is drawn with whole units, its dummy ring and
+       the pitch that the rules give (11.0 um by 9.54 um, because each
+       unit's bottom plate stands alone), and signoff measures 16,467 um2
+       for one side. The tool's estimate comes with the sizer
+       (bpamp_sky130:spec:area).
+   * - R12
+     - SG13G2 headroom. The plan took 0.5 V for the pair from one 800 um
+       finger, where 80 fingers of 10 um need 0.24 V, so the real limit at
+       1.08 V is the top mirror at 85 C.
+     - low
+     - Tables at the layout's finger width and count, and the limiting
+       constraint stated for each kit.
+     - Not yet. The table point against a direct operating point comes with
+       the tables (arbuno:tables:sg13g2).
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated
+nothing. Each case below was judged against the plan as it stands. None of
+the parts it concerns is built yet, so each rule now stands in the part's
+design notes and each case in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - The plan names no control pins, bit order or code table. If the five
+       shift stages drive the switches and the DAC directly, the amplifier
+       runs on a mix of old and new bits for four clocks, and on random bits
+       after power-up. The co-simulation bench measures only after a full
+       code, so it passes.
+     - medium
+     - A holding latch loaded by a load pin, a reset to the default code,
+       defined pins and code table, and a bench of the power-up state and of
+       the outputs while shifting.
+     - Not yet, as use case 5 is not built
+       (arbuno:select:gain_steps:register). The rule is in "Gain and
+       bandwidth selection: requirements for its design", section Control
+       register.
+   * - S2
+     - The buffer's input range of 0.25 to 0.75 V assumes vref = 0.5 V. With
+       the degeneration that the noise budget needs (about 73 kOhm, 0.15 V
+       at 2.05 uA), vref moves to about 0.6 to 0.65 V and the output to 0.85
+       to 0.9 V, so a buffer that meets its locked row can still clip the
+       amplifier's peaks.
+     - high
+     - vref and its tolerance become a specification key shared by both
+       blocks, and the buffer's input-range limits follow from the sized
+       amplifier's vref plus and minus 0.25 V before that row is locked.
+     - Not yet, as the buffer is not built (mbuf_sky130:spec:input_range).
+       The rule is in "Miller buffer: requirements for its design", section
+       Input range follows the amplifier's vref.
+   * - S3
+     - Bias codes above the default scale the drop across fixed sink
+       degeneration (0.30 V at twice the default), so the output clips about
+       0.1 V below vref on its low swing. At rest the stack still works, and
+       the THD row runs only at the default code, so every row passes.
+     - medium
+     - Size the sink stack and vref for the highest code, or switch the
+       degeneration with the code, and run the 0.5 Vpp THD bench at every
+       bias code over the corners.
+     - Not yet, as use case 5 is not built (arbuno:select:corners:swing).
+       The rule is in "Gain and bandwidth selection: requirements for its
+       design", section Output swing at every bias code.
+   * - S4
+     - Nothing requires the buffer to settle before the ADC samples. A
+       buffer of 20 kHz unity-gain bandwidth with a good phase margin leaves
+       53% of a step after 5 us of tracking, and both planned rows pass.
+     - high
+     - State the ADC's sample rate, tracking time and resolution, and add a
+       settling row with the 2 pF capacitor precharged to either end of the
+       range and switched in through 1 kOhm, at every corner.
+     - Not yet, as the buffer is not built (mbuf_sky130:spec:settling). The
+       rule is in "Miller buffer: requirements for its design", section
+       Settling into the sampling capacitor.

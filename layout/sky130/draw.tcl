@@ -1,0 +1,93 @@
+namespace eval ::draw {}
+
+# Coordinates are in um. Magic's internal grid on sky130A is 5 nm, so every
+# coordinate is rounded to it once here and nowhere else. No proc here may
+# take the name of a Magic command: Magic finds its commands by the bare
+# name only, so ::box fails and a ::draw::box would hide box.
+proc ::draw::ongrid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc ::draw::area {x1 y1 x2 y2} {
+    foreach name {x1 y1 x2 y2} {
+        set $name [ongrid [set $name]]
+    }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc ::draw::rect {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# A contact area centred on (x, y)
+proc ::draw::via {type x y width height} {
+    rect $type [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# A port label on metal, numbered in the order the ports are made
+proc ::draw::pin {name layer x1 y1 x2 y2} {
+    variable port_index
+    if {![info exists port_index]} {
+        set port_index 0
+    }
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make [incr port_index]
+}
+
+# Places one instance of a generated cell with its origin at (x, y)
+proc ::draw::place {cell x y} {
+    box position [ongrid $x]um [ongrid $y]um
+    set instance [getcell $cell child 0 0]
+    if {$instance eq ""} {
+        error "Magic placed no $cell at ($x, $y)"
+    }
+    return $instance
+}
+
+# Generates one device with the kit's generator and returns the name of
+# its cell. The instance that the generator leaves behind is deleted, so
+# ::draw::place decides where every copy goes.
+proc ::draw::device {top generator args} {
+    box 0um 0um 0um 0um
+    set before [cellname list children $top]
+    magic::gencell sky130::$generator draw_probe {*}$args
+    set cell ""
+    foreach child [cellname list children $top] {
+        if {$child ni $before} {
+            set cell $child
+        }
+    }
+    if {$cell eq ""} {
+        error "the kit's generator $generator drew nothing"
+    }
+    select cell draw_probe
+    delete
+    select clear
+    return $cell
+}
+
+# Bounding box of one layer in a cell, in um in the cell's own coordinates
+proc ::draw::extent {cell layer} {
+    set top [cellname list self]
+    load $cell
+    select top cell
+    select area $layer
+    set values [select bbox]
+    select clear
+    load $top
+    # getcell places nothing until the reloaded cell is made the edit cell
+    select top cell
+    edit
+    select clear
+    if {[llength $values] != 4 || [lindex $values 0] == [lindex $values 2]} {
+        error "cell $cell has no $layer"
+    }
+    set result {}
+    foreach value $values {
+        lappend result [expr {$value * 0.005}]
+    }
+    return $result
+}

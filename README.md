@@ -1,0 +1,46 @@
+# Arbuno
+
+Arbuno is a sizing tool, written in Tcl, for operational transconductance amplifiers and the capacitive-feedback amplifiers built around them. One specification file goes in, and device sizes, SPICE netlists, ngspice testbenches and Magic layouts come out, for SKY130 and SG13G2. Its first product is a 40 dB capacitive-feedback bandpass amplifier (folded-cascode OTA, MOS pseudo-resistors, MIM capacitors) with a Miller buffer that drives an ADC.
+
+So far the repository holds the first two cells of the SKY130 amplifier, drawn by Magic Tcl scripts from a sizes file and judged by signoff. The sizing tool itself is not written yet.
+
+## Set-up
+
+    make          # draw the layouts and run signoff on them
+    make test     # draw, run every test and the signoff run, and print the open items
+
+The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder that holds sky130A:
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
+| `magic` | the layout scripts, with the kit's device generators |
+| `ngspice` | the tests' simulations |
+| `netgen`, `klayout` | run by signoff |
+| `tclsh` 8.6 with tcltest | the tests and the schematic writer |
+
+`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because every row of the specification waits for the whole amplifier, and each such item stands in signoff/pending with its reason. `make test` prints that list at the end.
+
+## Cells
+
+| Cell | Contents | Status in the signoff run of `make test` |
+|---|---|---|
+| bpamp_pair | input pair, two pfet_01v8_lvt of 800 um by 2 um, 40 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 8,067 um2 |
+| bpamp_caparray | one side's capacitor array, 102 cap_mim_m3_1 units of 8 um by 8 um (C1 100, C2 1, Cw 1) in a ring of 48 dummies | drc, lvs and pex pass, 16,467 um2 |
+
+The sizes are in designs/bpamp_sky130/sizes.tcl, the schematics beside them are written by designs/bpamp_sky130/write_cells.tcl, and the layout scripts are in layout/sky130/. Both cells are described in doc/, in the design notes "First cells of the SKY130 bandpass amplifier".
+
+## Tests
+
+`tclsh tests/all.tcl` runs every tcltest file in tests/ and ends with a line 'N passed, N failed'. A case that fails for a known reason is listed in tests/misses with its reason, and does not fail the run. Inputs that we wrote are in tests/cases/.
+
+## CI
+
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`. Stage times, from `bash .ci/run` on a clean clone:
+
+| Stage | 2 cores | 8 cores |
+|---|---|---|
+| install | 6 s | 5 s |
+| layouts | 2 s | 1 s |
+| tests | 25 s | 22 s |
+| signoff bpamp_sky130 | 21 s | 12 s |
