@@ -1,13 +1,13 @@
 Design review
 =============
 
-The plan of the bandpass amplifier was reviewed twice before design work
-began. The first review worked twelve cases by hand and with single-device
-ngspice runs, and each finding changed the plan. The second review read the
-plan and the specification only. This page keeps both, with the test or run
-that covers each finding. Where that test does not exist yet, the entry says
-so and names the work that will add it, and the open item stands in
-signoff/pending.
+This page keeps the findings of the two design reviews of the plan, which
+came before any design work, with the test or run that covers each. The
+first review worked twelve cases by hand and with single-device ngspice
+runs, and each finding changed the plan. The second review read the plan and
+the specification only. Where the covering test does not exist yet, the
+entry says so and names the work that will add it, and the open item stands
+in signoff/pending.
 
 First review
 ------------

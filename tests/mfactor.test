@@ -105,6 +105,14 @@ test mfactor-nominal-mim "without mismatch, m= and repeated units give the same 
     expr {abs($repeated / $m - 1) < 1e-6}
 } -result 1
 
+# By hand: the kit's 2 fF/um2 over (8 + 0.15) um squared is 132.8 fF a
+# unit, so 8 units at 1 kHz and 1 V carry 2 pi 1e3 8 132.8e-15 = 6.68 nA.
+test mfactor-nominal-mim-by-hand "the simulated unit capacitance agrees with the hand figure" -body {
+    set current [lindex [dict get $nominal mim,repeated] 0]
+    set unit [expr {$current / (2 * acos(-1) * 1e3 * $count)}]
+    expr {abs($unit / 132.845e-15 - 1) < 0.01}
+} -result 1
+
 # The spread of a device under m= should be sqrt(count) times that of the
 # repeated devices, which is 2.83 for 8. A ratio of 1 would mean that m=
 # draws each copy apart.

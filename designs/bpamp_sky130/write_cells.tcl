@@ -1,12 +1,12 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh designs/bpamp_sky130/write_cells.tcl [FOLDER]
-# Writes the schematics of bpamp_pair and bpamp_caparray from sizes.tcl into
-# FOLDER, by default this one. The layout scripts are not read.
+# The schematics are written from the sizes alone, never from the layout
+# scripts, so LVS compares two descriptions made apart.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root arbuno sizes.tcl]
 
+# output folder, by default this one
 set folder [expr {$argc > 0 ? [lindex $argv 0] : $here}]
 set path [file join $here sizes.tcl]
 

@@ -1,7 +1,5 @@
-# Run by Magic as: CELL=name SIZES=file GDS=file magic -dnull -noconsole
-# -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sky130/build.tcl
-# Magic returns 0 after an uncaught error, so every failure ends in exit 1.
-
+# Magic exits with 0 after an uncaught error, so every failure here ends in
+# an explicit exit 1.
 if {[catch {
     set here [file dirname [file normalize [info script]]]
     set root [file dirname [file dirname $here]]
