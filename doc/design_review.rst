@@ -156,9 +156,10 @@ Second review
 -------------
 
 The second review read the plan and the specification and simulated
-nothing. Each case below was judged against the plan as it stands. None of
-the parts it concerns is built yet, so each rule now stands in the part's
-design notes and each case in signoff/pending.
+nothing. Each case below was judged against the plan as it stands, and
+case S5 against a study of one pseudo-resistor in ngspice. None of the parts
+they concern is built yet, so each rule now stands in the part's design
+notes and each case in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +220,23 @@ design notes and each case in signoff/pending.
      - Not yet, as the buffer is not built (mbuf_sky130:spec:settling). The
        rule is in "Miller buffer: requirements for its design", section
        Settling into the sampling capacitor.
+   * - S5
+     - Only the pseudo-resistors set the floating nodes' DC level and there is
+       no reset. Their conductance falls steeply with cooling, so after
+       power-up or an overload the amplifier can take very long to recover
+       at -40 C, while every bench starts from a solved operating point. The
+       default gmin of 1 pS hides the effect, reading as about 1 Hz on its
+       own. The study "Pseudo-resistor leakage over temperature" confirms
+       the case and finds it stronger: 1.3e7 times from 85 C to -40 C
+       rather than 5,800 times, and a second hiding place in netlists
+       without diffusion areas, where ngspice holds each junction at a fixed
+       1e-14 A.
+     - high
+     - A reset of the pseudo-resistors, a recovery bench at -40 C from
+       unsolved initial conditions with gmin well below the element's
+       conductance, and diffusion areas on every transistor of the netlist.
+     - Not yet, as the amplifier is not built
+       (arbuno:crossings:bpamp_sky130:recovery). The rule is in "Bandpass
+       amplifier: requirements beyond the locked rows", sections Power-up
+       and overload recovery, and Diffusion areas in every netlist. The
+       study reruns with ``make -C studies/pseudo_resistor``.

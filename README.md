@@ -30,17 +30,22 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 
 The sizes are in designs/bpamp_sky130/sizes.tcl, the schematics beside them are written by designs/bpamp_sky130/write_cells.tcl, and the layout scripts are in layout/sky130/. Both cells are described in doc/, in the design notes "First cells of the SKY130 bandpass amplifier".
 
+## Studies
+
+Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/.
+
 ## Tests
 
 `tclsh tests/all.tcl` runs every tcltest file in tests/ and ends with a line 'N passed, N failed'. A case that fails for a known reason is listed in tests/misses with its reason, and does not fail the run. Inputs that we wrote are in tests/cases/.
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`. Stage times, from `bash .ci/run` on a clean clone:
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
-| install | 6 s | 5 s |
-| layouts | 2 s | 1 s |
-| tests | 25 s | 22 s |
-| signoff bpamp_sky130 | 21 s | 12 s |
+| install | 4 s | 3 s |
+| layouts | 1 s | 1 s |
+| tests | 21 s | 20 s |
+| signoff bpamp_sky130 | 15 s | 12 s |
+| whole run | 40 s | 36 s |

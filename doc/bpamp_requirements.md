@@ -1,0 +1,17 @@
+# Bandpass amplifier: requirements beyond the locked rows
+
+The locked rows judge the amplifier at a solved operating point. The requirements below come from the second review of the plan and from our pseudo-resistor study, and hold when the amplifier's netlist and benches are written.
+
+## Power-up and overload recovery
+
+Only the pseudo-resistors set the DC level of the floating nodes, and there is no reset. In the kit's model their conductance falls steeply with cooling. With the diffusion that one finger carries, a pair of pfet_01v8 rises 1.3e7 times in resistance from 85 C to -40 C, so an element sized for a few hertz at 85 C has a time constant with C2 of days at -40 C (the study "Pseudo-resistor leakage over temperature"). After power-up, or after an input step that clips the output, the floating nodes can then take far longer to settle than any user would accept, while every AC, noise and operating-point row passes.
+
+- The amplifier gets a reset input that shorts both pseudo-resistors for a set time, or an equivalent way to set the floating nodes, and its pins say so.
+- A transient bench starts from unsolved initial conditions (power-up) and from an overload step, at -40 C, and measures the time for the output to come within its row's limit of vref. It runs with gmin well below the pseudo-resistor's conductance, as the default 1 pS alone reads as 0.6 Hz across one C2 unit.
+- f_low is also reported at -40 C with that gmin, not only at the corners' default.
+
+The open item is arbuno:crossings:bpamp_sky130:recovery.
+
+## Diffusion areas in every netlist
+
+Without ad, as, pd and ps, ngspice gives each junction of the kit's transistors a fixed saturation current that does not change with temperature. The study found that this alone holds a pseudo-resistor near 6e12 ohm at every temperature. The netlist writer therefore gives every transistor its diffusion areas and perimeters, from the finger layout that the layout scripts draw, and the benches that judge f_low or recovery use them. The schematics of the first cells carry W, L and the finger count only, which is enough for LVS.
