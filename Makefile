@@ -15,7 +15,7 @@ gds: $(GDS)
 build/gds/%.gds: layout/sky130/%.tcl $(LAYOUT_SOURCES) $(SIZES)
 	@mkdir -p $(dir $@)
 	CELL=$* SIZES=$(SIZES) GDS=$@ $(MAGIC) layout/sky130/build.tcl </dev/null >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
-	@grep -h "^bpamp_" build/gds/$*.log
+	@grep -h "^bpamp_" build/gds/$*.log || true
 
 schematics:
 	tclsh designs/bpamp_sky130/write_cells.tcl
