@@ -40,12 +40,12 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. The 8-core run shared the machine with a study that was running two ngspice jobs. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
-| install | 4 s | 3 s |
+| install | 3 s | 3 s |
 | layouts | 1 s | 1 s |
-| tests | 21 s | 20 s |
-| signoff bpamp_sky130 | 15 s | 12 s |
-| whole run | 40 s | 36 s |
+| tests | 18 s | 20 s |
+| signoff bpamp_sky130 | 12 s | 12 s |
+| whole run | 34 s | 36 s |
