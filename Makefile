@@ -6,7 +6,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/sky130/build.tcl layout/sky130/draw.tcl arbuno/sizes.tcl
 
 .DELETE_ON_ERROR:
-.PHONY: all gds schematics tests signoff pending test clean
+.PHONY: all gds schematics signoff pending test clean
 
 all: gds signoff
 
@@ -19,9 +19,6 @@ build/gds/%.gds: layout/sky130/%.tcl $(LAYOUT_SOURCES) $(SIZES)
 
 schematics:
 	tclsh designs/bpamp_sky130/write_cells.tcl
-
-tests: gds
-	tclsh tests/all.tcl
 
 signoff: gds
 	signoff run signoff/bpamp_sky130.toml

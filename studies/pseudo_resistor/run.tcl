@@ -131,7 +131,7 @@ foreach {index size} $sizes {
                 set v [values zero_tt_${gmin}_$temp]
                 dict set row $gmin [expr {1.0 / [dict get $v gop_$c]}]
                 if {[dict exists $v problems]} {
-                    puts stderr "zero_tt_${gmin}_$temp: [dict get $v problems]"
+                    error "zero_tt_${gmin}_$temp: [dict get $v problems]"
                 }
             }
             set v [values zero_tt_1e-24_$temp]

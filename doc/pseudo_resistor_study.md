@@ -8,7 +8,7 @@ Everything is in studies/pseudo_resistor/ and reruns with
 
     make -C studies/pseudo_resistor
 
-which writes one deck per case into runs/, runs 32 ngspice jobs two at a time with one thread each (.spiceinit), and prints every table below into runs.txt. The whole set took 68 s on two cores in the run that wrote the committed runs.txt.
+which writes one deck per case into runs/, runs 32 ngspice jobs two at a time with one thread each (.spiceinit), and prints every table below into runs.txt. The whole set took 69 s, two runs at a time, in the run that wrote the committed runs.txt.
 
 | File | Contents |
 |---|---|
