@@ -3,10 +3,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 SIZES := designs/bpamp_sky130/sizes.tcl
 CELLS := bpamp_pair bpamp_caparray
 GDS := $(CELLS:%=build/gds/%.gds)
-LAYOUT_SOURCES := layout/sky130/build.tcl layout/sky130/draw.tcl arbuno/sizes.tcl
+LAYOUT_SOURCES := layout/sky130/build.tcl layout/sky130/draw.tcl arbuno/sizes.tcl arbuno/number.tcl
+KITS := sky130 sg13g2
+PREDICT_CASES := tests/cases/bpamp_sky130_sizes.tcl tests/cases/bpamp_sg13g2_sizes.tcl
 
 .DELETE_ON_ERROR:
-.PHONY: all gds schematics signoff pending test clean
+.PHONY: all gds schematics tables tables-check predict signoff pending test clean
 
 all: gds signoff
 
@@ -20,6 +22,21 @@ build/gds/%.gds: layout/sky130/%.tcl $(LAYOUT_SOURCES) $(SIZES)
 schematics:
 	tclsh designs/bpamp_sky130/write_cells.tcl
 
+# Writes the committed tables again, one ngspice run per kit and corner
+tables:
+	for kit in $(KITS); do bin/arbuno tables --kit $$kit || exit 1; done
+
+# Builds the tables afresh and fails where they differ from the committed ones
+tables-check:
+	@for kit in $(KITS); do \
+	  rm -rf build/tables/$$kit; \
+	  bin/arbuno tables --kit $$kit --out build/tables/$$kit || exit 1; \
+	  diff -r -q tables/$$kit build/tables/$$kit || { echo "tables/$$kit differs from a fresh build"; exit 1; }; \
+	done
+
+predict:
+	@for sizes in $(PREDICT_CASES); do bin/arbuno predict $$sizes || exit 1; echo; done
+
 signoff: gds
 	signoff run signoff/bpamp_sky130.toml
 
@@ -32,8 +49,10 @@ pending:
 # is printed last.
 test:
 	@status=0; \
-	for stage in "layouts:$(MAKE) --no-print-directory gds" \
+	for stage in "tables:$(MAKE) --no-print-directory tables-check" \
+	             "layouts:$(MAKE) --no-print-directory gds" \
 	             "tests:tclsh tests/all.tcl" \
+	             "predictions:$(MAKE) --no-print-directory predict" \
 	             "signoff bpamp_sky130:signoff run signoff/bpamp_sky130.toml"; do \
 	  start=$$(date +%s); sh -c "$${stage#*:}" || status=1; \
 	  echo "stage $${stage%%:*}: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \

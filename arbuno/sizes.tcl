@@ -1,5 +1,7 @@
 namespace eval ::arbuno::sizes {}
 
+source [file join [file dirname [info script]] pairs.tcl]
+
 # LAYOUT OF THE FILE
 # Every key that a sizes file may hold, with the keys below it. A leaf is
 # either "number" or "word".
@@ -19,67 +21,36 @@ set ::arbuno::sizes::schema {
         c2 number
         cw number
     }
+    bias {
+        ibias_ua number
+        branches_ua number
+        vref number
+        swing number
+    }
+    tail {flavour word w number l number finger_w number fingers number current_ua number vds number}
+    sink {flavour word w number l number finger_w number fingers number current_ua number vds number}
+    cascode {flavour word w number l number finger_w number fingers number current_ua number vds number}
+    mirror {flavour word w number l number finger_w number fingers number current_ua number vds number}
+    mirror_cascode {flavour word w number l number finger_w number fingers number current_ua number vds number}
+    input {current_ua number vds number}
+    pseudo {flavour word w number l number}
+    load {cl number}
+    wiring {fg_ff number out_ff number}
 }
+
+# The cells need only the first sections. The amplifier's bias, devices,
+# load and wiring are asked for by the commands that use them.
+set ::arbuno::sizes::optional {bias tail sink cascode mirror mirror_cascode input pseudo load wiring}
 
 proc ::arbuno::sizes::fail {path key reason} {
     error "$path: $key: $reason" {} [list ARBUNO SIZES $key]
 }
 
-# A finite decimal number. Tcl's own check takes NaN, Inf and hexadecimal.
-proc ::arbuno::sizes::is_decimal {text} {
-    regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
-}
-
 proc ::arbuno::sizes::read {path} {
-    if {![file readable $path]} {
-        fail $path - "cannot be read"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-
-    set body ""
-    foreach line [split $text \n] {
-        if {[string match "#*" [string trimleft $line]]} continue
-        append body $line \n
-    }
     variable schema
-    return [check $path "" $body $schema]
-}
-
-proc ::arbuno::sizes::check {path prefix body schema} {
-    if {[catch {llength $body} count] || $count % 2 != 0} {
-        fail $path [expr {$prefix eq "" ? "-" : $prefix}] "not a list of key and value pairs"
-    }
-    set result [dict create]
-    foreach {key value} $body {
-        set name [string trimleft "$prefix.$key" .]
-        if {![dict exists $schema $key]} {
-            fail $path $name "unknown key"
-        }
-        if {[dict exists $result $key]} {
-            fail $path $name "given twice"
-        }
-        set kind [dict get $schema $key]
-        if {$kind eq "number"} {
-            if {![is_decimal $value]} {
-                fail $path $name "'$value' is not a finite decimal number"
-            }
-        } elseif {$kind eq "word"} {
-            if {![regexp {^[A-Za-z0-9_]+$} $value]} {
-                fail $path $name "'$value' is not a single word"
-            }
-        } else {
-            set value [check $path $name $value $kind]
-        }
-        dict set result $key $value
-    }
-    foreach key [dict keys $schema] {
-        if {![dict exists $result $key]} {
-            fail $path [string trimleft "$prefix.$key" .] "missing"
-        }
-    }
-    return $result
+    variable optional
+    set hooks [dict create fail ::arbuno::sizes::fail optional $optional]
+    ::arbuno::pairs::check $path "" [::arbuno::pairs::text $path ::arbuno::sizes::fail] $schema $hooks
 }
 
 # A number that must be a whole count of at least the given least value.
@@ -88,4 +59,12 @@ proc ::arbuno::sizes::whole {path key value least} {
         fail $path $key "$value is not a whole number of at least $least"
     }
     return [expr {int(round($value))}]
+}
+
+proc ::arbuno::sizes::require {path sizes sections} {
+    foreach section $sections {
+        if {![dict exists $sizes $section]} {
+            fail $path $section "missing"
+        }
+    }
 }

@@ -31,9 +31,11 @@ First review
        low gm/ID, with long stacks or poly-resistor degeneration. Add the
        pseudo-resistors' 2 kT/C2 with its share of the band, and keep f_l
        near 1 Hz.
-     - Not yet. The device-by-device noise print of ``arbuno predict``
-       comes with the closed forms and the sizer, and the signoff noise row
-       with the amplifier's benches (bpamp_sky130:spec:noise).
+     - Partly. ``arbuno predict`` prints each device's share of the band
+       noise at every corner from the table densities, the pseudo-resistors
+       included. For the hand-written sizes in tests/cases/ the sinks carry
+       7.0 of 7.8 uVrms at tt. The sizer's budget and the signoff noise row
+       come with the amplifier (bpamp_sky130:spec:noise).
    * - R2
      - Headroom at ss, 1.62 V and -40 C, and at 85 C. The pair needs 1.01 V
        and the sink stack 0.25 V, which leaves vref between 0.50 and 0.53 V.
@@ -86,8 +88,11 @@ First review
      - The band figure integrates each device's spectrum with the response
        over the band. Eq. 12 stays as the whole-band figure against a
        whole-band .noise run. The 30% limit applies to the rms figure.
-     - Not yet. The noise rows of ``arbuno check`` and the unit test of the
-       band share (arbuno:predict:noise).
+     - Partly. tests/afga.test checks the band integrals and the band share
+       against hand numbers and a Simpson integration, and ``arbuno
+       predict`` prints the band and whole-band figures with the thermal
+       density over 2qI. The comparison with ngspice is ``arbuno check``
+       (arbuno:predict:noise).
    * - R7
      - Eqs. 10 and 13 give V_Lo = 7.1 V and DR = 81 dB on a 1.8 V supply.
        The folded cascode clips at 15 mV on the floating gate, where one
@@ -95,9 +100,10 @@ First review
      - medium
      - Report eqs. 10 and 13 as printed beside the clip-limited figures, and
        size Cw with the smaller.
-     - Not yet. The unit test of the clip point comes with the closed forms,
-       and the THD bench at 0.5 Vpp with the amplifier
-       (bpamp_sky130:spec:thd).
+     - Partly. tests/afga.test checks the clip point at this case (15.1 mV,
+       V_Li 19.5 mV, DR 51.6 dB at 0.25 V of swing), and ``arbuno predict``
+       prints eqs. 10 and 13 beside the clip-limited figures. The THD bench
+       at 0.5 Vpp comes with the amplifier (bpamp_sky130:spec:thd).
    * - R8
      - The Miller buffer at ss, 1.62 V and -40 C follows 0.25 to 0.75 V. A
        pfet_01v8 input tops out at 0.5 to 0.6 V, and an nfet_01v8 input
@@ -114,10 +120,11 @@ First review
      - medium
      - Read key and value pairs, reject repeats at every level, and accept
        only finite decimal numbers, naming the file, the key and the reason.
-     - Not yet for the specification reader, which comes with the tool's
-       core. The sizes reader already follows the rule: tests/sizes.test and
-       tests/layout.test refuse a repeated key at the top and inside a
-       group, NaN, Inf and a hexadecimal number.
+     - Yes. tests/spec.test refuses a repeated key at the top and inside a
+       target, NaN, Inf, -Inf, 1e999, hexadecimal, min above max and the kit
+       nokit, each a file in tests/cases/, and checks that the message names
+       the file, the key and the reason. The sizes and kit readers share the
+       same checker.
    * - R10
      - CI on 2 cores. Each SKY130 ngspice run loads models for about 4 s,
        the amplifier's signoff makes up to 93 runs, three layout faults
@@ -127,9 +134,9 @@ First review
      - Budget each stage in core-minutes for 2 cores, one table run per kit
        and corner, the fewest THD periods, and the core count recorded with
        each time.
-     - Partly. The README's CI table gives each stage's time with its core
-       count, from a measured run. The stages of tables, benches and faults
-       are not built yet.
+     - Partly. One table run per kit and corner (14 runs), and the README's
+       CI table gives each stage's time with its core count, from a measured
+       run. The benches and faults are not built yet.
    * - R11
      - Each side's 113 + 1 + 1 units become a 13 by 13 block with its dummy
        ring, CL adds 38 units, and the real pitch is 8.84 um or 9.48 um. The
@@ -149,8 +156,10 @@ First review
      - low
      - Tables at the layout's finger width and count, and the limiting
        constraint stated for each kit.
-     - Not yet. The table point against a direct operating point comes with
-       the tables (arbuno:tables:sg13g2).
+     - Partly. tests/tables.test looks up sg13_lv_pmos 800/2 at 1.8 uA as 80
+       fingers of 10 um (0.244 V) and compares the current with a direct
+       ngspice operating point. The limiting constraint of each kit is
+       stated by the sizer, which is not written yet.
 
 Second review
 -------------

@@ -1,0 +1,251 @@
+namespace eval ::arbuno::predict {
+    # name, unit, scale from SI, format, description
+    variable figures {
+        pair_gm_id      1/V     1       %.2f  "gm/ID of each input device"
+        kappa           -       1       %.3f  "kappa = (gm/ID) U_T"
+        gm_us           uS      1e6     %.2f  "gm of one input device"
+        cin_pf          pF      1e12    %.3f  "Cin, gate capacitance and wiring"
+        ct_pf           pF      1e12    %.3f  "C_T"
+        co_pf           pF      1e12    %.3f  "C_o"
+        b               -       1       %.6f  "B"
+        a0_db           dB      1       %.1f  "OTA DC gain A0"
+        gain_ideal_db   dB      1       %.3f  "C1/C2"
+        gain_db         dB      1       %.3f  "midband gain with finite loop gain"
+        tau_h_us        us      1e6     %.2f  "tau_h"
+        f_high_hz       Hz      1       %.0f  "upper corner"
+        a_h             -       1       %.6f  "A_h, derived"
+        a_h_printed     -       1       %.6f  "A_h as printed"
+        v_li_mv         mV      1e3     %.2f  "V_Li, eq. 10"
+        v_lo_v          V       1       %.3f  "V_Lo, eq. 10"
+        dv_fg_clip_mv   mV      1e3     %.2f  "floating-node step at which a branch turns off"
+        v_li_clip_mv    mV      1e3     %.2f  "V_Li, clip-limited"
+        v_lo_clip_v     V       1       %.3f  "V_Lo, clip- and swing-limited"
+        vout_whole_uv   uVrms   1e6     %.1f  "output noise over all frequencies, eq. 12"
+        pair_th_2qi     -       1       %.3f  "pair thermal density over 2qI"
+        sink_th_2qi     -       1       %.3f  "sink thermal density over 2qI"
+        dr13_printed_db dB      1       %.1f  "DR, eq. 13 as printed"
+        dr13_derived_db dB      1       %.1f  "DR, V_Lo^2 over twice eq. 12"
+        dr_clip_db      dB      1       %.1f  "DR, clip-limited V_Lo"
+        vout_band_uv    uVrms   1e6     %.1f  "output noise in the band"
+        vin_band_uv     uVrms   1e6     %.2f  "input-referred noise in the band"
+        r_pr_gohm       Gohm    1e-9    %.4g  "pseudo-resistor at zero bias"
+        f_low_hz        Hz      1       %.3g  "lower corner"
+        f_max_hz        Hz      1       %.0f  "full-power bandwidth at the swing"
+        idd_ua          uA      1e6     %.2f  "supply current with ibias"
+    }
+}
+
+proc ::arbuno::predict::fail {message} {
+    error $message {} [list ARBUNO PREDICT]
+}
+
+# Operating point of one device from the tables, at its own current and VDS
+proc ::arbuno::predict::point {table kit section current vds} {
+    set flavour [dict get $section flavour]
+    set device [::arbuno::kit::device $kit $flavour]
+    if {abs([dict get $section finger_w] - [dict get $device finger_w]) > 1e-9} {
+        fail "$flavour: finger width [dict get $section finger_w] um, but the tables are at\
+            [dict get $device finger_w] um"
+    }
+    set w [dict get $section w]
+    set row [::arbuno::tables::lookup $table $flavour [dict get $section l] $vds id_w [expr {$current / $w}]]
+    dict set row w $w
+    dict set row id $current
+    dict set row gm [expr {[dict get $row gm_id] * $current}]
+    dict set row gds [expr {[dict get $row gds_id] * $current}]
+    dict set row s_thermal [expr {[dict get $row sth_w] * $w}]
+    dict set row s_flicker [expr {[dict get $row sfl_w] * $w}]
+    return $row
+}
+
+proc ::arbuno::predict::section_current {sizes name} {
+    expr {[dict get $sizes $name current_ua] * 1e-6}
+}
+
+# FIGURES OF ONE CORNER
+proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
+    namespace upvar ::arbuno::afga charge q
+    set kit_name [dict get $kit name]
+    set corner_name [dict get $corner name]
+    set table [::arbuno::tables::corner $kit_name $corner_name $folder]
+    set ut [::arbuno::afga::thermal_voltage [::arbuno::afga::kelvin [dict get $corner temp]]]
+    set kelvin [::arbuno::afga::kelvin [dict get $corner temp]]
+
+    # CURRENTS
+    set i_pair [section_current $sizes input]
+    set i_tail [section_current $sizes tail]
+    set i_sink [section_current $sizes sink]
+    set i_branch [section_current $sizes cascode]
+    foreach {name expected} [list tail [expr {2 * $i_pair}] sink [expr {$i_pair + $i_branch}] \
+            mirror $i_branch mirror_cascode $i_branch] {
+        set given [section_current $sizes $name]
+        if {abs($given - $expected) > 1e-3 * $expected} {
+            fail [format "%s.current_ua is %.4g, but the other currents give %.4g" $name [expr {$given * 1e6}] [expr {$expected * 1e6}]]
+        }
+    }
+
+    # DEVICES
+    set pair [point $table $kit [dict get $sizes pair] $i_pair [dict get $sizes input vds]]
+    set devices [dict create pair $pair]
+    foreach name {tail sink cascode mirror mirror_cascode} {
+        dict set devices $name [point $table $kit [dict get $sizes $name] \
+            [section_current $sizes $name] [dict get $sizes $name vds]]
+    }
+
+    # CAPACITANCES
+    set unit [dict get $kit capacitor]
+    foreach key {unit_w unit_l} {
+        if {abs([dict get $sizes caparray $key] - [dict get $unit $key]) > 1e-9} {
+            fail "caparray.$key is [dict get $sizes caparray $key], but the kit's unit capacitor is [dict get $unit $key] um"
+        }
+    }
+    set c_unit [expr {[dict get $unit unit_ff] * 1e-15}]
+    set c1 [expr {[dict get $sizes caparray c1] * $c_unit}]
+    set c2 [expr {[dict get $sizes caparray c2] * $c_unit}]
+    set cw [expr {[dict get $sizes caparray cw] * $c_unit}]
+    set cl [expr {[dict get $sizes load cl] * $c_unit}]
+    set cin [expr {[dict get $pair cgg_w] * [dict get $pair w] + [dict get $sizes wiring fg_ff] * 1e-15}]
+    set cout [expr {[dict get $sizes wiring out_ff] * 1e-15}]
+    set ct [::arbuno::afga::c_total $c1 $c2 $cw $cin]
+    set co [::arbuno::afga::c_out $c2 $cl $cout]
+    set b [::arbuno::afga::b_factor $c2 $ct $co]
+
+    # SMALL SIGNAL
+    set gm [dict get $pair gm]
+    set kappa [::arbuno::afga::kappa [dict get $pair gm_id] $ut]
+    set cascode [dict get $devices cascode]
+    set mirror_cascode [dict get $devices mirror_cascode]
+    set below [expr {1.0 / ([dict get $devices sink gds] + [dict get $pair gds])}]
+    set r_down [expr {[dict get $cascode gm] / [dict get $cascode gds] * $below}]
+    set r_up [expr {[dict get $mirror_cascode gm] / [dict get $mirror_cascode gds] / [dict get $devices mirror gds]}]
+    set r_out [expr {$r_down * $r_up / ($r_down + $r_up)}]
+    set a0 [expr {$gm * $r_out}]
+    set tau [::arbuno::afga::tau_h $ut $ct $co $b $kappa $i_pair $c2]
+    set gain [::arbuno::afga::gain_midband $c1 $c2 $ct $a0]
+
+    # LINEAR RANGE
+    set v_li [::arbuno::afga::v_li $ut $kappa $ct $c1 $b]
+    set v_lo [::arbuno::afga::v_lo $c1 $c2 $v_li]
+    set dv_fg [::arbuno::afga::clip_dv_fg $ut $kappa $i_branch $i_tail]
+    set v_li_clip [::arbuno::afga::v_li_clip $dv_fg $ct $c1 $b]
+    set swing [dict get $sizes bias swing]
+    set v_lo_clip [::arbuno::afga::v_lo_clip $c1 $c2 $v_li_clip $swing]
+
+    # NOISE
+    # Every device whose drain noise reaches the output whole is referred to
+    # the input through the pair's gm and C_T/C1. Cascodes and the tail add
+    # next to nothing and are left out.
+    set whole [::arbuno::afga::noise_whole_band $ut $kappa $ct $b $c2 $co]
+    set f_from [dict get $sizes band from_hz]
+    set f_to [dict get $sizes band to_hz]
+    set f_high [::arbuno::afga::corner_hz $tau]
+    set to_input [expr {($ct / $c1) ** 2 / $gm ** 2}]
+    set contributions {}
+    set white_in 0.0
+    set flicker_in 0.0
+    foreach name {pair sink mirror} {
+        set device [dict get $devices $name]
+        set white [expr {2 * [dict get $device s_thermal] * $to_input}]
+        set flicker [expr {2 * [dict get $device s_flicker] * $to_input}]
+        set band [expr {$white * ($f_to - $f_from) + $flicker * log(double($f_to) / $f_from)}]
+        dict set contributions $name $band
+        set white_in [expr {$white_in + $white}]
+        set flicker_in [expr {$flicker_in + $flicker}]
+    }
+    set r_pr [::arbuno::tables::pseudo_resistance $kit_name $corner_name \
+        [dict get $sizes pseudo flavour] [dict get $sizes pseudo w] [dict get $sizes pseudo l] $folder]
+    set f_low [::arbuno::afga::f_low $r_pr $c2]
+    set pseudo_out [::arbuno::afga::pseudo_noise_band $kelvin $c2 $f_from $f_to $f_low]
+    dict set contributions pseudo [expr {$pseudo_out / $gain ** 2}]
+    set vin_band 0.0
+    dict for {name power} $contributions {
+        set vin_band [expr {$vin_band + $power}]
+    }
+    set vout_band [expr {$gain ** 2 * ([::arbuno::afga::band_white $white_in $f_from $f_to $f_high]
+        + [::arbuno::afga::band_flicker $flicker_in $f_from $f_to $f_high]) + $pseudo_out}]
+
+    set dr_printed [::arbuno::afga::dr_printed $kappa $v_lo $co $b]
+    set dr_derived [::arbuno::afga::dr $v_lo $whole]
+    set dr_clip [::arbuno::afga::dr $v_lo_clip $whole]
+
+    # CURRENTS AND SLEW
+    # The output can source or sink at most one sink's current, when the
+    # pair steers the whole tail to one side.
+    set f_max [::arbuno::afga::f_max $i_sink $co $swing]
+    set idd [expr {$i_tail + 2 * $i_branch + ([dict get $sizes bias branches_ua] + [dict get $sizes bias ibias_ua]) * 1e-6}]
+
+    set result [dict create \
+        pair_gm_id [dict get $pair gm_id] kappa $kappa gm_us $gm cin_pf $cin ct_pf $ct co_pf $co b $b \
+        a0_db [expr {20 * log10($a0)}] gain_ideal_db [expr {20 * log10($c1 / $c2)}] \
+        gain_db [expr {20 * log10($gain)}] tau_h_us $tau f_high_hz $f_high \
+        a_h [::arbuno::afga::a_h $c1 $ct $b] a_h_printed [::arbuno::afga::a_h_printed $c1 $c2 $ct] \
+        v_li_mv $v_li v_lo_v $v_lo dv_fg_clip_mv $dv_fg v_li_clip_mv $v_li_clip v_lo_clip_v $v_lo_clip \
+        vout_whole_uv [expr {sqrt($whole)}] \
+        pair_th_2qi [expr {[dict get $pair s_thermal] / (2 * $q * $i_pair)}] \
+        sink_th_2qi [expr {[dict get $devices sink s_thermal] / (2 * $q * $i_sink)}] \
+        dr13_printed_db [expr {10 * log10($dr_printed)}] dr13_derived_db [expr {10 * log10($dr_derived)}] \
+        dr_clip_db [expr {10 * log10($dr_clip)}] \
+        vout_band_uv [expr {sqrt($vout_band)}] vin_band_uv [expr {sqrt($vin_band)}] \
+        r_pr_gohm $r_pr f_low_hz $f_low f_max_hz $f_max idd_ua $idd]
+    dict set result contributions $contributions
+    return $result
+}
+
+# COMMAND
+proc ::arbuno::predict::sizes_path {path} {
+    if {[file isdirectory $path]} {
+        return [file join $path sizes.tcl]
+    }
+    return $path
+}
+
+proc ::arbuno::predict::report {path {folder ""} {from_hz 10} {to_hz 10000}} {
+    variable figures
+    set sizes [::arbuno::sizes::read $path]
+    ::arbuno::sizes::require $path $sizes {bias input tail sink cascode mirror mirror_cascode pseudo load wiring}
+    dict set sizes band [dict create from_hz $from_hz to_hz $to_hz]
+    set kit [::arbuno::kit::load [dict get $sizes kit]]
+    set corners [dict get $kit corners]
+
+    set results {}
+    foreach corner $corners {
+        dict set results [dict get $corner name] [corner_figures $sizes $kit $corner $folder]
+    }
+
+    set names [lmap corner $corners { dict get $corner name }]
+    set lines {}
+    lappend lines "arbuno predict $path, kit [dict get $kit name], band $from_hz Hz to $to_hz Hz"
+    lappend lines [format "%-16s %-6s" figure unit][join [lmap name $names { format %11s $name }] ""]
+    foreach {name unit scale form about} $figures {
+        set line [format "%-16s %-6s" $name $unit]
+        foreach corner $names {
+            append line [format %11s [format $form [expr {[dict get $results $corner $name] * $scale}]]]
+        }
+        lappend lines $line
+    }
+    lappend lines ""
+    lappend lines "input-referred noise in the band, uVrms, two devices of each kind"
+    foreach device {pair sink mirror pseudo} {
+        set line [format "%-23s" $device]
+        foreach corner $names {
+            append line [format %11.3f [expr {sqrt([dict get $results $corner contributions $device]) * 1e6}]]
+        }
+        lappend lines $line
+    }
+    lappend lines ""
+    lappend lines "Capacitances are the kit's nominal unit in every corner. Cout is wiring only."
+    return [list [join $lines \n] $results]
+}
+
+proc ::arbuno::predict::command {arguments} {
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: arbuno predict SIZES"
+        return 2
+    }
+    if {[catch {report [sizes_path [lindex $arguments 0]]} result]} {
+        puts stderr "arbuno: $result"
+        return 1
+    }
+    puts [lindex $result 0]
+    return 0
+}

@@ -1,0 +1,124 @@
+namespace eval ::arbuno::spec {}
+
+source [file join [file dirname [info script]] pairs.tcl]
+
+# LAYOUT OF THE FILE
+# Every target carries exactly the subkeys listed here. A leaf is "number",
+# "word", "flag" (0 or 1) or "kits" (a list of kit names).
+set ::arbuno::spec::schema {
+    block word
+    topology word
+    kits kits
+    gain_db {min number max number}
+    f_high_hz {min number}
+    noise_uvrms {max number from_hz number to_hz number}
+    supply_ua {max number}
+    thd_pct {max number vout_pp number f_hz number}
+    area_um2 {max number}
+    f_low_hz {max number stretch flag}
+    psrr_db {min number f_hz number stretch flag}
+    cmrr_db {min number f_hz number stretch flag}
+    ibias_ua number
+}
+
+proc ::arbuno::spec::fail {path key reason} {
+    error "$path: $key: $reason" {} [list ARBUNO SPEC $key]
+}
+
+proc ::arbuno::spec::value {text} {
+    scan $text %f number
+    return $number
+}
+
+# READING
+proc ::arbuno::spec::read {path {kit ""}} {
+    variable schema
+    set hooks [dict create fail ::arbuno::spec::fail kinds {kits ::arbuno::spec::kits} \
+        group ::arbuno::spec::relations]
+    set spec [::arbuno::pairs::check $path "" [::arbuno::pairs::text $path ::arbuno::spec::fail] $schema $hooks]
+
+    if {$kit ne ""} {
+        if {![::arbuno::kit::exists $kit]} {
+            fail $path kits "asked for kit '$kit', which does not exist"
+        }
+        if {$kit ni [dict get $spec kits]} {
+            fail $path kits "asked for kit '$kit', which is not listed"
+        }
+    }
+    return $spec
+}
+
+proc ::arbuno::spec::kits {path name value} {
+    if {[catch {llength $value} count]} {
+        fail $path $name "'$value' is not a list of kit names"
+    }
+    if {$count == 0} {
+        fail $path $name "no kit given"
+    }
+    set seen {}
+    foreach kit $value {
+        if {$kit in $seen} {
+            fail $path $name "$kit given twice"
+        }
+        if {![::arbuno::kit::exists $kit]} {
+            fail $path $name "no such kit '$kit'"
+        }
+        lappend seen $kit
+    }
+    return $seen
+}
+
+proc ::arbuno::spec::relations {path name target} {
+    if {[dict exists $target min] && [dict exists $target max]} {
+        set min [dict get $target min]
+        set max [dict get $target max]
+        if {[value $min] > [value $max]} {
+            fail $path $name "min $min is above max $max"
+        }
+    }
+    if {[dict exists $target from_hz] && [dict exists $target to_hz]} {
+        set from [dict get $target from_hz]
+        set to [dict get $target to_hz]
+        if {[value $from] >= [value $to]} {
+            fail $path $name "from_hz $from is not below to_hz $to"
+        }
+    }
+}
+
+# COMMAND LINE
+proc ::arbuno::spec::leaves {spec schema {prefix ""}} {
+    set lines {}
+    dict for {key value} $spec {
+        set name [string trimleft "$prefix.$key" .]
+        set kind [dict get $schema $key]
+        if {$kind in {number word flag kits}} {
+            lappend lines "$name = $value"
+        } else {
+            lappend lines {*}[leaves $value $kind $name]
+        }
+    }
+    return $lines
+}
+
+proc ::arbuno::spec::validate_command {argv} {
+    lassign $argv path option kit
+    set count [llength $argv]
+    if {!($count == 1 || ($count == 3 && $option eq "--kit" && $kit ne ""))
+            || [string match -* $path]} {
+        puts stderr "usage: arbuno validate FILE ?--kit KIT?"
+        return 2
+    }
+
+    if {[catch {read $path $kit} spec options]} {
+        if {[lrange [dict get $options -errorcode] 0 1] ne {ARBUNO SPEC}} {
+            return -options $options $spec
+        }
+        puts stderr "arbuno: $spec"
+        return 1
+    }
+    variable schema
+    foreach line [leaves $spec $schema] {
+        puts $line
+    }
+    return 0
+}

@@ -1,0 +1,6 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27

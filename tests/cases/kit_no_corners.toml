@@ -1,0 +1,4 @@
+kind = "analog"
+
+[[spec]]
+name = "gain"

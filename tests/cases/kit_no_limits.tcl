@@ -1,0 +1,2 @@
+pdk sky130A
+vdd 1.8

@@ -1,0 +1,118 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+foreach part {number kit sizes tables afga predict} {
+    source [file join $root arbuno $part.tcl]
+}
+
+set case [file join $::tests_dir cases bpamp_sky130_sizes.tcl]
+lassign [::arbuno::predict::report $case] text results
+set tt [dict get $results tt]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+test predict-every-corner "every figure is a finite number at each of the seven corners" -body {
+    set bad {}
+    dict for {corner figures} $results {
+        foreach {name unit scale form about} $::arbuno::predict::figures {
+            set value [dict get $figures $name]
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                lappend bad $corner/$name
+            }
+        }
+    }
+    list [dict keys $results] $bad
+} -result {{tt ss_hot ss_cold ff_cold ff_hot sf fs} {}}
+
+# HAND NUMBERS AT TT
+# 102 units of 132.8 fF on the floating node besides the gate and 100 fF
+# of wiring, 39 units and 50 fF on the output.
+test predict-capacitances "C_T less Cin is 102 units, C_o is 39 units and 50 fF" -body {
+    list [near [expr {[dict get $tt ct_pf] - [dict get $tt cin_pf]}] 13.5456e-12 1e-9] \
+        [near [dict get $tt co_pf] 5.2292e-12 1e-9]
+} -result {1 1}
+
+test predict-current "supply current is 3.6 + 2 x 0.25 + 0.3 + 0.1 uA" -body {
+    near [dict get $tt idd_ua] 4.5e-6 1e-9
+} -result 1
+
+test predict-slew "f_max = 2.05 uA / (2 pi 5.2292 pF 0.25 V) = 249,574 Hz" -body {
+    near [dict get $tt f_max_hz] 249574 1e-5
+} -result 1
+
+test predict-lower-corner "f_low from the 0.42/4 pseudo-resistor of tt_pseudo.csv (1.2631e14 ohm) and one unit" -body {
+    list [near [dict get $tt r_pr_gohm] 1.2631e14 1e-9] [near [dict get $tt f_low_hz] 0.0094883 1e-4]
+} -result {1 1}
+
+test predict-gm "gm is gm/ID times the 1.8 uA of one input device, not the tail" -body {
+    near [dict get $tt gm_us] [expr {[dict get $tt pair_gm_id] * 1.8e-6}] 1e-9
+} -result 1
+
+test predict-tau "tau_h from its parts, with the input device's current and C2 of one unit" -body {
+    set ut [expr {1.380649e-23 * 300.15 / 1.602176634e-19}]
+    set tau [expr {$ut * [dict get $tt ct_pf] * [dict get $tt co_pf] * [dict get $tt b]
+        / ([dict get $tt kappa] * 1.8e-6 * 132.8e-15)}]
+    list [near [dict get $tt tau_h_us] $tau 1e-9] [near [dict get $tt f_high_hz] [expr {1 / (2 * acos(-1) * $tau)}] 1e-9]
+} -result {1 1}
+
+test predict-pair-noise "the pair's band noise from its own table row, both devices" -body {
+    set table [::arbuno::tables::corner sky130 tt]
+    set row [::arbuno::tables::lookup $table pfet_01v8_lvt 2 0.7 id_w [expr {1.8e-6 / 800}]]
+    set gm [expr {[dict get $row gm_id] * 1.8e-6}]
+    set density [expr {2 * 800 * ([dict get $row sth_w] * 9990 + [dict get $row sfl_w] * log(1000))}]
+    set expected [expr {$density / $gm ** 2 * ([dict get $tt ct_pf] / 13.28e-12) ** 2}]
+    near [dict get $tt contributions pair] $expected 1e-9
+} -result 1
+
+test predict-band-total "the band figure is the sum of the listed contributions" -body {
+    set total 0.0
+    dict for {name power} [dict get $tt contributions] { set total [expr {$total + $power}] }
+    near [dict get $tt vin_band_uv] [expr {sqrt($total)}] 1e-12
+} -result 1
+
+test predict-printed-forms "eq. 13 as printed sits kappa below the derived DR, A_h printed below derived" -body {
+    set ratio [expr {10 ** (([dict get $tt dr13_printed_db] - [dict get $tt dr13_derived_db]) / 10)}]
+    puts "    tt: DR printed [format %.2f [dict get $tt dr13_printed_db]] dB, derived\
+        [format %.2f [dict get $tt dr13_derived_db]] dB, ratio [format %.4f $ratio], kappa\
+        [format %.4f [dict get $tt kappa]]; A_h printed [format %.6f [dict get $tt a_h_printed]],\
+        derived [format %.6f [dict get $tt a_h]]"
+    list [near $ratio [dict get $tt kappa] 1e-9] [expr {[dict get $tt a_h_printed] < [dict get $tt a_h]}]
+} -result {1 1}
+
+test predict-sg13g2 "the SG13G2 case gives figures at its seven corners" -body {
+    lassign [::arbuno::predict::report [file join $::tests_dir cases bpamp_sg13g2_sizes.tcl]] - other
+    dict keys $other
+} -result {tt ss_hot ss_cold ff_cold ff_hot sf fs}
+
+# BAD SIZES
+foreach {name message} {
+    predict_missing_section "tail: missing"
+    predict_finger_width "nfet_01v8: finger width 5 um, but the tables are at 10 um"
+    predict_tail_current "tail.current_ua is 3.7, but the other currents give 3.6"
+    predict_pseudo_length "no pseudo-resistor pfet_01v8 w 0.42 l 3"
+    predict_kit_nokit "no such kit 'nokit'"
+    predict_vds_outside "nfet_01v8: vds 0.95 lies outside the table (0.1 to 0.9)"
+    predict_vds_hexadecimal "sink.vds: '0x1' is not a finite decimal number"
+    predict_length_off_grid "nfet_01v8: l 7 is not a table length"
+    predict_unit_size "caparray.unit_w is 9, but the kit's unit capacitor is 8 um"
+} {
+    test predict-refuses-$name "predict stops on $name" -body {
+        set status [catch {::arbuno::predict::report [file join $::tests_dir cases $name.tcl]} result]
+        list $status [string match "*$message*" $result]
+    } -result {1 1}
+}
+
+test predict-missing-table "a folder without tables stops the prediction" -body {
+    set empty [file join $::work predict_empty]
+    file mkdir $empty
+    set status [catch {::arbuno::predict::report $case $empty} result]
+    list $status [string match "*tt.csv: cannot be read" $result]
+} -result {1 1}
+
+test predict-command "the command prints the table and returns 0, and 1 on a bad file" -body {
+    set good [exec tclsh [file join $root bin arbuno] predict $case]
+    set status [catch {exec tclsh [file join $root bin arbuno] predict [file join $::tests_dir cases predict_kit_nokit.tcl]} message]
+    list [regexp -line {^gain_db\s+dB(\s+39\.\d+){7}$} $good] $status [string match "arbuno: *nokit*" $message]
+} -result {1 1 1}

@@ -2,12 +2,13 @@
 
 Arbuno is a sizing tool, written in Tcl, for operational transconductance amplifiers and the capacitive-feedback amplifiers built around them. One specification file goes in, and device sizes, SPICE netlists, ngspice testbenches and Magic layouts come out, for SKY130 and SG13G2. Its first product is a 40 dB capacitive-feedback bandpass amplifier (folded-cascode OTA, MOS pseudo-resistors, MIM capacitors) with a Miller buffer that drives an ADC.
 
-So far the repository holds the first two cells of the SKY130 amplifier, drawn by Magic Tcl scripts from a sizes file and judged by signoff. The sizing tool itself is not written yet.
+So far the repository holds the core of the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms and the predictions) and the first two cells of the SKY130 amplifier, drawn by Magic Tcl scripts from a sizes file and judged by signoff. The sizer, the netlist writer and the benches are not written yet.
 
 ## Set-up
 
     make          # draw the layouts and run signoff on them
-    make test     # draw, run every test and the signoff run, and print the open items
+    make test     # rebuild the tables, draw, run every test, predict, run signoff, print the open items
+    make tables   # write the committed gm/ID tables again
 
 The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder that holds sky130A:
 
@@ -15,11 +16,21 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
 | `magic` | the layout scripts, with the kit's device generators |
-| `ngspice` | the tests' simulations |
+| `ngspice` | the gm/ID tables and the tests' simulations |
 | `netgen`, `klayout` | run by signoff |
-| `tclsh` 8.6 with tcltest | the tests and the schematic writer |
+| `tclsh` 8.6 with tcltest | bin/arbuno, the tests and the schematic writer |
 
 `signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because every row of the specification waits for the whole amplifier, and each such item stands in signoff/pending with its reason. `make test` prints that list at the end.
+
+## Sizing tool
+
+| Command | Does |
+|---|---|
+| `bin/arbuno validate specs/bpamp.spec ?--kit KIT?` | reads the specification and prints every key, or stops naming the file, the key and the reason |
+| `bin/arbuno tables --kit sky130` (or `sg13g2`) | one ngspice run per corner of the locked limits, in parallel, into tables/KIT/ |
+| `bin/arbuno predict SIZES` | every closed-form figure at every corner, with each device's share of the noise |
+
+The design note "Sizing tool: specification, kits, gm/ID tables and closed forms" in doc/ describes the specification keys, the table grid and method, the table points checked against direct ngspice runs, the printed forms of the paper that differ from the derived ones, and the predictions for the hand-written sizes in tests/cases/.
 
 ## Cells
 

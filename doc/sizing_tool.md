@@ -1,0 +1,118 @@
+# Sizing tool: specification, kits, gm/ID tables and closed forms
+
+The core of Arbuno reads one specification file, describes each kit, builds gm/ID tables from ngspice and evaluates the closed forms of "An Autozeroing Floating-Gate Bandpass Filter" in their general form. The sizer and the netlist writer are built on it. Everything runs from `bin/arbuno`:
+
+    bin/arbuno validate specs/bpamp.spec --kit sky130
+    bin/arbuno tables --kit sky130
+    bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl
+
+## Specification file
+
+specs/bpamp.spec holds the amplifier's targets independently of the kit, with the numbers of the locked limits. The tool adds its own margin when it sizes, and the file keeps min and max as the specification gives them.
+
+| Key | Subkeys | Value in specs/bpamp.spec |
+|---|---|---|
+| block, topology | | bpamp, capfb_bandpass |
+| kits | | sky130 sg13g2 |
+| gain_db | min, max | 39, 41 |
+| f_high_hz | min | 5000 |
+| noise_uvrms | max, from_hz, to_hz | 6, 10, 10000 |
+| supply_ua | max | 5 |
+| thd_pct | max, vout_pp, f_hz | 1, 0.5, 1000 |
+| area_um2 | max | 80000 |
+| f_low_hz | max, stretch | 20, 1 |
+| psrr_db, cmrr_db | min, f_hz, stretch | 80, 1000, 1 |
+| ibias_ua | | 0.1 |
+
+The file is read as key and value pairs and never evaluated. Every key at every level is checked before it is stored, so a repeated key is caught rather than overwritten. Numbers must be plain finite decimals, which refuses NaN, Inf, hexadecimal and overflowing text such as 1e999. The reader also refuses an unknown or missing key, min above max, from_hz at or above to_hz, a stretch flag other than 0 or 1, and a kit that does not exist or is not listed. It stops with the file name, the key and the reason and writes nothing. The sizes reader and the kit reader share the same pair checker (arbuno/pairs.tcl). Each refused input is a file in tests/cases/ (spec_*.spec), and tests/spec.test checks each message in full.
+
+## Kits
+
+A kit file in kits/ names the PDK, the model library and its process sections, the device flavours with the finger width and count that the layout draws, the table grid, the names that ngspice gives each device's operating-point parameters and noise generators, the pseudo-resistor sizes to table, and the unit capacitor. The corners are not repeated there. Each kit reads them from the locked limits (signoff/bpamp_sky130.limits.toml and signoff/bpamp_sg13g2.limits.toml), so the tables and the predictions always run at the process, supply and temperature that signoff uses.
+
+| Kit | Devices, finger width x fingers | Lengths (um) | VDS (V) | VGS (V) |
+|---|---|---|---|---|
+| sky130 | nfet_01v8 and pfet_01v8, 10 um x 8; pfet_01v8_lvt, 10 um x 80 | 0.5, 1, 2, 4, 8 | 0.1, 0.2, 0.4, 0.9 | 0.1 to 1.8 in 20 mV |
+| sg13g2 | sg13_lv_nmos, 10 um x 8; sg13_lv_pmos, 10 um x 80 | 0.5, 1, 2, 4, 8 | 0.1, 0.2, 0.3, 0.6 | 0 to 1.2 in 20 mV |
+
+SKY130 instances carry the drain and source areas and perimeters of their fingers (0.29 um of diffusion beside each finger), because the models otherwise give a fixed junction leakage that dominates at low current. The SG13G2 models compute them from w, l and ng.
+
+## gm/ID tables
+
+`arbuno tables --kit KIT` writes tables/KIT/CORNER.csv and CORNER_pseudo.csv. Each corner is one ngspice run in its own folder under build/runs/tables/, with one thread, and the runs go in parallel up to the core count. Every device, length and VDS of the grid is one instance on its own drain source, and the gate voltage steps through the grid. At each step an operating point gives the currents, conductances, capacitance and voltages, and one noise analysis at 1 Hz gives every noise generator of every device at once. A chain of current-controlled sources sums the drain currents into the noise output, so each device's own generators appear in the output with unit gain.
+
+| Column | Unit | Source |
+|---|---|---|
+| device, l, vds, vgs | -, um, V, V | grid; voltages are magnitudes, also for p devices |
+| id_w | A/um | drain current over total width |
+| gm_id, gds_id | 1/V | gm and gds over the drain current |
+| cgg_w | F/um | gate capacitance over total width |
+| vdsat, vth | V | the model's own values, as magnitudes |
+| sth_w | A^2/Hz/um | channel thermal noise (SKY130 generator id, SG13G2 idid and ididedge) |
+| sfl_w | A^2/Hz/um | flicker noise at 1 Hz, the device total less every other generator |
+
+The SG13G2 models print two flicker generators under one name, which is why the flicker column is the device total less the rest. A value that ngspice cannot give is written na and never as zero. gm_id and gds_id are na below 1 pA of drain current, where leakage rather than the channel sets them, and sfl_w is na where flicker is below a millionth of the total. The reader refuses to interpolate across an na.
+
+The pseudo-resistor table holds the zero-bias resistance of two diode-connected devices back to back (pfet_01v8 or sg13_lv_pmos, 0.42 um wide, lengths 1, 2, 4 and 10 um), from each device's gm + gds + gbd at gmin = 1e-24, the method of the design note "Pseudo-resistor leakage over temperature". At tt the SKY130 0.42/1 element reads 1.22e14 ohm, as in that study.
+
+Numbers are written with five significant digits, so the tables come out the same on every run. `make tables-check` builds them again into build/tables and fails on any difference from the committed files. `make test` runs it first. The tables stage took 38 s on 8 cores in the `make test` run of this commit (both kits, 14 ngspice runs, about 110 core-seconds in all).
+
+### Reading a table
+
+`::arbuno::tables::lookup` returns every column of one device at one length and VDS, looked up by vgs, by id_w or by gm_id. Currents and noise densities are interpolated in their logarithm and everything else linearly. A lookup by gm_id runs over the rows above the peak of gm/ID, where it falls as vgs rises. VDS between two table values blends the two slices. A length that is not in the table, a value outside it, a non-numeric argument or an na nearby stops the lookup with the device, length, VDS and reason.
+
+tests/tables.test compares one point of each kit with a direct operating point of the same device in ngspice.
+
+| Point | Table | Direct ngspice |
+|---|---|---|
+| sky130 tt, pfet_01v8_lvt 800/2 (80 fingers), VDS 0.9 V, gm/ID 20 | vgs 0.3475 V, 4.568e-9 A/um | 4.574e-9 A/um, gm/ID 19.993 |
+| sg13g2 tt, sg13_lv_pmos 800/2 (80 fingers), VDS 0.6 V, 1.8 uA | vgs 0.2441 V, gm/ID 31.435 | 1.801 uA, gm/ID 31.456 |
+
+The SG13G2 point is the case of design review R12. As 80 fingers of 10 um the device needs 0.244 V, against 0.50 V as one finger of 800 um.
+
+## Closed forms
+
+arbuno/afga.tcl holds the paper's equations with a general C_T, C_o and B, and the additions of the design review. Each procedure takes SI units and refuses a non-finite or out-of-range argument by name.
+
+| Procedure | Form |
+|---|---|
+| c_total, c_out, b_factor | C_T = C1 + C2 + Cw + Cin, C_o = C2 + CL + Cout, B = 1 - C2^2/(C_T C_o) |
+| kappa, tau_h | kappa = (gm/ID) U_T, tau_h = U_T C_T C_o B/(kappa I_D C2) |
+| a_h, a_h_printed | C1/(C_T B), and C1/(C_T - C2^2/C_T) as printed in Section 1.2 |
+| gain_midband | (C1/C2)/(1 + C_T/(A0 C2)) |
+| v_li, v_lo | eq. 10 |
+| noise_whole_band | q U_T C_T/(kappa B C2 C_o), eq. 12 |
+| dr, dr_printed, dr_derived | V_Lo^2/(2 V_out^2), eq. 13 as printed, V_Lo C_o B^2/(2q) |
+| clip_dv_fg, v_li_clip, v_lo_clip | (2 U_T/kappa) atanh(2 I_b/I_tail), and the clip- and swing-limited ranges |
+| band_white, band_flicker, band_share, pseudo_noise_band | band integrals with the first-order response, and 2 kT/C2 with its band share |
+| f_low, f_max | 1/(2 pi R C2), and I_max/(2 pi C_o A) from Section 3 of "Programmable Low Pass Filter Using the Gated Diode in Breakdown Collapse Regime" |
+
+tests/afga.test derives the three printed forms that differ and prints the difference. These lines come from the test run of this commit, at the plan's first cut (C1 15 pF, C2 0.15 pF, Cw 0.134 pF, Cin 4.1 pF, CL 5 pF, gm/ID 18.5, 27 C).
+
+| Printed form | Printed | Derived |
+|---|---|---|
+| Eq. 11, coefficient of tau_h for C1 = C2 = CL | 1.5 | 2.000000000 |
+| A_h | 0.773880 | 0.774009 (1.7e-4 higher) |
+| Eq. 13 | 77.30 dB | 80.50 dB (printed is kappa = 0.4785 times the derived) |
+
+The same run puts the clip of the folded cascode at 15.1 mV on the floating node, which gives V_Li = 19.5 mV against eq. 10's 70 mV. At 0.25 V of swing the clip-limited DR is 51.6 dB, near the 53 dB that design review R7 expects.
+
+## Predictions
+
+`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. Cascodes and the tail add next to nothing and are left out. Until `arbuno size` exists, two hand-written sizes files stand in (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl), and `make test` prints both.
+
+Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables of this commit:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| kappa | 0.548 | 0.596 | 0.463 | 0.589 |
+| Midband gain (dB) | 39.85 | 39.83 | 39.85 | 39.83 |
+| Upper corner (Hz) | 9133 | 8283 | 10029 | 8166 |
+| Input-referred noise, 10 Hz to 10 kHz (uVrms) | 7.78 | 8.62 | 7.14 | 8.73 |
+| of which the sinks (uVrms) | 7.04 | 7.61 | 6.58 | 7.71 |
+| Lower corner (Hz) | 0.0095 | 3.9 | 3e-7 | 3.9 |
+| Clip-limited DR (dB) | 52.3 | 51.9 | 52.7 | 51.8 |
+
+The case's sinks are plain 40/8 devices without degeneration, and they carry most of the noise, as design review R1 found. The sizer must degenerate them. The pair's thermal density is 0.41 to 0.69 of 2qI over the corners and the sinks' 1.55 to 1.93, the ratios that use case 2 will print beside eq. 12.
+
+The predictions take the unit capacitor at its nominal value in every corner, count only wiring in Cout, and take each device's current from the sizes at every corner. The tail's saturation, the real VDS of each stacked device and the replica bias come with the sizer.
