@@ -1,4 +1,5 @@
 namespace eval ::arbuno::predict {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     # name, unit, scale from SI, format, description
     variable figures {
         pair_gm_id      1/V     1       %.2f  "gm/ID of each input device"
@@ -30,7 +31,7 @@ namespace eval ::arbuno::predict {
         vin_band_uv     uVrms   1e6     %.2f  "input-referred noise in the band"
         r_pr_gohm       Gohm    1e-9    %.4g  "pseudo-resistor at zero bias"
         f_low_hz        Hz      1       %.3g  "lower corner"
-        f_max_hz        Hz      1       %.0f  "full-power bandwidth at the swing"
+        f_max_hz        Hz      1       %.0f  "full-power bandwidth at the THD amplitude"
         idd_ua          uA      1e6     %.2f  "supply current with ibias"
     }
 }
@@ -68,8 +69,8 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     set kit_name [dict get $kit name]
     set corner_name [dict get $corner name]
     set table [::arbuno::tables::corner $kit_name $corner_name $folder]
-    set ut [::arbuno::afga::thermal_voltage [::arbuno::afga::kelvin [dict get $corner temp]]]
     set kelvin [::arbuno::afga::kelvin [dict get $corner temp]]
+    set ut [::arbuno::afga::thermal_voltage $kelvin]
 
     # CURRENTS
     set i_pair [section_current $sizes input]
@@ -171,7 +172,7 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     # CURRENTS AND SLEW
     # The output can source or sink at most one sink's current, when the
     # pair steers the whole tail to one side.
-    set f_max [::arbuno::afga::f_max $i_sink $co $swing]
+    set f_max [::arbuno::afga::f_max $i_sink $co [dict get $sizes amplitude]]
     set idd [expr {$i_tail + 2 * $i_branch + ([dict get $sizes bias branches_ua] + [dict get $sizes bias ibias_ua]) * 1e-6}]
 
     set result [dict create \
@@ -199,12 +200,16 @@ proc ::arbuno::predict::sizes_path {path} {
     return $path
 }
 
-proc ::arbuno::predict::report {path {folder ""} {from_hz 10} {to_hz 10000}} {
+proc ::arbuno::predict::report {path spec_path {folder ""}} {
     variable figures
     set sizes [::arbuno::sizes::read $path]
     ::arbuno::sizes::require $path $sizes {bias input tail sink cascode mirror mirror_cascode pseudo load wiring}
-    dict set sizes band [dict create from_hz $from_hz to_hz $to_hz]
     set kit [::arbuno::kit::load [dict get $sizes kit]]
+    set spec [::arbuno::spec::read $spec_path [dict get $sizes kit]]
+    set from_hz [dict get $spec noise_uvrms from_hz]
+    set to_hz [dict get $spec noise_uvrms to_hz]
+    dict set sizes band [dict create from_hz $from_hz to_hz $to_hz]
+    dict set sizes amplitude [expr {[dict get $spec thd_pct vout_pp] / 2.0}]
     set corners [dict get $kit corners]
 
     set results {}
@@ -214,7 +219,10 @@ proc ::arbuno::predict::report {path {folder ""} {from_hz 10} {to_hz 10000}} {
 
     set names [lmap corner $corners { dict get $corner name }]
     set lines {}
-    lappend lines "arbuno predict $path, kit [dict get $kit name], band $from_hz Hz to $to_hz Hz"
+    variable root
+    set shown [expr {[string first $root/ $spec_path] == 0 ? [string range $spec_path [string length $root/] end] : $spec_path}]
+    lappend lines "arbuno predict $path, kit [dict get $kit name], specification $shown,\
+        band $from_hz Hz to $to_hz Hz"
     lappend lines [format "%-16s %-6s" figure unit][join [lmap name $names { format %11s $name }] ""]
     foreach {name unit scale form about} $figures {
         set line [format "%-16s %-6s" $name $unit]
@@ -238,11 +246,16 @@ proc ::arbuno::predict::report {path {folder ""} {from_hz 10} {to_hz 10000}} {
 }
 
 proc ::arbuno::predict::command {arguments} {
-    if {[llength $arguments] != 1} {
-        puts stderr "usage: arbuno predict SIZES"
+    variable root
+    lassign $arguments path option spec_path
+    if {!([llength $arguments] == 1 || [llength $arguments] == 3 && $option eq "--spec")} {
+        puts stderr "usage: arbuno predict SIZES ?--spec FILE?"
         return 2
     }
-    if {[catch {report [sizes_path [lindex $arguments 0]]} result]} {
+    if {$spec_path eq ""} {
+        set spec_path [file join $root specs bpamp.spec]
+    }
+    if {[catch {report [sizes_path $path] $spec_path} result]} {
         puts stderr "arbuno: $result"
         return 1
     }

@@ -4,21 +4,22 @@ source [file join [file dirname [info script]] pairs.tcl]
 
 # LAYOUT OF THE FILE
 # Every target carries exactly the subkeys listed here. A leaf is "number",
-# "word", "flag" (0 or 1) or "kits" (a list of kit names).
+# "positive" (a number above zero), "word", "flag" (0 or 1) or "kits" (a
+# list of kit names).
 set ::arbuno::spec::schema {
     block word
     topology word
     kits kits
     gain_db {min number max number}
-    f_high_hz {min number}
-    noise_uvrms {max number from_hz number to_hz number}
-    supply_ua {max number}
-    thd_pct {max number vout_pp number f_hz number}
-    area_um2 {max number}
-    f_low_hz {max number stretch flag}
-    psrr_db {min number f_hz number stretch flag}
-    cmrr_db {min number f_hz number stretch flag}
-    ibias_ua number
+    f_high_hz {min positive}
+    noise_uvrms {max positive from_hz positive to_hz positive}
+    supply_ua {max positive}
+    thd_pct {max positive vout_pp positive f_hz positive}
+    area_um2 {max positive}
+    f_low_hz {max positive stretch flag}
+    psrr_db {min number f_hz positive stretch flag}
+    cmrr_db {min number f_hz positive stretch flag}
+    ibias_ua positive
 }
 
 proc ::arbuno::spec::fail {path key reason} {
@@ -33,7 +34,8 @@ proc ::arbuno::spec::value {text} {
 # READING
 proc ::arbuno::spec::read {path {kit ""}} {
     variable schema
-    set hooks [dict create fail ::arbuno::spec::fail kinds {kits ::arbuno::spec::kits} \
+    set hooks [dict create fail ::arbuno::spec::fail \
+        kinds {kits ::arbuno::spec::kits positive ::arbuno::spec::positive} \
         group ::arbuno::spec::relations]
     set spec [::arbuno::pairs::check $path "" [::arbuno::pairs::text $path ::arbuno::spec::fail] $schema $hooks]
 
@@ -46,6 +48,16 @@ proc ::arbuno::spec::read {path {kit ""}} {
         }
     }
     return $spec
+}
+
+proc ::arbuno::spec::positive {path name value} {
+    if {![::arbuno::number::finite $value]} {
+        fail $path $name "'$value' is not a finite decimal number"
+    }
+    if {[value $value] <= 0} {
+        fail $path $name "$value is not above zero"
+    }
+    return [::arbuno::number::decimal $value]
 }
 
 proc ::arbuno::spec::kits {path name value} {
@@ -91,7 +103,7 @@ proc ::arbuno::spec::leaves {spec schema {prefix ""}} {
     dict for {key value} $spec {
         set name [string trimleft "$prefix.$key" .]
         set kind [dict get $schema $key]
-        if {$kind in {number word flag kits}} {
+        if {$kind in {number positive word flag kits}} {
             lappend lines "$name = $value"
         } else {
             lappend lines {*}[leaves $value $kind $name]

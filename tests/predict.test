@@ -1,12 +1,13 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-foreach part {number kit sizes tables afga predict} {
+foreach part {number kit spec sizes tables afga predict} {
     source [file join $root arbuno $part.tcl]
 }
 
 set case [file join $::tests_dir cases bpamp_sky130_sizes.tcl]
-lassign [::arbuno::predict::report $case] text results
+set spec [file join $root specs bpamp.spec]
+lassign [::arbuno::predict::report $case $spec] text results
 set tt [dict get $results tt]
 
 proc near {value expected tolerance} {
@@ -38,7 +39,7 @@ test predict-current "supply current is 3.6 + 2 x 0.25 + 0.3 + 0.1 uA" -body {
     near [dict get $tt idd_ua] 4.5e-6 1e-9
 } -result 1
 
-test predict-slew "f_max = 2.05 uA / (2 pi 5.2292 pF 0.25 V) = 249,574 Hz" -body {
+test predict-slew "f_max = 2.05 uA / (2 pi 5.2292 pF 0.25 V) = 249,574 Hz, half of the THD row's 0.5 Vpp" -body {
     near [dict get $tt f_max_hz] 249574 1e-5
 } -result 1
 
@@ -56,6 +57,26 @@ test predict-tau "tau_h from its parts, with the input device's current and C2 o
         / ([dict get $tt kappa] * 1.8e-6 * 132.8e-15)}]
     list [near [dict get $tt tau_h_us] $tau 1e-9] [near [dict get $tt f_high_hz] [expr {1 / (2 * acos(-1) * $tau)}] 1e-9]
 } -result {1 1}
+
+proc predict_dc_gain {} {
+    set table [::arbuno::tables::corner sky130 tt]
+    foreach {name device l vds current w} {
+        pair pfet_01v8_lvt 2 0.7 1.8e-6 800 sink nfet_01v8 8 0.2 2.05e-6 40
+        cascode nfet_01v8 1 0.4 0.25e-6 10 mirror pfet_01v8 4 0.2 0.25e-6 10
+        top pfet_01v8 1 0.9 0.25e-6 10
+    } {
+        set row [::arbuno::tables::lookup $table $device $l $vds id_w [expr {$current / $w}]]
+        set gm($name) [expr {[dict get $row gm_id] * $current}]
+        set gds($name) [expr {[dict get $row gds_id] * $current}]
+    }
+    set down [expr {$gm(cascode) / $gds(cascode) / ($gds(sink) + $gds(pair))}]
+    set up [expr {$gm(top) / $gds(top) / $gds(mirror)}]
+    expr {20 * log10($gm(pair) * $down * $up / ($down + $up))}
+}
+
+test predict-dc-gain "A0 is the pair's gm times the two cascoded resistances in parallel" -body {
+    near [dict get $tt a0_db] [predict_dc_gain] 1e-9
+} -result 1
 
 test predict-pair-noise "the pair's band noise from its own table row, both devices" -body {
     set table [::arbuno::tables::corner sky130 tt]
@@ -82,7 +103,7 @@ test predict-printed-forms "eq. 13 as printed sits kappa below the derived DR, A
 } -result {1 1}
 
 test predict-sg13g2 "the SG13G2 case gives figures at its seven corners" -body {
-    lassign [::arbuno::predict::report [file join $::tests_dir cases bpamp_sg13g2_sizes.tcl]] - other
+    lassign [::arbuno::predict::report [file join $::tests_dir cases bpamp_sg13g2_sizes.tcl] $spec] - other
     dict keys $other
 } -result {tt ss_hot ss_cold ff_cold ff_hot sf fs}
 
@@ -99,7 +120,7 @@ foreach {name message} {
     predict_unit_size "caparray.unit_w is 9, but the kit's unit capacitor is 8 um"
 } {
     test predict-refuses-$name "predict stops on $name" -body {
-        set status [catch {::arbuno::predict::report [file join $::tests_dir cases $name.tcl]} result]
+        set status [catch {::arbuno::predict::report [file join $::tests_dir cases $name.tcl] $spec} result]
         list $status [string match "*$message*" $result]
     } -result {1 1}
 }
@@ -107,7 +128,7 @@ foreach {name message} {
 test predict-missing-table "a folder without tables stops the prediction" -body {
     set empty [file join $::work predict_empty]
     file mkdir $empty
-    set status [catch {::arbuno::predict::report $case $empty} result]
+    set status [catch {::arbuno::predict::report $case $spec $empty} result]
     list $status [string match "*tt.csv: cannot be read" $result]
 } -result {1 1}
 
@@ -116,3 +137,10 @@ test predict-command "the command prints the table and returns 0, and 1 on a bad
     set status [catch {exec tclsh [file join $root bin arbuno] predict [file join $::tests_dir cases predict_kit_nokit.tcl]} message]
     list [regexp -line {^gain_db\s+dB(\s+39\.\d+){7}$} $good] $status [string match "arbuno: *nokit*" $message]
 } -result {1 1 1}
+
+test predict-spec-kit "a specification that does not list the sizes' kit is refused" -body {
+    set status [catch {::arbuno::predict::report $case [file join $::tests_dir cases spec_kits_sky130.spec]} result]
+    set other [catch {::arbuno::predict::report [file join $::tests_dir cases bpamp_sg13g2_sizes.tcl] \
+        [file join $::tests_dir cases spec_kits_sky130.spec]} message]
+    list $status $other [string match "*kits: asked for kit 'sg13g2', which is not listed" $message]
+} -result {0 1 1}

@@ -29,6 +29,10 @@ test spec-octal-looking "a leading zero reads as decimal and is dropped" -body {
     dict get [::arbuno::spec::read [spec_case spec_octal_looking]] area_um2 max
 } -result 80000
 
+test spec-smallest-bias "a bias just above zero is taken" -body {
+    dict get [::arbuno::spec::read [spec_case spec_smallest_bias]] ibias_ua
+} -result 1e-9
+
 test spec-kits-sky130 "a specification may list one kit" -body {
     dict get [::arbuno::spec::read [spec_case spec_kits_sky130] sky130] kits
 } -result sky130
@@ -53,6 +57,9 @@ foreach {case key reason} {
     spec_from_above_to noise_uvrms "from_hz 10000 is not below to_hz 10"
     spec_from_equals_to noise_uvrms "from_hz 10000 is not below to_hz 10000"
     spec_stretch_two f_low_hz.stretch "'2' is not 0 or 1"
+    spec_negative_frequency f_high_hz.min "-5000 is not above zero"
+    spec_zero_bias ibias_ua "0 is not above zero"
+    spec_from_zero noise_uvrms.from_hz "0 is not above zero"
     spec_kit_nokit kits "no such kit 'nokit'"
     spec_kit_repeated kits "sky130 given twice"
     spec_odd_pairs thd_pct "not a list of key and value pairs"

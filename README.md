@@ -28,7 +28,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 |---|---|
 | `bin/arbuno validate specs/bpamp.spec ?--kit KIT?` | reads the specification and prints every key, or stops naming the file, the key and the reason |
 | `bin/arbuno tables --kit sky130` (or `sg13g2`) | one ngspice run per corner of the locked limits, in parallel, into tables/KIT/ |
-| `bin/arbuno predict SIZES` | every closed-form figure at every corner, with each device's share of the noise |
+| `bin/arbuno predict SIZES ?--spec FILE?` | every closed-form figure at every corner, with each device's share of the noise |
 
 The design note "Sizing tool: specification, kits, gm/ID tables and closed forms" in doc/ describes the specification keys, the table grid and method, the table points checked against direct ngspice runs, the printed forms of the paper that differ from the derived ones, and the predictions for the hand-written sizes in tests/cases/.
 
@@ -51,12 +51,16 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. The 8-core run shared the machine with a study that was running two ngspice jobs. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 85dc5ee with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
-| install | 3 s | 3 s |
+| install | 4 s | 3 s |
+| tables (14 ngspice runs, rebuilt and compared) | 73 s | 37 s |
 | layouts | 1 s | 1 s |
-| tests | 18 s | 20 s |
-| signoff bpamp_sky130 | 12 s | 12 s |
-| whole run | 34 s | 36 s |
+| tests | 26 s | 35 s |
+| predictions | 2 s | 2 s |
+| signoff bpamp_sky130 | 13 s | 12 s |
+| whole run | 119 s | 91 s |
+
+The plan gives install, tables and unit tests a budget of 8 core-minutes. On 2 cores they took 103 s, which is at most 3.4 core-minutes.

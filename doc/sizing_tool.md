@@ -24,7 +24,7 @@ specs/bpamp.spec holds the amplifier's targets independently of the kit, with th
 | psrr_db, cmrr_db | min, f_hz, stretch | 80, 1000, 1 |
 | ibias_ua | | 0.1 |
 
-The file is read as key and value pairs and never evaluated. Every key at every level is checked before it is stored, so a repeated key is caught rather than overwritten. Numbers must be plain finite decimals, which refuses NaN, Inf, hexadecimal and overflowing text such as 1e999. The reader also refuses an unknown or missing key, min above max, from_hz at or above to_hz, a stretch flag other than 0 or 1, and a kit that does not exist or is not listed. It stops with the file name, the key and the reason and writes nothing. The sizes reader and the kit reader share the same pair checker (arbuno/pairs.tcl). Each refused input is a file in tests/cases/ (spec_*.spec), and tests/spec.test checks each message in full.
+The file is read as key and value pairs and never evaluated. Every key at every level is checked before it is stored, so a repeated key is caught rather than overwritten. Numbers must be plain finite decimals, which refuses NaN, Inf, hexadecimal and overflowing text such as 1e999. The reader also refuses an unknown or missing key, min above max, from_hz at or above to_hz, a stretch flag other than 0 or 1, a frequency, current, area, THD or swing at or below zero, and a kit that does not exist or is not listed. It stops with the file name, the key and the reason and writes nothing. The sizes reader and the kit reader share the same pair checker (arbuno/pairs.tcl). Each refused input is a file in tests/cases/ (spec_*.spec), and tests/spec.test checks each message in full.
 
 ## Kits
 
@@ -35,7 +35,7 @@ A kit file in kits/ names the PDK, the model library and its process sections, t
 | sky130 | nfet_01v8 and pfet_01v8, 10 um x 8; pfet_01v8_lvt, 10 um x 80 | 0.5, 1, 2, 4, 8 | 0.1, 0.2, 0.4, 0.9 | 0.1 to 1.8 in 20 mV |
 | sg13g2 | sg13_lv_nmos, 10 um x 8; sg13_lv_pmos, 10 um x 80 | 0.5, 1, 2, 4, 8 | 0.1, 0.2, 0.3, 0.6 | 0 to 1.2 in 20 mV |
 
-SKY130 instances carry the drain and source areas and perimeters of their fingers (0.29 um of diffusion beside each finger), because the models otherwise give a fixed junction leakage that dominates at low current. The SG13G2 models compute them from w, l and ng.
+A corner's supply sets no bias in a table of single devices, and the grid reaches the nominal supply in VGS. The header of each table names the corner's process, temperature and supply. SKY130 instances carry the drain and source areas and perimeters of their fingers (0.29 um of diffusion beside each finger), because the models otherwise give a fixed junction leakage that dominates at low current. The SG13G2 models compute them from w, l and ng.
 
 ## gm/ID tables
 
@@ -55,7 +55,7 @@ The SG13G2 models print two flicker generators under one name, which is why the 
 
 The pseudo-resistor table holds the zero-bias resistance of two diode-connected devices back to back (pfet_01v8 or sg13_lv_pmos, 0.42 um wide, lengths 1, 2, 4 and 10 um), from each device's gm + gds + gbd at gmin = 1e-24, the method of the design note "Pseudo-resistor leakage over temperature". At tt the SKY130 0.42/1 element reads 1.22e14 ohm, as in that study.
 
-Numbers are written with five significant digits, so the tables come out the same on every run. `make tables-check` builds them again into build/tables and fails on any difference from the committed files. `make test` runs it first. The tables stage took 38 s on 8 cores in the `make test` run of this commit (both kits, 14 ngspice runs, about 110 core-seconds in all).
+Numbers are written with five significant digits, so the tables come out the same on every run. `make tables-check` builds them again into build/tables and fails on any difference from the committed files. `make test` runs it first. In the clean-clone CI runs of commit 85dc5ee the stage took 73 s on 2 cores and 37 s on 8 cores.
 
 ### Reading a table
 
@@ -99,7 +99,7 @@ The same run puts the clip of the folded cascode at 15.1 mV on the floating node
 
 ## Predictions
 
-`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. Cascodes and the tail add next to nothing and are left out. Until `arbuno size` exists, two hand-written sizes files stand in (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl), and `make test` prints both.
+`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. The noise band and the amplitude of the full-power bandwidth come from the specification (specs/bpamp.spec unless `--spec` names another), which must list the sizes' kit. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. Cascodes and the tail add next to nothing and are left out. Until `arbuno size` exists, two hand-written sizes files stand in (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl), and `make test` prints both.
 
 Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables of this commit:
 
