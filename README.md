@@ -51,16 +51,16 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 85dc5ee with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 67d0d43 with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
-| install | 4 s | 3 s |
-| tables (14 ngspice runs, rebuilt and compared) | 73 s | 37 s |
-| layouts | 1 s | 1 s |
-| tests | 26 s | 35 s |
-| predictions | 2 s | 2 s |
-| signoff bpamp_sky130 | 13 s | 12 s |
-| whole run | 119 s | 91 s |
+| install | 3 s | 3 s |
+| tables (14 ngspice runs, rebuilt and compared) | 71 s | 34 s |
+| layouts | 1 s | 0 s |
+| tests | 27 s | 31 s |
+| predictions | 1 s | 2 s |
+| signoff bpamp_sky130 | 14 s | 11 s |
+| whole run | 117 s | 82 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes. On 2 cores they took 103 s, which is at most 3.4 core-minutes.
+The plan gives install, tables and unit tests a budget of 8 core-minutes. On 2 cores they took 101 s, which is at most 3.4 core-minutes.

@@ -55,7 +55,7 @@ The SG13G2 models print two flicker generators under one name, which is why the 
 
 The pseudo-resistor table holds the zero-bias resistance of two diode-connected devices back to back (pfet_01v8 or sg13_lv_pmos, 0.42 um wide, lengths 1, 2, 4 and 10 um), from each device's gm + gds + gbd at gmin = 1e-24, the method of the design note "Pseudo-resistor leakage over temperature". At tt the SKY130 0.42/1 element reads 1.22e14 ohm, as in that study.
 
-Numbers are written with five significant digits, so the tables come out the same on every run. `make tables-check` builds them again into build/tables and fails on any difference from the committed files. `make test` runs it first. In the clean-clone CI runs of commit 85dc5ee the stage took 73 s on 2 cores and 37 s on 8 cores.
+Numbers are written with five significant digits, so the tables come out the same on every run. `make tables-check` builds them again into build/tables and fails on any difference from the committed files. `make test` runs it first. In the clean-clone CI runs of commit 67d0d43 the stage took 71 s on 2 cores and 34 s on 8 cores.
 
 ### Reading a table
 
