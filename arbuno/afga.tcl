@@ -2,20 +2,19 @@ namespace eval ::arbuno::afga {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable pi 3.141592653589793
-    variable largest 1.7976931348623157e308
 }
+
+source [file join [file dirname [info script]] number.tcl]
 
 # INPUT CHECKS
 # Each check names the calling proc and the argument, then replaces the
 # argument by its double. The conversion matters: Tcl 8.6 reads "010" as
 # octal 8 and divides integers as integers.
 proc ::arbuno::afga::require {kind args} {
-    variable largest
     set caller arbuno::afga::[namespace tail [lindex [info level -1] 0]]
     foreach name $args {
         upvar 1 $name value
-        if {![regexp {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
-            || [scan $value %g number] != 1 || abs($number) > $largest} {
+        if {![::arbuno::number::finite $value] || [scan $value %g number] != 1} {
             error "$caller: $name: '$value' is not a finite number" {} \
                 [list ARBUNO AFGA $caller $name]
         }

@@ -176,7 +176,7 @@ proc ::arbuno::tables::values {text} {
             set value [string trim $value]
             if {[string tolower $value] in {nan -nan inf -inf}} {
                 set value na
-            } elseif {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+            } elseif {![::arbuno::number::finite $value]} {
                 error "ngspice printed '$line'"
             }
             if {$current eq "pseudo"} {
@@ -408,8 +408,10 @@ proc ::arbuno::tables::build {kit out work jobs} {
     }
 }
 
+# ngspice writes to its log files, so the pipe only ever reaches its end
 proc ::arbuno::tables::finished {pipe} {
-    if {[eof $pipe] || [gets $pipe line] < 0 && [eof $pipe]} {
+    read $pipe
+    if {[eof $pipe]} {
         fileevent $pipe readable {}
         set ::arbuno::tables::done $pipe
     }
