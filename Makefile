@@ -6,9 +6,13 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LAYOUT_SOURCES := layout/sky130/build.tcl layout/sky130/draw.tcl arbuno/sizes.tcl arbuno/number.tcl
 KITS := sky130 sg13g2
 PREDICT_CASES := tests/cases/bpamp_sky130_sizes.tcl tests/cases/bpamp_sg13g2_sizes.tcl
+SPEC := specs/bpamp.spec
+DESIGN := designs/bpamp_sky130
+DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray.spice \
+	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp
 
 .DELETE_ON_ERROR:
-.PHONY: all gds schematics tables tables-check predict signoff pending test clean
+.PHONY: all gds design design-check schematics tables tables-check predict signoff pending test clean
 
 all: gds signoff
 
@@ -19,8 +23,24 @@ build/gds/%.gds: layout/sky130/%.tcl $(LAYOUT_SOURCES) $(SIZES)
 	CELL=$* SIZES=$(SIZES) GDS=$@ $(MAGIC) layout/sky130/build.tcl </dev/null >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
 	@grep -h "^bpamp_" build/gds/$*.log || true
 
+# Sizes, netlist, benches and the cells' schematics, written again from the
+# specification
+design:
+	bin/arbuno size $(SPEC) --kit sky130
+	tclsh $(DESIGN)/write_cells.tcl
+
+# Writes the design afresh into build/ and fails where it differs from the
+# committed one
+design-check:
+	@rm -rf build/$(DESIGN)
+	@bin/arbuno size $(SPEC) --kit sky130 --out build/$(DESIGN) >/dev/null
+	@tclsh $(DESIGN)/write_cells.tcl build/$(DESIGN)
+	@for file in $(DESIGN_FILES); do \
+	  cmp -s $(DESIGN)/$$file build/$(DESIGN)/$$file || { echo "$(DESIGN)/$$file differs from a fresh arbuno size"; exit 1; }; \
+	done; echo "$(DESIGN): every written file equals a fresh arbuno size"
+
 schematics:
-	tclsh designs/bpamp_sky130/write_cells.tcl
+	tclsh $(DESIGN)/write_cells.tcl
 
 # Writes the committed tables again, one ngspice run per kit and corner
 tables:
@@ -50,6 +70,7 @@ pending:
 test:
 	@status=0; \
 	for stage in "tables:$(MAKE) --no-print-directory tables-check" \
+	             "design:$(MAKE) --no-print-directory design-check" \
 	             "layouts:$(MAKE) --no-print-directory gds" \
 	             "tests:tclsh tests/all.tcl" \
 	             "predictions:$(MAKE) --no-print-directory predict" \

@@ -63,9 +63,37 @@ proc ::arbuno::predict::section_current {sizes name} {
     expr {[dict get $sizes $name current_ua] * 1e-6}
 }
 
+# Degeneration resistor of length l at one corner, from the kit's equation
+proc ::arbuno::predict::resistance {kit corner l} {
+    set resistor [dict get $kit resistor]
+    set sheet [dict get $resistor sheet]
+    if {[dict exists $corner res]} {
+        set sheet [dict get $resistor sheet_[dict get $corner res]]
+    }
+    set warm [expr {1 + [dict get $resistor tc1] * ([dict get $corner temp] - [dict get $resistor tnom])}]
+    expr {$sheet * ($l + [dict get $resistor length_extra]) / [dict get $resistor width_effective] * $warm
+        + [dict get $resistor head]}
+}
+
+# Unit capacitor at one corner. Where the kit gives no cap corners, or the
+# corner names none, the unit is the nominal one.
+proc ::arbuno::predict::unit_capacitance {kit corner} {
+    set unit [dict get $kit capacitor]
+    set farad [expr {[dict get $unit unit_ff] * 1e-15}]
+    if {[dict exists $unit area_ff] && [dict exists $corner cap]} {
+        set which [dict get $corner cap]
+        set nominal [expr {[dict get $unit area_ff nominal] * ([dict get $unit unit_w] + [dict get $unit edge nominal])
+            * ([dict get $unit unit_l] + [dict get $unit edge nominal])}]
+        set shifted [expr {[dict get $unit area_ff $which] * ([dict get $unit unit_w] + [dict get $unit edge $which])
+            * ([dict get $unit unit_l] + [dict get $unit edge $which])}]
+        set farad [expr {$farad * $shifted / $nominal}]
+    }
+    return $farad
+}
+
 # FIGURES OF ONE CORNER
 proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
-    namespace upvar ::arbuno::afga charge q
+    namespace upvar ::arbuno::afga charge q boltzmann boltzmann
     set kit_name [dict get $kit name]
     set corner_name [dict get $corner name]
     set table [::arbuno::tables::corner $kit_name $corner_name $folder]
@@ -100,7 +128,7 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
             fail "caparray.$key is [dict get $sizes caparray $key], but the kit's unit capacitor is [dict get $unit $key] um"
         }
     }
-    set c_unit [expr {[dict get $unit unit_ff] * 1e-15}]
+    set c_unit [unit_capacitance $kit $corner]
     set c1 [expr {[dict get $sizes caparray c1] * $c_unit}]
     set c2 [expr {[dict get $sizes caparray c2] * $c_unit}]
     set cw [expr {[dict get $sizes caparray cw] * $c_unit}]
@@ -144,10 +172,26 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     set contributions {}
     set white_in 0.0
     set flicker_in 0.0
+    # A source resistor R divides the sink's own noise current by
+    # (1 + gm R) squared and adds its own 4kT/R times (gm R / (1 + gm R))^2.
+    set sources {}
     foreach name {pair sink mirror} {
         set device [dict get $devices $name]
-        set white [expr {2 * [dict get $device s_thermal] * $to_input}]
-        set flicker [expr {2 * [dict get $device s_flicker] * $to_input}]
+        dict set sources $name [list [dict get $device s_thermal] [dict get $device s_flicker]]
+    }
+    if {[dict exists $sizes degeneration]} {
+        set r_source [resistance $kit $corner [dict get $sizes degeneration l]]
+        set gm_r [expr {[dict get $devices sink gm] * $r_source}]
+        set divide [expr {(1 + $gm_r) ** 2}]
+        lassign [dict get $sources sink] thermal flicker
+        dict set sources sink [list [expr {$thermal / $divide}] [expr {$flicker / $divide}]]
+        set s_resistor [expr {4 * $boltzmann * $kelvin / $r_source}]
+        dict set sources degeneration [list [expr {$s_resistor * $gm_r ** 2 / $divide}] 0.0]
+    }
+    dict for {name source} $sources {
+        lassign $source thermal flicker
+        set white [expr {2 * $thermal * $to_input}]
+        set flicker [expr {2 * $flicker * $to_input}]
         set band [expr {$white * ($f_to - $f_from) + $flicker * log(double($f_to) / $f_from)}]
         dict set contributions $name $band
         set white_in [expr {$white_in + $white}]
@@ -155,6 +199,9 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     }
     set r_pr [::arbuno::tables::pseudo_resistance $kit_name $corner_name \
         [dict get $sizes pseudo flavour] [dict get $sizes pseudo w] [dict get $sizes pseudo l] $folder]
+    if {[dict exists $sizes pseudo elements]} {
+        set r_pr [expr {$r_pr * [dict get $sizes pseudo elements]}]
+    }
     set f_low [::arbuno::afga::f_low $r_pr $c2]
     set pseudo_out [::arbuno::afga::pseudo_noise_band $kelvin $c2 $f_from $f_to $f_low]
     dict set contributions pseudo [expr {$pseudo_out / $gain ** 2}]
@@ -233,7 +280,8 @@ proc ::arbuno::predict::report {path spec_path {folder ""}} {
     }
     lappend lines ""
     lappend lines "input-referred noise in the band, uVrms, two devices of each kind"
-    foreach device {pair sink mirror pseudo} {
+    foreach device {pair sink degeneration mirror pseudo} {
+        if {![dict exists $results [lindex $names 0] contributions $device]} continue
         set line [format "%-23s" $device]
         foreach corner $names {
             append line [format %11.3f [expr {sqrt([dict get $results $corner contributions $device]) * 1e6}]]
@@ -241,7 +289,7 @@ proc ::arbuno::predict::report {path spec_path {folder ""}} {
         lappend lines $line
     }
     lappend lines ""
-    lappend lines "Capacitances are the kit's nominal unit in every corner. Cout is wiring only."
+    lappend lines "The unit capacitor follows each corner's cap setting where the kit gives one. Cout is wiring only."
     return [list [join $lines \n] $results]
 }
 

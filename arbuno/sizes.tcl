@@ -33,14 +33,17 @@ set ::arbuno::sizes::schema {
     mirror {flavour word w number l number finger_w number fingers number current_ua number vds number}
     mirror_cascode {flavour word w number l number finger_w number fingers number current_ua number vds number}
     input {current_ua number vds number}
-    pseudo {flavour word w number l number}
+    pseudo {flavour word w number l number elements number}
+    degeneration {l number}
+    cascode_bias {resistors number}
+    mirror_bias {resistors number}
     load {cl number}
     wiring {fg_ff number out_ff number}
 }
 
 # The cells need only the first sections. The amplifier's bias, devices,
 # load and wiring are asked for by the commands that use them.
-set ::arbuno::sizes::optional {bias tail sink cascode mirror mirror_cascode input pseudo load wiring}
+set ::arbuno::sizes::optional {bias tail sink cascode mirror mirror_cascode input pseudo degeneration cascode_bias mirror_bias load wiring}
 
 proc ::arbuno::sizes::fail {path key reason} {
     error "$path: $key: $reason" {} [list ARBUNO SIZES $key]

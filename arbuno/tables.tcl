@@ -513,12 +513,22 @@ proc ::arbuno::tables::load {path} {
 }
 
 # The table of a kit and corner, read once
-proc ::arbuno::tables::corner {kit_name corner {folder ""}} {
+# Folder of a kit's tables, where a command has named its own
+proc ::arbuno::tables::folder {kit_name folder} {
     variable root
-    variable cache
-    if {$folder eq ""} {
-        set folder [file join $root tables $kit_name]
+    variable folders
+    if {$folder ne ""} {
+        return $folder
     }
+    if {[info exists folders($kit_name)]} {
+        return $folders($kit_name)
+    }
+    return [file join $root tables $kit_name]
+}
+
+proc ::arbuno::tables::corner {kit_name corner {folder ""}} {
+    variable cache
+    set folder [folder $kit_name $folder]
     set path [file join $folder $corner.csv]
     if {![info exists cache($path)]} {
         set cache($path) [load $path]
@@ -633,11 +643,8 @@ proc ::arbuno::tables::slice_lookup {rows device l vds by value} {
 
 # Zero-bias resistance of the pseudo-resistor, from CORNER_pseudo.csv
 proc ::arbuno::tables::pseudo_resistance {kit_name corner device w l {folder ""}} {
-    variable root
     variable pseudo_columns
-    if {$folder eq ""} {
-        set folder [file join $root tables $kit_name]
-    }
+    set folder [folder $kit_name $folder]
     set path [file join $folder ${corner}_pseudo.csv]
     if {[catch {open $path r} channel]} {
         error "$path: cannot be read"

@@ -61,9 +61,41 @@ pseudo {
     lengths {1 2 4 10}
 }
 
+# UNIT CAPACITOR
+# C = area_ff (w + edge) (l + edge) in fF, from the kit's model, with the
+# values of its cap corners.
 capacitor {
     model sky130_fd_pr__cap_mim_m3_1
     unit_w 8
     unit_l 8
     unit_ff 132.8
+    area_ff {nominal 2.0 high 2.23 low 1.78}
+    edge {nominal 0.15 high 0.245 low 0.055}
+    pitch_x 11.0
+    pitch_y 9.54
+}
+
+# DEGENERATION RESISTOR
+# R = sheet (l + length_extra) / width_effective + head, the kit model's
+# own equation at its nominal temperature. The res corners move the sheet.
+# The xhigh_po model is avoided because its voltage coefficient has a
+# second, non-physical root that ngspice's gmin stepping can land in.
+resistor {
+    model sky130_fd_pr__res_high_po_0p35
+    w 0.35
+    sheet 325
+    sheet_high 370
+    sheet_low 277
+    length_extra 0.247
+    width_effective 0.3262
+    head 718
+    tc1 0.514e-3
+    tnom 30
+    pitch 1.2
+}
+
+# BIAS DEVICES
+# The reference units mirror ibias into the bias branches.
+bias {
+    reference {device nfet_01v8 w 2 l 8}
 }

@@ -12,6 +12,7 @@ proc read_text {path} {
 set fresh [file join $::work schematics]
 file delete -force $fresh
 file mkdir $fresh
+file copy [file join $root designs bpamp_sky130 sizes.tcl] $fresh
 exec tclsh [file join $root designs bpamp_sky130 write_cells.tcl] $fresh
 
 foreach cell {bpamp_pair bpamp_caparray} {
@@ -21,13 +22,18 @@ foreach cell {bpamp_pair bpamp_caparray} {
     } -result 1
 }
 
+source [file join $root arbuno sizes.tcl]
+set sizes [::arbuno::sizes::read [file join $fresh sizes.tcl]]
+
 test schematics-counts "the array holds C1, C2 and Cw as the sizes give them, one instance a unit" -body {
     set text [read_text [file join $fresh bpamp_caparray.spice]]
-    list [regexp -all -line {^XC1_\d+ fg c1 } $text] [regexp -all -line {^XC2_\d+ fg c2 } $text] \
-        [regexp -all -line {^XCW_\d+ fg cw } $text] [regexp -all -line { m=} $text]
-} -result {100 1 1 0}
+    list [expr {[regexp -all -line {^XC1_\d+ fg c1 } $text] == [dict get $sizes caparray c1]}] \
+        [regexp -all -line {^XC2_\d+ fg c2 } $text] [regexp -all -line {^XCW_\d+ fg cw } $text] \
+        [regexp -all -line { m=} $text]
+} -result {1 1 1 0}
 
 test schematics-pair-total "each side of the pair is the whole W in its finger count" -body {
-    regexp -all -line {^XM[12] d[12] g[12] s s sky130_fd_pr__pfet_01v8_lvt w=800 l=2 nf=80$} \
-        [read_text [file join $fresh bpamp_pair.spice]]
+    set pair [dict get $sizes pair]
+    set line "sky130_fd_pr__[dict get $pair flavour] w=[dict get $pair w] l=[dict get $pair l] nf=[dict get $pair fingers]"
+    regexp -all -line "^XM\[12\] d\[12\] g\[12\] s s $line\$" [read_text [file join $fresh bpamp_pair.spice]]
 } -result 2

@@ -3,11 +3,11 @@ namespace import ::tcltest::*
 
 source [file join $root arbuno sizes.tcl]
 
-test sizes-reads-design "the design's sizes file reads as nested key and value pairs" -body {
+test sizes-reads-design "the design's sizes file reads as nested key and value pairs, every section given" -body {
     set sizes [::arbuno::sizes::read [file join $root designs bpamp_sky130 sizes.tcl]]
-    list [dict get $sizes kit] [dict get $sizes pair flavour] [dict get $sizes pair w] \
-        [dict get $sizes caparray c1]
-} -result {sky130 pfet_01v8_lvt 800 100}
+    list [dict get $sizes kit] [lsort [dict keys $sizes]] \
+        [string is double -strict [dict get $sizes pair w]] [string is integer -strict [dict get $sizes caparray c1]]
+} -result {sky130 {bias caparray cascode cascode_bias degeneration input kit load mirror mirror_bias mirror_cascode pair pseudo sink tail wiring} 1 1}
 
 foreach {case message} {
     sizes_unknown_key "caparray.cl: unknown key"

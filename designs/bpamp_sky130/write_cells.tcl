@@ -6,9 +6,9 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
 source [file join $root arbuno sizes.tcl]
 
-# output folder, by default this one
+# the folder whose sizes.tcl is read and written beside, by default this one
 set folder [expr {$argc > 0 ? [lindex $argv 0] : $here}]
-set path [file join $here sizes.tcl]
+set path [file join $folder sizes.tcl]
 
 proc header {cell} {
     return "* $cell, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl; edit those, not this file\n"

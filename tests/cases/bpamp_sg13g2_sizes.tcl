@@ -85,6 +85,7 @@ pseudo {
     flavour sg13_lv_pmos
     w 0.42
     l 4
+    elements 1
 }
 
 load {

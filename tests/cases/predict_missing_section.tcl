@@ -73,6 +73,7 @@ pseudo {
     flavour pfet_01v8
     w 0.42
     l 4
+    elements 1
 }
 
 load {

@@ -1,0 +1,213 @@
+namespace eval ::arbuno::size {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # sections of the sizes file, in the order written
+    variable sections {kit pair caparray bias input tail sink degeneration cascode_bias mirror_bias
+        cascode mirror mirror_cascode pseudo load wiring}
+}
+
+# SIZES FILE
+proc ::arbuno::size::number {value} {
+    if {[string is integer -strict $value]} {
+        return $value
+    }
+    set text [format %.6g $value]
+    if {[string match *e* $text]} {
+        set text [format %.9f $value]
+    }
+    return $text
+}
+
+proc ::arbuno::size::sizes_text {sizes header} {
+    variable sections
+    set lines [lmap line [split [string trimright $header \n] \n] { string cat "# " $line }]
+    foreach section $sections {
+        set value [dict get $sizes $section]
+        lappend lines ""
+        if {$section eq "kit"} {
+            lappend lines "kit $value"
+            continue
+        }
+        lappend lines "$section \{"
+        dict for {key item} $value {
+            lappend lines "    $key [expr {[string is double -strict $item] ? [number $item] : $item}]"
+        }
+        lappend lines "\}"
+    }
+    return "[join $lines \n]\n"
+}
+
+# REPORT
+proc ::arbuno::size::report {spec kit candidate spec_shown} {
+    set lines {}
+    set sizes [dict get $candidate sizes]
+    set currents [dict get $candidate currents]
+    lappend lines "arbuno size $spec_shown --kit [dict get $kit name]"
+    lappend lines ""
+    lappend lines "Currents, in units of ibias ([dict get $currents unit] uA):\
+        tail [dict get $currents units tail], each sink [dict get $currents units sink],\
+        each output branch [dict get $currents units branch], bias 5 (ibias and four branches from vdd),\
+        [format %.2f [dict get $currents total]] uA in all."
+    lappend lines ""
+    lappend lines "Window for vref over every corner, with the first-cut pair (80 fingers, l = 2 um):"
+    dict for {flavour window} [dict get $candidate flavours] {
+        lappend lines [format "  %-14s %.3f V (%s) to %.3f V (%s)" $flavour \
+            [dict get $window low] [dict get $window low_at] [dict get $window high] [dict get $window high_at]]
+    }
+    lappend lines "The pair is [dict get $candidate flavour], whose window is the wider."
+    set window [dict get $candidate window]
+    lappend lines [format "With the chosen sizes the window is %.3f V (%s) to %.3f V (%s), and vref is %.2f V." \
+        [dict get $window low] [dict get $window low_at] [dict get $window high] [dict get $window high_at] \
+        [dict get $sizes bias vref]]
+    lappend lines ""
+    lappend lines "Headroom at each corner, V:"
+    lappend lines [format "  %-8s %8s %8s %8s %8s %8s %8s" corner pair_vsg drop fold sink_vds mirror_vds vref_low]
+    dict for {corner room} [dict get $window corners] {
+        lappend lines [format "  %-8s %8.3f %8.3f %8.3f %8.3f %8.3f %8.3f" $corner [dict get $room pair_vsg] \
+            [dict get $room drop] [dict get $room fold] [dict get $room sink_vds] [dict get $room mirror_vds] \
+            [dict get $room lows output]]
+    }
+    lappend lines ""
+    lappend lines "Search: [dict get $candidate searched] candidates met every row with the margins,\
+        [dict get $candidate outside] fell outside the tables. The one with the least noise at its worst corner was kept."
+    set area [dict get $candidate area]
+    lappend lines ""
+    lappend lines [format "Area estimate: %.0f um2 (two arrays of %d x %d units in a dummy ring %.0f, CL %.0f,\
+transistors %.0f, resistors %.0f, times %.1f for wiring)." [dict get $area total] \
+        [dict get $area array_side] [dict get $area array_rows] [dict get $area arrays] [dict get $area load] \
+        [dict get $area transistors] [dict get $area resistors] $::arbuno::ota::routing]
+    return [join $lines \n]
+}
+
+# The planted fault pair_quartered: the pair's W and L both divided by four
+proc ::arbuno::size::quartered {sizes kit} {
+    set pair [dict get $sizes pair]
+    set faulted $sizes
+    dict set faulted pair w [expr {[dict get $pair w] / 4.0}]
+    dict set faulted pair l [expr {[dict get $pair l] / 4.0}]
+    dict set faulted pair fingers [expr {[dict get $pair fingers] / 4.0}]
+    set line [format "%-16s" "noise, uVrms"]
+    set names {}
+    foreach corner [dict get $kit corners] {
+        lappend names [format %9s [dict get $corner name]]
+        if {[catch {::arbuno::predict::corner_figures $faulted $kit $corner} figures]} {
+            append line [format %9s "outside"]
+        } else {
+            append line [format %9.2f [expr {[dict get $figures vin_band_uv] * 1e6}]]
+        }
+    }
+    set text "Predicted input-referred noise of the fault pair_quartered\
+        (pair [format %g [dict get $faulted pair w]] um by [format %g [dict get $faulted pair l]] um):\n"
+    append text "[format %-16s corner][join $names ""]\n$line"
+}
+
+# ngspice's name of the model instance inside a kit device of the amplifier
+proc ::arbuno::size::internal {kit path model} {
+    set prefix [dict get $kit internal]
+    return "$prefix.$path.$prefix$model"
+}
+
+# COMMAND
+proc ::arbuno::size::command {arguments} {
+    variable root
+    set usage "usage: arbuno size SPEC --kit KIT ?--out FOLDER? ?--tables FOLDER?"
+    set spec_path [lindex $arguments 0]
+    set options [lrange $arguments 1 end]
+    if {[llength $arguments] % 2 != 1 || [string match -* $spec_path]} {
+        puts stderr $usage
+        return 2
+    }
+    set kit_name ""
+    set out ""
+    set tables ""
+    foreach {option value} $options {
+        switch -- $option {
+            --kit { set kit_name $value }
+            --out { set out $value }
+            --tables { set tables $value }
+            default {
+                puts stderr $usage
+                return 2
+            }
+        }
+    }
+    if {$kit_name eq ""} {
+        puts stderr $usage
+        return 2
+    }
+    if {$out eq ""} {
+        set out [file join $root designs bpamp_$kit_name]
+    }
+    if {[catch {run $spec_path $kit_name $out $tables} message]} {
+        puts stderr "arbuno: $message"
+        return 1
+    }
+    puts $message
+    return 0
+}
+
+proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
+    variable root
+    set kit [::arbuno::kit::load $kit_name]
+    set spec [::arbuno::spec::read $spec_path $kit_name]
+    if {$tables ne ""} {
+        set ::arbuno::tables::folders($kit_name) $tables
+    }
+    foreach corner [dict get $kit corners] {
+        foreach suffix {"" _pseudo} {
+            set path [file join [::arbuno::tables::folder $kit_name ""] [dict get $corner name]$suffix.csv]
+            if {![file isfile $path]} {
+                error "$path: no table for corner [dict get $corner name]; run arbuno tables --kit $kit_name"
+            }
+        }
+    }
+    foreach key {resistor bias} {
+        if {![dict exists $kit $key]} {
+            error "kit $kit_name: $key: missing, so the amplifier cannot be sized on it yet"
+        }
+    }
+    set candidate [::arbuno::ota::size $spec $kit]
+    set shown [expr {[string first $root/ [file normalize $spec_path]] == 0 ?
+        [string range [file normalize $spec_path] [string length $root/] end] : $spec_path}]
+    set header "written by arbuno size $shown --kit $kit_name (arbuno/size.tcl); do not edit"
+    set sizes [dict get $candidate sizes]
+    set scratch [file join $root build size $kit_name]
+    file delete -force $scratch
+    file mkdir $scratch
+    set sizes_file [sizes_text $sizes "Sizes of the bandpass amplifier on $kit_name, in um,\n$header"]
+    set channel [open [file join $scratch sizes.tcl] w]
+    puts -nonewline $channel $sizes_file
+    close $channel
+    set predicted [lindex [::arbuno::predict::report [file join $scratch sizes.tcl] $spec_path] 0]
+    set predicted [string map [list [file join $scratch sizes.tcl] sizes.tcl] $predicted]
+    set texts [dict create \
+        sizes.tcl $sizes_file \
+        bpamp.spice [::arbuno::netlist::text $sizes $kit "bpamp, the bandpass amplifier on $kit_name\n$header"] \
+        sizing.txt "$header\n\n[report $spec $kit $candidate $shown]\n\n[quartered $sizes $kit]\n\n$predicted\n"]
+
+    set cascode_model [dict get [::arbuno::kit::device $kit [dict get $sizes cascode flavour]] model]
+    set settings [dict create vdd [dict get $kit vdd] vref [dict get $sizes bias vref] \
+        ibias_ua [dict get $sizes bias ibias_ua] cell bpamp netlist bpamp.spice \
+        noise_from_hz [dict get $spec noise_uvrms from_hz] noise_to_hz [dict get $spec noise_uvrms to_hz] \
+        thd_vout_pp [dict get $spec thd_pct vout_pp] thd_f_hz [dict get $spec thd_pct f_hz] \
+        psrr_f_hz [dict get $spec psrr_db f_hz] cmrr_f_hz [dict get $spec cmrr_db f_hz] \
+        probes [list branch_p_ua "@[internal $kit xdut.xcasp $cascode_model]\[[dict get $kit op id]\]" \
+            branch_n_ua "@[internal $kit xdut.xcasn $cascode_model]\[[dict get $kit op id]\]"]]
+    set benches [lmap path [::arbuno::bench::write $scratch $settings] { file tail $path }]
+
+    # all in a scratch folder first, then each file moved in, so a failure
+    # leaves nothing half-written in designs/
+    foreach name $benches {
+        dict set texts $name ""
+    }
+    dict for {name text} $texts {
+        if {$name in $benches} continue
+        set channel [open [file join $scratch $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    file mkdir $out
+    dict for {name text} $texts {
+        file rename -force [file join $scratch $name] [file join $out $name]
+    }
+    return [dict get $texts sizing.txt]
+}

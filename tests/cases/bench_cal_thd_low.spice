@@ -1,0 +1,5 @@
+* thd stand-in: vout = vref + 100 x + 400 x^2, 0.5 % at 2.5 mV input
+.subckt bpamp vinp vinn vout vref ibias vdd vss
+bout vout vss v = v(vref, vss) + 100 * v(vinp, vinn) + 400 * v(vinp, vinn) * v(vinp, vinn)
+ribias ibias vss 1meg
+.ends
