@@ -89,6 +89,30 @@ proc ::arbuno::ota::headroom {sizes kit corner} {
         sink_vds [expr {$fold - $drop}] sink_vdsat [dict get $sink vdsat] mirror_vds $top mirror_vdsat [dict get $mirror vdsat]
 }
 
+# Each device's VDS at the typical corner, from the headroom with vref set,
+# kept inside the tables' VDS grid. The small-signal figures are read there.
+proc ::arbuno::ota::operating_vds {sizes kit} {
+    set corner [lindex [dict get $kit corners] 0]
+    set room [headroom $sizes $kit $corner]
+    set grid [dict get $kit vds]
+    set least [::tcl::mathfunc::min {*}$grid]
+    set most [::tcl::mathfunc::max {*}$grid]
+    set vref [dict get $sizes bias vref]
+    set vdd [dict get $corner vdd]
+    set fold [dict get $room fold]
+    set values [dict create \
+        input [expr {$vref + [dict get $room pair_vsg] - $fold}] \
+        tail [expr {$vdd - $vref - [dict get $room pair_vsg]}] \
+        sink [dict get $room sink_vds] \
+        cascode [expr {$vref - $fold}] \
+        mirror [dict get $room mirror_vds] \
+        mirror_cascode [expr {$vdd - [dict get $room top] - $vref}]]
+    dict for {name value} $values {
+        dict set sizes $name vds [expr {round(min($most, max($least, $value)) * 1000) / 1000.0}]
+    }
+    return $sizes
+}
+
 # Units of the degeneration resistor under each cascode gate, the fewest
 # that leave the sinks and the top mirror their vdsat plus the margin at
 # every corner.
@@ -178,6 +202,8 @@ proc ::arbuno::ota::candidate {spec kit base} {
     set window [window $sizes $kit]
     set vref [expr {round(([dict get $window low] + [dict get $window high]) / 2 * 100) / 100.0}]
     dict set sizes bias vref $vref
+    set sizes [operating_vds $sizes $kit]
+    set window [window $sizes $kit]
 
     # step 1: C2 one unit, C1 from the gain centre and the loop gain
     set gain_target [expr {10 ** (([dict get $spec gain_db min] + [dict get $spec gain_db max]) / 40.0)}]
@@ -192,6 +218,21 @@ proc ::arbuno::ota::candidate {spec kit base} {
         }
         set ratio [expr {[dict get $sizes caparray c1] / double($worst)}]
         dict set sizes caparray c1 [expr {int(round($gain_target * $ratio))}]
+    }
+
+    # step 7: Cw one unit, more only where the clip-limited output range
+    # falls short of the swing at some corner
+    dict set sizes caparray cw 1
+    while {[dict get $sizes caparray cw] < 8} {
+        set short 0
+        foreach corner $corners {
+            set figures [::arbuno::predict::corner_figures $sizes $kit $corner]
+            if {[dict get $figures v_lo_clip_v] < [dict get $sizes bias swing] - 1e-9} {
+                set short 1
+            }
+        }
+        if {!$short} break
+        dict incr sizes caparray cw
     }
 
     # step 4: CL, the most units that keep the upper corner with margin
@@ -327,6 +368,25 @@ proc ::arbuno::ota::with_pair {sizes kit l fingers} {
     return $sizes
 }
 
+# The flavour whose window is the widest, and that width
+proc ::arbuno::ota::widest {flavours} {
+    set chosen ""
+    set best -1e9
+    dict for {flavour window} $flavours {
+        set width [expr {[dict get $window high] - [dict get $window low]}]
+        if {$width > $best} {
+            set best $width
+            set chosen $flavour
+        }
+    }
+    list $chosen $best
+}
+
+proc ::arbuno::ota::enough {width} {
+    variable window_least
+    expr {$width >= $window_least}
+}
+
 # THE SEARCH
 proc ::arbuno::ota::size {spec kit} {
     variable window_least
@@ -348,13 +408,8 @@ proc ::arbuno::ota::size {spec kit} {
         set window [window $sizes $kit]
         dict set flavours $flavour $window
     }
-    set chosen ""
-    set best -1e9
-    dict for {flavour window} $flavours {
-        set width [expr {[dict get $window high] - [dict get $window low]}]
-        if {$width > $best} { set best $width; set chosen $flavour }
-    }
-    if {$best < $window_least} {
+    lassign [widest $flavours] chosen best
+    if {![enough $best]} {
         set lines {}
         dict for {flavour window} $flavours {
             lappend lines [format "%s: vref from %.3f V (%s) to %.3f V (%s)" $flavour \
@@ -388,7 +443,7 @@ proc ::arbuno::ota::size {spec kit} {
                         incr outside
                         continue
                     }
-                    if {[dict get $window high] - [dict get $window low] < $window_least} continue
+                    if {![enough [expr {[dict get $window high] - [dict get $window low]}]]} continue
                     if {[catch {candidate $spec $kit $sizes} candidate]} {
                         incr outside
                         continue

@@ -144,7 +144,13 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     set kappa [::arbuno::afga::kappa [dict get $pair gm_id] $ut]
     set cascode [dict get $devices cascode]
     set mirror_cascode [dict get $devices mirror_cascode]
-    set below [expr {1.0 / ([dict get $devices sink gds] + [dict get $pair gds])}]
+    # a source resistor divides the sink's output conductance by 1 + gm R
+    set sink_gds [dict get $devices sink gds]
+    if {[dict exists $sizes degeneration]} {
+        set r_source [resistance $kit $corner [dict get $sizes degeneration l]]
+        set sink_gds [expr {$sink_gds / (1 + ([dict get $devices sink gm] + $sink_gds) * $r_source)}]
+    }
+    set below [expr {1.0 / ($sink_gds + [dict get $pair gds])}]
     set r_down [expr {[dict get $cascode gm] / [dict get $cascode gds] * $below}]
     set r_up [expr {[dict get $mirror_cascode gm] / [dict get $mirror_cascode gds] / [dict get $devices mirror gds]}]
     set r_out [expr {$r_down * $r_up / ($r_down + $r_up)}]

@@ -31,11 +31,13 @@ First review
        low gm/ID, with long stacks or poly-resistor degeneration. Add the
        pseudo-resistors' 2 kT/C2 with its share of the band, and keep f_l
        near 1 Hz.
-     - Partly. ``arbuno predict`` prints each device's share of the band
-       noise at every corner from the table densities, the pseudo-resistors
-       included. For the hand-written sizes in tests/cases/ the sinks carry
-       7.0 of 7.8 uVrms at tt. The sizer's budget and the signoff noise row
-       come with the amplifier (bpamp_sky130:spec:noise).
+     - Yes on the schematic. ``arbuno size`` budgets every device from its
+       table densities at every corner, degenerates the sinks with 80 kOhm
+       of res_high_po, and prints each device's share, the pseudo-resistors'
+       included, in designs/bpamp_sky130/sizing.txt. The signoff noise row
+       is met on the schematic at every corner, worst 5.02 uV at ff_hot
+       (signoff run of e7975cf). The row stays open until the layout
+       (bpamp_sky130:spec:noise).
    * - R2
      - Headroom at ss, 1.62 V and -40 C, and at 85 C. The pair needs 1.01 V
        and the sink stack 0.25 V, which leaves vref between 0.50 and 0.53 V.
@@ -48,9 +50,15 @@ First review
        the worst error and the mismatch spread. Table pfet_01v8_lvt too and
        choose the pair's flavour by worst-corner margin. Predict a tail out
        of saturation, and stop when no vref remains.
-     - Partly. The sizes and the pair's layout script take either flavour,
-       and the drawn pair is pfet_01v8_lvt. The op bench with its branch
-       currents and the unit test of an empty window come with the sizer.
+     - Yes on the schematic. ``arbuno size`` reads each stacked device's
+       vdsat from the tables at every corner, sets the cascode gates from
+       chains of degeneration units so the sinks and the top mirror keep
+       vdsat plus 50 mV, biases the sinks from a replica, gives each branch
+       15% of its sink, prints the window of both flavours and picks
+       pfet_01v8_lvt (0.574 to 0.981 V, against none for pfet_01v8). The op
+       bench prints both branch currents, 0.278 to 0.322 uA over the
+       corners. tests/size.test stops a specification with 0.75 V of swing,
+       for which neither flavour has a window, and names both.
    * - R3
      - A bias DAC that moves only the tail. Any code more than 14% above the
        default drives the output branch current negative.
@@ -77,8 +85,11 @@ First review
      - The noise row is ngspice's input-referred density integrated over the
        band. The tool predicts the faulted figure at every corner, and a
        miss stays listed.
-     - Not yet. The unit test of the faulted prediction comes with the sizer,
-       and the fault item with the amplifier (arbuno:faults:pair_quartered).
+     - Partly. ``arbuno size`` prints the faulted figure at every corner
+       (4.64 to 5.48 uV, and outside the tables at ff_hot), and
+       tests/size.test compares it at tt with the noise bench on the faulted
+       netlist (5.03 predicted, 6.00 uV simulated). The fault item is not
+       planted yet (arbuno:faults:pair_quartered).
    * - R6
      - The noise comparison of use case 2. Eq. 12 integrates to infinity,
        while the band to 10 kHz holds 53% to 63% of it, and the kit's
@@ -103,7 +114,8 @@ First review
      - Partly. tests/afga.test checks the clip point at this case (15.1 mV,
        V_Li 19.5 mV, DR 51.6 dB at 0.25 V of swing), and ``arbuno predict``
        prints eqs. 10 and 13 beside the clip-limited figures. The THD bench
-       at 0.5 Vpp comes with the amplifier (bpamp_sky130:spec:thd).
+       at 0.5 Vpp meets the row on the schematic at every corner, worst
+       0.14% at ff_hot (signoff run of e7975cf).
    * - R8
      - The Miller buffer at ss, 1.62 V and -40 C follows 0.25 to 0.75 V. A
        pfet_01v8 input tops out at 0.5 to 0.6 V, and an nfet_01v8 input
@@ -134,9 +146,11 @@ First review
      - Budget each stage in core-minutes for 2 cores, one table run per kit
        and corner, the fewest THD periods, and the core count recorded with
        each time.
-     - Partly. One table run per kit and corner (14 runs), and the README's
-       CI table gives each stage's time with its core count, from a measured
-       run. The benches and faults are not built yet.
+     - Partly. One table run per kit and corner (14 runs), four settling and
+       four analysed periods in the THD bench, and the README's CI table
+       gives each stage's time with its core count, from a measured run. The
+       schematic benches at seven corners and 30 samples took 35 s on 2
+       cores. The layout and its faults are not built yet.
    * - R11
      - Each side's 113 + 1 + 1 units become a 13 by 13 block with its dummy
        ring, CL adds 38 units, and the real pitch is 8.84 um or 9.48 um. The
@@ -147,8 +161,10 @@ First review
      - Partly. bpamp_caparray is drawn with whole units, its dummy ring and
        the pitch that the rules give (11.0 um by 9.54 um, because each
        unit's bottom plate stands alone), and signoff measures 16,467 um2
-       for one side. The tool's estimate comes with the sizer
-       (bpamp_sky130:spec:area).
+       for one side. ``arbuno size`` estimates the area from whole units,
+       the dummy ring and that pitch (71,647 um2 for the sized amplifier),
+       and tests/size.test checks the estimate against a hand count. The
+       area row waits for the layout (bpamp_sky130:spec:area).
    * - R12
      - SG13G2 headroom. The plan took 0.5 V for the pair from one 800 um
        finger, where 80 fingers of 10 um need 0.24 V, so the real limit at
@@ -158,8 +174,10 @@ First review
        constraint stated for each kit.
      - Partly. tests/tables.test looks up sg13_lv_pmos 800/2 at 1.8 uA as 80
        fingers of 10 um (0.244 V) and compares the current with a direct
-       ngspice operating point. The limiting constraint of each kit is
-       stated by the sizer, which is not written yet.
+       ngspice operating point. ``arbuno size`` states the limiting
+       constraint at each end of the window for SKY130 (ss_hot output and
+       ss_cold tail). The SG13G2 kit has no resistor or bias description
+       yet, so the sizer refuses it.
 
 Second review
 -------------

@@ -94,6 +94,26 @@ test benches-ac "a divider of 0.1 between a 10 Hz high-pass and a 20 kHz low-pas
         [benches_near [dict get $figures f_high_hz] 20000 0.02]
 } -result {1 ok ok}
 
+# Each band alone is jx/(1+jx) / (1+jx/10) with x = f/f1, buffered between
+# its RCs. It peaks at sqrt(10) f1 at 10/11 (-0.83 dB) and is 3 dB down
+# where u / ((1+u) (1+u/100)) = 0.501 * 100/121 with u = x^2, which gives
+# 0.846 f1 and 11.82 f1 rather than f1 and 10 f1. The half-height band
+# adds 0.5 f / 10 kHz or 0.5 * 100 Hz / f. At the peak it is in quadrature
+# and changes the gain by under 0.001 dB, but at the corner facing it the
+# two are 135 degrees apart. The gain there drops 0.65 %, which moves that
+# corner 1.1 % toward the peak (116.9 Hz, 8.55 kHz) and the far one 0.1 %.
+foreach {benches_case benches_larger benches_gain benches_low benches_high} {
+    ac_peaks_low "10 Hz to 100 Hz" -0.83 8.454 116.9
+    ac_peaks_high "10 kHz to 100 kHz" -0.83 8553 118300
+} {
+    test benches-$benches_case "two bands at 1 and 0.5, the peak and its corners are those of $benches_larger" -body {
+        set figures [benches_run ac $benches_case]
+        list [expr {abs([dict get $figures gain_db] - $benches_gain) < 0.05}] \
+            [benches_near [dict get $figures f_low_hz] $benches_low 0.02] \
+            [benches_near [dict get $figures f_high_hz] $benches_high 0.02]
+    } -result {1 ok ok}
+}
+
 test benches-noise "1 Mohm at 27 C over 10 Hz to 10 kHz is sqrt(4 k T R (f2 - f1))" -body {
     set expected [expr {1e6 * sqrt(4 * 1.380649e-23 * 300.15 * 1e6 * (10000 - 10))}]
     benches_near [dict get [benches_run noise noise] vin_uvrms] $expected 0.02

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-foreach part {number kit spec sizes tables afga predict ota netlist size} {
+foreach part {number kit spec sizes tables afga predict ota netlist bench size} {
     source [file join $root arbuno $part.tcl]
 }
 
@@ -97,7 +97,7 @@ test size-margins-past "just past each margin or bound, each row is named" -body
 } -result 6
 
 # AREA ESTIMATE
-# Hand count for the committed sizes: 104 active units in 11 x 10 slots with
+# Hand count for the committed sizes: 105 active units in 11 x 10 slots with
 # a ring, so 13 x 12 slots of 11.0 x 9.54 um a side, and CL unringed.
 test size-area-hand "the array part of the estimate matches a hand count of slots" -body {
     set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
@@ -106,10 +106,10 @@ test size-area-hand "the array part of the estimate matches a hand count of slot
     set units [expr {[dict get $sizes caparray c1] + [dict get $sizes caparray c2] + [dict get $sizes caparray cw]}]
     set side [expr {int(ceil(sqrt($units)))}]
     set rows [expr {int(ceil(double($units) / $side))}]
-    set hand [expr {2 * ($side + 2) * ($rows + 2) * 11.0 * 9.54}]
-    list $units [expr {abs([dict get $area arrays] - $hand) < 1e-6}] \
+    set hand [expr {2 * 13 * 12 * 11.0 * 9.54}]
+    list $units $side $rows [expr {abs([dict get $area arrays] - $hand) < 1e-6}] \
         [expr {abs([dict get $area load] - [dict get $sizes load cl] * 104.94) < 1e-6}]
-} -result {104 1 1}
+} -result {105 11 10 1 1}
 
 # HEADROOM AGAINST A SECOND SIMULATION
 # The sizer's degeneration drop, fold voltage and pair source-gate voltage at
@@ -176,5 +176,89 @@ test size-headroom-simulated "drop, fold, pair source-gate voltage and supply cu
     }
     return $off
 } -result {}
+
+# ORDER OF CORNERS AND FLAVOURS
+# The window takes the greatest low end and the least high end, and the
+# chains the most units, over the corners. Reversing the corners must give
+# the same.
+proc size_design_sizes {} {
+    set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
+    dict set sizes band [dict create from_hz 10 to_hz 10000]
+    dict set sizes amplitude 0.25
+    return $sizes
+}
+
+test size-window-order "the window and the chains do not depend on the order of the corners" -body {
+    set kit [::arbuno::kit::load sky130]
+    set reversed $kit
+    dict set reversed corners [lreverse [dict get $kit corners]]
+    set sizes [size_design_sizes]
+    set forward [::arbuno::ota::window $sizes $kit]
+    set backward [::arbuno::ota::window $sizes $reversed]
+    set picked {}
+    foreach window [list $forward $backward] {
+        lappend picked [dict get $window low] [dict get $window low_at] [dict get $window high] [dict get $window high_at]
+    }
+    set chains_forward [::arbuno::ota::chains $sizes $kit]
+    set chains_backward [::arbuno::ota::chains $sizes $reversed]
+    list [expr {[lrange $picked 0 3] eq [lrange $picked 4 7]}] \
+        [expr {[dict get $chains_forward cascode_bias] eq [dict get $chains_backward cascode_bias]}] \
+        [expr {[dict get $chains_forward mirror_bias] eq [dict get $chains_backward mirror_bias]}] \
+        [expr {[dict get $sizes cascode_bias] eq [dict get $chains_forward cascode_bias]}]
+} -result {1 1 1 1}
+
+test size-flavour-order "the wider window wins whichever flavour comes first" -body {
+    set narrow [dict create low 0.6 high 0.7]
+    set wide [dict create low 0.6 high 0.9]
+    list [::arbuno::ota::widest [dict create a $narrow b $wide]] [::arbuno::ota::widest [dict create b $wide a $narrow]]
+} -result {{b 0.30000000000000004} {b 0.30000000000000004}}
+
+test size-window-least "a window of 0.2 V is enough, and 1 mV less is not" -body {
+    list [::arbuno::ota::enough 0.2] [::arbuno::ota::enough 0.199]
+} -result {1 0}
+
+# WHOLE AREA ESTIMATE
+# Hand sum for the committed sizes: gates times 4.5, every resistor unit at
+# its length plus 2 um on a 1.2 um pitch, and 1.2 for wiring.
+test size-area-total "the whole estimate matches a hand sum" -body {
+    set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
+    set kit [::arbuno::kit::load sky130]
+    set gates 0.0
+    foreach {name count} {pair 2 tail 1 sink 2 cascode 2 mirror 2 mirror_cascode 2} {
+        set gates [expr {$gates + $count * [dict get $sizes $name w] * [dict get $sizes $name l]}]
+    }
+    set units [expr {2 + 20 + [dict get $sizes cascode_bias resistors] + [dict get $sizes mirror_bias resistors]}]
+    set resistors [expr {$units * ([dict get $sizes degeneration l] + 2) * 1.2}]
+    set hand [expr {(2 * 13 * 12 * 11.0 * 9.54 + [dict get $sizes load cl] * 104.94 + 4.5 * $gates + $resistors) * 1.2}]
+    expr {abs([dict get [::arbuno::ota::area $sizes $kit] total] - $hand) < 1e-6 * $hand}
+} -result 1
+
+# PAIR_QUARTERED AGAINST A SECOND SIMULATION
+# The faulted pair's noise at tt from the sizer, against the noise bench on
+# the netlist with the pair quartered. The unfaulted design reads 11% low,
+# so the limit of 25% still catches a factor of two.
+test size-quartered-simulated "the predicted noise of the quartered pair at tt lies within 25% of ngspice" -body {
+    set kit [::arbuno::kit::load sky130]
+    set sizes [size_design_sizes]
+    set faulted $sizes
+    foreach key {w l fingers} {
+        dict set faulted pair $key [expr {[dict get $sizes pair $key] / 4.0}]
+    }
+    set figures [::arbuno::predict::corner_figures $faulted $kit [::arbuno::kit::corner $kit tt]]
+    set predicted [expr {[dict get $figures vin_band_uv] * 1e6}]
+
+    set folder [file join $::work size quartered]
+    file delete -force $folder
+    file mkdir $folder
+    set netlist [file join $folder bpamp.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [::arbuno::netlist::text $faulted $kit "bpamp with the pair quartered"]
+    close $channel
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set result [::arbuno::bench::run [file join $::root designs bpamp_sky130 noise.sp] [file join $folder run] \
+        $models tt 27 -netlist $netlist]
+    set simulated [dict get $result vin_uvrms]
+    expr {abs($predicted - $simulated) <= 0.25 * $simulated ? "ok" : "predicted $predicted, simulated $simulated"}
+} -result ok
 
 cleanupTests

@@ -105,6 +105,7 @@ XC1P_99 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1P_100 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1P_101 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1P_102 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC1P_103 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC2P_1 fgp vref sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCWP_1 fgp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1N_1 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -209,6 +210,7 @@ XC1N_99 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1N_100 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1N_101 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1N_102 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC1N_103 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC2N_1 fgn vout sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCWN_1 fgn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_1 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -256,7 +258,6 @@ XCL_42 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_43 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_44 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_45 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCL_46 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * PSEUDO-RESISTORS
 XPRP1A prp1m prp1m fgp fgp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -14,7 +14,7 @@ pair {
 caparray {
     unit_w 8
     unit_l 8
-    c1 102
+    c1 103
     c2 1
     cw 1
 }
@@ -28,7 +28,7 @@ bias {
 
 input {
     current_ua 1.7
-    vds 0.4
+    vds 0.868
 }
 
 tail {
@@ -38,7 +38,7 @@ tail {
     finger_w 10
     fingers 34
     current_ua 3.4
-    vds 0.4
+    vds 0.621
 }
 
 sink {
@@ -48,7 +48,7 @@ sink {
     finger_w 10
     fingers 4
     current_ua 2
-    vds 0.2
+    vds 0.152
 }
 
 degeneration {
@@ -70,7 +70,7 @@ cascode {
     finger_w 10
     fingers 1
     current_ua 0.3
-    vds 0.4
+    vds 0.519
 }
 
 mirror {
@@ -80,7 +80,7 @@ mirror {
     finger_w 10
     fingers 1
     current_ua 0.3
-    vds 0.2
+    vds 0.176
 }
 
 mirror_cascode {
@@ -90,7 +90,7 @@ mirror_cascode {
     finger_w 10
     fingers 1
     current_ua 0.3
-    vds 0.4
+    vds 0.794
 }
 
 pseudo {
@@ -101,7 +101,7 @@ pseudo {
 }
 
 load {
-    cl 46
+    cl 45
 }
 
 wiring {

@@ -2,12 +2,13 @@
 
 Arbuno is a sizing tool, written in Tcl, for operational transconductance amplifiers and the capacitive-feedback amplifiers built around them. One specification file goes in, and device sizes, SPICE netlists, ngspice testbenches and Magic layouts come out, for SKY130 and SG13G2. Its first product is a 40 dB capacitive-feedback bandpass amplifier (folded-cascode OTA, MOS pseudo-resistors, MIM capacitors) with a Miller buffer that drives an ADC.
 
-So far the repository holds the core of the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms and the predictions) and the first two cells of the SKY130 amplifier, drawn by Magic Tcl scripts from a sizes file and judged by signoff. The sizer, the netlist writer and the benches are not written yet.
+So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions and the sizer), the SKY130 amplifier that it sizes, with its netlist and six benches, and the first two cells of that amplifier, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic. Its whole layout, SG13G2 and the buffer are not built yet.
 
 ## Set-up
 
     make          # draw the layouts and run signoff on them
-    make test     # rebuild the tables, draw, run every test, predict, run signoff, print the open items
+    make test     # rebuild the tables and the design, draw, run every test, predict, run signoff, print the open items
+    make design   # size the amplifier again and write designs/bpamp_sky130/
     make tables   # write the committed gm/ID tables again
 
 The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder that holds sky130A:
@@ -20,7 +21,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `netgen`, `klayout` | run by signoff |
 | `tclsh` 8.6 with tcltest | bin/arbuno, the tests and the schematic writer |
 
-`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN, because every row of the specification waits for the whole amplifier, and each such item stands in signoff/pending with its reason. `make test` prints that list at the end.
+`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. Every binding row is met on the schematic at the seven corners, and the gain over 30 mismatch samples, but each row stays open because the amplifier's layout is not drawn. Each such item stands in signoff/pending with its reason, and `make test` prints that list at the end.
 
 ## Sizing tool
 
@@ -29,17 +30,19 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `bin/arbuno validate specs/bpamp.spec ?--kit KIT?` | reads the specification and prints every key, or stops naming the file, the key and the reason |
 | `bin/arbuno tables --kit sky130` (or `sg13g2`) | one ngspice run per corner of the locked limits, in parallel, into tables/KIT/ |
 | `bin/arbuno predict SIZES ?--spec FILE?` | every closed-form figure at every corner, with each device's share of the noise |
+| `bin/arbuno size specs/bpamp.spec --kit sky130` | sizes the amplifier and writes designs/bpamp_sky130/: sizes.tcl, bpamp.spice, the benches and sizing.txt; a specification that no size meets, an unknown kit or a missing table stops it with its reason, and nothing is written |
 
-The design note "Sizing tool: specification, kits, gm/ID tables and closed forms" in doc/ describes the specification keys, the table grid and method, the table points checked against direct ngspice runs, the printed forms of the paper that differ from the derived ones, and the predictions for the hand-written sizes in tests/cases/.
+The design note "Sizing tool: specification, kits, gm/ID tables and closed forms" in doc/ describes the specification keys, the table grid and method, the table points checked against direct ngspice runs, the printed forms of the paper that differ from the derived ones, and the predictions for the hand-written sizes in tests/cases/. The design note "Bandpass amplifier on SKY130: sizing and schematic" describes the circuit, the sizing steps and margins, the benches with their calibration, and the schematic's figures at every corner.
 
 ## Cells
 
 | Cell | Contents | Status in the signoff run of `make test` |
 |---|---|---|
-| bpamp_pair | input pair, two pfet_01v8_lvt of 800 um by 2 um, 40 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 8,067 um2 |
-| bpamp_caparray | one side's capacitor array, 102 cap_mim_m3_1 units of 8 um by 8 um (C1 100, C2 1, Cw 1) in a ring of 48 dummies | drc, lvs and pex pass, 16,467 um2 |
+| bpamp | the whole amplifier, schematic only (designs/bpamp_sky130/bpamp.spice) | every binding row met on the schematic; no layout |
+| bpamp_pair | input pair, two pfet_01v8_lvt of 400 um by 2 um, 20 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 7,438 um2 |
+| bpamp_caparray | one side's capacitor array, 104 cap_mim_m3_1 units of 8 um by 8 um (C1 102, C2 1, Cw 1) in a ring of 46 dummies | drc, lvs and pex pass, 16,467 um2 |
 
-The sizes are in designs/bpamp_sky130/sizes.tcl, the schematics beside them are written by designs/bpamp_sky130/write_cells.tcl, and the layout scripts are in layout/sky130/. Both cells are described in doc/, in the design notes "First cells of the SKY130 bandpass amplifier".
+The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The two cells' schematics beside them are written by designs/bpamp_sky130/write_cells.tcl, and the layout scripts are in layout/sky130/. Both cells are described in doc/, in the design notes "First cells of the SKY130 bandpass amplifier".
 
 ## Studies
 

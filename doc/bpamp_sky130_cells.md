@@ -1,8 +1,8 @@
 # First cells of the SKY130 bandpass amplifier
 
-The input pair and one side's capacitor array set the amplifier's noise, gain accuracy and most of its area, so we draw them first. Both are drawn by Magic Tcl scripts in layout/sky130/ from designs/bpamp_sky130/sizes.tcl, which holds the plan's first cut and is written by hand until the sizing tool writes it. The kit's generators draw each transistor and capacitor, and our scripts place, connect and label them. No kit cell is copied.
+The input pair and one side's capacitor array set the amplifier's noise, gain accuracy and most of its area, so we draw them first. Both are drawn by Magic Tcl scripts in layout/sky130/ from designs/bpamp_sky130/sizes.tcl, which `arbuno size` writes from the specification. The kit's generators draw each transistor and capacitor, and our scripts place, connect and label them. No kit cell is copied.
 
-Build one cell with `make build/gds/bpamp_pair.gds` (or `bpamp_caparray`). The figures below come from the signoff run in `make test`, on the sizes in this commit.
+Build one cell with `make build/gds/bpamp_pair.gds` (or `bpamp_caparray`). The figures below come from the signoff run in `make test` on commit e7975cf, the first with the sizes that the tool wrote.
 
 ## Input pair (bpamp_pair)
 
@@ -13,23 +13,23 @@ Build one cell with `make build/gds/bpamp_pair.gds` (or `bpamp_caparray`). The f
 | s | common source, which is also the n-well |
 | sub | substrate tie (p-tap ring) |
 
-Each device is pfet_01v8_lvt, W = 800 um and L = 2 um, drawn as 80 fingers of 10 um. The fingers are grouped into units of 4 that share diffusion (source, drain, source, drain, source), so each unit has its drains inside and its sources at both ends. The 40 units form 4 rows of 10 in a checkerboard, and both devices have their centroid at the centre of the array. Every row has a dummy unit at each end with all its terminals on s, so each active unit sees the same neighbours.
+Each device is pfet_01v8_lvt, W = 400 um and L = 2 um, drawn as 40 fingers of 10 um. The fingers are grouped into units of 4 that share diffusion (source, drain, source, drain, source), so each unit has its drains inside and its sources at both ends. The 20 units form 10 rows of 2 in a checkerboard, and both devices have their centroid at the centre of the array. Every row has a dummy unit at each end with all its terminals on s, so each active unit sees the same neighbours.
 
 The script picks the rows and columns as the squarest outline with an even count of each, which the checkerboard needs for a common centroid. A finger count that cannot be split into an even number of units is refused.
 
 Routing runs on metal2 tracks along each row: source, drain 1 and drain 2 over the devices, and gate 1 and gate 2 above the gate contacts. Metal3 spines join the rows, with device 1 on the left and device 2 on the right. The pair sits in its own n-well inside an n-tap ring that the source tracks tie to s, and a p-tap ring outside carries sub. LU.3 wants an n-tap within 15 um of every p-diffusion, so a tap strip also runs between the rows.
 
-The outline is 131.8 um by 61.2 um (8,067 um2 in the signoff run). Wiring capacitance from the extraction:
+The outline is 51.3 um by 145.0 um (7,438 um2 in the signoff run). Ten rows of two units are the squarest outline with an even count of rows and of columns, so the cell is tall. Wiring capacitance from the extraction:
 
 | Nets | Capacitance |
 |---|---|
-| g1 to s, g2 to s | 138 fF, 154 fF |
-| d1 to g1, d2 to g2 | 72.8 fF, 72.8 fF |
-| g1 to d2, g2 to d1 | 19.1 fF, 10.0 fF |
-| g1 to g2 | 49.9 fF |
-| s to sub | 767 fF |
+| g1 to s, g2 to s | 86.8 fF, 96.7 fF |
+| d1 to g1, d2 to g2 | 47.1 fF, 47.1 fF |
+| g1 to d2, g2 to d1 | 13.1 fF, 5.5 fF |
+| g1 to g2 | 36.9 fF |
+| s to sub | 680 fF |
 
-The gate-to-source wiring of the two devices differs by 16 fF. The gate 2 track is the one nearer the tap strip above each row, which is the likely cause. Against a C_T of about 19.6 pF this moves the two sides' gain by under 0.1%.
+The gate-to-source wiring of the two devices differs by 9.9 fF. The gate 2 track is the one nearer the tap strip above each row, which is the likely cause. Against a C_T of about 15.6 pF this moves the two sides' gain by under 0.1%.
 
 ## Capacitor array (bpamp_caparray)
 
@@ -41,7 +41,7 @@ The gate-to-source wiring of the two devices differs by 16 fF. The gate 2 track 
 | cw | bottom plate of Cw |
 | gnd | both plates of every dummy |
 
-The array holds 102 active cap_mim_m3_1 units of 8 um by 8 um (C1 = 100, C2 = 1, Cw = 1) in 13 rows of 8 slots, inside a ring of dummy units. C2 takes the slot nearest the centre and Cw the next one. The two spare slots are dummies at opposite corners, so the block holds 150 units. The kit's model gives 132.8 fF a unit at nominal.
+The array holds 104 active cap_mim_m3_1 units of 8 um by 8 um (C1 = 102, C2 = 1, Cw = 1) in 13 rows of 8 slots, inside a ring of dummy units. C2 takes the slot nearest the centre and Cw the next one. Spare slots would become dummies at opposite corners, and this count leaves none, so the block holds 150 units. The kit's model gives 132.8 fF a unit at nominal.
 
 Every unit has its own bottom plate, because C2 and Cw need plates apart from C1's. The rule capm.11 keeps a MIM capacitor 1.34 um from any metal3 that is not its own plate, and the generator's bottom-plate contact column lies beside each unit, which sets the pitch at 11.0 um by 9.54 um. Each bottom plate drops through via2 to a metal2 track under the array, and each net's tracks sit at their own height in the row, so a track passes under another net's via without touching it. Metal3 spines on the left join the C1 and ground tracks, and metal3 bars on the right join the C2 and Cw tracks. The top plates reach metal5 through a metal4 tab just above each unit, because a via that the generator did not draw may not overlap the generator's capacitor contact. Metal5 stripes over the rows join them to the fg spine. Each dummy's top plate is tied to its bottom plate on metal4.
 
@@ -49,9 +49,9 @@ The outline is 116.0 um by 142.0 um (16,467 um2 in the signoff run). Wiring capa
 
 | Nets | Capacitance | Note |
 |---|---|---|
-| fg to c1 | 730 fF | 7.3 fF a unit beside each unit's 132.8 fF |
+| fg to c1 | 744 fF | 7.3 fF a unit beside each unit's 132.8 fF |
 | fg to c2, fg to cw | 7.5 fF, 7.7 fF | the same per unit, so C1/C2 keeps its ratio within 0.2% |
-| fg to gnd and substrate | 99 fF | adds to Cw in C_T |
+| fg to gnd and substrate | 96 fF | adds to Cw in C_T |
 | c2 to c1 | 8.5 fF | output to input, outside the loop |
 
 The cell has no substrate tap of its own. The amplifier's one ground (vss) will tap the substrate.
@@ -65,4 +65,4 @@ Each kit device is a subcircuit whose mismatch term divides by sqrt(l w mult). A
 | pfet_01v8_lvt, w = 10 um, l = 2 um | equal within 1e-6 | 3.43 times | 1.12 times |
 | cap_mim_m3_1, 8 um by 8 um | equal within 1e-6 | 2.42 times | not applicable |
 
-The ratio expected for m= is sqrt(8) = 2.83. So the schematics never use m=. The pair's schematic has one instance a side with w = 800 and nf = 80, which gives the same current as 80 fingers drawn one by one and the mismatch of their whole area. The array's schematic has one instance a unit.
+The ratio expected for m= is sqrt(8) = 2.83. So the schematics never use m=. The pair's schematic has one instance a side with w = 400 and nf = 40, which gives the same current as 80 fingers drawn one by one and the mismatch of their whole area. The array's schematic has one instance a unit.

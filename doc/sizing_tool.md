@@ -99,20 +99,20 @@ The same run puts the clip of the folded cascode at 15.1 mV on the floating node
 
 ## Predictions
 
-`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. The noise band and the amplitude of the full-power bandwidth come from the specification (specs/bpamp.spec unless `--spec` names another), which must list the sizes' kit. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. Cascodes and the tail add next to nothing and are left out. Until `arbuno size` exists, two hand-written sizes files stand in (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl), and `make test` prints both.
+`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. The noise band and the amplitude of the full-power bandwidth come from the specification (specs/bpamp.spec unless `--spec` names another), which must list the sizes' kit. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. A sizes file with a degeneration section divides the sinks' own noise by (1 + gm R)^2 and adds the resistor's 4kT/R times (gm R / (1 + gm R))^2, with R at the corner's res setting and temperature. Cascodes and the tail add next to nothing and are left out. The unit capacitor follows the corner's cap setting. Two hand-written sizes files (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl) keep the tests of this command apart from the sizer, and `make test` prints both.
 
-Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables of this commit:
+Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables and kit of commit e7975cf, where the unit capacitor follows each corner's cap setting:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
 | kappa | 0.548 | 0.596 | 0.463 | 0.589 |
-| Midband gain (dB) | 39.85 | 39.83 | 39.85 | 39.83 |
-| Upper corner (Hz) | 9133 | 8283 | 10029 | 8166 |
-| Input-referred noise, 10 Hz to 10 kHz (uVrms) | 7.78 | 8.62 | 7.14 | 8.73 |
-| of which the sinks (uVrms) | 7.04 | 7.61 | 6.58 | 7.71 |
-| Lower corner (Hz) | 0.0095 | 3.9 | 3e-7 | 3.9 |
-| Clip-limited DR (dB) | 52.3 | 51.9 | 52.7 | 51.8 |
+| Midband gain (dB) | 39.85 | 39.84 | 39.85 | 39.82 |
+| Upper corner (Hz) | 9133 | 7453 | 9011 | 9101 |
+| Input-referred noise, 10 Hz to 10 kHz (uVrms) | 7.78 | 8.39 | 6.97 | 9.02 |
+| of which the sinks (uVrms) | 7.04 | 7.42 | 6.42 | 7.95 |
+| Lower corner (Hz) | 0.0095 | 3.4 | 2.6e-7 | 4.4 |
+| Clip-limited DR (dB) | 52.3 | 52.6 | 53.4 | 51.1 |
 
-The case's sinks are plain 40/8 devices without degeneration, and they carry most of the noise, as design review R1 found. The sizer must degenerate them. The pair's thermal density is 0.41 to 0.69 of 2qI over the corners and the sinks' 1.55 to 1.93, the ratios that use case 2 will print beside eq. 12.
+The case's sinks are plain 40/8 devices without degeneration, and they carry most of the noise, as design review R1 found, so the sizer degenerates them. The pair's thermal density is 0.41 to 0.69 of 2qI over the corners and the sinks' 1.55 to 1.93, the ratios that use case 2 will print beside eq. 12.
 
-The predictions take the unit capacitor at its nominal value in every corner, count only wiring in Cout, and take each device's current from the sizes at every corner. The tail's saturation, the real VDS of each stacked device and the replica bias come with the sizer.
+The predictions count only wiring in Cout and take each device's current from the sizes at every corner. The sizer reads each stacked device's vdsat at every corner and biases the sinks from a replica, so the currents hold over the corners (0.278 to 0.322 uA in each output branch on the schematic). It does not predict a tail out of saturation, because its window keeps the tail in saturation at every corner.

@@ -1,0 +1,84 @@
+# Bandpass amplifier on SKY130: sizing and schematic
+
+The amplifier is the symmetric capacitive-feedback stage of the plan. Each input drives a floating node through C1, C2 and a pseudo-resistor join fgn to vout and fgp to vref, an explicit Cw hangs on each floating node, and CL loads vout. All capacitors are cap_mim_m3_1 units of 8 um by 8 um. The OTA is a folded cascode with a pfet_01v8_lvt input pair in its own well, degenerated nfet_01v8 folding sinks biased from a replica, nfet_01v8 cascodes, and a low-voltage pfet_01v8 cascode mirror at the top. Every bias comes from the 0.1 uA sunk at ibias, and the block holds no ideal element.
+
+`arbuno size specs/bpamp.spec --kit sky130` writes the whole design into designs/bpamp_sky130/: sizes.tcl, the netlist bpamp.spice, the six benches and sizing.txt, which holds the tool's choices and its predictions at every corner. Each file says on its first lines that arbuno wrote it. CI writes them again and fails where they differ (`make design-check`).
+
+| Port | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | signal inputs, through C1 to fgp and fgn; vinp is non-inverting |
+| vout | output | output, DC level equal to vref |
+| vref | input | reference voltage, 0.83 V for these sizes |
+| ibias | input | reference current of 0.1 uA sunk by the block |
+| vdd, vss | supply | 1.8 V (1.62 V to 1.98 V) and ground |
+
+## Circuit
+
+| Group | Instances | Device and size | Current |
+|---|---|---|---|
+| Input pair | XINP, XINN | pfet_01v8_lvt, 40 fingers of 10 um, l = 2 um, body on the tail node | 1.7 uA each |
+| Tail | XTAIL | pfet_01v8, 34 fingers of 10 um, l = 2 um | 3.4 uA |
+| Folding sinks | XSINKP, XSINKN | nfet_01v8, 4 fingers of 10 um, l = 8 um | 2.0 uA each |
+| Degeneration | XRDEGP, XRDEGN | res_high_po_0p35, l = 79.3 um (80 kOhm at tt) | |
+| Cascodes | XCASP, XCASN | nfet_01v8, 10/1 um | 0.3 uA each |
+| Top mirror | XMIRP, XMIRN | pfet_01v8, 10/8 um | 0.3 uA each |
+| Top cascodes | XMCASP, XMCASN | pfet_01v8, 10/1 um | 0.3 uA each |
+| Pseudo-resistors | XPRP1A to XPRN2B | two elements in series a side, each two pfet_01v8 0.42/4 um back to back | |
+| C1, C2, Cw | XC1P, XC2P, XCWP and the N side | 102, 1 and 1 units a side | |
+| CL | XCL | 46 units | |
+
+The bias branch holds five units of ibias. XREF takes ibias, XPBN, XPCN mirror it into the tail's diode XPB and into the top cascode bias, and XPB feeds the tail (34 of its own fingers), the sink replica (XREPF) and the cascode bias (XNCF) one finger each.
+
+The sinks are biased from a replica. XREPS is five fingers of the sink in series, so it carries 0.1 uA at the sinks' current density, and it sits on 20 units of the degeneration resistor in series, which drop what the sinks' own resistors drop. Its cascode XREPC has the cascodes' width at three times their length, so it has their density too. The sinks then carry 20 units of ibias at whatever VDS the corner gives them.
+
+Each cascode gate is one diode above a chain of degeneration units that carries ibias. The diode (XNCD, XPCD) has the cascode's density, so the chain's drop is what the cascode leaves below it: 39 units under the n-cascodes, which is the sinks' 20 units of drop plus their vdsat and a 50 mV margin at the worst corner, and 22 units above the p-cascodes for the top mirror's vdsat and margin. The chains track the sinks' own drop over the res corners. Stacks of narrow diodes could set these gates too, but their voltage cannot be read from the tables, which hold only the layout's finger width.
+
+The degeneration uses res_high_po rather than res_xhigh_po. ngspice's dynamic gmin stepping lands the xhigh_po model, whose voltage coefficient turns the body resistance negative above about 70 V, in a root with a source node at 1.6e9 V. The op then looks converged, and the AC gain is nonsense. res_high_po has a linear model and converges at every corner with ngspice's default options.
+
+## Sizing
+
+The tool follows the plan's eight steps, with its own margins printed in sizing.txt: 90% of the noise, supply and area limits, 1.2 times the lowest upper corner, 50 mV above vdsat for every stacked device, and at least 200 mV of vref window at the worst corner.
+
+- Currents are whole units of ibias, because each bias device is one unit. Of 0.9 x 5 uA, five units go to the bias, each output branch takes 3 units (15% of its sink), and the tail takes the rest, 34 units.
+- The pair's flavour comes from the vref window of the first cut (80 fingers, l = 2 um) at every corner. pfet_01v8 has none left (0.574 V at ss_hot against 0.521 V at ss_cold), and pfet_01v8_lvt has 0.574 V to 0.981 V. Both are printed.
+- The search then runs over the pair's length and finger count, the sink's finger count and the degeneration from 20 to 200 kOhm. For each candidate it sets the chains, drops it if the window is under 200 mV or a bias falls outside the tables, sets C1 from the centre of the gain row and the loop gain at the worst corner, sets CL to the most units that keep every corner's upper corner above 6 kHz, and predicts every figure at every corner. Of the candidates that meet every row with the margins, the one with the least noise at its worst corner is kept.
+- C2 and Cw are one unit each. C1 is 102 units, which the finite loop gain brings to 40.0 dB.
+- The pseudo-resistor has two elements a side, so each device sees at most 2.5 thermal voltages at 85 C with 0.25 V across the chain.
+- The unit capacitor follows each corner's cap setting (115.5 fF low, 132.8 fF nominal, 151.6 fF high, from the kit's model), and the degeneration resistor its res setting and temperature.
+
+With these sizes the window is 0.718 V (ss_hot, the output's low end) to 0.951 V (ss_cold, the tail), and vref is 0.83 V. Each device's share of the noise, the predicted figures at every corner and the headroom at each corner are in sizing.txt.
+
+The area estimate counts each side's 104 units in an 11 by 10 block with a ring of dummies at the drawn pitch of 11.0 um by 9.54 um, CL without a ring, 4.5 times the gate area for each transistor (the drawn 400/2 pair takes 4.65 times), every resistor unit at 1.2 um pitch, and 1.2 for wiring. It gives 71,647 um2 against 72,000 um2, which is 90% of the limit. The layout is not drawn, so the area row stays open.
+
+The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.64 to 5.48 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 6.00 uV at tt (tests/size.test), 19% above the prediction. The prediction reads low for the unfaulted design too (3.95 against 4.25 uV at tt), because it leaves out the cascodes, the tail and the bias.
+
+## Schematic results
+
+signoff judges each row on the schematic as ROW/schematic at the seven corners of the locked limits, and the gain over 30 mismatch samples at tt. These figures come from `signoff run signoff/bpamp_sky130.toml` on commit e7975cf, which ended SIGNOFF OPEN.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| gain, dB | 39 to 41 | 40.01 | 40.02 | 40.02 | 39.98 | 39.96 | 40.01 | 40.01 |
+| f_high, Hz | at least 5000 | 7287 | 5921 | 6896 | 8911 | 7496 | 7467 | 7103 |
+| noise, uV | at most 6 | 4.25 | 4.67 | 3.63 | 3.88 | 5.02 | 4.15 | 4.37 |
+| current, uA | at most 5 | 4.54 | 4.52 | 4.40 | 4.55 | 4.62 | 4.53 | 4.55 |
+| thd, % | at most 1 | 0.039 | 0.049 | 0.030 | 0.034 | 0.142 | 0.037 | 0.040 |
+| f_low, Hz (stretch) | at most 20 | 0.30 | 1.92 | 0.26 | 0.34 | 2.51 | 0.30 | 0.30 |
+| psrr, dB (stretch) | at least 80 | 79.0 | 77.5 | 70.6 | 78.9 | 80.0 | 79.1 | 78.5 |
+| cmrr, dB (stretch) | at least 80 | 91.2 | 89.5 | 91.3 | 92.9 | 90.1 | 91.6 | 91.0 |
+
+The 30 mismatch samples give 39.970 to 40.022 dB (sigma 0.014 dB). The output branches carry 0.278 to 0.322 uA (op bench, sf and fs). The psrr stretch row is missed at six corners, worst at ss_cold. It gates nothing and is printed by signoff in every run. The rows themselves stay open in signoff/pending until the layout exists.
+
+## Benches
+
+The benches are plain ngspice decks written by arbuno/bench.tcl beside the netlist. Each includes bpamp.spice, feeds the block from {vdd} with the reference current hung from vdd, and prints its figures as "name = number".
+
+| Bench | Figures | Method |
+|---|---|---|
+| ac | gain_db, f_high_hz, f_low_hz | .ac from 0.1 Hz to 10 MHz at 50 points a decade, gain at the peak of v(vout), corners at 3 dB below it searched on each side of the peak |
+| noise | vin_uvrms | .noise at 100 points a decade, inoise_total from 10 Hz to 10 kHz |
+| op | idd_ua, branch_p_ua, branch_n_ua | current from vdd, the reference included, and the current of each n-cascode |
+| thd | thd_pct | gain at 1 kHz first, the input set for 0.5 Vpp out, then 4 periods to settle and 4 whole periods analysed at 512 points a period, harmonics 2 to 9 by correlation |
+| psrr, cmrr | psrr_db, cmrr_db | two .ac runs at 1 kHz, the signal on the inputs and then on vdd or on both inputs |
+
+tests/benches.test runs each deck on a stand-in with a known answer (tests/cases/bench_cal_*.spice): a divider with an RC on each side (-20.004 dB, 10.014 Hz and 19,973 Hz against -20 dB, 10 Hz and 20 kHz), a 1 MOhm resistor against 4kTR (12.868 uV), a resistor for the current, second harmonics of 0.5% and 2% (0.50005% and 2.0002%), and known couplings of 60 dB and 80 dB. The branch probes name devices of the schematic, so the op bench must change when the extracted netlist renumbers them.
