@@ -36,7 +36,7 @@ First review
        of res_high_po, and prints each device's share, the pseudo-resistors'
        included, in designs/bpamp_sky130/sizing.txt. The signoff noise row
        is met on the schematic at every corner, worst 5.02 uV at ff_hot
-       (signoff run of e7975cf). The row stays open until the layout
+       (signoff run of a37492e). The row stays open until the layout
        (bpamp_sky130:spec:noise).
    * - R2
      - Headroom at ss, 1.62 V and -40 C, and at 85 C. The pair needs 1.01 V
@@ -86,9 +86,9 @@ First review
        band. The tool predicts the faulted figure at every corner, and a
        miss stays listed.
      - Partly. ``arbuno size`` prints the faulted figure at every corner
-       (4.64 to 5.48 uV, and outside the tables at ff_hot), and
+       (4.18 to 5.19 uV, and outside the tables at ff_hot), and
        tests/size.test compares it at tt with the noise bench on the faulted
-       netlist (5.03 predicted, 6.00 uV simulated). The fault item is not
+       netlist (4.65 predicted, 6.00 uV simulated, within the test's 25%). The fault item is not
        planted yet (arbuno:faults:pair_quartered).
    * - R6
      - The noise comparison of use case 2. Eq. 12 integrates to infinity,
@@ -115,7 +115,7 @@ First review
        V_Li 19.5 mV, DR 51.6 dB at 0.25 V of swing), and ``arbuno predict``
        prints eqs. 10 and 13 beside the clip-limited figures. The THD bench
        at 0.5 Vpp meets the row on the schematic at every corner, worst
-       0.14% at ff_hot (signoff run of e7975cf).
+       0.14% at ff_hot (signoff run of a37492e).
    * - R8
      - The Miller buffer at ss, 1.62 V and -40 C follows 0.25 to 0.75 V. A
        pfet_01v8 input tops out at 0.5 to 0.6 V, and an nfet_01v8 input
@@ -162,7 +162,7 @@ First review
        the pitch that the rules give (11.0 um by 9.54 um, because each
        unit's bottom plate stands alone), and signoff measures 16,467 um2
        for one side. ``arbuno size`` estimates the area from whole units,
-       the dummy ring and that pitch (71,647 um2 for the sized amplifier),
+       the dummy ring and that pitch (71,521 um2 for the sized amplifier),
        and tests/size.test checks the estimate against a hand count. The
        area row waits for the layout (bpamp_sky130:spec:area).
    * - R12

@@ -40,7 +40,7 @@ The design note "Sizing tool: specification, kits, gm/ID tables and closed forms
 |---|---|---|
 | bpamp | the whole amplifier, schematic only (designs/bpamp_sky130/bpamp.spice) | every binding row met on the schematic; no layout |
 | bpamp_pair | input pair, two pfet_01v8_lvt of 400 um by 2 um, 20 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 7,438 um2 |
-| bpamp_caparray | one side's capacitor array, 104 cap_mim_m3_1 units of 8 um by 8 um (C1 102, C2 1, Cw 1) in a ring of 46 dummies | drc, lvs and pex pass, 16,467 um2 |
+| bpamp_caparray | one side's capacitor array, 105 cap_mim_m3_1 units of 8 um by 8 um (C1 103, C2 1, Cw 1) in a ring of 48 dummies | drc, lvs and pex pass, 16,909 um2 |
 
 The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The two cells' schematics beside them are written by designs/bpamp_sky130/write_cells.tcl, and the layout scripts are in layout/sky130/. Both cells are described in doc/, in the design notes "First cells of the SKY130 bandpass amplifier".
 

@@ -24,8 +24,8 @@ The amplifier is the symmetric capacitive-feedback stage of the plan. Each input
 | Top mirror | XMIRP, XMIRN | pfet_01v8, 10/8 um | 0.3 uA each |
 | Top cascodes | XMCASP, XMCASN | pfet_01v8, 10/1 um | 0.3 uA each |
 | Pseudo-resistors | XPRP1A to XPRN2B | two elements in series a side, each two pfet_01v8 0.42/4 um back to back | |
-| C1, C2, Cw | XC1P, XC2P, XCWP and the N side | 102, 1 and 1 units a side | |
-| CL | XCL | 46 units | |
+| C1, C2, Cw | XC1P, XC2P, XCWP and the N side | 103, 1 and 1 units a side | |
+| CL | XCL | 45 units | |
 
 The bias branch holds five units of ibias. XREF takes ibias, XPBN, XPCN mirror it into the tail's diode XPB and into the top cascode bias, and XPB feeds the tail (34 of its own fingers), the sink replica (XREPF) and the cascode bias (XNCF) one finger each.
 
@@ -42,32 +42,33 @@ The tool follows the plan's eight steps, with its own margins printed in sizing.
 - Currents are whole units of ibias, because each bias device is one unit. Of 0.9 x 5 uA, five units go to the bias, each output branch takes 3 units (15% of its sink), and the tail takes the rest, 34 units.
 - The pair's flavour comes from the vref window of the first cut (80 fingers, l = 2 um) at every corner. pfet_01v8 has none left (0.574 V at ss_hot against 0.521 V at ss_cold), and pfet_01v8_lvt has 0.574 V to 0.981 V. Both are printed.
 - The search then runs over the pair's length and finger count, the sink's finger count and the degeneration from 20 to 200 kOhm. For each candidate it sets the chains, drops it if the window is under 200 mV or a bias falls outside the tables, sets C1 from the centre of the gain row and the loop gain at the worst corner, sets CL to the most units that keep every corner's upper corner above 6 kHz, and predicts every figure at every corner. Of the candidates that meet every row with the margins, the one with the least noise at its worst corner is kept.
-- C2 and Cw are one unit each. C1 is 102 units, which the finite loop gain brings to 40.0 dB.
+- C2 is one unit. C1 is 103 units, so that the worst corner's predicted gain, with the loop gain of the tables, sits at the centre of the row, 40 dB. Cw is one unit, because the clip-limited output range already covers the swing at every corner.
+- Each device's VDS at tt comes from the headroom with vref set (the pair 0.87 V, the sinks 0.15 V, the cascodes 0.52 V), and the small-signal figures are read from the tables there.
 - The pseudo-resistor has two elements a side, so each device sees at most 2.5 thermal voltages at 85 C with 0.25 V across the chain.
 - The unit capacitor follows each corner's cap setting (115.5 fF low, 132.8 fF nominal, 151.6 fF high, from the kit's model), and the degeneration resistor its res setting and temperature.
 
-With these sizes the window is 0.718 V (ss_hot, the output's low end) to 0.951 V (ss_cold, the tail), and vref is 0.83 V. Each device's share of the noise, the predicted figures at every corner and the headroom at each corner are in sizing.txt.
+With these sizes the window is 0.718 V (ss_hot, the output's low end) to 0.956 V (ss_cold, the tail), and vref is 0.83 V. Each device's share of the noise, the predicted figures at every corner and the headroom at each corner are in sizing.txt.
 
-The area estimate counts each side's 104 units in an 11 by 10 block with a ring of dummies at the drawn pitch of 11.0 um by 9.54 um, CL without a ring, 4.5 times the gate area for each transistor (the drawn 400/2 pair takes 4.65 times), every resistor unit at 1.2 um pitch, and 1.2 for wiring. It gives 71,647 um2 against 72,000 um2, which is 90% of the limit. The layout is not drawn, so the area row stays open.
+The area estimate counts each side's 105 units in an 11 by 10 block with a ring of dummies at the drawn pitch of 11.0 um by 9.54 um, CL without a ring, 4.5 times the gate area for each transistor (the drawn 400/2 pair takes 4.65 times), every resistor unit at 1.2 um pitch, and 1.2 for wiring. It gives 71,521 um2 against 72,000 um2, which is 90% of the limit. The drawn array holds the same units in 15 rows of 7 (16,909 um2 a side), against 16,370 um2 a side in the estimate, which is 3% low there. The layout is not drawn, so the area row stays open.
 
-The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.64 to 5.48 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 6.00 uV at tt (tests/size.test), 19% above the prediction. The prediction reads low for the unfaulted design too (3.95 against 4.25 uV at tt), because it leaves out the cascodes, the tail and the bias.
+The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.18 to 5.19 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 6.00 uV at tt (tests/size.test), 29% above the prediction of 4.65 uV. The prediction reads low for the unfaulted design too (3.94 against 4.25 uV at tt), as it leaves out the cascodes, the tail and the bias.
 
 ## Schematic results
 
-signoff judges each row on the schematic as ROW/schematic at the seven corners of the locked limits, and the gain over 30 mismatch samples at tt. These figures come from `signoff run signoff/bpamp_sky130.toml` on commit e7975cf, which ended SIGNOFF OPEN.
+signoff judges each row on the schematic as ROW/schematic at the seven corners of the locked limits, and the gain over 30 mismatch samples at tt. These figures come from `signoff run signoff/bpamp_sky130.toml` on commit a37492e, which ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gain, dB | 39 to 41 | 40.01 | 40.02 | 40.02 | 39.98 | 39.96 | 40.01 | 40.01 |
-| f_high, Hz | at least 5000 | 7287 | 5921 | 6896 | 8911 | 7496 | 7467 | 7103 |
-| noise, uV | at most 6 | 4.25 | 4.67 | 3.63 | 3.88 | 5.02 | 4.15 | 4.37 |
+| gain, dB | 39 to 41 | 40.09 | 40.10 | 40.10 | 40.06 | 40.04 | 40.09 | 40.09 |
+| f_high, Hz | at least 5000 | 7383 | 5999 | 6985 | 9029 | 7597 | 7565 | 7197 |
+| noise, uV | at most 6 | 4.25 | 4.66 | 3.63 | 3.88 | 5.02 | 4.14 | 4.36 |
 | current, uA | at most 5 | 4.54 | 4.52 | 4.40 | 4.55 | 4.62 | 4.53 | 4.55 |
-| thd, % | at most 1 | 0.039 | 0.049 | 0.030 | 0.034 | 0.142 | 0.037 | 0.040 |
+| thd, % | at most 1 | 0.039 | 0.049 | 0.030 | 0.034 | 0.143 | 0.037 | 0.040 |
 | f_low, Hz (stretch) | at most 20 | 0.30 | 1.92 | 0.26 | 0.34 | 2.51 | 0.30 | 0.30 |
-| psrr, dB (stretch) | at least 80 | 79.0 | 77.5 | 70.6 | 78.9 | 80.0 | 79.1 | 78.5 |
-| cmrr, dB (stretch) | at least 80 | 91.2 | 89.5 | 91.3 | 92.9 | 90.1 | 91.6 | 91.0 |
+| psrr, dB (stretch) | at least 80 | 79.0 | 77.5 | 70.7 | 78.9 | 80.0 | 79.2 | 78.5 |
+| cmrr, dB (stretch) | at least 80 | 91.2 | 89.5 | 91.3 | 93.0 | 90.1 | 91.6 | 91.0 |
 
-The 30 mismatch samples give 39.970 to 40.022 dB (sigma 0.014 dB). The output branches carry 0.278 to 0.322 uA (op bench, sf and fs). The psrr stretch row is missed at six corners, worst at ss_cold. It gates nothing and is printed by signoff in every run. The rows themselves stay open in signoff/pending until the layout exists.
+The 30 mismatch samples give 40.057 to 40.108 dB (sigma 0.013 dB). The predictions in sizing.txt give the upper corner 2.1% above the simulated one at ss_hot and the noise 2% to 12% below it. The output branches carry 0.278 to 0.322 uA (op bench, sf and fs). The psrr stretch row is missed at six corners, worst at ss_cold. It gates nothing and is printed by signoff in every run. The rows themselves stay open in signoff/pending until the layout exists.
 
 ## Benches
 

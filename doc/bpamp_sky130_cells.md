@@ -2,7 +2,7 @@
 
 The input pair and one side's capacitor array set the amplifier's noise, gain accuracy and most of its area, so we draw them first. Both are drawn by Magic Tcl scripts in layout/sky130/ from designs/bpamp_sky130/sizes.tcl, which `arbuno size` writes from the specification. The kit's generators draw each transistor and capacitor, and our scripts place, connect and label them. No kit cell is copied.
 
-Build one cell with `make build/gds/bpamp_pair.gds` (or `bpamp_caparray`). The figures below come from the signoff run in `make test` on commit e7975cf, the first with the sizes that the tool wrote.
+Build one cell with `make build/gds/bpamp_pair.gds` (or `bpamp_caparray`). The figures below come from the signoff run in `make test` on commit a37492e, on the sizes that the tool wrote.
 
 ## Input pair (bpamp_pair)
 
@@ -41,18 +41,18 @@ The gate-to-source wiring of the two devices differs by 9.9 fF. The gate 2 track
 | cw | bottom plate of Cw |
 | gnd | both plates of every dummy |
 
-The array holds 104 active cap_mim_m3_1 units of 8 um by 8 um (C1 = 102, C2 = 1, Cw = 1) in 13 rows of 8 slots, inside a ring of dummy units. C2 takes the slot nearest the centre and Cw the next one. Spare slots would become dummies at opposite corners, and this count leaves none, so the block holds 150 units. The kit's model gives 132.8 fF a unit at nominal.
+The array holds 105 active cap_mim_m3_1 units of 8 um by 8 um (C1 = 103, C2 = 1, Cw = 1) in 15 rows of 7 slots, inside a ring of dummy units. C2 takes the slot nearest the centre and Cw the next one. Spare slots would become dummies at opposite corners, and this count leaves none, so the block holds 153 units. The kit's model gives 132.8 fF a unit at nominal.
 
 Every unit has its own bottom plate, because C2 and Cw need plates apart from C1's. The rule capm.11 keeps a MIM capacitor 1.34 um from any metal3 that is not its own plate, and the generator's bottom-plate contact column lies beside each unit, which sets the pitch at 11.0 um by 9.54 um. Each bottom plate drops through via2 to a metal2 track under the array, and each net's tracks sit at their own height in the row, so a track passes under another net's via without touching it. Metal3 spines on the left join the C1 and ground tracks, and metal3 bars on the right join the C2 and Cw tracks. The top plates reach metal5 through a metal4 tab just above each unit, because a via that the generator did not draw may not overlap the generator's capacitor contact. Metal5 stripes over the rows join them to the fg spine. Each dummy's top plate is tied to its bottom plate on metal4.
 
-The outline is 116.0 um by 142.0 um (16,467 um2 in the signoff run). Wiring capacitance from the extraction:
+The outline is 105.0 um by 161.0 um (16,909 um2 in the signoff run). Wiring capacitance from the extraction:
 
 | Nets | Capacitance | Note |
 |---|---|---|
-| fg to c1 | 744 fF | 7.3 fF a unit beside each unit's 132.8 fF |
-| fg to c2, fg to cw | 7.5 fF, 7.7 fF | the same per unit, so C1/C2 keeps its ratio within 0.2% |
-| fg to gnd and substrate | 96 fF | adds to Cw in C_T |
-| c2 to c1 | 8.5 fF | output to input, outside the loop |
+| fg to c1 | 751 fF | 7.3 fF a unit beside each unit's 132.8 fF |
+| fg to c2, fg to cw | 7.5 fF, 7.6 fF | the same per unit, so C1/C2 keeps its ratio within 0.2% |
+| fg to gnd and substrate | 102 fF | adds to Cw in C_T |
+| c2 to c1 | 7.1 fF | output to input, outside the loop |
 
 The cell has no substrate tap of its own. The amplifier's one ground (vss) will tap the substrate.
 

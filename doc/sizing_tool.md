@@ -101,7 +101,7 @@ The same run puts the clip of the folded cascode at 15.1 mV on the floating node
 
 `arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. The noise band and the amplitude of the full-power bandwidth come from the specification (specs/bpamp.spec unless `--spec` names another), which must list the sizes' kit. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. A sizes file with a degeneration section divides the sinks' own noise by (1 + gm R)^2 and adds the resistor's 4kT/R times (gm R / (1 + gm R))^2, with R at the corner's res setting and temperature. Cascodes and the tail add next to nothing and are left out. The unit capacitor follows the corner's cap setting. Two hand-written sizes files (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl) keep the tests of this command apart from the sizer, and `make test` prints both.
 
-Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables and kit of commit e7975cf, where the unit capacitor follows each corner's cap setting:
+Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables and kit of commit a37492e, where the unit capacitor follows each corner's cap setting:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
