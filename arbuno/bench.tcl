@@ -186,27 +186,29 @@ proc ::arbuno::bench::thd {settings} {
     concat $lines [footer]
 }
 
-# SUPPLY REJECTION
-# Two runs at one frequency: the signal on vinp, then the same source on vdd
+# REJECTION
+# Two runs at one frequency: the wanted signal first, then the unwanted
+# one, set by alterparam from name and value pairs
+proc ::arbuno::bench::rejection {frequency figure unwanted} {
+    set lines [list "ac lin 1 $frequency $frequency" "set differential = \$curplot"]
+    foreach {name value} $unwanted {
+        lappend lines "alterparam $name = $value"
+    }
+    lappend lines "reset" "ac lin 1 $frequency $frequency" \
+        "let $figure = db({\$differential}.v(vout)) - db(v(vout))" "print $figure"
+}
+
+# The signal on vinp, then the same source on vdd
 proc ::arbuno::bench::psrr {settings} {
     set frequency [number [dict get $settings psrr_f_hz]]
     set lines [header $settings "psrr testbench: supply rejection" psrr_db]
     lappend lines ".param psrr_input=1 psrr_supply=0"
     lappend lines {*}[fixture $settings " ac {psrr_supply}"]
     lappend lines "vinp vinp 0 dc {vref} ac {psrr_input}" "vinn vinn 0 dc {vref}"
-    lappend lines ".control" \
-        "ac lin 1 $frequency $frequency" \
-        "set differential = \$curplot" \
-        "alterparam psrr_input = 0" \
-        "alterparam psrr_supply = 1" \
-        "reset" \
-        "ac lin 1 $frequency $frequency" \
-        "let psrr_db = db({\$differential}.v(vout)) - db(v(vout))" \
-        "print psrr_db"
+    lappend lines ".control" {*}[rejection $frequency psrr_db {psrr_input 0 psrr_supply 1}]
     concat $lines [footer]
 }
 
-# COMMON-MODE REJECTION
 # Half the signal on each input in opposite phase, then the whole signal
 # on both
 proc ::arbuno::bench::cmrr {settings} {
@@ -216,15 +218,7 @@ proc ::arbuno::bench::cmrr {settings} {
     lappend lines {*}[fixture $settings]
     lappend lines "vinp vinp 0 dc {vref} ac {cmrr_common+cmrr_differential}" \
         "vinn vinn 0 dc {vref} ac {cmrr_common-cmrr_differential}"
-    lappend lines ".control" \
-        "ac lin 1 $frequency $frequency" \
-        "set differential = \$curplot" \
-        "alterparam cmrr_differential = 0" \
-        "alterparam cmrr_common = 1" \
-        "reset" \
-        "ac lin 1 $frequency $frequency" \
-        "let cmrr_db = db({\$differential}.v(vout)) - db(v(vout))" \
-        "print cmrr_db"
+    lappend lines ".control" {*}[rejection $frequency cmrr_db {cmrr_differential 0 cmrr_common 1}]
     concat $lines [footer]
 }
 

@@ -434,17 +434,14 @@ proc ::arbuno::ota::size {spec kit} {
                     dict set sizes sink fingers $sink_fingers
                     dict set sizes sink w [fingers_w $kit [dict get $sizes sink flavour] $sink_fingers]
                     dict set sizes degeneration l $r_l
-                    if {[catch {chains $sizes $kit} sizes]} {
-                        incr outside
-                        continue
-                    }
-                    # a bias that the tables do not reach is no candidate
-                    if {[catch {window $sizes $kit} window]} {
-                        incr outside
-                        continue
-                    }
-                    if {![enough [expr {[dict get $window high] - [dict get $window low]}]]} continue
-                    if {[catch {candidate $spec $kit $sizes} candidate]} {
+                    # a bias that the tables do not reach is no candidate;
+                    # any other error stops the search
+                    try {
+                        set sizes [chains $sizes $kit]
+                        set window [window $sizes $kit]
+                        if {![enough [expr {[dict get $window high] - [dict get $window low]}]]} continue
+                        set candidate [candidate $spec $kit $sizes]
+                    } trap {ARBUNO TABLES OUTSIDE} {} {
                         incr outside
                         continue
                     }

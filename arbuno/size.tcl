@@ -89,10 +89,11 @@ proc ::arbuno::size::quartered {sizes kit} {
     set names {}
     foreach corner [dict get $kit corners] {
         lappend names [format %9s [dict get $corner name]]
-        if {[catch {::arbuno::predict::corner_figures $faulted $kit $corner} figures]} {
-            append line [format %9s "outside"]
-        } else {
+        try {
+            set figures [::arbuno::predict::corner_figures $faulted $kit $corner]
             append line [format %9.2f [expr {[dict get $figures vin_band_uv] * 1e6}]]
+        } trap {ARBUNO TABLES OUTSIDE} {} {
+            append line [format %9s "outside"]
         }
     }
     set text "Predicted input-referred noise of the fault pair_quartered\
@@ -170,7 +171,7 @@ proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
         [string range [file normalize $spec_path] [string length $root/] end] : $spec_path}]
     set header "written by arbuno size $shown --kit $kit_name (arbuno/size.tcl); do not edit"
     set sizes [dict get $candidate sizes]
-    set scratch [file join $root build size $kit_name]
+    set scratch [file join $root build size [pid]]
     file delete -force $scratch
     file mkdir $scratch
     set sizes_file [sizes_text $sizes "Sizes of the bandpass amplifier on $kit_name, in um,\n$header"]
@@ -209,5 +210,6 @@ proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
     dict for {name text} $texts {
         file rename -force [file join $scratch $name] [file join $out $name]
     }
+    file delete -force $scratch
     return [dict get $texts sizing.txt]
 }

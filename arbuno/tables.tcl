@@ -561,7 +561,8 @@ proc ::arbuno::tables::lookup {table device l vds by value} {
     set slices [dict get $table $device $found]
     set voltages [lsort -real [dict keys $slices]]
     if {$vds < [lindex $voltages 0] - 1e-12 || $vds > [lindex $voltages end] + 1e-12} {
-        error "$device: vds $vds lies outside the table ([lindex $voltages 0] to [lindex $voltages end])"
+        error "$device: vds $vds lies outside the table ([lindex $voltages 0] to [lindex $voltages end])" {} \
+            [list ARBUNO TABLES OUTSIDE]
     }
     set lower [lindex $voltages 0]
     set upper $lower
@@ -638,7 +639,7 @@ proc ::arbuno::tables::slice_lookup {rows device l vds by value} {
             return [blend $first $second $fraction]
         }
     }
-    error "$where: $by $value lies outside the table"
+    error "$where: $by $value lies outside the table" {} [list ARBUNO TABLES OUTSIDE]
 }
 
 # Zero-bias resistance of the pseudo-resistor, from CORNER_pseudo.csv
