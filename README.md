@@ -54,16 +54,17 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 67d0d43 with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit a51e0da with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
 | install | 3 s | 3 s |
-| tables (14 ngspice runs, rebuilt and compared) | 71 s | 34 s |
-| layouts | 1 s | 0 s |
-| tests | 27 s | 31 s |
+| tables (14 ngspice runs, rebuilt and compared) | 65 s | 37 s |
+| design (`arbuno size` again, compared with the committed files) | 16 s | 15 s |
+| layouts | 1 s | 1 s |
+| tests | 53 s | 64 s |
 | predictions | 1 s | 2 s |
-| signoff bpamp_sky130 | 14 s | 11 s |
-| whole run | 117 s | 82 s |
+| signoff bpamp_sky130 (7 corners and 30 samples on the schematic) | 28 s | 14 s |
+| whole run | 167 s | 136 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes. On 2 cores they took 101 s, which is at most 3.4 core-minutes.
+The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, and signoff bpamp_sky130 40. On 2 cores they took at most 4.0, 0.6 and 0.9 core-minutes.
