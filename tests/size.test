@@ -235,8 +235,9 @@ test size-area-total "the whole estimate matches a hand sum" -body {
 
 # PAIR_QUARTERED AGAINST A SECOND SIMULATION
 # The faulted pair's noise at tt from the sizer, against the noise bench on
-# the netlist with the pair quartered. The unfaulted design reads 11% low,
-# so the limit of 25% still catches a factor of two.
+# the netlist with the pair quartered. At tt the prediction reads 7% low for
+# the unfaulted design and 22% low for this one, and the limit of 25% still
+# catches a factor of two.
 test size-quartered-simulated "the predicted noise of the quartered pair at tt lies within 25% of ngspice" -body {
     set kit [::arbuno::kit::load sky130]
     set sizes [size_design_sizes]
