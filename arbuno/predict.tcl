@@ -146,7 +146,8 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     set mirror_cascode [dict get $devices mirror_cascode]
     # a source resistor divides the sink's output conductance by 1 + gm R
     set sink_gds [dict get $devices sink gds]
-    if {[dict exists $sizes degeneration]} {
+    set degenerated [dict exists $sizes degeneration]
+    if {$degenerated} {
         set r_source [resistance $kit $corner [dict get $sizes degeneration l]]
         set sink_gds [expr {$sink_gds / (1 + ([dict get $devices sink gm] + $sink_gds) * $r_source)}]
     }
@@ -185,8 +186,7 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
         set device [dict get $devices $name]
         dict set sources $name [list [dict get $device s_thermal] [dict get $device s_flicker]]
     }
-    if {[dict exists $sizes degeneration]} {
-        set r_source [resistance $kit $corner [dict get $sizes degeneration l]]
+    if {$degenerated} {
         set gm_r [expr {[dict get $devices sink gm] * $r_source}]
         set divide [expr {(1 + $gm_r) ** 2}]
         lassign [dict get $sources sink] thermal flicker
@@ -245,6 +245,16 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     return $result
 }
 
+# A path under the project's root, shown relative to it
+proc ::arbuno::predict::shown {path} {
+    variable root
+    set normal [file normalize $path]
+    if {[string first $root/ $normal] == 0} {
+        return [string range $normal [string length $root/] end]
+    }
+    return $path
+}
+
 # COMMAND
 proc ::arbuno::predict::sizes_path {path} {
     if {[file isdirectory $path]} {
@@ -273,7 +283,7 @@ proc ::arbuno::predict::report {path spec_path {folder ""}} {
     set names [lmap corner $corners { dict get $corner name }]
     set lines {}
     variable root
-    set shown [expr {[string first $root/ $spec_path] == 0 ? [string range $spec_path [string length $root/] end] : $spec_path}]
+    set shown [shown $spec_path]
     lappend lines "arbuno predict $path, kit [dict get $kit name], specification $shown,\
         band $from_hz Hz to $to_hz Hz"
     lappend lines [format "%-16s %-6s" figure unit][join [lmap name $names { format %11s $name }] ""]

@@ -101,12 +101,6 @@ proc ::arbuno::size::quartered {sizes kit} {
     append text "[format %-16s corner][join $names ""]\n$line"
 }
 
-# ngspice's name of the model instance inside a kit device of the amplifier
-proc ::arbuno::size::internal {kit path model} {
-    set prefix [dict get $kit internal]
-    return "$prefix.$path.$prefix$model"
-}
-
 # COMMAND
 proc ::arbuno::size::command {arguments} {
     variable root
@@ -167,8 +161,7 @@ proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
         }
     }
     set candidate [::arbuno::ota::size $spec $kit]
-    set shown [expr {[string first $root/ [file normalize $spec_path]] == 0 ?
-        [string range [file normalize $spec_path] [string length $root/] end] : $spec_path}]
+    set shown [::arbuno::predict::shown $spec_path]
     set header "written by arbuno size $shown --kit $kit_name (arbuno/size.tcl); do not edit"
     set sizes [dict get $candidate sizes]
     set scratch [file join $root build size [pid]]
@@ -191,8 +184,8 @@ proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
         noise_from_hz [dict get $spec noise_uvrms from_hz] noise_to_hz [dict get $spec noise_uvrms to_hz] \
         thd_vout_pp [dict get $spec thd_pct vout_pp] thd_f_hz [dict get $spec thd_pct f_hz] \
         psrr_f_hz [dict get $spec psrr_db f_hz] cmrr_f_hz [dict get $spec cmrr_db f_hz] \
-        probes [list branch_p_ua "@[internal $kit xdut.xcasp $cascode_model]\[[dict get $kit op id]\]" \
-            branch_n_ua "@[internal $kit xdut.xcasn $cascode_model]\[[dict get $kit op id]\]"]]
+        probes [list branch_p_ua "@[::arbuno::tables::internal $kit dut.xcasp $cascode_model]\[[dict get $kit op id]\]" \
+            branch_n_ua "@[::arbuno::tables::internal $kit dut.xcasn $cascode_model]\[[dict get $kit op id]\]"]]
     set benches [lmap path [::arbuno::bench::write $scratch $settings] { file tail $path }]
 
     # all in a scratch folder first, then each file moved in, so a failure
