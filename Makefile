@@ -9,10 +9,10 @@ PREDICT_CASES := tests/cases/bpamp_sky130_sizes.tcl tests/cases/bpamp_sg13g2_siz
 SPEC := specs/bpamp.spec
 DESIGN := designs/bpamp_sky130
 DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray.spice \
-	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp
+	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp check.sp
 
 .DELETE_ON_ERROR:
-.PHONY: all gds design design-check schematics tables tables-check predict signoff pending test clean
+.PHONY: all gds design design-check schematics tables tables-check predict check signoff pending test clean
 
 all: gds signoff
 
@@ -57,6 +57,10 @@ tables-check:
 predict:
 	@for sizes in $(PREDICT_CASES); do bin/arbuno predict $$sizes || exit 1; echo; done
 
+# Predictions against ngspice at every corner
+check:
+	bin/arbuno check $(DESIGN)
+
 signoff: gds
 	signoff run signoff/bpamp_sky130.toml
 
@@ -74,6 +78,7 @@ test:
 	             "layouts:$(MAKE) --no-print-directory gds" \
 	             "tests:tclsh tests/all.tcl" \
 	             "predictions:$(MAKE) --no-print-directory predict" \
+	             "check:$(MAKE) --no-print-directory check" \
 	             "signoff bpamp_sky130:signoff run signoff/bpamp_sky130.toml"; do \
 	  start=$$(date +%s); sh -c "$${stage#*:}" || status=1; \
 	  echo "stage $${stage%%:*}: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \

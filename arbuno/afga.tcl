@@ -207,6 +207,22 @@ proc ::arbuno::afga::band_flicker {k_1hz f1 f2 fh} {
     return [expr {$k_1hz * (log($f2 / $f1) - 0.5 * log($rolloff))}]
 }
 
+# Flicker noise k/f through the high-pass at fl and the low-pass at fh,
+# from f1 to f2. The integrand k fh^2 f / ((f^2 + fl^2) (f^2 + fh^2)) has
+# the primitive k fh^2 ln((f^2 + fl^2) / (f^2 + fh^2)) / (2 (fh^2 - fl^2)).
+proc ::arbuno::afga::flicker_through {k_1hz f1 f2 fl fh} {
+    require positive k_1hz f2 fl fh
+    require nonnegative f1
+    band $f1 $f2
+    if {$fl >= $fh} {
+        refuse fl "$fl is not below fh ($fh)"
+    }
+    set scale [expr {$k_1hz * $fh * $fh / (2.0 * ($fh * $fh - $fl * $fl))}]
+    set upper [expr {log(($f2 * $f2 + $fl * $fl) / ($f2 * $f2 + $fh * $fh))}]
+    set lower [expr {log(($f1 * $f1 + $fl * $fl) / ($f1 * $f1 + $fh * $fh))}]
+    return [expr {$scale * ($upper - $lower)}]
+}
+
 proc ::arbuno::afga::band_share {f1 f2 fl} {
     variable pi
     require positive f2 fl

@@ -1,11 +1,13 @@
 source [file join [file dirname [info script]] number.tcl]
 
 namespace eval ::arbuno::bench {
-    variable decks {ac noise op thd psrr cmrr}
+    variable decks {ac noise op thd psrr cmrr check}
     variable needed {vdd vref ibias_ua cell netlist noise_from_hz noise_to_hz
         thd_vout_pp thd_f_hz psrr_f_hz cmrr_f_hz probes}
     variable points_per_decade 50
     variable noise_points_per_decade 100 ;# the total moves 0.4 % from 50 to 200
+    variable whole_band {1e-3 1e9} ;# Hz, far outside f_low and f_high
+    variable whole_points_per_decade 20
     variable settle_periods 4
     variable analysed_periods 4
     variable points_per_period 512
@@ -13,7 +15,7 @@ namespace eval ::arbuno::bench {
 }
 
 # SETTINGS
-proc ::arbuno::bench::check {settings} {
+proc ::arbuno::bench::settings {settings} {
     variable needed
     if {[catch {dict size $settings}]} {
         error "bench settings: not a dictionary"
@@ -87,12 +89,18 @@ proc ::arbuno::bench::footer {} {
 # 3 dB, searched below and above the peak so that neither edge can be
 # taken for the other.
 proc ::arbuno::bench::ac {settings} {
-    variable points_per_decade
     set lines [header $settings "ac testbench: midband gain and -3 dB corners" {gain_db f_high_hz f_low_hz}]
     lappend lines {*}[fixture $settings]
     lappend lines "vinp vinp 0 dc {vref} ac 1" "vinn vinn 0 dc {vref}"
-    lappend lines ".control" \
-        "ac dec $points_per_decade 0.1 10meg" \
+    lappend lines ".control" {*}[response] \
+        "meas ac f_low_hz when gain=edge rise=last to=\$&f_peak" \
+        "meas ac f_high_hz when gain=edge fall=1 from=\$&f_peak"
+    concat $lines [footer]
+}
+
+proc ::arbuno::bench::response {} {
+    variable points_per_decade
+    list "ac dec $points_per_decade 0.1 10meg" \
         "let gain = db(v(vout))" \
         "meas ac gain_db max gain" \
         "let edge = gain_db - 3" \
@@ -104,10 +112,7 @@ proc ::arbuno::bench::ac {settings} {
         "  end" \
         "  let index = index + 1" \
         "end" \
-        "let f_peak = real(frequency\[peak\])" \
-        "meas ac f_low_hz when gain=edge rise=last to=\$&f_peak" \
-        "meas ac f_high_hz when gain=edge fall=1 from=\$&f_peak"
-    concat $lines [footer]
+        "let f_peak = real(frequency\[peak\])"
 }
 
 # NOISE
@@ -122,6 +127,31 @@ proc ::arbuno::bench::noise {settings} {
         "setplot noise2" \
         "let vin_uvrms = 1e6 * inoise_total" \
         "print vin_uvrms"
+    concat $lines [footer]
+}
+
+# PREDICTION CHECK
+# The gain and upper corner as the ac bench reads them, and the output
+# noise over the specification's band and over the whole band. After each
+# noise run the integrated noise is the current plot.
+proc ::arbuno::bench::check {settings} {
+    variable noise_points_per_decade
+    variable whole_band
+    variable whole_points_per_decade
+    set lines [header $settings "check testbench: gain, upper corner and output noise for arbuno check" \
+        {gain_db f_high_hz vout_band_uv vout_whole_uv}]
+    lappend lines {*}[fixture $settings]
+    lappend lines "vinp vinp 0 dc {vref} ac 1" "vinn vinn 0 dc {vref}"
+    lassign $whole_band whole_from whole_to
+    lappend lines ".control" {*}[response] \
+        "meas ac f_high_hz when gain=edge fall=1 from=\$&f_peak" \
+        "noise v(vout) vinp dec $noise_points_per_decade [number [dict get $settings noise_from_hz]]\
+            [number [dict get $settings noise_to_hz]]" \
+        "let vout_band_uv = 1e6 * onoise_total" \
+        "print vout_band_uv" \
+        "noise v(vout) vinp dec $whole_points_per_decade [number $whole_from] [number $whole_to]" \
+        "let vout_whole_uv = 1e6 * onoise_total" \
+        "print vout_whole_uv"
     concat $lines [footer]
 }
 
@@ -225,7 +255,7 @@ proc ::arbuno::bench::cmrr {settings} {
 # WRITER
 proc ::arbuno::bench::write {folder settings} {
     variable decks
-    check $settings
+    settings $settings
     file mkdir $folder
     set written {}
     foreach name $decks {
@@ -242,14 +272,15 @@ proc ::arbuno::bench::write {folder settings} {
 # The models and temperature go after the title and the netlist is included
 # by its full path. -netlist FILE stands in for the deck's only .include,
 # and -parameters {NAME VALUE ...} are set after the deck's own, as signoff
-# sets vdd. An empty models path runs without a .lib line.
+# sets vdd. An empty models path runs without a .lib line, and -head LINES
+# go in its place, for a corner that the library's sections do not hold.
 proc ::arbuno::bench::run {deck folder models section temp args} {
     if {[llength $args] % 2 != 0} {
         error "bench run: options must be pairs"
     }
-    set options [dict merge {-netlist "" -parameters {}} $args]
+    set options [dict merge {-netlist "" -parameters {} -head {}} $args]
     foreach key [dict keys $options] {
-        if {$key ni {-netlist -parameters}} {
+        if {$key ni {-netlist -parameters -head}} {
             error "bench run: unknown option $key"
         }
     }
@@ -294,7 +325,7 @@ proc ::arbuno::bench::run {deck folder models section temp args} {
     if {$models ne ""} {
         lappend head ".lib \"$models\" $section"
     }
-    lappend head ".temp $temp"
+    lappend head {*}[dict get $options -head] ".temp $temp"
 
     file delete -force $folder
     file mkdir $folder

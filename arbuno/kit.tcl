@@ -116,6 +116,39 @@ proc ::arbuno::kit::corner {kit name} {
     error "kit [dict get $kit name] has no corner '$name'"
 }
 
+# MODELS OF ONE CORNER
+# The switches, then each of the kit's corner files with the corner's
+# process, res and cap put in
+proc ::arbuno::kit::corner_lines {kit corner} {
+    set name [dict get $corner name]
+    if {![dict exists $kit corner_files]} {
+        error "kit [dict get $kit name] gives no corner files"
+    }
+    set files [dict get $kit corner_files]
+    set names [dict get $files nominal]
+    dict set names process [dict get $corner process]
+    foreach key {res cap} {
+        if {[dict exists $corner $key]} {
+            dict set names $key [dict get $corner $key]
+            dict set names ${key}_set [dict get $corner $key]
+        }
+    }
+    set map {}
+    dict for {key value} $names {
+        lappend map %$key% $value
+    }
+    set lines [lmap {parameter value} [dict get $files switches] { string cat .param " " $parameter = $value }]
+    set folder [file join [::arbuno::tables::pdk_root] [dict get $files folder]]
+    foreach file [dict get $files files] {
+        set path [file join $folder [string map $map $file]]
+        if {[string first % $path] >= 0 || ![file readable $path]} {
+            error "corner $name: $path cannot be read"
+        }
+        lappend lines ".include \"$path\""
+    }
+    return $lines
+}
+
 proc ::arbuno::kit::device {kit name} {
     if {![dict exists $kit devices $name]} {
         error "kit [dict get $kit name] has no device '$name'"

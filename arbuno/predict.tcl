@@ -22,6 +22,8 @@ namespace eval ::arbuno::predict {
         v_li_clip_mv    mV      1e3     %.2f  "V_Li, clip-limited"
         v_lo_clip_v     V       1       %.3f  "V_Lo, clip- and swing-limited"
         vout_whole_uv   uVrms   1e6     %.1f  "output noise over all frequencies, eq. 12"
+        excess          -       1       %.3f  "OTA thermal density over eq. 12's two devices at 2qI"
+        vout_excess_uv  uVrms   1e6     %.1f  "eq. 12 with the excess factor"
         pair_th_2qi     -       1       %.3f  "pair thermal density over 2qI"
         sink_th_2qi     -       1       %.3f  "sink thermal density over 2qI"
         dr13_printed_db dB      1       %.1f  "DR, eq. 13 as printed"
@@ -194,8 +196,10 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
         set s_resistor [expr {4 * $boltzmann * $kelvin / $r_source}]
         dict set sources degeneration [list [expr {$s_resistor * $gm_r ** 2 / $divide}] 0.0]
     }
+    set drain_thermal 0.0
     dict for {name source} $sources {
         lassign $source thermal flicker
+        set drain_thermal [expr {$drain_thermal + 2 * $thermal}]
         set white [expr {2 * $thermal * $to_input}]
         set flicker [expr {2 * $flicker * $to_input}]
         set band [expr {$white * ($f_to - $f_from) + $flicker * log(double($f_to) / $f_from)}]
@@ -234,7 +238,8 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
         gain_db [expr {20 * log10($gain)}] tau_h_us $tau f_high_hz $f_high \
         a_h [::arbuno::afga::a_h $c1 $ct $b] a_h_printed [::arbuno::afga::a_h_printed $c1 $c2 $ct] \
         v_li_mv $v_li v_lo_v $v_lo dv_fg_clip_mv $dv_fg v_li_clip_mv $v_li_clip v_lo_clip_v $v_lo_clip \
-        vout_whole_uv [expr {sqrt($whole)}] \
+        vout_whole_uv [expr {sqrt($whole)}] excess [expr {$drain_thermal / (4 * $q * $i_pair)}] \
+        vout_excess_uv [expr {sqrt($whole * $drain_thermal / (4 * $q * $i_pair))}] \
         pair_th_2qi [expr {[dict get $pair s_thermal] / (2 * $q * $i_pair)}] \
         sink_th_2qi [expr {[dict get $devices sink s_thermal] / (2 * $q * $i_sink)}] \
         dr13_printed_db [expr {10 * log10($dr_printed)}] dr13_derived_db [expr {10 * log10($dr_derived)}] \
@@ -242,7 +247,22 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
         vout_band_uv [expr {sqrt($vout_band)}] vin_band_uv [expr {sqrt($vin_band)}] \
         r_pr_gohm $r_pr f_low_hz $f_low f_max_hz $f_max idd_ua $idd]
     dict set result contributions $contributions
+    dict set result spectrum [dict create flicker_out [expr {$gain ** 2 * $flicker_in}] \
+        f_low $f_low f_high $f_high c2 $c2 kelvin $kelvin]
     return $result
+}
+
+# OUTPUT NOISE OF A RUN FROM f1 TO f2
+# Eq. 12 with the excess factor for the white part, which holds when the run
+# reaches far past f_high, then the flicker noise through both corners and
+# the pseudo-resistors' 2 kT/C2 with their band share.
+proc ::arbuno::predict::whole_run {figures f1 f2} {
+    set spectrum [dict get $figures spectrum]
+    dict with spectrum {}
+    set thermal [expr {[dict get $figures vout_excess_uv] ** 2}]
+    set flicker [::arbuno::afga::flicker_through $flicker_out $f1 $f2 $f_low $f_high]
+    set pseudo [::arbuno::afga::pseudo_noise_band $kelvin $c2 $f1 $f2 $f_low]
+    dict create thermal $thermal flicker $flicker pseudo $pseudo total [expr {$thermal + $flicker + $pseudo}]
 }
 
 # A path under the project's root, shown relative to it

@@ -6,6 +6,32 @@ limits signoff/bpamp_sky130.limits.toml
 models sky130A/libs.tech/combined/sky130.lib.spice
 sections {tt tt ss ss ff ff sf sf fs fs}
 scale 1
+
+# CORNER FILES
+# The combined library's files for one process corner, with the corner's own
+# res and cap settings, which its .lib sections cannot pair freely. The
+# signoff decks include the same list. A corner without res or cap takes the
+# nominal names.
+corner_files {
+    folder sky130A/libs.tech/combined
+    switches {MC_MM_SWITCH 0 MC_PR_SWITCH 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1}
+    nominal {res nom cap nom res_set typical cap_set typical}
+    files {
+        continuous/parameters_fet_%process%.spice
+        continuous/parameters_res_%res%.spice
+        continuous/parameters_cap_%cap%.spice
+        continuous/models_global.spice
+        continuous/models_fet.spice
+        continuous/models_bjt.spice
+        continuous/models_diodes.spice
+        continuous/models_resistors.spice
+        continuous/models_capacitors.spice
+        corners/%process%.spice
+        corners/%process%/specialized_cells.spice
+        rescap/res_%res_set%__cap_%cap_set%.spice
+        rescap/res_%res_set%__cap_%cap_set%__lin.spice
+    }
+}
 fingers_parameter nf
 vdd 1.8
 

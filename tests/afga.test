@@ -62,6 +62,7 @@ foreach {name command expected} {
     band-white-quarter {band_white 1e-16 0 1000 1000} 7.853981633974483e-14
     band-flicker {band_flicker 1e-12 10 10000 8000} 6.437264387999264e-12
     band-flicker-flat {band_flicker 1e-12 10 1000 1e12} 4.605170185988092e-12
+    flicker-through-wide {flicker_through 1e-12 1e-3 1e9 1 1e4} 9.210339964029835e-12
     band-share-half {band_share 0 1 1} 0.5
     band-share-sixth {band_share 1 1.7320508075688772 1} 0.16666666666666667
     band-share-pseudo {band_share 10 10000 1} 0.06338737288408246
@@ -87,6 +88,19 @@ test afga-band-flicker-simpson "flicker band noise against Simpson's rule" -body
         [expr {log(10.0)}] [expr {log(10000.0)}] 2000]
     afga_near [::arbuno::afga::band_flicker 1e-12 10 10000 8000] $numeric 1e-9
 } -result ok
+
+# Over ln f the integrand is K / ((1 + (fl/f)^2) (1 + (f/fh)^2)).
+test afga-flicker-through-simpson "flicker noise through both corners against Simpson's rule" -body {
+    set numeric [afga_simpson {{u} {expr {1e-12 / ((1.0 + (2.0 / exp($u)) ** 2) * (1.0 + (exp($u) / 8000.0) ** 2))}}} \
+        [expr {log(0.01)}] [expr {log(1e6)}] 20000]
+    afga_near [::arbuno::afga::flicker_through 1e-12 0.01 1e6 2 8000] $numeric 1e-9
+} -result ok
+
+test afga-flicker-through-corners "a high-pass corner at or above the low-pass corner is refused" -body {
+    list [catch {::arbuno::afga::flicker_through 1e-12 1 1e6 8000 8000} message] \
+        [string match "arbuno::afga::flicker_through: fl: *" $message] \
+        [expr {[::arbuno::afga::flicker_through 1e-12 1 1e6 7999 8000] > 0.0}]
+} -result {1 1 1}
 
 # BAND SHARES
 test afga-band-share-whole "the share of the whole band is one" -body {
@@ -204,6 +218,7 @@ test afga-clip-limit-below "a branch just below half the tail clips" -body {
 foreach command {
     {band_white 1e-16 10 10 8000}
     {band_flicker 1e-12 10 10 8000}
+    {flicker_through 1e-12 10 10 1 8000}
     {band_share 10 10 1}
     {pseudo_noise_band 300 0.15e-12 10 10 1}
 } {
@@ -260,6 +275,7 @@ set afga_calls {
     v_lo_clip {10e-12 0.5e-12 0.027 0.25} {}
     band_white {1e-16 10 10000 8000} {f1}
     band_flicker {1e-12 10 10000 8000} {}
+    flicker_through {1e-12 0.001 1e9 1 8000} {f1}
     band_share {10 10000 1} {f1}
     pseudo_noise_band {300 0.15e-12 10 10000 1} {f1}
     f_low {1e12 0.15e-12} {}

@@ -46,9 +46,9 @@ file delete -force [file join $::work benches]
 ::arbuno::bench::write [file join $::work benches decks] [benches_settings]
 
 # WRITTEN DECKS
-test benches-written "six decks, each with its title, the do-not-edit line and the figures it prints" -body {
+test benches-written "seven decks, each with its title, the do-not-edit line and the figures it prints" -body {
     set heads {}
-    foreach deck {ac noise op thd psrr cmrr} {
+    foreach deck {ac noise op thd psrr cmrr check} {
         set lines [split [benches_text [file join $::work benches decks $deck.sp]] \n]
         lappend heads [string match "* bpamp $deck testbench*" [lindex $lines 0]] \
             [lindex $lines 1] [lindex $lines 2]
@@ -60,18 +60,20 @@ test benches-written "six decks, each with its title, the do-not-edit line and t
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: idd_ua branch_p_ua branch_n_ua" \
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: thd_pct" \
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: psrr_db" \
-    1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: cmrr_db"]
+    1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: cmrr_db" \
+    1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." \
+        "* Figures: gain_db f_high_hz vout_band_uv vout_whole_uv"]
 
 # signoff refuses a deck that sets its own temperature
 test benches-no-kit-lines "no deck sets models or temperature, and each feeds the cell from {vdd}" -body {
     set found {}
-    foreach deck {ac noise op thd psrr cmrr} {
+    foreach deck {ac noise op thd psrr cmrr check} {
         set text [benches_text [file join $::work benches decks $deck.sp]]
         lappend found [regexp -nocase -line {^\s*\.(lib|temp)} $text] \
             [regexp -line {^vdd vdd 0 dc \{vdd\}} $text] [regexp -line {^\.include bpamp\.spice$} $text]
     }
     return $found
-} -result {0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1}
+} -result {0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1}
 
 test benches-settings-missing "the writer names a missing setting" -body {
     list [catch {::arbuno::bench::write [file join $::work benches none] \
@@ -118,6 +120,20 @@ test benches-noise "1 Mohm at 27 C over 10 Hz to 10 kHz is sqrt(4 k T R (f2 - f1
     set expected [expr {1e6 * sqrt(4 * 1.380649e-23 * 300.15 * 1e6 * (10000 - 10))}]
     benches_near [dict get [benches_run noise noise] vin_uvrms] $expected 0.02
 } -result ok
+
+# R = 1 Mohm and C = 15.9155 pF put the corner at 10 kHz. The band holds
+# 4 k T R fc (atan(f2/fc) - atan(f1/fc)) and the whole band kT/C, so the
+# output noise is 11.40 uV from 10 Hz to 10 kHz and 16.14 uV in all.
+test benches-check "an RC low-pass at 10 kHz: gain, corner and output noise of band and whole band" -body {
+    set figures [benches_run check check]
+    set kt [expr {1.380649e-23 * 300.15}]
+    set band [expr {1e6 * sqrt(4 * $kt * 1e6 * 1e4 * (atan(1.0) - atan(1e-3)))}]
+    set whole [expr {1e6 * sqrt($kt / 15.91549e-12)}]
+    list [expr {abs([dict get $figures gain_db]) < 0.01}] \
+        [benches_near [dict get $figures f_high_hz] 10000 0.02] \
+        [benches_near [dict get $figures vout_band_uv] $band 0.02] \
+        [benches_near [dict get $figures vout_whole_uv] $whole 0.02]
+} -result {1 ok ok ok}
 
 test benches-op "1.8 V over 180, 360 and 900 kohm and the 0.1 uA reference is 17.1 uA" -body {
     set figures [benches_run op op]

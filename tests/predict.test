@@ -144,3 +144,30 @@ test predict-spec-kit "a specification that does not list the sizes' kit is refu
         [file join $::tests_dir cases spec_kits_sky130.spec]} message]
     list $status $other [string match "*kits: asked for kit 'sg13g2', which is not listed" $message]
 } -result {0 1 1}
+
+# WHOLE BAND
+# The excess factor sets the OTA's drain noise against eq. 12's two devices
+# at 2qI. The pair alone gives pair_th_2qi of it, so the rest of the OTA
+# can only add.
+test predict-excess "eq. 12 with the excess factor, and the pair's own part of it, at every corner" -body {
+    set bad {}
+    dict for {corner figures} $results {
+        set whole [dict get $figures vout_whole_uv]
+        set excess [dict get $figures excess]
+        if {!([near [dict get $figures vout_excess_uv] [expr {$whole * sqrt($excess)}] 1e-9]
+                && $excess > [dict get $figures pair_th_2qi])} {
+            lappend bad $corner
+        }
+    }
+    set bad
+} -result {}
+
+test predict-whole-run "a run from 1 mHz to 1 GHz adds the flicker and pseudo-resistor parts to eq. 12" -body {
+    set whole [::arbuno::predict::whole_run $tt 1e-3 1e9]
+    set spectrum [dict get $tt spectrum]
+    set flicker [::arbuno::afga::flicker_through [dict get $spectrum flicker_out] 1e-3 1e9 \
+        [dict get $spectrum f_low] [dict get $spectrum f_high]]
+    list [near [dict get $whole thermal] [expr {[dict get $tt vout_excess_uv] ** 2}] 1e-9] \
+        [near [dict get $whole flicker] $flicker 1e-9] \
+        [near [dict get $whole total] [expr {[dict get $whole thermal] + $flicker + [dict get $whole pseudo]}] 1e-9]
+} -result {1 1 1}

@@ -1,0 +1,212 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+foreach part {number kit spec tables afga sizes predict bench check} {
+    source [file join $root arbuno $part.tcl]
+}
+
+proc check_case {name} {
+    file join $::tests_dir cases $name
+}
+
+# Comparisons of two corners, a and b, from the errors of each row in the
+# order gain, tau_h, noise. The predicted and simulated columns are filler.
+proc check_corners {args} {
+    set comparisons [dict create]
+    foreach {corner errors} $args {
+        foreach row {gain tau_h noise} error $errors {
+            dict set comparisons $corner $row [list 1.0 1.0 $error]
+        }
+    }
+    return $comparisons
+}
+
+proc check_status {comparisons {pending {}}} {
+    lmap verdict [::arbuno::check::judge $comparisons $pending] {
+        list [dict get $verdict row] [dict get $verdict status]
+    }
+}
+
+proc check_worst {comparisons row} {
+    foreach verdict [::arbuno::check::judge $comparisons {}] {
+        if {[dict get $verdict row] eq $row} {
+            return [list [dict get $verdict worst] [dict get $verdict error]]
+        }
+    }
+}
+
+# ERRORS AT ONE POINT
+# 7957.747 Hz is 1 / (2 pi 20 us). Predicted 21 us against 20 us is +5 %,
+# 315 uV against 350 uV is -10 %, and 40.1 dB against 40.0 dB is +0.1 dB.
+test check-compare-hand "errors of one corner from hand numbers, with their signs" -body {
+    set errors [::arbuno::check::compare {gain_db 40.1 tau_h_us 21e-6 vout_band_uv 315e-6} \
+        {gain_db 40.0 f_high_hz 7957.747155 vout_band_uv 350}]
+    lmap row {gain tau_h noise} {
+        lmap value [dict get $errors $row] { format %.4f $value }
+    }
+} -result {{40.1000 40.0000 0.1000} {21.0000 20.0000 0.0500} {315.0000 350.0000 -0.1000}}
+
+test check-compare-missing "a simulated figure that is missing stops the comparison" -body {
+    list [catch {::arbuno::check::compare {gain_db 40.1 tau_h_us 21e-6 vout_band_uv 315e-6} \
+        {gain_db 40.0 vout_band_uv 350}} message] $message
+} -result {1 {simulation: f_high_hz is missing}}
+
+test check-compare-garbled "a simulated figure that is not a number stops the comparison" -body {
+    list [catch {::arbuno::check::compare {gain_db 40.1 tau_h_us 21e-6 vout_band_uv 315e-6} \
+        {gain_db 40.0 f_high_hz 7957.7 vout_band_uv 3S0}} message] $message
+} -result {1 {simulation: vout_band_uv is '3S0', not a finite number}}
+
+# LIMITS
+# Each row just inside and just past its limit, both above and below
+foreach {check_name check_errors check_result} {
+    inside {{0.49 0.24 0.29} {-0.49 -0.24 -0.29}} {{gain met} {tau_h met} {noise met}}
+    past-gain-high {{0.51 0 0} {0 0 0}} {{gain missed} {tau_h met} {noise met}}
+    past-gain-low {{0 0 0} {-0.51 0 0}} {{gain missed} {tau_h met} {noise met}}
+    past-tau-high {{0 0.26 0} {0 0 0}} {{gain met} {tau_h missed} {noise met}}
+    past-tau-low {{0 0 0} {0 -0.26 0}} {{gain met} {tau_h missed} {noise met}}
+    past-noise-high {{0 0 0.31} {0 0 0}} {{gain met} {tau_h met} {noise missed}}
+    past-noise-low {{0 0 0} {0 0 -0.31}} {{gain met} {tau_h met} {noise missed}}
+} {
+    test check-limit-$check_name "errors [join $check_errors { and }] at two corners" -body {
+        check_status [check_corners a [lindex $check_errors 0] b [lindex $check_errors 1]]
+    } -result $check_result
+}
+
+# WORST CORNER
+# Unequal errors in both orders, the larger one negative in one row
+test check-worst-order "the larger error is the worst in either order" -body {
+    list [check_worst [check_corners a {0.1 0.05 0.2} b {-0.3 0.15 -0.1}] gain] \
+        [check_worst [check_corners b {-0.3 0.15 -0.1} a {0.1 0.05 0.2}] gain] \
+        [check_worst [check_corners a {0.1 0.05 0.2} b {-0.3 0.15 -0.1}] tau_h] \
+        [check_worst [check_corners b {-0.3 0.15 -0.1} a {0.1 0.05 0.2}] tau_h] \
+        [check_worst [check_corners a {0.1 0.05 0.2} b {-0.3 0.15 -0.1}] noise] \
+        [check_worst [check_corners b {-0.3 0.15 -0.1} a {0.1 0.05 0.2}] noise]
+} -result {{b -0.3} {b -0.3} {b 0.15} {b 0.15} {a 0.2} {a 0.2}}
+
+# PENDING LIST
+test check-pending-listed "a miss whose row is listed with a figure passes as listed" -body {
+    set pending [::arbuno::check::pending [check_case check_pending_listed.txt]]
+    check_status [check_corners a {0.6 0 0} b {0 -0.3 -0.35}] \
+        [dict remove $pending arbuno:predict:noise]
+} -result {{gain listed} {tau_h listed} {noise missed}}
+
+test check-pending-stale "a listed row that now passes fails as stale" -body {
+    set pending [::arbuno::check::pending [check_case check_pending_listed.txt]]
+    check_status [check_corners a {0.1 0 0} b {0 -0.3 0.1}] $pending
+} -result {{gain stale} {tau_h listed} {noise stale}}
+
+test check-pending-no-figure "a listed miss whose reason gives no figure fails" -body {
+    set pending [::arbuno::check::pending [check_case check_pending_no_figure.txt]]
+    check_status [check_corners a {0 -0.3 0} b {0 0 0}] $pending
+} -result {{gain met} {tau_h unsupported} {noise met}}
+
+foreach {check_name check_file check_result} {
+    missing check_pending_none.txt "*check_pending_none.txt: cannot be read"
+    no-reason check_pending_no_reason.txt "*check_pending_no_reason.txt:1: 'arbuno:predict:gain' has no reason"
+    twice check_pending_twice.txt "*check_pending_twice.txt:2: arbuno:predict:gain is listed twice"
+} {
+    test check-pending-$check_name "a pending list that is $check_name stops the check" -body {
+        set code [catch {::arbuno::check::pending [check_case $check_file]} message]
+        list $code [string match $check_result $message]
+    } -result {1 1}
+}
+
+# NGSPICE OUTPUT
+# A stand-in for ngspice prints a fixed log, and the whole command must fail
+proc check_stub {log} {
+    set pending [check_case check_pending_listed.txt]
+    set code [catch {exec env PATH=[check_case stub]:$::env(PATH) STUB_LOG=[check_case $log] \
+        tclsh [file join $::root bin arbuno] check [file join $::root designs bpamp_sky130] \
+        --pending $pending} message]
+    list $code $message
+}
+
+test check-log-missing "a log without the whole-band figure fails the check" -body {
+    lassign [check_stub check_log_missing.log] code message
+    list $code [string match "*tt: *check.log: vout_whole_uv is not printed*CHECK FAIL" $message]
+} -result {1 1}
+
+test check-log-garbled "a log with a garbled band figure fails the check" -body {
+    lassign [check_stub check_log_garbled.log] code message
+    list $code [string match "*tt: *check.log: vout_band_uv is '3.72929OOOOe+02', not a finite number*CHECK FAIL" \
+        $message]
+} -result {1 1}
+
+test check-log-line "a figure printed without its equals sign counts as missing" -body {
+    list [catch {::arbuno::bench::figures "gain_db = 40.1\nf_high_hz 7382.8\n" {gain_db f_high_hz} log} message] \
+        $message
+} -result {1 {log: f_high_hz is not printed}}
+
+test check-design-missing "a design folder without its check deck fails" -body {
+    set code [catch {exec tclsh [file join $::root bin arbuno] check [file join $::root specs]} message]
+    list $code [string match "*specs/sizes.tcl: cannot be read*CHECK FAIL" $message]
+} -result {1 1}
+
+# DECK
+test check-deck-bands "the check deck runs the specification's band and the whole band" -body {
+    ::arbuno::check::bands [file join $::root designs bpamp_sky130 check.sp]
+} -result {10 10000 0.001 1000000000}
+
+# CORNER MODELS
+# The kit's list at a corner without res or cap must be what the library's
+# own tt section includes.
+proc check_section {name} {
+    set library [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set channel [open $library r]
+    set inside 0
+    set files {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.lib\s+(\S+)} $line - section]} {
+            set inside [expr {$section eq $name}]
+        } elseif {[regexp {^\.endl} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp {^\.include\s+"?([^"\s]+)"?} $line - file]} {
+            lappend files [file join [file dirname $library] $file]
+        }
+    }
+    close $channel
+    return $files
+}
+
+proc check_included {lines} {
+    lmap line $lines {
+        if {![regexp {^\.include "(.*)"$} $line - file]} continue
+        set file
+    }
+}
+
+test check-corner-tt "the kit's files at tt are the library's tt section" -body {
+    set kit [::arbuno::kit::load sky130]
+    set files [check_included [::arbuno::kit::corner_lines $kit [::arbuno::kit::corner $kit tt]]]
+    expr {$files eq [check_section tt] && [llength $files] == 13}
+} -result 1
+
+test check-corner-ss-hot "ss_hot takes the ss files with res and cap high" -body {
+    set kit [::arbuno::kit::load sky130]
+    set files [check_included [::arbuno::kit::corner_lines $kit [::arbuno::kit::corner $kit ss_hot]]]
+    lmap file $files {
+        if {![regexp {high|_ss} $file]} continue
+        file tail $file
+    }
+} -result {parameters_fet_ss.spice parameters_res_high.spice parameters_cap_high.spice res_high__cap_high.spice res_high__cap_high__lin.spice}
+
+test check-corner-no-files "a kit without corner files is refused" -body {
+    set kit [::arbuno::kit::load sg13g2]
+    list [catch {::arbuno::kit::corner_lines $kit [::arbuno::kit::corner $kit tt]} message] $message
+} -result {1 {kit sg13g2 gives no corner files}}
+
+# WHOLE BAND AGAINST A SECOND SIMULATION
+# At tt the whole-band prediction must lie within 20 % of the whole-band
+# .noise run, close enough to catch a factor of 2 in any part's power.
+test check-whole-band-tt "the whole-band prediction at tt against its .noise run" -body {
+    set design [file join $::root designs bpamp_sky130]
+    set kit [::arbuno::kit::load sky130]
+    set corner [::arbuno::kit::corner $kit tt]
+    lassign [::arbuno::predict::report [file join $design sizes.tcl] [file join $::root specs bpamp.spec]] - results
+    lassign [::arbuno::check::bands [file join $design check.sp]] - - from to
+    set simulated [::arbuno::check::simulate [file join $design check.sp] $kit $corner \
+        [file join $::work check]]
+    set whole [::arbuno::predict::whole_run [dict get $results tt] $from $to]
+    set ratio [expr {1e6 * sqrt([dict get $whole total]) / [dict get $simulated vout_whole_uv]}]
+    expr {$ratio > 0.8 && $ratio < 1.2 ? "ok" : "ratio $ratio"}
+} -result ok
