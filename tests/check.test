@@ -122,12 +122,12 @@ proc check_stub {log} {
 }
 
 test check-log-missing "a log without the whole-band figure fails the check" -body {
-    lassign [check_stub check_log_missing.log] code message
+    lassign [check_stub check_ngspice_missing.txt] code message
     list $code [string match "*tt: *check.log: vout_whole_uv is not printed*CHECK FAIL" $message]
 } -result {1 1}
 
 test check-log-garbled "a log with a garbled band figure fails the check" -body {
-    lassign [check_stub check_log_garbled.log] code message
+    lassign [check_stub check_ngspice_garbled.txt] code message
     list $code [string match "*tt: *check.log: vout_band_uv is '3.72929OOOOe+02', not a finite number*CHECK FAIL" \
         $message]
 } -result {1 1}
