@@ -99,11 +99,14 @@ First review
      - The band figure integrates each device's spectrum with the response
        over the band. Eq. 12 stays as the whole-band figure against a
        whole-band .noise run. The 30% limit applies to the rms figure.
-     - Partly. tests/afga.test checks the band integrals and the band share
-       against hand numbers and a Simpson integration, and ``arbuno
-       predict`` prints the band and whole-band figures with the thermal
-       density over 2qI. The comparison with ngspice is ``arbuno check``
-       (arbuno:predict:noise).
+     - Done. tests/afga.test checks the band integrals, the band share and
+       the flicker integral through both corners against hand numbers and
+       a Simpson integration. ``arbuno check`` compares the band figure
+       with .noise over the band at every corner (-2.2% to -11.7% of the
+       rms figure against 30%), and prints eq. 12 with the excess factor,
+       the flicker and pseudo-resistor parts and the thermal density over
+       2qI against a .noise run from 1 mHz to 1 GHz (1.007 to 1.138 times
+       the simulation). Figures from the check on commit 864edd1.
    * - R7
      - Eqs. 10 and 13 give V_Lo = 7.1 V and DR = 81 dB on a 1.8 V supply.
        The folded cascode clips at 15 mV on the floating gate, where one

@@ -113,8 +113,8 @@ foreach {check_name check_file check_result} {
 
 # NGSPICE OUTPUT
 # A stand-in for ngspice prints a fixed log, and the whole command must fail
-proc check_stub {log} {
-    set pending [check_case check_pending_listed.txt]
+proc check_stub {log {pending check_pending_listed.txt}} {
+    set pending [check_case $pending]
     set code [catch {exec env PATH=[check_case stub]:$::env(PATH) STUB_LOG=[check_case $log] \
         tclsh [file join $::root bin arbuno] check [file join $::root designs bpamp_sky130] \
         --pending $pending} message]
@@ -131,6 +131,19 @@ test check-log-garbled "a log with a garbled band figure fails the check" -body 
     list $code [string match "*tt: *check.log: vout_band_uv is '3.72929OOOOe+02', not a finite number*CHECK FAIL" \
         $message]
 } -result {1 1}
+
+# The same figures at every corner: 45 dB misses the gain by about 4.9 dB,
+# while tau_h (-19% to +21%) and the noise (-24% to +15%) stay met.
+test check-log-gain-unlisted "a gain miss that is not listed fails the command" -body {
+    lassign [check_stub check_ngspice_gain_high.txt check_pending_empty.txt] code message
+    list $code [regexp {gain missed at 7 corners .* arbuno:predict:gain is not on the pending list} $message] \
+        [string match "*tau_h: met at every corner*noise: met at every corner*CHECK FAIL*" $message]
+} -result {1 1 1}
+
+test check-log-gain-listed "the same miss with its row listed passes the command" -body {
+    lassign [check_stub check_ngspice_gain_high.txt check_pending_gain.txt] code message
+    list $code [regexp {gain missed at 7 corners .* listed as arbuno:predict:gain\n.*CHECK PASS} $message]
+} -result {0 1}
 
 test check-log-line "a figure printed without its equals sign counts as missing" -body {
     list [catch {::arbuno::bench::figures "gain_db = 40.1\nf_high_hz 7382.8\n" {gain_db f_high_hz} log} message] \

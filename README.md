@@ -2,13 +2,14 @@
 
 Arbuno is a sizing tool, written in Tcl, for operational transconductance amplifiers and the capacitive-feedback amplifiers built around them. One specification file goes in, and device sizes, SPICE netlists, ngspice testbenches and Magic layouts come out, for SKY130 and SG13G2. Its first product is a 40 dB capacitive-feedback bandpass amplifier (folded-cascode OTA, MOS pseudo-resistors, MIM capacitors) with a Miller buffer that drives an ADC.
 
-So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions and the sizer), the SKY130 amplifier that it sizes, with its netlist and six benches, and the first two cells of that amplifier, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic. Its whole layout, SG13G2 and the buffer are not built yet.
+So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions, the sizer and the check of its predictions against ngspice), the SKY130 amplifier that it sizes, with its netlist, six benches and the check deck, and the first two cells of that amplifier, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic, and the predicted gain, tau_h and band noise agree with ngspice at every corner. Its whole layout, SG13G2 and the buffer are not built yet.
 
 ## Set-up
 
     make          # draw the layouts and run signoff on them
     make test     # rebuild the tables and the design, draw, run every test, predict, run signoff, print the open items
     make design   # size the amplifier again and write designs/bpamp_sky130/
+    make check    # the predictions against ngspice at every corner
     make tables   # write the committed gm/ID tables again
 
 The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder that holds sky130A:
@@ -31,8 +32,22 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `bin/arbuno tables --kit sky130` (or `sg13g2`) | one ngspice run per corner of the locked limits, in parallel, into tables/KIT/ |
 | `bin/arbuno predict SIZES ?--spec FILE?` | every closed-form figure at every corner, with each device's share of the noise |
 | `bin/arbuno size specs/bpamp.spec --kit sky130` | sizes the amplifier and writes designs/bpamp_sky130/: sizes.tcl, bpamp.spice, the benches and sizing.txt; a specification that no size meets, an unknown kit or a missing table stops it with its reason, and nothing is written |
+| `bin/arbuno check designs/bpamp_sky130 ?--spec FILE? ?--pending FILE?` | simulates the schematic at every corner and prints the predicted gain, tau_h and output noise against ngspice, with each error and limit; a miss fails unless its row is on the pending list, and so does a listed row that is met |
 
 The design note "Sizing tool: specification, kits, gm/ID tables and closed forms" in doc/ describes the specification keys, the table grid and method, the table points checked against direct ngspice runs, the printed forms of the paper that differ from the derived ones, and the predictions for the hand-written sizes in tests/cases/. The design note "Bandpass amplifier on SKY130: sizing and schematic" describes the circuit, the sizing steps and margins, the benches with their calibration, and the schematic's figures at every corner.
+
+## Predictions against ngspice
+
+`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` on commit 864edd1:
+
+| Figure | Worst error | Corner | Limit | Status |
+|---|---|---|---|---|
+| Midband gain | +0.054 dB | ff_cold | 0.5 dB | met at every corner |
+| tau_h | -4.1% | ss_cold | 25% | met at every corner |
+| Output noise, 10 Hz to 10 kHz | -11.7% of the rms figure | ss_cold | 30% | met at every corner |
+| Whole-band output noise (eq. 12 with the excess factor, flicker and pseudo-resistors) | predicted 1.007 to 1.138 times the .noise run | | printed only | |
+
+The design note "Predictions against ngspice" in doc/ gives every corner, the whole-band parts and the planted fault kappa_dropped, which signoff's faults check plants and the check catches.
 
 ## Cells
 
@@ -54,17 +69,18 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit a51e0da with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 864edd1 with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
-| install | 3 s | 3 s |
-| tables (14 ngspice runs, rebuilt and compared) | 65 s | 37 s |
-| design (`arbuno size` again, compared with the committed files) | 16 s | 15 s |
+| install | 2 s | 2 s |
+| tables (14 ngspice runs, rebuilt and compared) | 60 s | 34 s |
+| design (`arbuno size` again, compared with the committed files) | 17 s | 15 s |
 | layouts | 1 s | 1 s |
-| tests | 53 s | 64 s |
+| tests | 53 s | 54 s |
 | predictions | 1 s | 2 s |
-| signoff bpamp_sky130 (7 corners and 30 samples on the schematic) | 28 s | 14 s |
-| whole run | 167 s | 136 s |
+| check (7 ngspice runs, predictions against simulation) | 7 s | 4 s |
+| signoff bpamp_sky130 (7 corners and 30 samples on the schematic, the fault kappa_dropped) | 37 s | 20 s |
+| whole run | 178 s | 133 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, and signoff bpamp_sky130 40. On 2 cores they took at most 4.0, 0.6 and 0.9 core-minutes.
+The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, and signoff bpamp_sky130 40. On 2 cores they took at most 4.1 (with the predictions and the check), 0.6 and 1.2 core-minutes.

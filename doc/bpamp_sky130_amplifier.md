@@ -2,7 +2,7 @@
 
 The amplifier is the symmetric capacitive-feedback stage of the plan. Each input drives a floating node through C1, C2 and a pseudo-resistor join fgn to vout and fgp to vref, an explicit Cw hangs on each floating node, and CL loads vout. All capacitors are cap_mim_m3_1 units of 8 um by 8 um. The OTA is a folded cascode with a pfet_01v8_lvt input pair in its own well, degenerated nfet_01v8 folding sinks biased from a replica, nfet_01v8 cascodes, and a low-voltage pfet_01v8 cascode mirror at the top. Every bias comes from the 0.1 uA sunk at ibias, and the block holds no ideal element.
 
-`arbuno size specs/bpamp.spec --kit sky130` writes the whole design into designs/bpamp_sky130/: sizes.tcl, the netlist bpamp.spice, the six benches and sizing.txt, which holds the tool's choices and its predictions at every corner. Each file says on its first lines that arbuno wrote it. CI writes them again and fails where they differ (`make design-check`).
+`arbuno size specs/bpamp.spec --kit sky130` writes the whole design into designs/bpamp_sky130/: sizes.tcl, the netlist bpamp.spice, the six benches, the check deck of `arbuno check` and sizing.txt, which holds the tool's choices and its predictions at every corner. Each file says on its first lines that arbuno wrote it. CI writes them again and fails where they differ (`make design-check`).
 
 | Port | Direction | Description |
 |---|---|---|

@@ -28,7 +28,7 @@ The file is read as key and value pairs and never evaluated. Every key at every 
 
 ## Kits
 
-A kit file in kits/ names the PDK, the model library and its process sections, the device flavours with the finger width and count that the layout draws, the table grid, the names that ngspice gives each device's operating-point parameters and noise generators, the pseudo-resistor sizes to table, and the unit capacitor. The corners are not repeated there. Each kit reads them from the locked limits (signoff/bpamp_sky130.limits.toml and signoff/bpamp_sg13g2.limits.toml), so the tables and the predictions always run at the process, supply and temperature that signoff uses.
+A kit file in kits/ names the PDK, the model library and its process sections, the device flavours with the finger width and count that the layout draws, the table grid, the names that ngspice gives each device's operating-point parameters and noise generators, the pseudo-resistor sizes to table, and the unit capacitor. The corners are not repeated there. Each kit reads them from the locked limits (signoff/bpamp_sky130.limits.toml and signoff/bpamp_sg13g2.limits.toml), so the tables and the predictions always run at the process, supply and temperature that signoff uses. The SKY130 kit also lists the combined library's files for one corner (corner_files), with the process, res and cap settings filled in from the corner, which `arbuno check` includes to simulate the res and cap corners that the library's .lib sections do not pair.
 
 | Kit | Devices, finger width x fingers | Lengths (um) | VDS (V) | VGS (V) |
 |---|---|---|---|---|
@@ -113,6 +113,6 @@ Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp
 | Lower corner (Hz) | 0.0095 | 3.4 | 2.6e-7 | 4.4 |
 | Clip-limited DR (dB) | 52.3 | 52.6 | 53.4 | 51.1 |
 
-The case's sinks are plain 40/8 devices without degeneration, and they carry most of the noise, as design review R1 found, so the sizer degenerates them. The pair's thermal density is 0.41 to 0.69 of 2qI over the corners and the sinks' 1.55 to 1.93, the ratios that use case 2 will print beside eq. 12.
+The case's sinks are plain 40/8 devices without degeneration, and they carry most of the noise, as design review R1 found, so the sizer degenerates them. The pair's thermal density is 0.41 to 0.69 of 2qI over the corners and the sinks' 1.55 to 1.93, the ratios that `arbuno check` prints beside eq. 12 (design note "Predictions against ngspice").
 
 The predictions count only wiring in Cout and take each device's current from the sizes at every corner. The sizer reads each stacked device's vdsat at every corner and biases the sinks from a replica, so the currents hold over the corners (0.278 to 0.322 uA in each output branch on the schematic). It does not predict a tail out of saturation, because its window keeps the tail in saturation at every corner.

@@ -1,0 +1,58 @@
+# Predictions against ngspice
+
+`arbuno check designs/bpamp_sky130` sets the closed forms of the sizing tool against ngspice on the amplifier that the sizer wrote. It predicts every figure from sizes.tcl, as `arbuno predict` does, and simulates the schematic netlist bpamp.spice with the check deck check.sp at each of the seven corners of the locked limits. Each corner runs with its own process, supply, temperature and res and cap settings. The kit file lists the combined library's files for a corner (corner_files in kits/sky130.tcl), which are the files that signoff includes, so the check can pair a process with any res and cap setting, as the ss_hot and ff_cold corners need.
+
+| Figure | Predicted | Simulated | Error | Limit |
+|---|---|---|---|---|
+| Midband gain | (C1/C2) / (1 + C_T/(A0 C2)) | peak of the .ac response | predicted less simulated, dB | 0.5 dB |
+| tau_h | U_T C_T C_o B / (kappa I_D C2) | 1 / (2 pi f_high), f_high from .ac | fraction of the simulated | 25% |
+| Output noise in the band | each device's density with the response, plus 2 kT/C2 | .noise, 10 Hz to 10 kHz | fraction of the simulated rms | 30% |
+| Whole-band output noise | eq. 12 with the excess factor, plus flicker and pseudo-resistor parts | .noise, 1 mHz to 1 GHz | ratio | printed only |
+
+The check deck is written by `arbuno size` beside the six signoff benches, from the same settings. It measures the gain and f_high as the ac bench does, then runs .noise over the specification's band and over the whole band. The check reads both bands from the deck and stops if the band run differs from the specification's band.
+
+## Results
+
+From `bin/arbuno check designs/bpamp_sky130` on commit 864edd1. The simulated gain and f_high at ss_hot (40.104 dB, 5998.5 Hz) are the figures of signoff's ac bench at that corner.
+
+| Corner | Gain, predicted (dB) | Gain, simulated (dB) | Error (dB) | tau_h, predicted (us) | tau_h, simulated (us) | Error | Noise, predicted (uVrms) | Noise, simulated (uVrms) | Error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 40.102 | 40.091 | +0.011 | 21.26 | 21.56 | -1.4% | 344.0 | 372.9 | -7.8% |
+| ss_hot | 40.066 | 40.104 | -0.039 | 25.97 | 26.53 | -2.1% | 370.4 | 390.2 | -5.1% |
+| ss_cold | 40.134 | 40.102 | +0.032 | 21.84 | 22.78 | -4.1% | 282.4 | 319.7 | -11.7% |
+| ff_cold | 40.118 | 40.064 | +0.054 | 17.50 | 17.63 | -0.7% | 322.8 | 354.4 | -8.9% |
+| ff_hot | 40.030 | 40.039 | -0.010 | 20.76 | 20.95 | -0.9% | 428.3 | 437.9 | -2.2% |
+| sf | 40.103 | 40.090 | +0.013 | 20.88 | 21.04 | -0.7% | 340.4 | 365.2 | -6.8% |
+| fs | 40.100 | 40.090 | +0.010 | 21.67 | 22.11 | -2.0% | 348.1 | 381.1 | -8.7% |
+
+Every row is met at every corner. The worst errors are +0.054 dB (ff_cold), -4.1% and -11.7% (both ss_cold). The band noise reads low at every corner because the prediction leaves out the cascodes, the tail and the bias devices. The same shortfall appears in the input-referred figures of signoff's noise bench (2% to 12%).
+
+Whole-band output noise from 1 mHz to 1 GHz, same run, in uVrms:
+
+| Corner | Eq. 12 (2qI) | Excess factor | Eq. 12 with excess | Flicker | Pseudo-resistors | Predicted | Simulated | Ratio | Pair over 2qI | Sink over 2qI |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 390.8 | 1.000 | 390.8 | 264.3 | 232.7 | 526.1 | 466.9 | 1.127 | 0.560 | 1.736 |
+| ss_hot | 378.9 | 1.124 | 401.7 | 198.3 | 255.4 | 515.7 | 465.2 | 1.109 | 0.670 | 1.853 |
+| ss_cold | 347.5 | 0.741 | 299.2 | 262.0 | 1.9 | 397.7 | 394.8 | 1.007 | 0.399 | 1.499 |
+| ff_cold | 407.3 | 0.809 | 366.4 | 294.9 | 2.5 | 470.4 | 454.7 | 1.035 | 0.400 | 1.496 |
+| ff_hot | 443.7 | 1.217 | 489.4 | 222.8 | 292.6 | 612.2 | 541.9 | 1.130 | 0.666 | 1.852 |
+| sf | 387.3 | 1.008 | 388.9 | 260.9 | 232.6 | 522.9 | 459.4 | 1.138 | 0.568 | 1.733 |
+| fs | 394.5 | 0.994 | 393.4 | 267.7 | 233.1 | 529.9 | 475.0 | 1.116 | 0.554 | 1.732 |
+
+Eq. 12 assumes two devices at 2qI each. The excess factor is the OTA's drain noise from the tables (both sides of the pair, the degenerated sinks, their resistors and the top mirror) over that 4qI. The pair's own thermal density is 0.40 to 0.67 of 2qI and the sink's 1.50 to 1.85, so the two nearly cancel and the excess lies between 0.74 and 1.22. The flicker part integrates the output's 1/f density through both corners, and the pseudo-resistor part is 2 kT/C2 times its share of the run.
+
+The prediction reads 1% to 14% high. It is closest at ss_cold and ff_cold, where the predicted lower corner (1.3e-7 and 1.7e-7 Hz) lies below the run's start and the pseudo-resistor part vanishes. The other corners carry 230 to 290 uV of pseudo-resistor noise in the prediction. With ngspice's gmin set to 1e-18 instead of the default 1e-12, the tt whole-band figure rose from 466.9 to 482.2 uV (one run of the tt deck, not part of the check), so part of the pseudo-resistors' noise is shunted by the default gmin in the simulation. The band figures hardly change (372.93 uV both ways).
+
+## Misses and the pending list
+
+A row that misses at any corner fails the check unless its key (arbuno:predict:gain, arbuno:predict:tau_h, arbuno:predict:noise) is on signoff/pending with a reason that gives a figure. A listed row that is now met at every corner also fails, so the row has to be removed. All three rows are met, and all three are removed from the pending list. A missing or garbled pending list, a simulated figure that is missing or not a number, or a failed ngspice run stops the check with its reason and the line CHECK FAIL.
+
+## Planted fault
+
+tests/faults/kappa_dropped.patch drops kappa from tau_h in arbuno/afga.tcl, which multiplies the predicted tau_h by kappa (0.43 to 0.57). signoff/bpamp_sky130.toml plants it with `bin/arbuno check designs/bpamp_sky130` as its command. In the signoff run of `make test` on 864edd1 the faults item passed: the command exited with 1 and printed "tau_h missed". On a worktree of 864edd1 with the patch applied (`patch -p1`), the check reported tau_h missed at all seven corners, from -43.9% (ss_hot, ff_hot) to -57.8% (ss_cold), while gain and noise stayed met (noise worst +5.9% at ff_hot).
+
+## Tests
+
+tests/check.test covers the check itself. It holds errors just inside and just past each limit in both senses, two corners with unequal errors in both orders for each row, every state of the pending list, and a missing or garbled pending list. A stand-in for ngspice (tests/cases/stub/ngspice) prints a fixed log at every corner. The whole command must fail on a log without the whole-band figure, on one with a garbled band figure, and on one whose gain misses by 4.9 dB with no row listed, and it must pass on that last log once its row is listed. The kit's corner files at tt are compared with the library's own tt section. At tt the whole-band prediction must lie within 20% of its .noise run, which a factor of 2 in the power of any of its three parts would break. tests/benches.test runs the check deck on an RC low-pass at 10 kHz (gain 0 dB, f_high 9976 Hz, 11.403 uV in the band and 16.132 uV in all, against 11.40 and 16.14 uV by hand), and tests/afga.test checks the flicker integral through both corners against Simpson's rule and its wide-band limit.
+
+The check runs in `make test` as the stage "check", after the predictions.
