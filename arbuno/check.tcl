@@ -78,7 +78,8 @@ proc ::arbuno::check::pending {path} {
 # VERDICT
 # comparisons holds corner -> row -> {predicted simulated error}. Each row
 # is met, missed, listed (missed and on the pending list with a reason that
-# gives a figure) or stale (met, yet still listed). Missed and stale fail.
+# gives a figure) or stale (met, yet still listed). Missed and stale fail,
+# and so does a listed miss whose reason gives no figure (unsupported).
 # The worst corner is the one with the largest error, the first on a tie.
 proc ::arbuno::check::judge {comparisons pending} {
     variable rows

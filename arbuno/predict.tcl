@@ -222,6 +222,9 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     set vout_band [expr {$gain ** 2 * ([::arbuno::afga::band_white $white_in $f_from $f_to $f_high]
         + [::arbuno::afga::band_flicker $flicker_in $f_from $f_to $f_high]) + $pseudo_out}]
 
+    # Eq. 12 takes two devices at 2qI, so the excess compares with 4qI
+    set excess [expr {$drain_thermal / (4 * $q * $i_pair)}]
+
     set dr_printed [::arbuno::afga::dr_printed $kappa $v_lo $co $b]
     set dr_derived [::arbuno::afga::dr $v_lo $whole]
     set dr_clip [::arbuno::afga::dr $v_lo_clip $whole]
@@ -238,8 +241,7 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
         gain_db [expr {20 * log10($gain)}] tau_h_us $tau f_high_hz $f_high \
         a_h [::arbuno::afga::a_h $c1 $ct $b] a_h_printed [::arbuno::afga::a_h_printed $c1 $c2 $ct] \
         v_li_mv $v_li v_lo_v $v_lo dv_fg_clip_mv $dv_fg v_li_clip_mv $v_li_clip v_lo_clip_v $v_lo_clip \
-        vout_whole_uv [expr {sqrt($whole)}] excess [expr {$drain_thermal / (4 * $q * $i_pair)}] \
-        vout_excess_uv [expr {sqrt($whole * $drain_thermal / (4 * $q * $i_pair))}] \
+        vout_whole_uv [expr {sqrt($whole)}] excess $excess vout_excess_uv [expr {sqrt($whole * $excess)}] \
         pair_th_2qi [expr {[dict get $pair s_thermal] / (2 * $q * $i_pair)}] \
         sink_th_2qi [expr {[dict get $devices sink s_thermal] / (2 * $q * $i_sink)}] \
         dr13_printed_db [expr {10 * log10($dr_printed)}] dr13_derived_db [expr {10 * log10($dr_derived)}] \

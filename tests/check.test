@@ -160,6 +160,17 @@ test check-deck-bands "the check deck runs the specification's band and the whol
     ::arbuno::check::bands [file join $::root designs bpamp_sky130 check.sp]
 } -result {10 10000 0.001 1000000000}
 
+test check-deck-one-noise "a check deck without its whole-band run is refused" -body {
+    set channel [open [file join $::root designs bpamp_sky130 check.sp] r]
+    set text [read $channel]
+    close $channel
+    set deck [file join $::work check_one_noise.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel [regsub -line {^noise v\(vout\) vinp dec 20 .*$} $text ""]
+    close $channel
+    list [catch {::arbuno::check::bands $deck} message] [string match "*needs exactly two noise runs*" $message]
+} -result {1 1}
+
 # CORNER MODELS
 # The kit's list at a corner without res or cap must be what the library's
 # own tt section includes.
