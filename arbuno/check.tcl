@@ -8,6 +8,8 @@ namespace eval ::arbuno::check {
     }
 }
 
+source [file join [file dirname [info script]] pairs.tcl]
+
 proc ::arbuno::check::fail {message} {
     error $message {} [list ARBUNO CHECK]
 }
@@ -52,18 +54,13 @@ proc ::arbuno::check::compare {predicted simulated} {
 # PENDING LIST
 # Key and reason a line. A key without a reason or given twice stops.
 proc ::arbuno::check::pending {path} {
-    if {![file readable $path]} {
-        fail "$path: cannot be read"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set unreadable [list apply {{path key reason} { ::arbuno::check::fail "$path: $reason" }}]
     set rows [dict create]
     set number 0
-    foreach line $lines {
+    foreach line [split [::arbuno::pairs::text $path $unreadable] \n] {
         incr number
         set line [string trim $line]
-        if {$line eq "" || [string match #* $line]} continue
+        if {$line eq ""} continue
         if {![regexp {^(\S+)\s+(\S.*)$} $line - key reason]} {
             fail "$path:$number: '$line' has no reason"
         }
