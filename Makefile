@@ -12,7 +12,7 @@ DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray
 	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp check.sp
 
 .DELETE_ON_ERROR:
-.PHONY: all gds design design-check schematics tables tables-check predict check signoff pending test clean
+.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff pending test clean
 
 all: gds signoff
 
@@ -61,6 +61,11 @@ predict:
 check:
 	bin/arbuno check $(DESIGN)
 
+# Each deliberate test bug of tests/mutants/ in its own copy, which the unit
+# tests must fail
+mutants:
+	tests/mutants/run
+
 signoff: gds
 	signoff run signoff/bpamp_sky130.toml
 
@@ -77,6 +82,7 @@ test:
 	             "design:$(MAKE) --no-print-directory design-check" \
 	             "layouts:$(MAKE) --no-print-directory gds" \
 	             "tests:tclsh tests/all.tcl" \
+	             "mutants:$(MAKE) --no-print-directory mutants" \
 	             "predictions:$(MAKE) --no-print-directory predict" \
 	             "check:$(MAKE) --no-print-directory check" \
 	             "signoff bpamp_sky130:signoff run signoff/bpamp_sky130.toml"; do \

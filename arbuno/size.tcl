@@ -140,6 +140,20 @@ proc ::arbuno::size::command {arguments} {
     return 0
 }
 
+# The benches' settings: the kit's supply, the sized bias, the
+# specification's band and test frequencies, and the two branch currents
+# probed at the cascodes.
+proc ::arbuno::size::bench_settings {sizes spec kit} {
+    set cascode_model [dict get [::arbuno::kit::device $kit [dict get $sizes cascode flavour]] model]
+    dict create vdd [dict get $kit vdd] vref [dict get $sizes bias vref] \
+        ibias_ua [dict get $sizes bias ibias_ua] cell bpamp netlist bpamp.spice \
+        noise_from_hz [dict get $spec noise_uvrms from_hz] noise_to_hz [dict get $spec noise_uvrms to_hz] \
+        thd_vout_pp [dict get $spec thd_pct vout_pp] thd_f_hz [dict get $spec thd_pct f_hz] \
+        psrr_f_hz [dict get $spec psrr_db f_hz] cmrr_f_hz [dict get $spec cmrr_db f_hz] \
+        probes [list branch_p_ua "@[::arbuno::tables::internal $kit dut.xcasp $cascode_model]\[[dict get $kit op id]\]" \
+            branch_n_ua "@[::arbuno::tables::internal $kit dut.xcasn $cascode_model]\[[dict get $kit op id]\]"]
+}
+
 proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
     variable root
     set kit [::arbuno::kit::load $kit_name]
@@ -178,15 +192,7 @@ proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
         bpamp.spice [::arbuno::netlist::text $sizes $kit "bpamp, the bandpass amplifier on $kit_name\n$header"] \
         sizing.txt "$header\n\n[report $spec $kit $candidate $shown]\n\n[quartered $sizes $kit]\n\n$predicted\n"]
 
-    set cascode_model [dict get [::arbuno::kit::device $kit [dict get $sizes cascode flavour]] model]
-    set settings [dict create vdd [dict get $kit vdd] vref [dict get $sizes bias vref] \
-        ibias_ua [dict get $sizes bias ibias_ua] cell bpamp netlist bpamp.spice \
-        noise_from_hz [dict get $spec noise_uvrms from_hz] noise_to_hz [dict get $spec noise_uvrms to_hz] \
-        thd_vout_pp [dict get $spec thd_pct vout_pp] thd_f_hz [dict get $spec thd_pct f_hz] \
-        psrr_f_hz [dict get $spec psrr_db f_hz] cmrr_f_hz [dict get $spec cmrr_db f_hz] \
-        probes [list branch_p_ua "@[::arbuno::tables::internal $kit dut.xcasp $cascode_model]\[[dict get $kit op id]\]" \
-            branch_n_ua "@[::arbuno::tables::internal $kit dut.xcasn $cascode_model]\[[dict get $kit op id]\]"]]
-    set benches [lmap path [::arbuno::bench::write $scratch $settings] { file tail $path }]
+    set benches [lmap path [::arbuno::bench::write $scratch [bench_settings $sizes $spec $kit]] { file tail $path }]
 
     # all in a scratch folder first, then each file moved in, so a failure
     # leaves nothing half-written in designs/

@@ -237,6 +237,10 @@ test afga-b-factor-ct "C_T no larger than C2 is refused" -body {
     ::arbuno::afga::b_factor 1e-12 1e-12 5e-12
 } -returnCodes error -match glob -result "arbuno::afga::b_factor: ct: *"
 
+test afga-b-factor-co-below "C_o just below C2 is refused, and the error names co" -body {
+    ::arbuno::afga::b_factor 1e-12 4e-12 0.999e-12
+} -returnCodes error -result "arbuno::afga::b_factor: co: 9.99e-13 is below c2 (1e-12)"
+
 test afga-b-factor-co "C_o equal to C2 is taken" -body {
     afga_near [::arbuno::afga::b_factor 1e-12 4e-12 1e-12] 0.75 1e-12
 } -result ok

@@ -145,6 +145,55 @@ test check-log-gain-listed "the same miss with its row listed passes the command
     list $code [regexp {gain missed at 7 corners .* listed as arbuno:predict:gain\n.*CHECK PASS} $message]
 } -result {0 1}
 
+# WHOLE-BAND TABLE
+# Each column of the printed table against its source: eq12, excess, pair
+# and sink are arbuno predict's figures, eq12_exc is eq12 times the square
+# root of excess, total is the root of the sum of the squares of eq12_exc,
+# flicker and pseudo, simulated is the log's 466.9 uVrms, and ratio is total
+# over simulated. Each to the rounding of its printed digits.
+proc check_whole_table {message} {
+    set spec [file join $::root specs bpamp.spec]
+    lassign [::arbuno::predict::report [file join $::root designs bpamp_sky130 sizes.tcl] $spec] - predicted
+    set lines [split $message \n]
+    set start [lsearch -regexp $lines {^corner\s+eq12\s+excess\s+eq12_exc\s+flicker\s+pseudo\s+total\s+simulated\s+ratio\s+pair\s+sink$}]
+    if {$start < 0} {
+        return "no whole-band table"
+    }
+    set bad {}
+    set corners {}
+    foreach line [lrange $lines $start+1 end] {
+        if {[llength $line] != 11 || ![dict exists $predicted [lindex $line 0]]} break
+        lassign $line corner eq12 excess exc flicker pseudo total simulated ratio pair sink
+        lappend corners $corner
+        set figures [dict get $predicted $corner]
+        foreach {name printed expected tolerance} [list \
+                eq12 $eq12 [expr {1e6 * [dict get $figures vout_whole_uv]}] 0.051 \
+                excess $excess [dict get $figures excess] 0.00051 \
+                pair $pair [dict get $figures pair_th_2qi] 0.00051 \
+                sink $sink [dict get $figures sink_th_2qi] 0.00051 \
+                eq12_exc $exc [expr {$eq12 * sqrt($excess)}] 0.25 \
+                total $total [expr {sqrt($exc ** 2 + $flicker ** 2 + $pseudo ** 2)}] 0.2 \
+                simulated $simulated 466.9 0.051 \
+                ratio $ratio [expr {$total / $simulated}] 0.001] {
+            if {abs($printed - $expected) > $tolerance} {
+                lappend bad "$corner $name $printed, not [format %.4f $expected]"
+            }
+        }
+    }
+    list $corners $bad
+}
+
+test check-log-whole-band-columns "each column of the whole-band table against its source, at every corner" -body {
+    lassign [check_stub check_ngspice_gain_high.txt check_pending_gain.txt] code message
+    list $code [check_whole_table $message]
+} -result {0 {{tt ss_hot ss_cold ff_cold ff_hot sf fs} {}}}
+
+test check-log-whole-band-doubled "an eq12_exc column printed twice too large at tt is found" -body {
+    lassign [check_stub check_ngspice_gain_high.txt check_pending_gain.txt] code message
+    set message [regsub -line {^(tt\s+390\.8\s+1\.000\s+)390\.8} $message {\1781.6}]
+    lindex [check_whole_table $message] 1
+} -result {{tt eq12_exc 781.6, not 390.8000} {tt total 526.1, not 857.2645}}
+
 test check-log-line "a figure printed without its equals sign counts as missing" -body {
     list [catch {::arbuno::bench::figures "gain_db = 40.1\nf_high_hz 7382.8\n" {gain_db f_high_hz} log} message] \
         $message
@@ -221,7 +270,14 @@ test check-corner-no-files "a kit without corner files is refused" -body {
 
 # WHOLE BAND AGAINST A SECOND SIMULATION
 # At tt the whole-band prediction must lie within 20 % of the whole-band
-# .noise run, close enough to catch a factor of 2 in any part's power.
+# .noise run. The design's parts at tt in the prediction check of 864edd1
+# are eq12_exc 390.8, flicker 264.3 and pseudo 232.7 uVrms against 466.9
+# uVrms simulated, a ratio of 1.127. Twice the power of any one part takes
+# the ratio past 1.2 (1.404, 1.261, 1.232), and the thermal part dropped
+# takes it below 0.8 (0.754), so those are caught here. Half the power of
+# any part (0.959, 1.053, 1.070), or the flicker or the pseudo part dropped
+# (0.974, 1.010), stays inside the window and is not caught here;
+# predict-whole-run-pseudo compares the pseudo part with a hand calculation.
 test check-whole-band-tt "the whole-band prediction at tt against its .noise run" -body {
     set design [file join $::root designs bpamp_sky130]
     set kit [::arbuno::kit::load sky130]

@@ -27,6 +27,83 @@ test predict-every-corner "every figure is a finite number at each of the seven 
     list [dict keys $results] $bad
 } -result {{tt ss_hot ss_cold ff_cold ff_hot sf fs} {}}
 
+# PRINTED TABLE
+# Every printed number must be its figure in the unit that its row names,
+# to the last digit printed. The scale of each unit is the test's own, so a
+# wrong scale in the figures list shows as a wrong number.
+proc predict_scale {unit} {
+    set scales {1/V 1 - 1 uS 1e6 pF 1e12 dB 1 us 1e6 Hz 1 mV 1e3 V 1 uVrms 1e6 Gohm 1e-9 uA 1e6}
+    if {![dict exists $scales $unit]} {
+        error "unit '$unit' has no scale in the test"
+    }
+    dict get $scales $unit
+}
+
+# Half a step of the last digit printed, with room for rounding in binary
+proc predict_step {text} {
+    if {![regexp {^-?\d*(?:\.(\d*))?(?:e([+-]?\d+))?$} $text - fraction exponent]} {
+        error "'$text' is not a printed number"
+    }
+    # the exponent read as decimal, since Tcl reads "-08" as bad octal
+    set exponent [expr {$exponent eq "" ? 0 : [scan $exponent %d]}]
+    expr {0.5 * 10.0 ** ($exponent - [string length $fraction]) * (1 + 1e-9)}
+}
+
+proc predict_printed {text results} {
+    set names [dict keys $results]
+    set lines [split $text \n]
+    set header [lsearch -regexp $lines {^figure\s+unit\s}]
+    set bad {}
+    set seen {}
+    foreach line [lrange $lines $header+1 end] {
+        if {$line eq ""} break
+        set values [lassign $line name unit]
+        lappend seen $name
+        if {[llength $values] != [llength $names]} {
+            lappend bad "$name: [llength $values] values"
+            continue
+        }
+        foreach corner $names printed $values {
+            set expected [expr {[dict get $results $corner $name] * [predict_scale $unit]}]
+            if {abs($printed - $expected) > [predict_step $printed]} {
+                lappend bad "$name $corner: $printed $unit, not [format %.6g $expected]"
+            }
+        }
+    }
+    set missing {}
+    foreach {name unit scale form about} $::arbuno::predict::figures {
+        if {$name ni $seen} {
+            lappend missing $name
+        }
+    }
+    set start [lsearch -glob $lines "input-referred noise in the band, uVrms*"]
+    set devices {}
+    foreach line [lrange $lines $start+1 end] {
+        if {$line eq ""} break
+        set values [lassign $line device]
+        lappend devices $device
+        foreach corner $names printed $values {
+            set expected [expr {sqrt([dict get $results $corner contributions $device]) * 1e6}]
+            if {abs($printed - $expected) > [predict_step $printed]} {
+                lappend bad "$device $corner: $printed uVrms, not [format %.6g $expected]"
+            }
+        }
+    }
+    list [llength $seen] $missing $devices $bad
+}
+
+# The case has no degeneration resistors; the design has them.
+test predict-printed-table "every printed figure and contribution equals its value in its row's unit" -body {
+    lassign [::arbuno::predict::report [file join $root designs bpamp_sky130 sizes.tcl] $spec] design_text design
+    list [predict_printed $text $results] [predict_printed $design_text $design]
+} -result [list [list [expr {[llength $::arbuno::predict::figures] / 5}] {} {pair sink mirror pseudo} {}] \
+    [list [expr {[llength $::arbuno::predict::figures] / 5}] {} {pair sink degeneration mirror pseudo} {}]]
+
+test predict-printed-table-wrong "a supply current printed twice too large is found" -body {
+    lassign [predict_printed [regsub -line {^(idd_ua\s+uA\s+)4\.50} $text {\19.00}] $results] - - - bad
+    set bad
+} -result {{idd_ua tt: 9.00 uA, not 4.5}}
+
 # HAND NUMBERS AT TT
 # 102 units of 132.8 fF on the floating node besides the gate and 100 fF
 # of wiring, 39 units and 50 fF on the output.
@@ -171,3 +248,11 @@ test predict-whole-run "a run from 1 mHz to 1 GHz adds the flicker and pseudo-re
         [near [dict get $whole flicker] $flicker 1e-9] \
         [near [dict get $whole total] [expr {[dict get $whole thermal] + $flicker + [dict get $whole pseudo]}] 1e-9]
 } -result {1 1 1}
+
+# The pseudo-resistors' part by hand at tt: 2 k T / C2 with T = 300.15 K and
+# C2 = 132.8 fF is 6.2410e-8 V^2. From 1 mHz to 1 GHz above f_low =
+# 0.0094882 Hz its share is 1 - (2/pi) atan(1e-3 / 0.0094882) =
+# 1 - (2/pi) 0.105006 = 0.933151, so the part is 5.8238e-8 V^2 (241.3 uVrms).
+test predict-whole-run-pseudo "the whole-band pseudo-resistor part at tt against a hand calculation" -body {
+    near [dict get [::arbuno::predict::whole_run $tt 1e-3 1e9] pseudo] 5.8238e-8 2e-4
+} -result 1

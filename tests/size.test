@@ -263,3 +263,34 @@ test size-quartered-simulated "the predicted noise of the quartered pair at tt l
 } -result ok
 
 cleanupTests
+
+# COMMITTED DECKS
+# The benches that arbuno/bench.tcl writes from the committed sizes, the
+# specification and the kit must equal the decks in designs/bpamp_sky130/
+# byte for byte, so a change to a deck shows here as well as in
+# make design-check.
+test size-decks-committed "each deck written from the committed sizes equals the committed deck" -body {
+    set design [file join $root designs bpamp_sky130]
+    set kit [::arbuno::kit::load sky130]
+    set sizes [::arbuno::sizes::read [file join $design sizes.tcl]]
+    set spec [::arbuno::spec::read [file join $root specs bpamp.spec] sky130]
+    set folder [file join $::work size_decks]
+    file delete -force $folder
+    set differing {}
+    foreach path [::arbuno::bench::write $folder [::arbuno::size::bench_settings $sizes $spec $kit]] {
+        set committed [file join $design [file tail $path]]
+        set texts {}
+        foreach file [list $path $committed] {
+            if {[catch {open $file rb} channel]} {
+                lappend texts "missing"
+                continue
+            }
+            lappend texts [read $channel]
+            close $channel
+        }
+        if {[lindex $texts 0] ne [lindex $texts 1]} {
+            lappend differing [file tail $path]
+        }
+    }
+    list [llength [glob -directory $folder *.sp]] $differing
+} -result {7 {}}
