@@ -65,7 +65,7 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every tcltest file in tests/ and ends with a line 'N passed, N failed'. A case that fails for a known reason is listed in tests/misses with its reason, and does not fail the run. Inputs that we wrote are in tests/cases/.
+`tclsh tests/all.tcl` runs every tcltest file in tests/ and ends with a line 'N passed, N failed'. A case that fails for a known reason is listed in tests/misses with its reason, and does not fail the run. Inputs that we wrote are in tests/cases/. `make mutants` (tests/mutants/run, a stage of `make test`) applies each deliberate test bug in tests/mutants/ to its own copy of the project and requires the unit tests to fail there; the design note "Predictions against ngspice" says where these bugs come from and which case catches each.
 
 ## CI
 

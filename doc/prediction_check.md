@@ -53,6 +53,23 @@ tests/faults/kappa_dropped.patch drops kappa from tau_h in arbuno/afga.tcl, whic
 
 ## Tests
 
-tests/check.test covers the check itself. It holds errors just inside and just past each limit in both senses, two corners with unequal errors in both orders for each row, every state of the pending list, and a missing or garbled pending list. A stand-in for ngspice (tests/cases/stub/ngspice) prints a fixed log at every corner. The whole command must fail on a log without the whole-band figure, on one with a garbled band figure, and on one whose gain misses by 4.9 dB with no row listed, and it must pass on that last log once its row is listed. The kit's corner files at tt are compared with the library's own tt section. At tt the whole-band prediction must lie within 20% of its .noise run, which a factor of 2 in the power of any of its three parts would break. tests/benches.test runs the check deck on an RC low-pass at 10 kHz (gain 0 dB, f_high 9976 Hz, 11.403 uV in the band and 16.132 uV in all, against 11.40 and 16.14 uV by hand), and tests/afga.test checks the flicker integral through both corners against Simpson's rule and its wide-band limit.
+tests/check.test covers the check itself. It holds errors just inside and just past each limit in both senses, two corners with unequal errors in both orders for each row, every state of the pending list, and a missing or garbled pending list. A stand-in for ngspice (tests/cases/stub/ngspice) prints a fixed log at every corner. The whole command must fail on a log without the whole-band figure, on one with a garbled band figure, and on one whose gain misses by 4.9 dB with no row listed, and it must pass on that last log once its row is listed. The kit's corner files at tt are compared with the library's own tt section. At tt the whole-band prediction must lie within 20% of its .noise run. With the parts at tt above, that window catches twice the power of any one part (ratio 1.404, 1.261 or 1.232) and the thermal part dropped (0.754), but not half the power of a part (0.959, 1.053, 1.070) nor the flicker or pseudo-resistor part dropped (0.974, 1.010). The pseudo-resistor part is compared with a hand calculation of 2 kT/C2 times its share in tests/predict.test, and each column of the printed whole-band table is checked against its source at every corner in tests/check.test. tests/benches.test runs the check deck on an RC low-pass at 10 kHz (gain 0 dB, f_high 9976 Hz, 11.403 uV in the band and 16.132 uV in all, against 11.40 and 16.14 uV by hand), and tests/afga.test checks the flicker integral through both corners against Simpson's rule and its wide-band limit.
 
 The check runs in `make test` as the stage "check", after the predictions.
+
+## Mutation draw
+
+A draw of 24 single-line mutants, recorded in the issue that asked for these tests, was made with Python's random and the seed 20261224 over arbuno/bench.tcl, check.tcl, predict.tcl, afga.tcl, spec.tcl and the reader part of tables.tcl. Each mutant was run against `tclsh tests/all.tcl` at commit 622b5c7, and the mutants of check.tcl also against `bin/arbuno check designs/bpamp_sky130`. 17 of the 24 were caught. The draw's own script is not in the repository, so the draw cannot be repeated from here; the figures of this paragraph are the issue's.
+
+Of the seven that survived, one is equivalent: a constant added in the THD window, which spans whole periods, so the output does not change and no test can catch it. The other six are kept as deliberate test bugs in tests/mutants/, each a patch that `tests/mutants/run` (`make mutants`, a stage of `make test`) applies to its own copy of the project before it runs the unit tests there. A patch that does not apply, or a mutant that the tests let pass, fails the stage. From `tests/mutants/run` on commit 7f32b36, every one is now caught:
+
+| Mutant | Change | Cases that fail now |
+|---|---|---|
+| m04_ac_points | bench.tcl writes the ac and check decks with 100 points a decade instead of 50 | size-decks-committed, which writes every deck from the committed sizes and compares it with designs/bpamp_sky130/ byte for byte; before, only `make design-check` saw it |
+| m08_idd_scale | predict.tcl prints idd_ua with the scale 2e6 | predict-printed-table, which reads every printed figure and input-referred contribution back against its value in its row's unit, with the test's own scale for each unit |
+| m09_pseudo_swapped | predict.tcl's whole_run passes c2 and kelvin in each other's place, so the pseudo-resistor part drops to almost zero | predict-whole-run-pseudo, the part at tt against 2 kT/C2 times its share by hand (5.8238e-8 V²), and check-log-whole-band-doubled |
+| m16_excess_scale | predict.tcl prints the excess factor with the scale 0 | predict-printed-table |
+| m18_refusal_swapped | afga.tcl's b_factor passes its refusal's reason and argument in each other's place | afga-b-factor-co-below, C_o just below C2, whose error must name co |
+| m23_eq12_exc_scale | check.tcl prints the eq12_exc column with the scale 2e6 | check-log-whole-band-columns, which requires eq12_exc to equal eq12 times the square root of excess, and the other columns their sources, at every corner |
+
+The predict-printed-table-wrong and check-log-whole-band-doubled cases each take the command's output, change one figure and require the reading helper to name that figure alone. Under a mutant they fail too, because the output that they start from already carries the mutant's error.
