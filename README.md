@@ -22,7 +22,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `netgen`, `klayout` | run by signoff |
 | `tclsh` 8.6 with tcltest | bin/arbuno, the tests and the schematic writer |
 
-`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. Every binding row is met on the schematic at the seven corners, and the gain over 30 mismatch samples, but each row stays open because the amplifier's layout is not drawn. Each such item stands in signoff/pending with its reason, and `make test` prints that list at the end.
+`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. The rows gain, f_high, noise, current, thd and gain_mismatch are met on the schematic at the seven corners, and the gain over 30 mismatch samples, but each stays open because the amplifier's layout is not drawn. The locked limits now also hold recovery_powerup, recovery_overload and fg_offset, which no bench measures yet: the reset input, the recovery bench and the op bench's floating-node offset are still to be built. Each such item stands in signoff/pending with its reason, and `make test` prints that list at the end.
 
 ## Sizing tool
 
