@@ -5,8 +5,20 @@ set root [file dirname $tests_dir]
 set ::work [file join $root build tests]
 file mkdir $::work
 
+# tclsh tests/all.tcl ?-file NAME.test? ?PATTERN ...?
+# -file runs one file of tests/ alone; the patterns pick cases by name.
 tcltest::configure -testdir $tests_dir -tmpdir $::work -verbose {body error}
-if {$argc > 0} {
+set only ""
+if {[lindex $argv 0] eq "-file"} {
+    set only [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+    if {$only eq "" || ![file isfile [file join $tests_dir $only]] || [file extension $only] ne ".test"} {
+        puts "tests/all.tcl: -file needs the name of a .test file in tests/, not '$only'"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+}
+if {[llength $argv] > 0} {
     tcltest::configure -match $argv
 }
 
@@ -45,12 +57,19 @@ proc ::tcltest::test {name args} {
     }
 }
 
-set files [lsort [glob -directory $tests_dir *.test]]
-foreach file $files {
-    puts "== [file tail $file]"
-    if {[catch {source $file} message]} {
-        puts "[file tail $file] stopped: $message"
-        lappend failed [file tail $file]
+# A test file may set a global of any name, so each file's name is kept
+# in a variable of its own before the file is sourced.
+if {$only ne ""} {
+    set files [list [file join $tests_dir $only]]
+} else {
+    set files [lsort [glob -directory $tests_dir *.test]]
+}
+foreach ::all_test_file $files {
+    puts "== [file tail $::all_test_file]"
+    set ::all_test_name [file tail $::all_test_file]
+    if {[catch {source $::all_test_file} message]} {
+        puts "$::all_test_name stopped: $message"
+        lappend failed $::all_test_name
     }
 }
 
@@ -68,6 +87,8 @@ foreach name [dict keys $misses] {
     if {$name in $passed} {
         puts "listed miss now passes, remove it from tests/misses: $name"
         incr hard
+    } elseif {$name ni $failed && $only ne ""} {
+        puts "listed miss not in $only, so not run here: $name"
     } elseif {$name ni $failed} {
         puts "listed miss was not run: $name"
         incr hard
