@@ -65,7 +65,7 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## Tests
 
-`tclsh tests/all.tcl` runs every tcltest file in tests/ and ends with a line 'N passed, N failed'. A case that fails for a known reason is listed in tests/misses with its reason, and does not fail the run. Inputs that we wrote are in tests/cases/. `make mutants` (tests/mutants/run, a stage of `make test`) applies each deliberate test bug in tests/mutants/ to its own copy of the project and requires the unit tests to fail there; the design note "Predictions against ngspice" says where these bugs come from and which case catches each.
+`tclsh tests/all.tcl` runs every tcltest file in tests/ and ends with a line 'N passed, N failed'; `-file NAME.test` runs one file alone. A case that fails for a known reason is listed in tests/misses with its reason, and does not fail the run. Inputs that we wrote are in tests/cases/. `make mutants` (tests/mutants/run, a stage of `make test`) applies each deliberate test bug in tests/mutants/ to its own copy of the project and requires the test file that the patch names to fail there and to pass in an unchanged copy; the design note "Predictions against ngspice" says where these bugs come from and which case catches each.
 
 ## CI
 
@@ -78,7 +78,7 @@ Studies run outside CI and keep their decks, their run script and a short report
 | design (`arbuno size` again, compared with the committed files) | 14 s | 15 s |
 | layouts | 1 s | 1 s |
 | tests | 48 s | 55 s |
-| mutants (six copies, each running the unit tests) | 152 s | 59 s |
+| mutants (six mutated copies and four unchanged ones, each running one test file) | 152 s | 59 s |
 | predictions | 1 s | 2 s |
 | check (7 ngspice runs, predictions against simulation) | 5 s | 5 s |
 | signoff bpamp_sky130 (7 corners and 30 samples on the schematic, the fault kappa_dropped) | 36 s | 19 s |

@@ -61,7 +61,7 @@ The check runs in `make test` as the stage "check", after the predictions.
 
 A draw of 24 single-line mutants, recorded in the issue that asked for these tests, was made with Python's random and the seed 20261224 over arbuno/bench.tcl, check.tcl, predict.tcl, afga.tcl, spec.tcl and the reader part of tables.tcl. Each mutant was run against `tclsh tests/all.tcl` at commit 622b5c7, and the mutants of check.tcl also against `bin/arbuno check designs/bpamp_sky130`. 17 of the 24 were caught. The draw's own script is not in the repository, so the draw cannot be repeated from here; the figures of this paragraph are the issue's.
 
-Of the seven that survived, one is equivalent: a constant added in the THD window, which spans whole periods, so the output does not change and no test can catch it. The other six are kept as deliberate test bugs in tests/mutants/, each a patch that `tests/mutants/run` (`make mutants`, a stage of `make test`) applies to its own copy of the project before it runs the unit tests there. A patch that does not apply, or a mutant that the tests let pass, fails the stage. From `tests/mutants/run` on commit 7f32b36, every one is now caught:
+Of the seven that survived, one is equivalent: a constant added in the THD window, which spans whole periods, so the output does not change and no test can catch it. The other six are kept as deliberate test bugs in tests/mutants/. Each is a patch whose header names, in a line 'Caught by: FILE.test', the test file that must fail on it. `tests/mutants/run` (`make mutants`, a stage of `make test`) applies each patch to its own copy of the project and runs that file alone there (`tclsh tests/all.tcl -file FILE.test`), and runs the same file alone in an unchanged copy, where it must pass. A patch that does not apply, one that names no file, a named file that fails unchanged, or a mutant that the file lets pass fails the stage. With WHOLE=1 the runner runs the whole of tests/all.tcl in each mutant's copy instead. From `WHOLE=1 tests/mutants/run` on commit 5828f9d, every one is now caught by the whole suite, and these are the cases that fail:
 
 | Mutant | Change | Cases that fail now |
 |---|---|---|
@@ -69,7 +69,7 @@ Of the seven that survived, one is equivalent: a constant added in the THD windo
 | m08_idd_scale | predict.tcl prints idd_ua with the scale 2e6 | predict-printed-table, which reads every printed figure and input-referred contribution back against its value in its row's unit, with the test's own scale for each unit |
 | m09_pseudo_swapped | predict.tcl's whole_run passes c2 and kelvin in each other's place, so the pseudo-resistor part drops to almost zero | predict-whole-run-pseudo, the part at tt against 2 kT/C2 times its share by hand (5.8238e-8 V²), and check-log-whole-band-doubled |
 | m16_excess_scale | predict.tcl prints the excess factor with the scale 0 | predict-printed-table |
-| m18_refusal_swapped | afga.tcl's b_factor passes its refusal's reason and argument in each other's place | afga-b-factor-co-below, C_o just below C2, whose error must name co |
+| m18_refusal_swapped | afga.tcl's b_factor passes its refusal's reason and argument in each other's place | afga-b-factor-co-below, C_o just below C2, whose error must name co; mutants-missed fails too, as its stand-in patch is run against afga.test, which now fails |
 | m23_eq12_exc_scale | check.tcl prints the eq12_exc column with the scale 2e6 | check-log-whole-band-columns, which requires eq12_exc to equal eq12 times the square root of excess, and the other columns their sources, at every corner |
 
-The predict-printed-table-wrong and check-log-whole-band-doubled cases each take the command's output, change one figure and require the reading helper to name that figure alone. Under a mutant they fail too, because the output that they start from already carries the mutant's error.
+The predict-printed-table-wrong and check-log-whole-band-doubled cases each take the command's output, change one figure and require the reading helper to name that figure alone. Under a mutant they fail too, because the output that they start from already carries the mutant's error. The runner's own cases are in tests/mutants.test, with their patches in tests/cases/mutants/: a patch that is missing, one that names no test file, one that does not apply, one that names a test file that does not exist, and one that changes only a comment, which must be called missed.
