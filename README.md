@@ -69,19 +69,19 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit f15fed3 with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 6e00c88 with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
 | install | 2 s | 2 s |
-| tables (14 ngspice runs, rebuilt and compared) | 57 s | 34 s |
-| design (`arbuno size` again, compared with the committed files) | 14 s | 15 s |
+| tables (14 ngspice runs, rebuilt and compared) | 63 s | 30 s |
+| design (`arbuno size` again, compared with the committed files) | 13 s | 15 s |
 | layouts | 1 s | 1 s |
-| tests | 48 s | 55 s |
-| mutants (six mutated copies and four unchanged ones, each running one test file) | 152 s | 59 s |
-| predictions | 1 s | 2 s |
-| check (7 ngspice runs, predictions against simulation) | 5 s | 5 s |
-| signoff bpamp_sky130 (7 corners and 30 samples on the schematic, the fault kappa_dropped) | 36 s | 19 s |
-| whole run | 316 s | 192 s |
+| tests | 52 s | 56 s |
+| mutants (six mutated copies and four unchanged ones, each running one test file) | 38 s | 27 s |
+| predictions | 2 s | 2 s |
+| check (7 ngspice runs, predictions against simulation) | 4 s | 4 s |
+| signoff bpamp_sky130 (7 corners and 30 samples on the schematic, the fault kappa_dropped) | 35 s | 20 s |
+| whole run | 210 s | 157 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, and signoff bpamp_sky130 40. On 2 cores they took at most 8.9 (with the mutants, the predictions and the check), 0.5 and 1.2 core-minutes.
+The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores they took at most 5.2 (with the mutants), 0.5, 1.2 and 0.2 core-minutes.
