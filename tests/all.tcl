@@ -43,16 +43,21 @@ if {[file exists $misses_file]} {
 }
 
 # OUTCOME OF EACH CASE
+# Each case is sorted here as it runs, so a file that resets tcltest's
+# counters (cleanupTests does) cannot hide a failed or skipped case.
 set passed {}
 set failed {}
+set skipped {}
 rename ::tcltest::test ::tcltest::test_case
 proc ::tcltest::test {name args} {
     set before $::tcltest::numTests(Failed)
-    set skipped $::tcltest::numTests(Skipped)
+    set skips $::tcltest::numTests(Skipped)
     uplevel 1 [list ::tcltest::test_case $name {*}$args]
     if {$::tcltest::numTests(Failed) > $before} {
         lappend ::failed $name
-    } elseif {$::tcltest::numTests(Skipped) == $skipped} {
+    } elseif {$::tcltest::numTests(Skipped) > $skips} {
+        lappend ::skipped $name
+    } else {
         lappend ::passed $name
     }
 }
@@ -94,8 +99,8 @@ foreach name [dict keys $misses] {
         incr hard
     }
 }
-if {$::tcltest::numTests(Skipped) > 0} {
-    puts "skipped: $::tcltest::numTests(Skipped), which counts as failed"
+if {[llength $skipped] > 0} {
+    puts "skipped: [llength $skipped], which counts as failed"
     incr hard
 }
 puts "[llength $passed] passed, [llength $failed] failed"

@@ -151,9 +151,11 @@ test check-log-gain-listed "the same miss with its row listed passes the command
 # root of excess, total is the root of the sum of the squares of eq12_exc,
 # flicker and pseudo, simulated is the log's 466.9 uVrms, and ratio is total
 # over simulated. Each to the rounding of its printed digits.
+lassign [::arbuno::predict::report [file join $root designs bpamp_sky130 sizes.tcl] \
+    [file join $root specs bpamp.spec]] - check_predicted
+
 proc check_whole_table {message} {
-    set spec [file join $::root specs bpamp.spec]
-    lassign [::arbuno::predict::report [file join $::root designs bpamp_sky130 sizes.tcl] $spec] - predicted
+    set predicted $::check_predicted
     set lines [split $message \n]
     set start [lsearch -regexp $lines {^corner\s+eq12\s+excess\s+eq12_exc\s+flicker\s+pseudo\s+total\s+simulated\s+ratio\s+pair\s+sink$}]
     if {$start < 0} {

@@ -262,8 +262,6 @@ test size-quartered-simulated "the predicted noise of the quartered pair at tt l
     expr {abs($predicted - $simulated) <= 0.25 * $simulated ? "ok" : "predicted $predicted, simulated $simulated"}
 } -result ok
 
-cleanupTests
-
 # COMMITTED DECKS
 # The benches that arbuno/bench.tcl writes from the committed sizes, the
 # specification and the kit must equal the decks in designs/bpamp_sky130/
