@@ -1,10 +1,12 @@
 source [file join [file dirname [info script]] number.tcl]
 
 namespace eval ::arbuno::bench {
-    variable decks {ac noise op thd psrr cmrr check}
+    variable decks {ac noise op thd psrr cmrr recovery check}
     variable needed {vdd vref ibias_ua cell netlist noise_from_hz noise_to_hz
         thd_vout_pp thd_f_hz psrr_f_hz cmrr_f_hz probes}
     variable points_per_decade 50
+    # Hz: the lower corner falls to about 5e-4 Hz at sf
+    variable response_band {1e-9 1e7}
     variable noise_points_per_decade 100 ;# the total moves 0.4 % from 50 to 200
     variable whole_band {1e-3 1e9} ;# Hz, far outside f_low and f_high
     variable whole_points_per_decade 20
@@ -12,6 +14,35 @@ namespace eval ::arbuno::bench {
     variable analysed_periods 4
     variable points_per_period 512
     variable harmonics 9
+    # ngspice puts gmin across every junction, 1e-12 S unless set. That
+    # joins each floating node to vref through more than the pseudo-
+    # resistors carry, so every deck runs at gmin far below them. Below
+    # cold_below (C) the chain's nodes conduct 1e-19 to 1e-17 S, and no
+    # operating point at that gmin converges (gmin and source stepping fail
+    # and the transient fallback leaves the floating nodes wherever the
+    # ramp put them). There a deck's analyses run at gmin_cold, and two
+    # bench conductances of aid_s, fgp to vref and fgn to vout, stand in for
+    # the state that the reset leaves, so that fgn carries vout's DC level
+    # against the junctions' gmin_cold to vref. The recovery deck, all
+    # transient from power-up, runs at gmin at every temperature.
+    variable gmin 1e-22
+    variable gmin_cold 1e-14
+    variable aid_s 1e-13
+    variable cold_below 0
+    # RECOVERY, in seconds: the supply ramp, the reset pulse and the time
+    # from its fall to the figure, the overload's length, the edges of the
+    # reset and input steps, and the datasheet's two late points
+    variable ramp 10e-6
+    variable pulse 1e-3
+    variable after 1e-3
+    variable overload 1e-3
+    variable edge 100e-9
+    variable late {10e-3 1}
+    # the input step, as a share of vdd: at 40 dB it drives vout far past
+    # either rail
+    variable overload_share 0.1
+    # the longest time step of the recovery run, as a share of the pulse
+    variable recovery_step_share 0.01
 }
 
 # SETTINGS
@@ -43,7 +74,8 @@ proc ::arbuno::bench::settings {settings} {
     if {[catch {llength $probes} count] || $count % 2 != 0} {
         error "bench settings: probes is not a list of name and vector pairs"
     }
-    set names idd_ua
+    # the check deck prints the probes beside its own figures
+    set names {gain_db f_high_hz vout_band_uv vout_whole_uv}
     foreach {name vector} $probes {
         if {![regexp {^[a-z][a-z0-9_]*$} $name] || ![regexp {^\S+$} $vector]} {
             error "bench settings: probe '$name' '$vector' is not a name and a vector"
@@ -62,22 +94,60 @@ proc ::arbuno::bench::number {value} {
 }
 
 # DECK PARTS
-proc ::arbuno::bench::header {settings title figures} {
+# Every deck but the recovery deck starts at gmin_cold, and its control
+# part runs gmin_lines before each analysis: an operating point, and gmin
+# set to gmin unless the temperature, read from the bench's node
+# bench_temp, is below cold_below. ngspice's reset restores the deck's own
+# options, so the lines follow every reset as well.
+proc ::arbuno::bench::header {settings title figures {fixed 0}} {
+    variable gmin
+    variable gmin_cold
+    variable aid_s
+    variable cold_below
     set cell [dict get $settings cell]
-    list "* $cell $title" \
+    set lines [list "* $cell $title" \
         "* Written by arbuno size (arbuno/bench.tcl). Do not edit." \
-        "* Figures: [join $figures]" \
-        ".include [dict get $settings netlist]" \
+        "* Figures: [join $figures]"]
+    if {$fixed} {
+        lappend lines "* gmin is [number $gmin] S, far below the pseudo-resistors' conductance, so that ngspice's\
+                own conductance across each junction does not tie the floating nodes to vref" \
+            ".option gmin=[number $gmin]"
+    } else {
+        set aid "(temper < [number $cold_below] ? [number $aid_s] : 0)"
+        lappend lines "* gmin is [number $gmin] S, far below the pseudo-resistors' conductance, so that ngspice's\
+                own conductance across each junction does not tie the floating nodes to vref. Below\
+                [number $cold_below] C no operating point converges at that gmin: the analyses run at\
+                [number $gmin_cold] S, and baidp and baidn, [number $aid_s] S there and 0 S above, stand in for\
+                the state that the reset leaves, fgp at vref and fgn at vout's DC level." \
+            ".option gmin=[number $gmin_cold]" \
+            "btemp bench_temp 0 v=temper" "rtemp bench_temp 0 1" \
+            "baidp xdut.fgp vref i=$aid * (v(xdut.fgp) - v(vref))" \
+            "baidn xdut.fgn vout i=$aid * (v(xdut.fgn) - v(vout))"
+    }
+    lappend lines ".include [dict get $settings netlist]" \
         ".param vdd=[number [dict get $settings vdd]]" \
         ".param vref=[number [dict get $settings vref]]"
+    return $lines
 }
 
-# The reference current hangs from vdd, so the supply current includes it
+proc ::arbuno::bench::gmin_lines {} {
+    variable gmin
+    variable cold_below
+    list "op" "if v(bench_temp) >= [number $cold_below]" "  option gmin=[number $gmin]" "end"
+}
+
+# The reference current hangs from vdd, so the supply current includes it.
+# Reset is held low unless a deck drives it.
 proc ::arbuno::bench::fixture {settings {supply_ac ""}} {
     set lines [list "vdd vdd 0 dc {vdd}$supply_ac" "vss vss 0 0" "vref vref 0 dc {vref}"]
     lappend lines "ibias vdd ibias [number [expr {[dict get $settings ibias_ua] * 1e-6}]]"
-    lappend lines "xdut vinp vinn vout vref ibias vdd vss [dict get $settings cell]"
+    lappend lines "vreset reset 0 0"
+    lappend lines [instance $settings]
     return $lines
+}
+
+proc ::arbuno::bench::instance {settings} {
+    return "xdut vinp vinn vout vref ibias reset vdd vss [dict get $settings cell]"
 }
 
 proc ::arbuno::bench::footer {} {
@@ -92,7 +162,7 @@ proc ::arbuno::bench::ac {settings} {
     set lines [header $settings "ac testbench: midband gain and -3 dB corners" {gain_db f_high_hz f_low_hz}]
     lappend lines {*}[fixture $settings]
     lappend lines "vinp vinp 0 dc {vref} ac 1" "vinn vinn 0 dc {vref}"
-    lappend lines ".control" {*}[response] \
+    lappend lines ".control" {*}[gmin_lines] {*}[response] \
         "meas ac f_low_hz when gain=edge rise=last to=\$&f_peak" \
         "meas ac f_high_hz when gain=edge fall=1 from=\$&f_peak"
     concat $lines [footer]
@@ -100,7 +170,8 @@ proc ::arbuno::bench::ac {settings} {
 
 proc ::arbuno::bench::response {} {
     variable points_per_decade
-    list "ac dec $points_per_decade 0.1 10meg" \
+    variable response_band
+    list "ac dec $points_per_decade [number [lindex $response_band 0]] [number [lindex $response_band 1]]" \
         "let gain = db(v(vout))" \
         "meas ac gain_db max gain" \
         "let edge = gain_db - 3" \
@@ -121,7 +192,7 @@ proc ::arbuno::bench::noise {settings} {
     set lines [header $settings "noise testbench: input-referred noise" vin_uvrms]
     lappend lines {*}[fixture $settings]
     lappend lines "vinp vinp 0 dc {vref} ac 1" "vinn vinn 0 dc {vref}"
-    lappend lines ".control" \
+    lappend lines ".control" {*}[gmin_lines] \
         "noise v(vout) vinp dec $noise_points_per_decade [number [dict get $settings noise_from_hz]]\
             [number [dict get $settings noise_to_hz]]" \
         "setplot noise2" \
@@ -138,12 +209,13 @@ proc ::arbuno::bench::check {settings} {
     variable noise_points_per_decade
     variable whole_band
     variable whole_points_per_decade
+    set probes [dict get $settings probes]
     set lines [header $settings "check testbench: gain, upper corner and output noise for arbuno check" \
-        {gain_db f_high_hz vout_band_uv vout_whole_uv}]
+        [concat gain_db f_high_hz vout_band_uv vout_whole_uv [dict keys $probes]]]
     lappend lines {*}[fixture $settings]
     lappend lines "vinp vinp 0 dc {vref} ac 1" "vinn vinn 0 dc {vref}"
     lassign $whole_band whole_from whole_to
-    lappend lines ".control" {*}[response] \
+    lappend lines ".control" {*}[gmin_lines] {*}[probe_lines $probes] {*}[response] \
         "meas ac f_high_hz when gain=edge fall=1 from=\$&f_peak" \
         "noise v(vout) vinp dec $noise_points_per_decade [number [dict get $settings noise_from_hz]]\
             [number [dict get $settings noise_to_hz]]" \
@@ -155,17 +227,99 @@ proc ::arbuno::bench::check {settings} {
     concat $lines [footer]
 }
 
-# OPERATING POINT
-proc ::arbuno::bench::op {settings} {
-    set probes [dict get $settings probes]
-    set lines [header $settings "op testbench: supply and branch currents" \
-        [concat idd_ua [dict keys $probes]]]
-    lappend lines {*}[fixture $settings]
-    lappend lines "vinp vinp 0 dc {vref}" "vinn vinn 0 dc {vref}"
-    lappend lines ".control" "op" "let idd_ua = -1e6 * i(vdd)" "print idd_ua"
+# The branch currents, read from devices by name, so only on the
+# schematic: the check deck prints them, and the op bench does not
+proc ::arbuno::bench::probe_lines {probes} {
+    set lines {op}
     foreach {name vector} $probes {
         lappend lines "let $name = 1e6 * $vector" "print $name"
     }
+    return $lines
+}
+
+# OPERATING POINT
+# The supply current, and the larger DC offset of the two floating nodes
+# from vref. Both are read from nets, so the bench runs on the extracted
+# netlist as well, where fgp and fgn are labelled.
+proc ::arbuno::bench::op {settings} {
+    set lines [header $settings "op testbench: supply current and the floating nodes' offset" \
+        {idd_ua fg_offset_mv}]
+    lappend lines {*}[fixture $settings]
+    lappend lines "vinp vinp 0 dc {vref}" "vinn vinn 0 dc {vref}"
+    lappend lines ".control" {*}[gmin_lines] "op" "let idd_ua = -1e6 * i(vdd)" "print idd_ua" \
+        "let offset_p = 1e3 * abs(v(xdut.fgp) - v(vref))" \
+        "let offset_n = 1e3 * abs(v(xdut.fgn) - v(vref))" \
+        "let fg_offset_mv = offset_n" \
+        "if offset_p > offset_n" \
+        "  let fg_offset_mv = offset_p" \
+        "end" \
+        "print fg_offset_mv"
+    concat $lines [footer]
+}
+
+# RECOVERY
+# One transient from power-up with no operating point solved (uic): every
+# capacitor starts uncharged, vref and the inputs at their level. vdd and
+# ibias ramp from 0 V in the ramp time with reset high, and reset falls one
+# pulse later. Just after the first figure is read, the input steps by a
+# tenth of vdd for the overload time, which drives vout into a rail, and a
+# reset pulse follows at once. Each figure is |v(vout) - vref|
+# a fixed time after reset falls. A second overload follows without reset,
+# and vout is read at the two late points after it ends, for the datasheet.
+# inject_fgp_uv is the step of fgp when the first reset falls, read a
+# tenth of the wait later. Every figure is read at a fixed time, and the
+# time step is at most a hundredth of the pulse.
+proc ::arbuno::bench::recovery {settings} {
+    variable ramp
+    variable pulse
+    variable after
+    variable overload
+    variable edge
+    variable late
+    variable overload_share
+    variable recovery_step_share
+    set ibias [expr {[dict get $settings ibias_ua] * 1e-6}]
+    set fall [expr {$ramp + $pulse}]
+    set powerup_at [expr {$fall + $after}]
+    set kick [expr {$powerup_at + $edge}]
+    set kick_end [expr {$kick + $overload}]
+    set second_fall [expr {$kick_end + $pulse}]
+    set overload_at [expr {$second_fall + $after}]
+    set free [expr {$overload_at + $edge}]
+    set free_end [expr {$free + $overload}]
+    lassign $late first_late second_late
+    set stop [expr {$free_end + $second_late}]
+    set step [expr {$pulse * $recovery_step_share}]
+
+    set lines [header $settings "recovery testbench: output offset after power-up and after an overload" \
+        {powerup_mv overload_mv inject_fgp_uv late_10ms_mv late_1s_mv} 1]
+    lappend lines ".param overload={vdd*[number $overload_share]}"
+    lappend lines "vdd vdd 0 pwl(0 0 [number $ramp] {vdd})" "vss vss 0 0" "vref vref 0 dc {vref}"
+    lappend lines "ibias vdd ibias pwl(0 0 [number $ramp] [number $ibias])"
+    lappend lines "vreset reset 0 pwl(0 0 [number $ramp] {vdd} [number $fall] {vdd} [number [expr {$fall + $edge}]] 0\
+        [number $kick_end] 0 [number [expr {$kick_end + $edge}]] {vdd}\
+        [number $second_fall] {vdd} [number [expr {$second_fall + $edge}]] 0)"
+    lappend lines "vinp vinp 0 pwl(0 {vref} [number $kick] {vref} [number [expr {$kick + $edge}]] {vref+overload}\
+        [number $kick_end] {vref+overload} [number [expr {$kick_end + $edge}]] {vref}\
+        [number $free] {vref} [number [expr {$free + $edge}]] {vref+overload}\
+        [number $free_end] {vref+overload} [number [expr {$free_end + $edge}]] {vref})"
+    lappend lines "vinn vinn 0 dc {vref}"
+    lappend lines [instance $settings]
+    set inject_at [expr {$fall + $edge + $after / 10}]
+    lappend lines ".control" \
+        "tran [number [expr {$step / 10}]] [number $stop] 0 [number $step] uic" \
+        "meas tran vout_powerup find v(vout) at=[number $powerup_at]" \
+        "meas tran vout_overload find v(vout) at=[number $overload_at]" \
+        "meas tran fgp_inject find v(xdut.fgp) at=[number $inject_at]" \
+        "meas tran vout_late_first find v(vout) at=[number [expr {$free_end + $first_late}]]" \
+        "meas tran vout_late_second find v(vout) at=[number [expr {$free_end + $second_late}]]" \
+        "meas tran vref_level find v(vref) at=[number $powerup_at]" \
+        "let powerup_mv = 1e3 * abs(vout_powerup - vref_level)" \
+        "let overload_mv = 1e3 * abs(vout_overload - vref_level)" \
+        "let inject_fgp_uv = 1e6 * (fgp_inject - vref_level)" \
+        "let late_10ms_mv = 1e3 * abs(vout_late_first - vref_level)" \
+        "let late_1s_mv = 1e3 * abs(vout_late_second - vref_level)" \
+        "print powerup_mv overload_mv inject_fgp_uv late_10ms_mv late_1s_mv"
     concat $lines [footer]
 }
 
@@ -191,11 +345,11 @@ proc ::arbuno::bench::thd {settings} {
     lappend lines {*}[fixture $settings]
     lappend lines "vinp vinp 0 dc {vref} ac 1 sin({vref} {thd_amplitude} $frequency 0 0 0)" \
         "vinn vinn 0 dc {vref}"
-    lappend lines ".control" \
+    lappend lines ".control" {*}[gmin_lines] \
         "ac lin 1 $frequency $frequency" \
         "let amplitude = $amplitude / mag(v(vout))" \
         "alterparam thd_amplitude = \$&amplitude" \
-        "reset" \
+        "reset" {*}[gmin_lines] \
         "tran $step $stop 0 $step" \
         "linearize v(vout)" \
         "let wave = v(vout)\[$first,$last\] - mean(v(vout)\[$first,$last\])" \
@@ -220,11 +374,11 @@ proc ::arbuno::bench::thd {settings} {
 # Two runs at one frequency: the wanted signal first, then the unwanted
 # one, set by alterparam from name and value pairs
 proc ::arbuno::bench::rejection {frequency figure unwanted} {
-    set lines [list "ac lin 1 $frequency $frequency" "set differential = \$curplot"]
+    set lines [concat [gmin_lines] [list "ac lin 1 $frequency $frequency" "set differential = \$curplot"]]
     foreach {name value} $unwanted {
         lappend lines "alterparam $name = $value"
     }
-    lappend lines "reset" "ac lin 1 $frequency $frequency" \
+    lappend lines "reset" {*}[gmin_lines] "ac lin 1 $frequency $frequency" \
         "let $figure = db({\$differential}.v(vout)) - db(v(vout))" "print $figure"
 }
 

@@ -43,8 +43,9 @@ proc ::arbuno::netlist::resistor {kit name a b l} {
 }
 
 # A chain of elements between two nets. Each element is two diode-connected
-# devices back to back, each body on its own source, so each needs its own
-# well.
+# devices back to back. Every body is on vref, so that no well sits on a
+# floating node or an inner node of the chain: at DC every junction of the
+# chain is then at zero bias and leaks nothing.
 proc ::arbuno::netlist::pseudo {kit sizes side from to} {
     set part [dict get $sizes pseudo]
     set count [::arbuno::sizes::whole sizes pseudo.elements [dict get $part elements] 1]
@@ -53,9 +54,9 @@ proc ::arbuno::netlist::pseudo {kit sizes side from to} {
     for {set index 1} {$index <= $count} {incr index} {
         set middle pr${side}${index}m
         set right [expr {$index == $count ? $to : "pr${side}$index"}]
-        mos $kit XPR[string toupper $side]${index}A [list $middle $middle $left $left] $flavour \
+        mos $kit XPR[string toupper $side]${index}A [list $middle $middle $left vref] $flavour \
             [dict get $part w] [dict get $part l] 1
-        mos $kit XPR[string toupper $side]${index}B [list $middle $middle $right $right] $flavour \
+        mos $kit XPR[string toupper $side]${index}B [list $middle $middle $right vref] $flavour \
             [dict get $part w] [dict get $part l] 1
         set left $right
     }
@@ -109,7 +110,7 @@ proc ::arbuno::netlist::text {sizes kit header} {
     foreach line [split [string trimright $header \n] \n] {
         add "* $line"
     }
-    add ".subckt bpamp vinp vinn vout vref ibias vdd vss"
+    add ".subckt bpamp vinp vinn vout vref ibias reset vdd vss"
     add ""
 
     add "* CAPACITORS"
@@ -131,6 +132,19 @@ proc ::arbuno::netlist::text {sizes kit header} {
     add "* PSEUDO-RESISTORS"
     pseudo $kit $sizes p fgp vref
     pseudo $kit $sizes n fgn vout
+    add ""
+
+    # While reset is high, resetb is low and the two switches join fgp to
+    # vref and fgn to vout, so the OTA follows vref. Their bodies are on
+    # vref like the chains'.
+    add "* RESET"
+    set reset [dict get $sizes reset]
+    mos $kit XINVP {resetb reset vdd vdd} [dict get $reset inverter_p] [dict get $reset inverter_p_w] \
+        [dict get $reset inverter_l] 1
+    mos $kit XINVN {resetb reset vss vss} [dict get $reset inverter_n] [dict get $reset inverter_n_w] \
+        [dict get $reset inverter_l] 1
+    mos $kit XSWP {fgp resetb vref vref} [dict get $reset flavour] [dict get $reset w] [dict get $reset l] 1
+    mos $kit XSWN {fgn resetb vout vref} [dict get $reset flavour] [dict get $reset w] [dict get $reset l] 1
     add ""
 
     add "* INPUT PAIR AND TAIL"

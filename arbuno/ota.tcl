@@ -8,6 +8,7 @@ namespace eval ::arbuno::ota {
     variable window_least 0.2       ;# V of vref window, at the worst corner
     variable branch_share 0.15      ;# of the sink current, at least
     variable pseudo_thermal 2.5     ;# thermal voltages across each pseudo device at full swing
+    variable beta_least 0.01        ;# DC feedback fraction of the fgn chain, at the worst corner
     variable routing 1.2            ;# area factor for wiring and spacing
     variable device_area 4.5        ;# outline over gate area for a transistor, rings included
 }
@@ -320,6 +321,64 @@ proc ::arbuno::ota::misses {spec candidate} {
     return $missed
 }
 
+# PSEUDO-RESISTOR CHAIN
+# Every body is on vref, so each diffusion of the chain is a junction to
+# vref (::arbuno::predict::ladder). The chain must conduct enough against
+# those junctions that fgn follows vout at DC: the loop's DC feedback
+# fraction beta at least beta_least at every corner, so the output offset
+# stays within 1 / beta_least times the OTA's input offset. It must also
+# conduct little enough at the hottest and fastest corners that the lower
+# corner stays within the specification's f_low_hz: its current at the THD
+# frequency is then a small share of C2's, so its nonlinearity reaches vout
+# weakly, and its noise lies mostly below the band. Fewer elements come
+# first (fewer junctions, up to the count that keeps pseudo_thermal thermal
+# voltages across each device at full swing), then the shortest length that
+# keeps f_low: the strongest channel, so the largest beta. The lines
+# give every pair tried and the reason it was refused.
+proc ::arbuno::ota::pseudo_choice {spec kit most} {
+    variable beta_least
+    if {![dict exists $spec f_low_hz]} {
+        fail "f_low_hz: missing from the specification, so the pseudo-resistor chain cannot be sized"
+    }
+    set f_most [dict get $spec f_low_hz max]
+    set pseudo [dict get $kit pseudo]
+    set device [dict get $pseudo device]
+    set w [dict get $pseudo w]
+    set lines {}
+    for {set elements 1} {$elements <= max(1, $most)} {incr elements} {
+        foreach l [lsort -real [dict get $pseudo lengths]] {
+            set f_worst 0
+            set beta_worst 2
+            foreach corner [dict get $kit corners] {
+                set name [dict get $corner name]
+                set point [::arbuno::tables::pseudo_point [dict get $kit name] $name $device $w $l]
+                set chain [::arbuno::predict::ladder [dict get $point g_ch] [dict get $point g_j] $elements]
+                set c2 [::arbuno::predict::unit_capacitance $kit $corner]
+                set f_low [expr {[dict get $chain y_t] / (2 * acos(-1) * $c2)}]
+                if {$f_low > $f_worst} {
+                    set f_worst $f_low
+                    set f_at $name
+                }
+                if {[dict get $chain beta] < $beta_worst} {
+                    set beta_worst [dict get $chain beta]
+                    set beta_at $name
+                }
+            }
+            set line [format "  %d x %s %g/%g: f_low up to %.3g Hz (%s), beta down to %.3g (%s)" $elements $device \
+                $w $l $f_worst $f_at $beta_worst $beta_at]
+            if {$f_worst > $f_most} {
+                lappend lines "$line, f_low over $f_most Hz"
+            } elseif {$beta_worst < $beta_least} {
+                lappend lines "$line, beta under $beta_least"
+            } else {
+                lappend lines "$line, kept"
+                return [dict create elements $elements l $l lines $lines]
+            }
+        }
+    }
+    fail "no pseudo-resistor chain of 1 to [expr {max(1, $most)}] elements serves:\n[join $lines \n]"
+}
+
 # FIRST-CUT SIZES
 # The devices that the search leaves alone: long sinks and mirrors for low
 # flicker noise, short cascodes, the tail in units of ibias.
@@ -336,9 +395,9 @@ proc ::arbuno::ota::base {spec kit currents flavour} {
         set hottest [expr {max($hottest, [dict get $corner temp])}]
     }
     set ut [::arbuno::afga::thermal_voltage [::arbuno::afga::kelvin $hottest]]
-    set elements [expr {int(ceil($swing / (2 * $pseudo_thermal * $ut)))}]
+    set most [expr {int(ceil($swing / (2 * $pseudo_thermal * $ut)))}]
     set pseudo [dict get $kit pseudo]
-    set pseudo_l [lindex [lsort -real [dict get $pseudo lengths]] end-1]
+    set choice [pseudo_choice $spec $kit $most]
 
     dict create kit [dict get $kit name] \
         pair [dict create flavour $flavour w 0 l 0 finger_w [dict get [::arbuno::kit::device $kit $flavour] finger_w] fingers 0] \
@@ -353,7 +412,9 @@ proc ::arbuno::ota::base {spec kit currents flavour} {
         cascode [part $kit $nmos [lindex [lsort -real $lengths] 1] 1 [dict get $currents branch] 0.4] \
         mirror [part $kit $pmos $longest 1 [dict get $currents branch] 0.2] \
         mirror_cascode [part $kit $pmos [lindex [lsort -real $lengths] 1] 1 [dict get $currents branch] 0.4] \
-        pseudo [dict create flavour [dict get $pseudo device] w [dict get $pseudo w] l $pseudo_l elements $elements] \
+        pseudo [dict create flavour [dict get $pseudo device] w [dict get $pseudo w] l [dict get $choice l] \
+            elements [dict get $choice elements]] \
+        pseudo_choice [dict get $choice lines] \
         load [dict create cl 1] \
         wiring [dict create fg_ff 100 out_ff 50] \
         band [dict create from_hz [dict get $spec noise_uvrms from_hz] to_hz [dict get $spec noise_uvrms to_hz]] \

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] reset.tcl]
+
 namespace eval ::arbuno::predict {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # name, unit, scale from SI, format, description
@@ -31,7 +33,8 @@ namespace eval ::arbuno::predict {
         dr_clip_db      dB      1       %.1f  "DR, clip-limited V_Lo"
         vout_band_uv    uVrms   1e6     %.1f  "output noise in the band"
         vin_band_uv     uVrms   1e6     %.2f  "input-referred noise in the band"
-        r_pr_gohm       Gohm    1e-9    %.4g  "pseudo-resistor at zero bias"
+        r_pr_gohm       Gohm    1e-9    %.4g  "pseudo-resistor chain at zero bias, wells on vref: 1 / y_t"
+        beta_fgn        -       1       %.3g  "DC feedback fraction of the fgn chain"
         f_low_hz        Hz      1       %.3g  "lower corner"
         f_max_hz        Hz      1       %.0f  "full-power bandwidth at the THD amplitude"
         idd_ua          uA      1e6     %.2f  "supply current with ibias"
@@ -91,6 +94,42 @@ proc ::arbuno::predict::unit_capacitance {kit corner} {
         set farad [expr {$farad * $shifted / $nominal}]
     }
     return $farad
+}
+
+# PSEUDO-RESISTOR CHAIN AS A LADDER
+# The fgn chain runs from fgn to vout: 2 elements devices in series, each a
+# conductance g_ch at zero bias. Every body is on vref, so each diffusion is
+# a junction g_j to vref (an AC ground): two at each inner node (the two
+# drains of an element's middle, or the sources of two elements), and two at
+# fgn (the first device and the reset switch, of the same width). The chain
+# is a reciprocal two-port from fgn to vout, the product of its ABCD
+# matrices; with [A B; C D] and the current of port 2 taken outward,
+# y_t = 1 / B is the current into a held fgn per volt at vout, which sets
+# the lower corner y_t / (2 pi C2), and y_in = D / B is the conductance of
+# fgn into the chain with vout held. Left to itself at DC, fgn follows vout
+# by beta = y_t / (y_in + 2 g_j) = 1 / (D + 2 g_j B), the loop's DC feedback
+# fraction: the OTA's input offset reaches vout times 1 / beta. Without
+# junctions beta is 1.
+proc ::arbuno::predict::ladder {g_ch g_j elements} {
+    foreach {name value} [list g_ch $g_ch g_j $g_j] {
+        if {![string is double -strict $value] || !($value > 0) || $value == Inf} {
+            error "ladder: $name '$value' is not a positive conductance"
+        }
+    }
+    if {![string is integer -strict $elements] || $elements < 1} {
+        error "ladder: elements '$elements' is not a whole number of at least 1"
+    }
+    set g_ch [expr {double($g_ch)}]
+    set shunt [expr {2.0 * $g_j}]
+    # from the vout end: a series device, then shunt and device in turn
+    lassign [list 1.0 [expr {1.0 / $g_ch}] 0.0 1.0] a b c d
+    for {set index 1} {$index < 2 * $elements} {incr index} {
+        # times the shunt [1 0; y 1]
+        lassign [list [expr {$a + $b * $shunt}] $b [expr {$c + $d * $shunt}] $d] a b c d
+        # times the series [1 1/g; 0 1]
+        lassign [list $a [expr {$a / $g_ch + $b}] $c [expr {$c / $g_ch + $d}]] a b c d
+    }
+    dict create y_t [expr {1.0 / $b}] y_in [expr {$d / $b}] beta [expr {1.0 / ($d + $shunt * $b)}]
 }
 
 # FIGURES OF ONE CORNER
@@ -207,11 +246,11 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
         set white_in [expr {$white_in + $white}]
         set flicker_in [expr {$flicker_in + $flicker}]
     }
-    set r_pr [::arbuno::tables::pseudo_resistance $kit_name $corner_name \
+    set device [::arbuno::tables::pseudo_point $kit_name $corner_name \
         [dict get $sizes pseudo flavour] [dict get $sizes pseudo w] [dict get $sizes pseudo l] $folder]
-    if {[dict exists $sizes pseudo elements]} {
-        set r_pr [expr {$r_pr * [dict get $sizes pseudo elements]}]
-    }
+    set elements [::arbuno::sizes::whole sizes pseudo.elements [dict get $sizes pseudo elements] 1]
+    set chain [ladder [dict get $device g_ch] [dict get $device g_j] $elements]
+    set r_pr [expr {1.0 / [dict get $chain y_t]}]
     set f_low [::arbuno::afga::f_low $r_pr $c2]
     set pseudo_out [::arbuno::afga::pseudo_noise_band $kelvin $c2 $f_from $f_to $f_low]
     dict set contributions pseudo [expr {$pseudo_out / $gain ** 2}]
@@ -247,7 +286,7 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
         dr13_printed_db [expr {10 * log10($dr_printed)}] dr13_derived_db [expr {10 * log10($dr_derived)}] \
         dr_clip_db [expr {10 * log10($dr_clip)}] \
         vout_band_uv [expr {sqrt($vout_band)}] vin_band_uv [expr {sqrt($vin_band)}] \
-        r_pr_gohm $r_pr f_low_hz $f_low f_max_hz $f_max idd_ua $idd]
+        r_pr_gohm $r_pr beta_fgn [dict get $chain beta] f_low_hz $f_low f_max_hz $f_max idd_ua $idd]
     dict set result contributions $contributions
     dict set result spectrum [dict create flicker_out [expr {$gain ** 2 * $flicker_in}] \
         f_low $f_low f_high $f_high c2 $c2 kelvin $kelvin]
@@ -325,6 +364,13 @@ proc ::arbuno::predict::report {path spec_path {folder ""}} {
             append line [format %11.3f [expr {sqrt([dict get $results $corner contributions $device]) * 1e6}]]
         }
         lappend lines $line
+    }
+    if {[dict exists $sizes reset]} {
+        lassign [::arbuno::reset::report $sizes $kit $results $folder] text reset
+        lappend lines "" $text
+        dict for {corner switch} $reset {
+            dict set results $corner reset $switch
+        }
     }
     lappend lines ""
     lappend lines "The unit capacitor follows each corner's cap setting where the kit gives one. Cout is wiring only."

@@ -2,7 +2,7 @@ namespace eval ::arbuno::size {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # sections of the sizes file, in the order written
     variable sections {kit pair caparray bias input tail sink degeneration cascode_bias mirror_bias
-        cascode mirror mirror_cascode pseudo load wiring}
+        cascode mirror mirror_cascode pseudo reset load wiring}
 }
 
 # SIZES FILE
@@ -69,6 +69,14 @@ proc ::arbuno::size::report {spec kit candidate spec_shown} {
     lappend lines ""
     lappend lines "Search: [dict get $candidate searched] candidates met every row with the margins,\
         [dict get $candidate outside] fell outside the tables. The one with the least noise at its worst corner was kept."
+    lappend lines ""
+    lappend lines "Pseudo-resistor chains, shortest length first at each element count, one unit of C2\
+        (beta at least $::arbuno::ota::beta_least, f_low at most [dict get $spec f_low_hz max] Hz):"
+    lappend lines {*}[dict get $sizes pseudo_choice]
+    lappend lines ""
+    lappend lines "Reset switch lengths, longest first (tau within 1/$::arbuno::reset::settle_count of the pulse,\
+        one switch's step within $::arbuno::reset::inject_share of the recovery limit):"
+    lappend lines {*}[lmap line [dict get $sizes reset_choice] { string cat "  " $line }]
     set area [dict get $candidate area]
     lappend lines ""
     lappend lines [format "Area estimate: %.0f um2 (two arrays of %d x %d units in a dummy ring %.0f, CL %.0f,\
@@ -175,6 +183,7 @@ proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
         }
     }
     set candidate [::arbuno::ota::size $spec $kit]
+    dict set candidate sizes [::arbuno::reset::size [dict get $candidate sizes] $spec $kit]
     set shown [::arbuno::predict::shown $spec_path]
     set header "written by arbuno size $shown --kit $kit_name (arbuno/size.tcl); do not edit"
     set sizes [dict get $candidate sizes]

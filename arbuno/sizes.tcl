@@ -34,6 +34,8 @@ set ::arbuno::sizes::schema {
     mirror_cascode {flavour word w number l number finger_w number fingers number current_ua number vds number}
     input {current_ua number vds number}
     pseudo {flavour word w number l number elements number}
+    reset {flavour word w number l number inverter_n word inverter_n_w number inverter_p word inverter_p_w number
+        inverter_l number}
     degeneration {l number}
     cascode_bias {resistors number}
     mirror_bias {resistors number}
@@ -43,7 +45,7 @@ set ::arbuno::sizes::schema {
 
 # The cells need only the first sections. The amplifier's bias, devices,
 # load and wiring are asked for by the commands that use them.
-set ::arbuno::sizes::optional {bias tail sink cascode mirror mirror_cascode input pseudo degeneration cascode_bias mirror_bias load wiring}
+set ::arbuno::sizes::optional {bias tail sink cascode mirror mirror_cascode input pseudo reset degeneration cascode_bias mirror_bias load wiring}
 
 proc ::arbuno::sizes::fail {path key reason} {
     error "$path: $key: $reason" {} [list ARBUNO SIZES $key]

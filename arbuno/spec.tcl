@@ -19,8 +19,13 @@ set ::arbuno::spec::schema {
     f_low_hz {max positive stretch flag}
     psrr_db {min number f_hz positive stretch flag}
     cmrr_db {min number f_hz positive stretch flag}
+    recovery_mv {max positive pulse_ms positive after_ms positive}
+    fg_offset_mv {max positive}
     ibias_ua positive
 }
+
+# Rows that a specification may leave out; the commands that need them ask
+set ::arbuno::spec::optional {recovery_mv fg_offset_mv}
 
 proc ::arbuno::spec::fail {path key reason} {
     error "$path: $key: $reason" {} [list ARBUNO SPEC $key]
@@ -34,7 +39,8 @@ proc ::arbuno::spec::value {text} {
 # READING
 proc ::arbuno::spec::read {path {kit ""}} {
     variable schema
-    set hooks [dict create fail ::arbuno::spec::fail \
+    variable optional
+    set hooks [dict create fail ::arbuno::spec::fail optional $optional \
         kinds {kits ::arbuno::spec::kits positive ::arbuno::spec::positive} \
         group ::arbuno::spec::relations]
     set spec [::arbuno::pairs::check $path "" [::arbuno::pairs::text $path ::arbuno::spec::fail] $schema $hooks]

@@ -3,7 +3,9 @@ source [file join [file dirname [info script]] number.tcl]
 namespace eval ::arbuno::tables {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable columns {device l vds vgs id_w gm_id gds_id cgg_w vdsat vth sth_w sfl_w}
-    variable pseudo_columns {device w l r_ohm}
+    variable pseudo_columns {device w l g_ch_s g_j_s}
+    variable switch_columns {device w l vsg g_s vth qd_c cov_f}
+    variable switch_quantities {gds vth qd cgdo}
 }
 
 # Grid values from first, last and step, counted in whole steps so that the
@@ -105,6 +107,24 @@ proc ::arbuno::tables::deck {kit corner} {
         lappend lines "xpb$index m$index m$index 0 0 [dict get $device model] $shape"
     }
 
+    # Each reset-switch length with drain, source and body at 0 V, so that
+    # it sits at zero drain-source voltage with the grid's gate voltage
+    set switch_vectors {}
+    if {[dict exists $kit switch]} {
+        variable switch_quantities
+        set switch [dict get $kit switch]
+        set device [dict get $kit devices [dict get $switch device]]
+        set gate [expr {[dict get $device type] eq "n" ? "gn" : "gp"}]
+        set index 0
+        foreach l [dict get $switch lengths] {
+            incr index
+            lappend lines "xs$index 0 $gate 0 0 [dict get $device model] [geometry $kit $device [dict get $switch w] $l 1]"
+            foreach quantity $switch_quantities {
+                lappend switch_vectors "@[internal $kit s$index [dict get $device model]]\[[dict get $kit op $quantity]\]"
+            }
+        }
+    }
+
     lappend lines ".control"
     lappend lines "set noaskquit"
     set pseudo_vectors {}
@@ -135,6 +155,9 @@ proc ::arbuno::tables::deck {kit corner} {
     lappend lines "  op"
     lappend lines "  echo arbuno point \$vgs"
     lappend lines "  print [join $op_vectors]"
+    if {[llength $switch_vectors] > 0} {
+        lappend lines "  print [join $switch_vectors]"
+    }
     lappend lines "  noise v($output) vgn lin 1 1 1 1"
     lappend lines "  print all"
     lappend lines "  destroy all"
@@ -299,31 +322,62 @@ proc ::arbuno::tables::rows {kit corner text} {
         }
     }
 
+    # Device a of each pair: its channel (gm + gds, drain and gate together
+    # against the source, body on the source) and the junction of one of its
+    # diffusions to the body (gbd), both at zero bias
     set pseudo_rows {}
     set table [dict get $kit pseudo]
     set model [dict get $kit devices [dict get $table device] model]
     set index 0
     foreach l [dict get $table lengths] {
         incr index
-        set resistance 0.0
-        foreach half {a b} {
-            set node [internal $kit p$half$index $model]
-            set conductance 0.0
-            foreach quantity {gm gds gbd} {
-                set key "@$node\[[dict get $kit op $quantity]\]"
-                if {![dict exists $pseudo $key]} {
-                    error "ngspice gave no $key"
-                }
-                set conductance [expr {$conductance + abs([dict get $pseudo $key])}]
+        set node [internal $kit pa$index $model]
+        set measured {}
+        foreach quantity {gm gds gbd} {
+            set key "@$node\[[dict get $kit op $quantity]\]"
+            if {![dict exists $pseudo $key]} {
+                error "ngspice gave no $key"
             }
-            if {$conductance <= 0} {
-                error "the pseudo-resistor $node has no conductance"
-            }
-            set resistance [expr {$resistance + 1.0 / $conductance}]
+            dict set measured $quantity [expr {abs([dict get $pseudo $key])}]
         }
-        lappend pseudo_rows [list [dict get $table device] [dict get $table w] $l [number $resistance]]
+        set channel [expr {[dict get $measured gm] + [dict get $measured gds]}]
+        if {$channel <= 0 || [dict get $measured gbd] <= 0} {
+            error "the pseudo-resistor $node has no channel or no junction conductance"
+        }
+        lappend pseudo_rows [list [dict get $table device] [dict get $table w] $l [number $channel] \
+            [number [dict get $measured gbd]]]
     }
-    return [list $rows $pseudo_rows]
+    return [list $rows $pseudo_rows [switch_rows $kit $points]]
+}
+
+# Rows of the reset switch: its conductance at zero drain-source voltage,
+# threshold, gate charge and overlap capacitance at each gate voltage, all
+# as magnitudes. A kit without a switch gives none.
+proc ::arbuno::tables::switch_rows {kit points} {
+    variable switch_quantities
+    if {![dict exists $kit switch]} {
+        return {}
+    }
+    set switch [dict get $kit switch]
+    set model [dict get $kit devices [dict get $switch device] model]
+    set rows {}
+    set index 0
+    foreach l [dict get $switch lengths] {
+        incr index
+        set node [internal $kit s$index $model]
+        dict for {vgs point} $points {
+            set row [list [dict get $switch device] [dict get $switch w] $l $vgs]
+            foreach quantity $switch_quantities {
+                set key "@$node\[[dict get $kit op $quantity]\]"
+                if {![dict exists $point $key] || [dict get $point $key] eq "na"} {
+                    error "ngspice gave no $key at vgs $vgs"
+                }
+                lappend row [number [expr {abs([dict get $point $key])}]]
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
 }
 
 # WRITING AND RUNNING
@@ -346,7 +400,8 @@ proc ::arbuno::tables::write_csv {path header columns rows} {
 }
 
 # Runs one ngspice job per corner in its own folder, at most jobs at once,
-# and writes CORNER.csv and CORNER_pseudo.csv into out.
+# and writes CORNER.csv, CORNER_pseudo.csv and, where the kit has a reset
+# switch, CORNER_switch.csv into out.
 proc ::arbuno::tables::build {kit out work jobs} {
     variable columns
     variable pseudo_columns
@@ -397,10 +452,14 @@ proc ::arbuno::tables::build {kit out work jobs} {
             lappend failures "$name: $result, see [file join $folder table.log]"
             continue
         }
-        lassign $result rows pseudo_rows
+        lassign $result rows pseudo_rows switch_rows
         set header [header $kit $corner]
         write_csv [file join $out $name.csv] $header $columns $rows
         write_csv [file join $out ${name}_pseudo.csv] $header $pseudo_columns $pseudo_rows
+        if {[dict exists $kit switch]} {
+            variable switch_columns
+            write_csv [file join $out ${name}_switch.csv] $header $switch_columns $switch_rows
+        }
         puts "tables: [dict get $kit name] $name, [llength $rows] rows"
     }
     if {[llength $failures] > 0} {
@@ -457,11 +516,9 @@ proc ::arbuno::tables::processors {} {
 }
 
 # READING A TABLE
-# A table is kept as device -> l -> vds -> rows in order of vgs, each row a
-# dict of the columns. "na" is kept as it stands, and a lookup that would
-# use it stops.
-proc ::arbuno::tables::load {path} {
-    variable columns
+# The lines below a written table's generator line and column list, which
+# must be the generator's and the given columns.
+proc ::arbuno::tables::data_lines {path columns} {
     if {[catch {open $path r} channel]} {
         error "$path: cannot be read"
     }
@@ -473,8 +530,16 @@ proc ::arbuno::tables::load {path} {
     if {[lindex $lines 1] ne [join $columns ,]} {
         error "$path: the second line is not the column list"
     }
+    lrange $lines 2 end
+}
+
+# A table is kept as device -> l -> vds -> rows in order of vgs, each row a
+# dict of the columns. "na" is kept as it stands, and a lookup that would
+# use it stops.
+proc ::arbuno::tables::load {path} {
+    variable columns
     set number 2
-    foreach line [lrange $lines 2 end] {
+    foreach line [data_lines $path $columns] {
         incr number
         set fields [split $line ,]
         if {[llength $fields] != [llength $columns]} {
@@ -642,30 +707,101 @@ proc ::arbuno::tables::slice_lookup {rows device l vds by value} {
     error "$where: $by $value lies outside the table" {} [list ARBUNO TABLES OUTSIDE]
 }
 
-# Zero-bias resistance of the pseudo-resistor, from CORNER_pseudo.csv
-proc ::arbuno::tables::pseudo_resistance {kit_name corner device w l {folder ""}} {
+# One pseudo-resistor device at zero bias, from CORNER_pseudo.csv, whose
+# every row must hold positive numbers: a dict of
+# its channel conductance g_ch and one diffusion's junction conductance g_j
+proc ::arbuno::tables::pseudo_point {kit_name corner device w l {folder ""}} {
     variable pseudo_columns
     set folder [folder $kit_name $folder]
     set path [file join $folder ${corner}_pseudo.csv]
-    if {[catch {open $path r} channel]} {
-        error "$path: cannot be read"
-    }
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    if {![string match "# generated by arbuno/tables.tcl *" [lindex $lines 0]]
-            || [lindex $lines 1] ne [join $pseudo_columns ,]} {
-        error "$path: not a pseudo-resistor table"
-    }
     set sizes {}
-    foreach line [lrange $lines 2 end] {
-        lassign [split $line ,] name width length resistance
-        if {![::arbuno::number::finite $resistance]} {
-            error "$path: resistance '$resistance' is not a number"
+    set found {}
+    foreach line [data_lines $path $pseudo_columns] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $pseudo_columns]} {
+            error "$path: '$line' has [llength $fields] fields, not [llength $pseudo_columns]"
+        }
+        lassign $fields name width length channel junction
+        foreach {what value} [list width $width length $length channel $channel junction $junction] {
+            if {![::arbuno::number::finite $value] || $value <= 0} {
+                error "$path: $what[expr {$what in {channel junction} ? " conductance" : ""}] '$value' is not a positive number"
+            }
         }
         if {$name eq $device && abs($width - $w) < 1e-9 && abs($length - $l) < 1e-9} {
-            return $resistance
+            set found [dict create g_ch $channel g_j $junction]
         }
         lappend sizes $name/$width/$length
     }
+    if {$found ne ""} {
+        return $found
+    }
     error "$path: no pseudo-resistor $device w $w l $l (table: [join $sizes {, }])"
+}
+
+# The rows of one reset switch from CORNER_switch.csv, each a dict by
+# column, in the table's order of vsg
+proc ::arbuno::tables::switch_table {kit_name corner device w l {folder ""}} {
+    variable switch_columns
+    set folder [folder $kit_name $folder]
+    set path [file join $folder ${corner}_switch.csv]
+    set lines [data_lines $path $switch_columns]
+    set rows {}
+    set number 2
+    foreach line $lines {
+        incr number
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $switch_columns]} {
+            error "$path:$number: [llength $fields] fields, not [llength $switch_columns]"
+        }
+        set row {}
+        foreach column $switch_columns field $fields {
+            if {$column ne "device" && ![::arbuno::number::finite $field]} {
+                error "$path:$number: $column '$field' is not a number"
+            }
+            dict set row $column $field
+        }
+        if {[dict get $row device] eq $device && abs([dict get $row w] - $w) < 1e-9
+                && abs([dict get $row l] - $l) < 1e-9} {
+            lappend rows $row
+        }
+    }
+    if {[llength $rows] == 0} {
+        error "$path: no switch $device w $w l $l"
+    }
+    return $rows
+}
+
+# The reset switch at one gate-source voltage: a dict of g_s, vth, qd_c and
+# cov_f, with g_s blended in its logarithm and the rest linearly. The
+# voltage must lie within the table's grid; "lowest" takes its first point.
+proc ::arbuno::tables::switch_point {kit_name corner device w l vsg {folder ""}} {
+    set rows [switch_table $kit_name $corner $device $w $l $folder]
+    set path [file join [folder $kit_name $folder] ${corner}_switch.csv]
+    if {$vsg eq "lowest"} {
+        set vsg [dict get [lindex $rows 0] vsg]
+    }
+    if {![::arbuno::number::finite $vsg]} {
+        error "$path: vsg '$vsg' is not a number"
+    }
+    for {set index 0} {$index < [llength $rows] - 1} {incr index} {
+        set low [lindex $rows $index]
+        set high [lindex $rows $index+1]
+        set a [dict get $low vsg]
+        set b [dict get $high vsg]
+        if {$vsg >= $a - 1e-12 && $vsg <= $b + 1e-12 && $b > $a} {
+            set fraction [expr {($vsg - $a) / ($b - $a)}]
+            set point [dict create vsg $vsg]
+            foreach column {g_s vth qd_c cov_f} {
+                set first [dict get $low $column]
+                set second [dict get $high $column]
+                if {$column eq "g_s" && $first > 0 && $second > 0} {
+                    dict set point $column [expr {$first * ($second / $first) ** $fraction}]
+                } else {
+                    dict set point $column [expr {$first + $fraction * ($second - $first)}]
+                }
+            }
+            return $point
+        }
+    }
+    error "$path: vsg $vsg lies outside the table" {} [list ARBUNO TABLES OUTSIDE]
 }

@@ -43,12 +43,12 @@ devices {
 }
 
 # PSEUDO-RESISTOR
-# Two diode-connected devices back to back, each body on its own source,
-# measured at zero bias.
+# Two diode-connected devices back to back, measured at zero bias: the
+# channel of one device and the junction of one of its diffusions.
 pseudo {
     device sg13_lv_pmos
     w 0.42
-    lengths {1 2 4 10}
+    lengths {0.3 0.35 0.4 0.5 1 2 4}
 }
 
 capacitor {

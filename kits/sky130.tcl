@@ -40,7 +40,7 @@ vdd 1.8
 # parameters and its noise generators.
 internal m
 noise_separator .
-op {id id gm gm gds gds vth vth vdsat vdsat cgg cgg gbd gbd}
+op {id id gm gm gds gds vth vth vdsat vdsat cgg cgg gbd gbd qd qd cgdo cgdo}
 thermal {id}
 flicker {1overf}
 
@@ -79,12 +79,28 @@ devices {
 }
 
 # PSEUDO-RESISTOR
-# Two diode-connected devices back to back, each body on its own source,
-# measured at zero bias.
+# Two diode-connected devices back to back, measured at zero bias: the
+# channel of one device and the junction of one of its diffusions. The
+# amplifier puts every body on vref; at zero bias every terminal and the
+# body sit at one voltage, so the table holds for that too.
 pseudo {
     device pfet_01v8
     w 0.42
-    lengths {1 2 4 10}
+    lengths {0.3 0.35 0.4 0.5 1 2 4}
+}
+
+# RESET SWITCH AND ITS INVERTER
+# The switch joins a floating node to its reference with its body on vref.
+# The tables measure it at zero drain-source voltage over the gate grid, at
+# each length that the sizer may choose, at the kit's narrowest width.
+switch {
+    device pfet_01v8
+    w 0.42
+    lengths {0.15 0.25 0.5 1}
+}
+inverter {
+    n {device nfet_01v8 w 0.42 l 0.15}
+    p {device pfet_01v8 w 0.84 l 0.15}
 }
 
 # UNIT CAPACITOR

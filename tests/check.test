@@ -194,7 +194,7 @@ test check-log-whole-band-doubled "an eq12_exc column printed twice too large at
     lassign [check_stub check_ngspice_gain_high.txt check_pending_gain.txt] code message
     set message [regsub -line {^(tt\s+390\.8\s+1\.000\s+)390\.8} $message {\1781.6}]
     lindex [check_whole_table $message] 1
-} -result {{tt eq12_exc 781.6, not 390.8000} {tt total 526.1, not 857.2645}}
+} -result {{tt eq12_exc 781.6, not 390.8000} {tt total 524.3, not 856.1921}}
 
 test check-log-line "a figure printed without its equals sign counts as missing" -body {
     list [catch {::arbuno::bench::figures "gain_db = 40.1\nf_high_hz 7382.8\n" {gain_db f_high_hz} log} message] \

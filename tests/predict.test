@@ -120,9 +120,16 @@ test predict-slew "f_max = 2.05 uA / (2 pi 5.2292 pF 0.25 V) = 249,574 Hz, half 
     near [dict get $tt f_max_hz] 249574 1e-5
 } -result 1
 
-test predict-lower-corner "f_low from the 0.42/4 pseudo-resistor of tt_pseudo.csv (1.2631e14 ohm) and one unit" -body {
-    list [near [dict get $tt r_pr_gohm] 1.2631e14 1e-9] [near [dict get $tt f_low_hz] 0.0094883 1e-4]
-} -result {1 1}
+# One element of two 0.42/0.35 devices at tt, from tt_pseudo.csv: g = 6.0347e-14 S
+# each, g_j = 1.5747e-14 S at each diffusion, two at the middle node and two
+# at fgn. By hand, the middle node held by both devices and its junctions:
+# y_t = g^2 / (2 g + 2 g_j) = 2.39294e-14 S (41,790 Gohm), f_low = y_t / (2 pi
+# 132.8 fF) = 0.028678 Hz; y_in = g (g + 2 g_j) / (2 g + 2 g_j) and
+# beta = y_t / (y_in + 2 g_j) = 0.35236.
+test predict-lower-corner "f_low and beta of one 0.42/0.35 element at tt against a hand calculation" -body {
+    list [near [dict get $tt r_pr_gohm] 4.17897e13 1e-5] [near [dict get $tt f_low_hz] 0.0286783 1e-5] \
+        [near [dict get $tt beta_fgn] 0.352360 1e-5]
+} -result {1 1 1}
 
 test predict-gm "gm is gm/ID times the 1.8 uA of one input device, not the tail" -body {
     near [dict get $tt gm_us] [expr {[dict get $tt pair_gm_id] * 1.8e-6}] 1e-9
@@ -183,6 +190,135 @@ test predict-sg13g2 "the SG13G2 case gives figures at its seven corners" -body {
     lassign [::arbuno::predict::report [file join $::tests_dir cases bpamp_sg13g2_sizes.tcl] $spec] - other
     dict keys $other
 } -result {tt ss_hot ss_cold ff_cold ff_hot sf fs}
+
+# PSEUDO-RESISTOR LADDER
+foreach {kind arguments reason} {
+    zero      {0 1e-14 1}        "g_ch '0' is not a positive conductance"
+    negative  {1e-13 -1e-14 1}   "g_j '-1e-14' is not a positive conductance"
+    garbled   {1e-1x 1e-14 1}    "g_ch '1e-1x' is not a positive conductance"
+    infinite  {Inf 1e-14 1}      "g_ch 'Inf' is not a positive conductance"
+    none      {1e-13 1e-14 0}    "elements '0' is not a whole number of at least 1"
+    fraction  {1e-13 1e-14 1.5}  "elements '1.5' is not a whole number of at least 1"
+} {
+    test predict-ladder-$kind "the ladder refuses $kind input" -body {
+        list [catch {::arbuno::predict::ladder {*}$arguments} message] $message
+    } -result [list 1 "ladder: $reason"]
+}
+
+# Without junctions a chain of 2 n devices conducts g / 2 n and fgn follows
+# vout whole
+test predict-ladder-bare "three elements without junctions: y_t = g / 6 and beta = 1" -body {
+    set chain [::arbuno::predict::ladder 6e-12 1e-40 3]
+    list [near [dict get $chain y_t] 1e-12 1e-9] [near [dict get $chain y_in] 1e-12 1e-9] [near [dict get $chain beta] 1 1e-9]
+} -result {1 1 1}
+
+# Two elements, g = 1 and g_j = 0.5 (shunts of 1 at the three inner nodes
+# and at fgn), by nodal analysis with fgn held: the inner nodes a, b, c
+# from fgn give 3a - b = 0, 3b - a - c = 0, 3c - b = 1, so a = 1/21 and
+# y_t = 1/21; with vout held and fgn at 1, a = 8/21 and y_in = 13/21, so
+# beta = (1/21) / (13/21 + 1) = 1/34.
+test predict-ladder-two "two elements against nodal analysis by hand" -body {
+    set chain [::arbuno::predict::ladder 1 0.5 2]
+    list [near [dict get $chain y_t] [expr {1 / 21.0}] 1e-12] [near [dict get $chain y_in] [expr {13 / 21.0}] 1e-12] \
+        [near [dict get $chain beta] [expr {1 / 34.0}] 1e-12]
+} -result {1 1 1}
+
+# The sized element at tt in ngspice: fgn held at vref (the current per
+# volt at vout is y_t) and fgn left floating (its move per volt at vout is
+# beta), from steps of +1 and -1 mV side by side, with the reset switch off
+# on fgn as in the amplifier. The ladder from the tables must agree within
+# 10 %.
+test predict-ladder-simulated "y_t and beta of one 0.42/0.35 element at tt against ngspice" -body {
+    set folder [file join $::work predict ladder]
+    file delete -force $folder
+    file mkdir $folder
+    set device "sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    set switch "sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
+    set channel [open [file join $folder ladder.sp] w]
+    set lines [list "* one pseudo-resistor element with its wells on vref" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27" ".option gmin=1e-22" \
+        "vref vref 0 0.83" "vgate gate 0 1.8"]
+    foreach side {up down} level {0.831 0.829} {
+        lappend lines "vout_$side out_$side 0 $level" "vhold_$side held_$side vref 0" \
+            "xa_held_$side m_held_$side m_held_$side held_$side vref $device" \
+            "xb_held_$side m_held_$side m_held_$side out_$side vref $device" \
+            "xs_held_$side held_$side gate out_$side vref $switch" \
+            "xa_free_$side m_free_$side m_free_$side free_$side vref $device" \
+            "xb_free_$side m_free_$side m_free_$side out_$side vref $device" \
+            "xs_free_$side free_$side gate out_$side vref $switch"
+    }
+    lappend lines ".control" "op" "let y_t = (i(vhold_up) - i(vhold_down)) / 2m" \
+        "let beta = (v(free_up) - v(free_down)) / 2m" "print y_t beta" ".endc" ".end"
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1"
+    close $channel
+    set output [exec sh -c "cd [list $folder] && ngspice -b ladder.sp 2>&1"]
+    set simulated {}
+    foreach name {y_t beta} {
+        if {![regexp -line "^$name = (\\S+)\$" $output - value] || ![string is double -strict $value]} {
+            error "ngspice printed no $name"
+        }
+        dict set simulated $name $value
+    }
+    set point [::arbuno::tables::pseudo_point sky130 tt pfet_01v8 0.42 0.35]
+    set chain [::arbuno::predict::ladder [dict get $point g_ch] [dict get $point g_j] 1]
+    set off {}
+    foreach name {y_t beta} {
+        if {![near [dict get $chain $name] [dict get $simulated $name] 0.1]} {
+            lappend off "$name [dict get $chain $name] against [dict get $simulated $name]"
+        }
+    }
+    set off
+} -result {}
+
+# RESET SWITCH
+# At tt from tt_switch.csv at l 0.15: at vsg = vref = 0.83 V, g_s is
+# 1.506577e-5 S (66.376 kohm) and qd_c 6.010750e-17 C; at the lowest point
+# qd_c is 1.1827e-18 C, and cov_f is 3.108850e-17 F. The charge is
+# 5.892480e-17 + 3.108850e-17 x 1.8 = 1.148841e-16 C, which one unit of C2
+# (132.8 fF) turns into 0.865091 mV at vout.
+test predict-reset-tt "the reset figures at tt against a hand calculation" -body {
+    lassign [::arbuno::predict::report [file join $root designs bpamp_sky130 sizes.tcl] $spec] - design
+    set figures [dict get $design tt]
+    set reset [dict get $figures reset]
+    set ct [expr {[dict get $figures ct_pf]}]
+    set ron 66375.7
+    set tau [expr {2 * $ron * $ct}]
+    list [near [dict get $reset switch_ron_kohm] $ron 1e-4] [near [dict get $reset inject_fc] 1.148841e-16 1e-5] \
+        [near [dict get $reset inject_fgp_uv] [expr {1.148841e-16 / $ct}] 1e-5] \
+        [near [dict get $reset inject_vout_mv] 0.865091e-3 1e-5] [near [dict get $reset reset_tau_us] $tau 1e-4]
+} -result {1 1 1 1 1}
+
+test predict-reset-printed "every printed reset figure equals its value in its row's unit" -body {
+    lassign [::arbuno::predict::report [file join $root designs bpamp_sky130 sizes.tcl] $spec] text design
+    set scales {kohm 1e-3 us 1e6 fC 1e15 uV 1e6 mV 1e3}
+    set lines [split $text \n]
+    set start [lsearch -glob $lines "Reset switches, *"]
+    set bad {}
+    set seen {}
+    foreach line [lrange $lines $start+2 end] {
+        if {$line eq ""} break
+        set values [lassign $line name unit]
+        lappend seen $name
+        foreach corner [dict keys $design] printed $values {
+            set expected [expr {[dict get $design $corner reset $name] * [dict get $scales $unit]}]
+            if {abs($printed - $expected) > [predict_step $printed]} {
+                lappend bad "$name $corner: $printed $unit, not [format %.6g $expected]"
+            }
+        }
+    }
+    list $seen $bad
+} -result {{switch_ron_kohm reset_tau_us inject_fc inject_fgp_uv inject_vout_mv} {}}
+
+test predict-reset-printed-wrong "an injection printed twice too large is found" -body {
+    lassign [::arbuno::predict::report [file join $root designs bpamp_sky130 sizes.tcl] $spec] text design
+    set text [regsub -line {^(inject_fc\s+fC\s+)0\.115} $text {\10.230}]
+    set line [lsearch -inline -regexp [split $text \n] {^inject_fc}]
+    set printed [lindex $line 2]
+    expr {abs($printed - [dict get $design tt reset inject_fc] * 1e15) > [predict_step $printed]}
+} -result 1
 
 # BAD SIZES
 foreach {name message} {
@@ -250,9 +386,9 @@ test predict-whole-run "a run from 1 mHz to 1 GHz adds the flicker and pseudo-re
 } -result {1 1 1}
 
 # The pseudo-resistors' part by hand at tt: 2 k T / C2 with T = 300.15 K and
-# C2 = 132.8 fF is 6.2410e-8 V^2. From 1 mHz to 1 GHz above f_low =
-# 0.0094882 Hz its share is 1 - (2/pi) atan(1e-3 / 0.0094882) =
-# 1 - (2/pi) 0.105006 = 0.933151, so the part is 5.8238e-8 V^2 (241.3 uVrms).
+# C2 = 132.8 fF is 6.24099e-8 V^2. From 1 mHz to 1 GHz above f_low =
+# 0.0286783 Hz its share is 1 - (2/pi) atan(1e-3 / 0.0286783) =
+# 1 - (2/pi) 0.0348555 = 0.977810, so the part is 6.10251e-8 V^2 (247.0 uVrms).
 test predict-whole-run-pseudo "the whole-band pseudo-resistor part at tt against a hand calculation" -body {
-    near [dict get [::arbuno::predict::whole_run $tt 1e-3 1e9] pseudo] 5.8238e-8 2e-4
+    near [dict get [::arbuno::predict::whole_run $tt 1e-3 1e9] pseudo] 6.10251e-8 2e-5
 } -result 1

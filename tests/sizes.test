@@ -7,7 +7,7 @@ test sizes-reads-design "the design's sizes file reads as nested key and value p
     set sizes [::arbuno::sizes::read [file join $root designs bpamp_sky130 sizes.tcl]]
     list [dict get $sizes kit] [lsort [dict keys $sizes]] \
         [string is double -strict [dict get $sizes pair w]] [string is integer -strict [dict get $sizes caparray c1]]
-} -result {sky130 {bias caparray cascode cascode_bias degeneration input kit load mirror mirror_bias mirror_cascode pair pseudo sink tail wiring} 1 1}
+} -result {sky130 {bias caparray cascode cascode_bias degeneration input kit load mirror mirror_bias mirror_cascode pair pseudo reset sink tail wiring} 1 1}
 
 foreach {case message} {
     sizes_unknown_key "caparray.cl: unknown key"

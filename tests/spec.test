@@ -13,7 +13,7 @@ proc spec_case {name} {
 # GOOD FILES
 test spec-reads-bpamp "the amplifier's specification reads as nested key and value pairs" -body {
     ::arbuno::spec::read $spec_path
-} -result {block bpamp topology capfb_bandpass kits {sky130 sg13g2} gain_db {min 39 max 41} f_high_hz {min 5000} noise_uvrms {max 6 from_hz 10 to_hz 10000} supply_ua {max 5} thd_pct {max 1 vout_pp 0.5 f_hz 1000} area_um2 {max 80000} f_low_hz {max 20 stretch 1} psrr_db {min 80 f_hz 1000 stretch 1} cmrr_db {min 80 f_hz 1000 stretch 1} ibias_ua 0.1}
+} -result {block bpamp topology capfb_bandpass kits {sky130 sg13g2} gain_db {min 39 max 41} f_high_hz {min 5000} noise_uvrms {max 6 from_hz 10 to_hz 10000} supply_ua {max 5} thd_pct {max 1 vout_pp 0.5 f_hz 1000} area_um2 {max 80000} recovery_mv {max 25 pulse_ms 1 after_ms 1} fg_offset_mv {max 5} f_low_hz {max 20 stretch 1} psrr_db {min 80 f_hz 1000 stretch 1} cmrr_db {min 80 f_hz 1000 stretch 1} ibias_ua 0.1}
 
 foreach kit {sky130 sg13g2} {
     test spec-reads-bpamp-for-$kit "the specification reads for its kit $kit" -body {
@@ -112,6 +112,10 @@ test spec-validate-prints "validate prints every leaf in file order" -body {
     "thd_pct.vout_pp = 0.5"
     "thd_pct.f_hz = 1000"
     "area_um2.max = 80000"
+    "recovery_mv.max = 25"
+    "recovery_mv.pulse_ms = 1"
+    "recovery_mv.after_ms = 1"
+    "fg_offset_mv.max = 5"
     "f_low_hz.max = 20"
     "f_low_hz.stretch = 1"
     "psrr_db.min = 80"

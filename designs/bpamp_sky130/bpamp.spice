@@ -1,6 +1,6 @@
 * bpamp, the bandpass amplifier on sky130
 * written by arbuno size specs/bpamp.spec --kit sky130 (arbuno/size.tcl); do not edit
-.subckt bpamp vinp vinn vout vref ibias vdd vss
+.subckt bpamp vinp vinn vout vref ibias reset vdd vss
 
 * CAPACITORS
 XC1P_1 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -260,14 +260,16 @@ XCL_44 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_45 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * PSEUDO-RESISTORS
-XPRP1A prp1m prp1m fgp fgp sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPRP1B prp1m prp1m prp1 prp1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPRP2A prp2m prp2m prp1 prp1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPRP2B prp2m prp2m vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPRN1A prn1m prn1m fgn fgn sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPRN1B prn1m prn1m prn1 prn1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPRN2A prn2m prn2m prn1 prn1 sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPRN2B prn2m prn2m vout vout sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRP1A prp1m prp1m fgp vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRP1B prp1m prp1m vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRN1A prn1m prn1m fgn vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRN1B prn1m prn1m vout vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* RESET
+XINVP resetb reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XINVN resetb reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWP fgp resetb vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWN fgn resetb vout vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INPUT PAIR AND TAIL
 XINP foldp fgp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18

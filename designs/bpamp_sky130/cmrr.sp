@@ -1,6 +1,12 @@
 * bpamp cmrr testbench: common-mode rejection
 * Written by arbuno size (arbuno/bench.tcl). Do not edit.
 * Figures: cmrr_db
+* gmin is 1e-22 S, far below the pseudo-resistors' conductance, so that ngspice's own conductance across each junction does not tie the floating nodes to vref. Below 0 C no operating point converges at that gmin: the analyses run at 1e-14 S, and baidp and baidn, 1e-13 S there and 0 S above, stand in for the state that the reset leaves, fgp at vref and fgn at vout's DC level.
+.option gmin=1e-14
+btemp bench_temp 0 v=temper
+rtemp bench_temp 0 1
+baidp xdut.fgp vref i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgp) - v(vref))
+baidn xdut.fgn vout i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgn) - v(vout))
 .include bpamp.spice
 .param vdd=1.8
 .param vref=0.83
@@ -9,15 +15,24 @@ vdd vdd 0 dc {vdd}
 vss vss 0 0
 vref vref 0 dc {vref}
 ibias vdd ibias 1e-07
-xdut vinp vinn vout vref ibias vdd vss bpamp
+vreset reset 0 0
+xdut vinp vinn vout vref ibias reset vdd vss bpamp
 vinp vinp 0 dc {vref} ac {cmrr_common+cmrr_differential}
 vinn vinn 0 dc {vref} ac {cmrr_common-cmrr_differential}
 .control
+op
+if v(bench_temp) >= 0
+  option gmin=1e-22
+end
 ac lin 1 1000 1000
 set differential = $curplot
 alterparam cmrr_differential = 0
 alterparam cmrr_common = 1
 reset
+op
+if v(bench_temp) >= 0
+  option gmin=1e-22
+end
 ac lin 1 1000 1000
 let cmrr_db = db({$differential}.v(vout)) - db(v(vout))
 print cmrr_db

@@ -96,8 +96,19 @@ mirror_cascode {
 pseudo {
     flavour pfet_01v8
     w 0.42
-    l 4
-    elements 2
+    l 0.35
+    elements 1
+}
+
+reset {
+    flavour pfet_01v8
+    w 0.42
+    l 0.15
+    inverter_n nfet_01v8
+    inverter_n_w 0.42
+    inverter_p pfet_01v8
+    inverter_p_w 0.84
+    inverter_l 0.15
 }
 
 load {

@@ -1,6 +1,12 @@
 * bpamp thd testbench: distortion at the set output swing
 * Written by arbuno size (arbuno/bench.tcl). Do not edit.
 * Figures: thd_pct
+* gmin is 1e-22 S, far below the pseudo-resistors' conductance, so that ngspice's own conductance across each junction does not tie the floating nodes to vref. Below 0 C no operating point converges at that gmin: the analyses run at 1e-14 S, and baidp and baidn, 1e-13 S there and 0 S above, stand in for the state that the reset leaves, fgp at vref and fgn at vout's DC level.
+.option gmin=1e-14
+btemp bench_temp 0 v=temper
+rtemp bench_temp 0 1
+baidp xdut.fgp vref i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgp) - v(vref))
+baidn xdut.fgn vout i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgn) - v(vout))
 .include bpamp.spice
 .param vdd=1.8
 .param vref=0.83
@@ -9,14 +15,23 @@ vdd vdd 0 dc {vdd}
 vss vss 0 0
 vref vref 0 dc {vref}
 ibias vdd ibias 1e-07
-xdut vinp vinn vout vref ibias vdd vss bpamp
+vreset reset 0 0
+xdut vinp vinn vout vref ibias reset vdd vss bpamp
 vinp vinp 0 dc {vref} ac 1 sin({vref} {thd_amplitude} 1000 0 0 0)
 vinn vinn 0 dc {vref}
 .control
+op
+if v(bench_temp) >= 0
+  option gmin=1e-22
+end
 ac lin 1 1000 1000
 let amplitude = 0.25 / mag(v(vout))
 alterparam thd_amplitude = $&amplitude
 reset
+op
+if v(bench_temp) >= 0
+  option gmin=1e-22
+end
 tran 1.953125e-06 0.008 0 1.953125e-06
 linearize v(vout)
 let wave = v(vout)[2048,4095] - mean(v(vout)[2048,4095])

@@ -27,15 +27,41 @@ foreach gmin {1e-12 1e-18} {
 }
 lappend jobs [list temp_check tt -40 1e-12 temp_check.cir]
 
+# The wells deck runs in two frames with the same branch voltages: vref at
+# 0.83 V over a grounded substrate, and everything shifted down by 0.83 V.
+# The solver's tolerance on a node grows with its voltage, so only the
+# shifted frame resolves the floating node, and it alone takes the tight
+# tolerances. One tight run in the first frame shows that it fails there.
+set tight ".option reltol=1e-6 vntol=1e-12 abstol=1e-22"
+set well_cases {tt_27 tt 27 1.80 tt_85 tt 85 1.80 ss_hot ss 85 1.62 ff_hot ff 85 1.98}
+set well_temperatures {tt_-40 tt -40 1.80 tt_0 tt 0 1.80 tt_50 tt 50 1.80}
+foreach {case corner temp supply} $well_cases {
+    foreach gmin {1e-22 1e-24} {
+        lappend jobs [list wells_vref083_${case}_$gmin $corner $temp $gmin wells.cir \
+            [list ".param supply=$supply shift=0"]]
+    }
+}
+foreach {case corner temp supply} [concat $well_cases $well_temperatures] {
+    foreach gmin {1e-22 1e-24} {
+        lappend jobs [list wells_vref0_${case}_$gmin $corner $temp $gmin wells.cir \
+            [list ".param supply=$supply shift=0.83" $tight]]
+    }
+}
+lappend jobs [list wells_vref083tight_tt_27_1e-22 tt 27 1e-22 wells.cir \
+    [list ".param supply=1.80 shift=0" $tight]]
+
 # DECKS
 file mkdir $runs
 foreach job $jobs {
-    lassign $job name corner temp gmin body
+    lassign $job name corner temp gmin body extra
     set deck [open [file join $runs $name.sp] w]
     puts $deck "pseudo-resistor $name"
     puts $deck ".lib $library $corner"
     puts $deck ".temp $temp"
     puts $deck ".option gmin=$gmin"
+    foreach line $extra {
+        puts $deck $line
+    }
     puts $deck ".include [file join $here $body]"
     puts $deck ".end"
     close $deck
@@ -236,6 +262,125 @@ set v [values temp_check]
 puts "Deck at .temp -40, then option temp=85, then reset"
 foreach stage {deck option reset} {
     puts [format "%-6s temper %6.1f  vth %.4f" $stage [dict get $v ${stage}_temp] [dict get $v ${stage}_vth]]
+}
+
+# WELLS
+# A run whose log shows failed stepping never gives a figure. A run whose
+# operating-point sum and AC conductance disagree by more than 5% in any
+# variant is marked as not resolved and gives none either.
+set variants {own ownsw vref vrefsw}
+
+proc well_status {v} {
+    global variants
+    if {[dict exists $v problems]} {
+        return "no convergence"
+    }
+    foreach c $variants {
+        set ratio [expr {[dict get $v gac_$c] / [dict get $v gop_$c]}]
+        if {abs($ratio - 1) > 0.05} {
+            return "not resolved"
+        }
+    }
+    return ok
+}
+
+puts ""
+puts "Wells: floating-node offset from vref in V, element 0.42/0.35, switch off"
+puts "vref0: vref at 0 V, substrate at -0.83 V, tight tolerances"
+puts "vref083: vref at 0.83 V, substrate at 0 V, default tolerances (vref083tight: tight)"
+puts [format "%-8s %-10s %-6s | %10s %10s %10s %10s | %s" \
+    case frame gmin own own+sw vref vref+sw status]
+set rows {}
+foreach {case corner temp supply} $well_cases {
+    foreach frame {vref0 vref083} {
+        foreach gmin {1e-22 1e-24} {
+            lappend rows $case $frame $gmin
+        }
+    }
+}
+lappend rows tt_27 vref083tight 1e-22
+foreach {case frame gmin} $rows {
+    set v [values wells_${frame}_${case}_$gmin]
+    set status [well_status $v]
+    set line [format "%-8s %-10s %-6s |" $case $frame $gmin]
+    foreach c $variants {
+        if {$status eq "ok"} {
+            append line [format " %10.3e" [dict get $v offset_$c]]
+        } else {
+            append line [format " %10s" -]
+        }
+    }
+    puts "$line | $status"
+}
+
+puts ""
+puts "Wells: conductance seen from the floating node (AC at 1e-12 Hz), vref at 0 V, gmin 1e-22"
+puts "R in ohm, f_low in Hz with C2 = 0.134 pF"
+puts [format "%-8s %4s | %9s %9s %9s %9s | %9s %9s %9s %9s | %7s %7s | %s" \
+    case T G_own G_own+sw G_vref G_vref+sw R_vref R_vref+sw fl_vref fl_vref+sw ac/op g24/g22 status]
+foreach {case corner temp supply} [concat $well_cases $well_temperatures] {
+    set v [values wells_vref0_${case}_1e-22]
+    set v24 [values wells_vref0_${case}_1e-24]
+    set status [well_status $v]
+    set status24 [well_status $v24]
+    set line [format "%-8s %4d |" $case $temp]
+    if {$status ne "ok"} {
+        puts "$line gmin 1e-22: $status, gmin 1e-24: $status24"
+        continue
+    }
+    foreach c $variants {
+        append line [format " %9.2e" [dict get $v gac_$c]]
+    }
+    append line " |"
+    foreach c {vref vrefsw} {
+        append line [format " %9.2e" [expr {1.0 / [dict get $v gac_$c]}]]
+    }
+    foreach c {vref vrefsw} {
+        append line [format " %9.2e" [flow [dict get $v gac_$c]]]
+    }
+    set worst 1.0
+    foreach c $variants {
+        set ratio [expr {[dict get $v gac_$c] / [dict get $v gop_$c]}]
+        if {abs($ratio - 1) > abs($worst - 1)} {
+            set worst $ratio
+        }
+    }
+    if {$status24 eq "ok"} {
+        set ratio24 [format %7.4f [expr {[dict get $v24 gac_vref] / [dict get $v gac_vref]}]]
+    } else {
+        set ratio24 [format %7s -]
+    }
+    puts "$line [format {| %7.4f %s | %s} $worst $ratio24 $status]"
+}
+
+puts ""
+puts "Wells on vref, operating point per device, vref at 0 V, gmin 1e-22, conductance in S"
+puts "left: source on the floating node, right: source on vref, both drains on the middle node"
+puts [format "%-8s %4s | %9s %9s | %9s %9s %9s | %9s %9s | %9s %9s" \
+    case T gch_left gch_right gbs_left gbd_left gbd_right gsw_j gsw_ch i_well g_well]
+foreach {case corner temp supply} [concat $well_cases $well_temperatures] {
+    set v [values wells_vref0_${case}_1e-22]
+    set line [format "%-8s %4d |" $case $temp]
+    if {[well_status $v] ne "ok"} {
+        puts "$line [well_status $v]"
+        continue
+    }
+    foreach key {gch_left_vref gch_right_vref} {
+        append line [format " %9.2e" [dict get $v $key]]
+    }
+    append line " |"
+    foreach key {gbs_left_vref gbd_left_vref gbd_right_vref} {
+        append line [format " %9.2e" [dict get $v $key]]
+    }
+    append line " |"
+    foreach key {gsw_j_vrefsw gsw_ch_vrefsw} {
+        append line [format " %9.2e" [dict get $v $key]]
+    }
+    append line " |"
+    foreach key {iwell_own gwell_own} {
+        append line [format " %9.2e" [dict get $v $key]]
+    }
+    puts $line
 }
 
 puts ""

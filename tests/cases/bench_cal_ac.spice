@@ -1,5 +1,5 @@
 * ac stand-in: 10 Hz high-pass, divider of 0.1 (-20 dB), 20 kHz low-pass
-.subckt bpamp vinp vinn vout vref ibias vdd vss
+.subckt bpamp vinp vinn vout vref ibias reset vdd vss
 ein high_in vss vinp vinn 1
 chigh high_in high 1.591549u
 rhigh high vss 10k
@@ -11,4 +11,6 @@ rlow low_in low 10k
 clow low vss 795.7747p
 eout vout vref low vss 1
 ribias ibias vss 1meg
+rfgp fgp vref 1meg
+rfgn fgn vref 1meg
 .ends

@@ -1,5 +1,5 @@
 * ac stand-in: 10 Hz to 100 Hz band at 1 plus 10 kHz to 100 kHz band at 0.5, every RC buffered
-.subckt bpamp vinp vinn vout vref ibias vdd vss
+.subckt bpamp vinp vinn vout vref ibias reset vdd vss
 ein input vss vinp vinn 1
 
 * LOW BAND
@@ -20,4 +20,6 @@ chigh_low high_low vss 159.1549p
 elow vout sum low_low vss 1
 ehigh sum vref high_low vss 0.5
 ribias ibias vss 1meg
+rfgp fgp vref 1meg
+rfgn fgn vref 1meg
 .ends

@@ -84,7 +84,7 @@ mirror_cascode {
 pseudo {
     flavour pfet_01v8
     w 0.42
-    l 4
+    l 0.35
     elements 1
 }
 

@@ -1,0 +1,33 @@
+* bpamp recovery testbench: output offset after power-up and after an overload
+* Written by arbuno size (arbuno/bench.tcl). Do not edit.
+* Figures: powerup_mv overload_mv inject_fgp_uv late_10ms_mv late_1s_mv
+* gmin is 1e-22 S, far below the pseudo-resistors' conductance, so that ngspice's own conductance across each junction does not tie the floating nodes to vref
+.option gmin=1e-22
+.include bpamp.spice
+.param vdd=1.8
+.param vref=0.83
+.param overload={vdd*0.1}
+vdd vdd 0 pwl(0 0 1e-05 {vdd})
+vss vss 0 0
+vref vref 0 dc {vref}
+ibias vdd ibias pwl(0 0 1e-05 1e-07)
+vreset reset 0 pwl(0 0 1e-05 {vdd} 0.00101 {vdd} 0.0010101 0 0.0030101 0 0.0030102 {vdd} 0.0040101 {vdd} 0.0040102 0)
+vinp vinp 0 pwl(0 {vref} 0.0020101 {vref} 0.0020102 {vref+overload} 0.0030101 {vref+overload} 0.0030102 {vref} 0.0050102 {vref} 0.0050103 {vref+overload} 0.0060102 {vref+overload} 0.0060103 {vref})
+vinn vinn 0 dc {vref}
+xdut vinp vinn vout vref ibias reset vdd vss bpamp
+.control
+tran 1e-06 1.0060102 0 1e-05 uic
+meas tran vout_powerup find v(vout) at=0.00201
+meas tran vout_overload find v(vout) at=0.0050101
+meas tran fgp_inject find v(xdut.fgp) at=0.0011101
+meas tran vout_late_first find v(vout) at=0.0160102
+meas tran vout_late_second find v(vout) at=1.0060102
+meas tran vref_level find v(vref) at=0.00201
+let powerup_mv = 1e3 * abs(vout_powerup - vref_level)
+let overload_mv = 1e3 * abs(vout_overload - vref_level)
+let inject_fgp_uv = 1e6 * (fgp_inject - vref_level)
+let late_10ms_mv = 1e3 * abs(vout_late_first - vref_level)
+let late_1s_mv = 1e3 * abs(vout_late_second - vref_level)
+print powerup_mv overload_mv inject_fgp_uv late_10ms_mv late_1s_mv
+.endc
+.end

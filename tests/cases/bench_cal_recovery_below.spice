@@ -1,0 +1,15 @@
+* recovery stand-in: reset ties fgn to vref, which then charges toward 160 mV in 10 ms, and each overload leaves -39.9 mV that no reset clears
+.subckt bpamp vinp vinn vout vref ibias reset vdd vss
+sreset fgn vref reset vss reset_switch
+.model reset_switch sw vt=0.9 vh=0 ron=10 roff=1e15
+cfgn fgn vref 1n
+rleak fgn target 10meg
+vtarget target vref 160m
+gheld held vref vinp vref 399n
+cheld held vref 1.8n
+rheld held vref 1e15
+eout vout sum held vref 1
+esum sum vref fgn vref 1
+rfgp fgp vref 1meg
+ribias ibias vss 1meg
+.ends
