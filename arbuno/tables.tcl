@@ -536,8 +536,11 @@ proc ::arbuno::tables::data_lines {path columns} {
 # A table is kept as device -> l -> vds -> rows in order of vgs, each row a
 # dict of the columns. "na" is kept as it stands, and a lookup that would
 # use it stops.
-proc ::arbuno::tables::load {path} {
-    variable columns
+# The data rows of a table as line number and row pairs, each row a dict
+# of the columns. Every column but device must hold a number, or na where
+# na is allowed.
+proc ::arbuno::tables::rows_of {path columns {na 0}} {
+    set rows {}
     set number 2
     foreach line [data_lines $path $columns] {
         incr number
@@ -547,11 +550,19 @@ proc ::arbuno::tables::load {path} {
         }
         set row {}
         foreach column $columns field $fields {
-            if {$column ne "device" && $field ne "na" && ![::arbuno::number::finite $field]} {
+            if {$column ne "device" && !($na && $field eq "na") && ![::arbuno::number::finite $field]} {
                 error "$path:$number: $column '$field' is not a number"
             }
             dict set row $column $field
         }
+        lappend rows $number $row
+    }
+    return $rows
+}
+
+proc ::arbuno::tables::load {path} {
+    variable columns
+    foreach {number row} [rows_of $path $columns 1] {
         foreach key {l vds vgs id_w} {
             if {[dict get $row $key] eq "na"} {
                 error "$path:$number: $key is not given"
@@ -744,22 +755,8 @@ proc ::arbuno::tables::switch_table {kit_name corner device w l {folder ""}} {
     variable switch_columns
     set folder [folder $kit_name $folder]
     set path [file join $folder ${corner}_switch.csv]
-    set lines [data_lines $path $switch_columns]
     set rows {}
-    set number 2
-    foreach line $lines {
-        incr number
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $switch_columns]} {
-            error "$path:$number: [llength $fields] fields, not [llength $switch_columns]"
-        }
-        set row {}
-        foreach column $switch_columns field $fields {
-            if {$column ne "device" && ![::arbuno::number::finite $field]} {
-                error "$path:$number: $column '$field' is not a number"
-            }
-            dict set row $column $field
-        }
+    foreach {number row} [rows_of $path $switch_columns] {
         if {[dict get $row device] eq $device && abs([dict get $row w] - $w) < 1e-9
                 && abs([dict get $row l] - $l) < 1e-9} {
             lappend rows $row

@@ -1,8 +1,8 @@
 Design review
 =============
 
-This page keeps the findings of the two design reviews of the plan, which
-came before any design work, with the test or run that covers each. The
+This page keeps the findings of the design reviews of the plan, with the
+test or run that covers each. The first two came before any design work. The
 first review worked twelve cases by hand and with single-device ngspice
 runs, and each finding changed the plan. The second review read the plan and
 the specification only. Where the covering test does not exist yet, the
@@ -265,8 +265,114 @@ notes and each case in signoff/pending.
      - A reset of the pseudo-resistors, a recovery bench at -40 C from
        unsolved initial conditions with gmin well below the element's
        conductance, and diffusion areas on every transistor of the netlist.
-     - Not yet, as the amplifier is not built
-       (arbuno:crossings:bpamp_sky130:recovery). The rule is in "Bandpass
-       amplifier: requirements beyond the locked rows", sections Power-up
-       and overload recovery, and Diffusion areas in every netlist. The
-       study reruns with ``make -C studies/pseudo_resistor``.
+     - The reset is built (V1), and the recovery rows hold on the schematic
+       at every corner, from uncharged capacitors at gmin 1e-22 S (worst
+       0.20 mV after power-up and 0.17 mV after an overload, both at
+       ff_cold). Every device of the netlist carries diffusion areas. The
+       rule is in "Bandpass amplifier: requirements beyond the locked rows",
+       sections Power-up and overload recovery, and Diffusion areas in every
+       netlist. The study reruns with ``make -C studies/pseudo_resistor``.
+
+Review of the reset and the floorplan
+-------------------------------------
+
+The third review ("Design review of the architecture", section Review of
+the reset and the floorplan) read the plan's reset input and floorplan and
+ran single-node decks of the pseudo-resistor chain. V1 and V2 are now built
+into the amplifier's schematic and benches; V3 waits for the remaining
+cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - An nfet reset switch and an n-well on each pseudo-resistor device's
+       own source put leaking junctions on fgp, fgn and the inner chain
+       nodes. At 85 C they pull a floating node 0.37 to 0.64 V below vref,
+       and the schematic showed none of it.
+     - high
+     - pfet_01v8 switches and every pseudo-resistor device with its body on
+       vref, and an inverter in the block, so no well and no n+ diffusion
+       sits on a floating node.
+     - The fg_offset row, met on the schematic at tt and the hot corners
+       (worst 0.021 mV at ss_hot). The wells case of the study
+       "Pseudo-resistor leakage over temperature": with the wells on vref the
+       floating node's offset is below 1e-18 V, against 0.41 mV at 27 C and
+       4.1 to 9.5 mV at 85 C with a well on the node (one element, minimum
+       well, no tap).
+   * - V2
+     - Benches at ngspice's default gmin of 1 pS judge another circuit,
+       because gmin across each junction outweighs the chain.
+     - medium
+     - Every bench runs at gmin 1e-22 S above 0 C and says so in its deck.
+       Below 0 C see B2.
+     - The decks' gmin structure in tests/benches.test (benches-gmin and its
+       eight planted faults), and the recovery rows at every corner.
+   * - V3
+     - The area estimate leaves out the bias and replica devices and reads
+       the arrays 3% small, so the true figure is near 76,000 um2.
+     - low
+     - The estimate counts every device and the drawn outlines.
+     - Not yet, as the remaining cells are not drawn (arbuno:layout:bpamp_sky130).
+
+Found while building the reset
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - B1
+     - V1's fix turns each p+ diffusion of the chain into a junction to
+       vref. On the fgn side these junctions shunt the feedback path from
+       vout: with the former chain (two elements of 0.42/4 um) the junctions
+       outweigh the channel about 400 times at 85 C, fgn no longer follows
+       vout at DC, and vout sits at the OTA's open-loop response to its
+       offset. A run of signoff's spec check on that schematic (not
+       committed) missed the gain in 15 of 30 mismatch samples (worst
+       25.3 dB) and the THD at sf (7.1%), with f_low near 3e-6 Hz at tt.
+     - high
+     - The tables hold each device's channel (gm + gds) and one diffusion's
+       junction (gbd) at zero bias, and the tool treats the chain as a
+       ladder: y_t sets f_low and the DC feedback fraction beta =
+       y_t / (y_in + 2 g_j) sets how far vout follows the offset. The sizer
+       takes the fewest elements, then the shortest length whose f_low stays
+       within the stretch row's 20 Hz at every corner and whose beta stays
+       at least 0.01. It chose one element of 0.42/0.35 um (beta 0.012 at
+       sf to 0.90 at fs, f_low 10.5 Hz at ff_hot).
+     - predict-ladder-two (nodal analysis by hand), predict-ladder-simulated
+       (y_t and beta of the sized element at tt in ngspice, within 10%),
+       the size-pseudo cases just past each limit, mutant
+       m24_beta_no_fgn_shunt, and signoff's f_low at every corner (10.3 Hz
+       at ff_hot against 10.5 Hz predicted, 5.1e-4 Hz at sf against
+       5.2e-4 Hz).
+   * - B2
+     - Below 0 C the chain's nodes conduct 1e-19 to 1e-17 S. No operating
+       point at gmin 1e-22 S converges (gmin and source stepping fail, also
+       with a full nodeset), and ngspice's transient fallback leaves the
+       floating nodes wherever its ramp put them: the gain read -57 dB and
+       the THD 51% at ss_cold. At a gmin that converges, the junctions hold
+       fgn at vref instead of at vout's level, so vout sits at 0.41 V and the
+       THD reads 12.6% at ss_cold.
+     - medium
+     - In every deck but the recovery deck, analyses below 0 C run at gmin
+       1e-14 S, and two bench conductances of 1e-13 S (fgp to vref, fgn to
+       vout, zero above 0 C) stand in for the state that the reset leaves.
+       At -40 C the floating nodes would take days to settle, so no
+       physical DC state exists without the reset. The recovery deck starts
+       from uncharged capacitors (uic) and runs at gmin 1e-22 S at every
+       temperature.
+     - benches-op-cold and benches-op-gmin in tests/benches.test, and the
+       cold corners' rows in signoff (THD 0.031% at ss_cold).
+

@@ -272,14 +272,15 @@ test check-corner-no-files "a kit without corner files is refused" -body {
 
 # WHOLE BAND AGAINST A SECOND SIMULATION
 # At tt the whole-band prediction must lie within 20 % of the whole-band
-# .noise run. The design's parts at tt in the prediction check of 864edd1
-# are eq12_exc 390.8, flicker 264.3 and pseudo 232.7 uVrms against 466.9
-# uVrms simulated, a ratio of 1.127. Twice the power of any one part takes
-# the ratio past 1.2 (1.404, 1.261, 1.232), and the thermal part dropped
-# takes it below 0.8 (0.754), so those are caught here. Half the power of
-# any part (0.959, 1.053, 1.070), or the flicker or the pseudo part dropped
-# (0.974, 1.010), stays inside the window and is not caught here;
-# predict-whole-run-pseudo compares the pseudo part with a hand calculation.
+# .noise run. The design's parts at tt in the prediction check of 07cdbd0
+# are eq12_exc 390.8, flicker 247.3 and pseudo 247.0 uVrms against 479.0
+# uVrms simulated, a ratio of 1.095. Twice the power of any one part takes
+# the ratio past 1.2 (1.365, 1.210, 1.210, the last two by a small margin),
+# and the thermal part dropped takes it below 0.8 (0.730), so those are
+# caught here. Half the power of any part (0.930, 1.032, 1.032), or the
+# flicker or the pseudo part dropped (0.965, 0.965), stays inside the window
+# and is not caught here; predict-whole-run-pseudo compares the pseudo part
+# with a hand calculation.
 test check-whole-band-tt "the whole-band prediction at tt against its .noise run" -body {
     set design [file join $::root designs bpamp_sky130]
     set kit [::arbuno::kit::load sky130]

@@ -2,7 +2,7 @@
 
 Arbuno is a sizing tool, written in Tcl, for operational transconductance amplifiers and the capacitive-feedback amplifiers built around them. One specification file goes in, and device sizes, SPICE netlists, ngspice testbenches and Magic layouts come out, for SKY130 and SG13G2. Its first product is a 40 dB capacitive-feedback bandpass amplifier (folded-cascode OTA, MOS pseudo-resistors, MIM capacitors) with a Miller buffer that drives an ADC.
 
-So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions, the sizer and the check of its predictions against ngspice), the SKY130 amplifier that it sizes, with its netlist, six benches and the check deck, and the first two cells of that amplifier, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic, and the predicted gain, tau_h and band noise agree with ngspice at every corner. Its whole layout, SG13G2 and the buffer are not built yet.
+So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions, the sizer and the check of its predictions against ngspice), the SKY130 amplifier that it sizes, with its reset, netlist, seven benches and the check deck, and the first two cells of that amplifier, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic, and the predicted gain, tau_h and band noise agree with ngspice at every corner. Its whole layout, SG13G2 and the buffer are not built yet.
 
 ## Set-up
 
@@ -38,14 +38,14 @@ The design note "Sizing tool: specification, kits, gm/ID tables and closed forms
 
 ## Predictions against ngspice
 
-`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` on commit 864edd1:
+`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` in the clean-clone CI run of commit 07cdbd0:
 
 | Figure | Worst error | Corner | Limit | Status |
 |---|---|---|---|---|
-| Midband gain | +0.054 dB | ff_cold | 0.5 dB | met at every corner |
-| tau_h | -4.1% | ss_cold | 25% | met at every corner |
-| Output noise, 10 Hz to 10 kHz | -11.7% of the rms figure | ss_cold | 30% | met at every corner |
-| Whole-band output noise (eq. 12 with the excess factor, flicker and pseudo-resistors) | predicted 1.007 to 1.138 times the .noise run | | printed only | |
+| Midband gain | -0.104 dB | ss_hot | 0.5 dB | met at every corner |
+| tau_h | -4.9% | ss_cold | 25% | met at every corner |
+| Output noise, 10 Hz to 10 kHz | -12.3% of the rms figure | ss_cold | 30% | met at every corner |
+| Whole-band output noise (eq. 12 with the excess factor, flicker and pseudo-resistors) | predicted 0.991 to 1.126 times the .noise run | | printed only | |
 
 The design note "Predictions against ngspice" in doc/ gives every corner, the whole-band parts and the planted fault kappa_dropped, which signoff's faults check plants and the check catches.
 
@@ -53,7 +53,7 @@ The design note "Predictions against ngspice" in doc/ gives every corner, the wh
 
 | Cell | Contents | Status in the signoff run of `make test` |
 |---|---|---|
-| bpamp | the whole amplifier, schematic only (designs/bpamp_sky130/bpamp.spice) | every binding row met on the schematic; no layout |
+| bpamp | the whole amplifier, schematic only (designs/bpamp_sky130/bpamp.spice) | every binding row met on the schematic, the recovery and fg_offset rows included; no layout |
 | bpamp_pair | input pair, two pfet_01v8_lvt of 400 um by 2 um, 20 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 7,438 um2 |
 | bpamp_caparray | one side's capacitor array, 105 cap_mim_m3_1 units of 8 um by 8 um (C1 103, C2 1, Cw 1) in a ring of 48 dummies | drc, lvs and pex pass, 16,909 um2 |
 

@@ -1,8 +1,10 @@
 # Bandpass amplifier on SKY130: sizing and schematic
 
-The amplifier is the symmetric capacitive-feedback stage of the plan. Each input drives a floating node through C1, C2 and a pseudo-resistor join fgn to vout and fgp to vref, an explicit Cw hangs on each floating node, and CL loads vout. All capacitors are cap_mim_m3_1 units of 8 um by 8 um. The OTA is a folded cascode with a pfet_01v8_lvt input pair in its own well, degenerated nfet_01v8 folding sinks biased from a replica, nfet_01v8 cascodes, and a low-voltage pfet_01v8 cascode mirror at the top. Every bias comes from the 0.1 uA sunk at ibias, and the block holds no ideal element.
+The amplifier is the symmetric capacitive-feedback stage of the plan. Each input drives a floating node through C1, C2 and a pseudo-resistor join fgn to vout and fgp to vref, an explicit Cw hangs on each floating node, and CL loads vout. A reset input closes a pfet switch across each pseudo-resistor. All capacitors are cap_mim_m3_1 units of 8 um by 8 um. The OTA is a folded cascode with a pfet_01v8_lvt input pair in its own well, degenerated nfet_01v8 folding sinks biased from a replica, nfet_01v8 cascodes, and a low-voltage pfet_01v8 cascode mirror at the top. Every bias comes from the 0.1 uA sunk at ibias, and the block holds no ideal element.
 
-`arbuno size specs/bpamp.spec --kit sky130` writes the whole design into designs/bpamp_sky130/: sizes.tcl, the netlist bpamp.spice, the six benches, the check deck of `arbuno check` and sizing.txt, which holds the tool's choices and its predictions at every corner. Each file says on its first lines that arbuno wrote it. CI writes them again and fails where they differ (`make design-check`).
+`arbuno size specs/bpamp.spec --kit sky130` writes the whole design into designs/bpamp_sky130/: sizes.tcl, the netlist bpamp.spice, the seven benches, the check deck of `arbuno check` and sizing.txt, which holds the tool's choices and its predictions at every corner. Each file says on its first lines that arbuno wrote it. CI writes them again and fails where they differ (`make design-check`).
+
+The ports are in the order `vinp vinn vout vref ibias reset vdd vss`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -10,6 +12,7 @@ The amplifier is the symmetric capacitive-feedback stage of the plan. Each input
 | vout | output | output, DC level equal to vref |
 | vref | input | reference voltage, 0.83 V for these sizes |
 | ibias | input | reference current of 0.1 uA sunk by the block |
+| reset | input | active high at vdd levels; while high, fgp is held at vref and fgn at vout |
 | vdd, vss | supply | 1.8 V (1.62 V to 1.98 V) and ground |
 
 ## Circuit
@@ -23,7 +26,9 @@ The amplifier is the symmetric capacitive-feedback stage of the plan. Each input
 | Cascodes | XCASP, XCASN | nfet_01v8, 10/1 um | 0.3 uA each |
 | Top mirror | XMIRP, XMIRN | pfet_01v8, 10/8 um | 0.3 uA each |
 | Top cascodes | XMCASP, XMCASN | pfet_01v8, 10/1 um | 0.3 uA each |
-| Pseudo-resistors | XPRP1A to XPRN2B | two elements in series a side, each two pfet_01v8 0.42/4 um back to back | |
+| Pseudo-resistors | XPRP1A, XPRP1B, XPRN1A, XPRN1B | one element a side, two pfet_01v8 0.42/0.35 um back to back, bodies on vref | |
+| Reset switches | XSWP (fgp to vref), XSWN (fgn to vout) | pfet_01v8 0.42/0.15 um, bodies on vref, gates on resetb | |
+| Reset inverter | XINVP, XINVN | pfet_01v8 0.84/0.15 um and nfet_01v8 0.42/0.15 um | |
 | C1, C2, Cw | XC1P, XC2P, XCWP and the N side | 103, 1 and 1 units a side | |
 | CL | XCL | 45 units | |
 
@@ -44,42 +49,65 @@ The tool follows the plan's eight steps, with its own margins printed in sizing.
 - The search then runs over the pair's length and finger count, the sink's finger count and the degeneration from 20 to 200 kOhm. For each candidate it sets the chains, drops it if the window is under 200 mV or a bias falls outside the tables, sets C1 from the centre of the gain row and the loop gain at the worst corner, sets CL to the most units that keep every corner's upper corner above 6 kHz, and predicts every figure at every corner. Of the candidates that meet every row with the margins, the one with the least noise at its worst corner is kept.
 - C2 is one unit. C1 is 103 units, so that the worst corner's predicted gain, with the loop gain of the tables, sits at the centre of the row, 40 dB. Cw is one unit, because the clip-limited output range already covers the swing at every corner.
 - Each device's VDS at tt comes from the headroom with vref set (the pair 0.87 V, the sinks 0.15 V, the cascodes 0.52 V), and the small-signal figures are read from the tables there.
-- The pseudo-resistor has two elements a side, so each device sees at most 2.5 thermal voltages at 85 C with 0.25 V across the chain.
+- The pseudo-resistor chain is sized as a ladder with its junctions (design review B1). Every body sits on vref, so each p+ diffusion of the fgn chain is a junction to vref that shunts the feedback from vout. The tool takes the fewest elements, then the shortest length whose lower corner stays within the stretch row's 20 Hz at every corner and whose DC feedback fraction beta stays at least 0.01. One element of 0.42/0.35 um is kept: 0.42/0.3 um gives 51.9 Hz at ff_hot. Beta runs from 0.012 (sf) to 0.90 (fs), 0.35 at tt, so the OTA's offset reaches vout at most 80 times at sf. Two elements would keep each device within 2.5 thermal voltages at full swing, but their extra junctions lower beta further.
+- The reset switch is the kit's narrowest pfet_01v8 at the longest length whose settling time constant fits 20 times in the 1 ms reset pulse at every corner and whose step at vout stays within 0.2 of the recovery limit. Longer switches settle too slowly at ss_cold or tt, so l = 0.15 um is kept. sizing.txt lists each length tried with its reason.
 - The unit capacitor follows each corner's cap setting (115.5 fF low, 132.8 fF nominal, 151.6 fF high, from the kit's model), and the degeneration resistor its res setting and temperature.
 
 With these sizes the window is 0.718 V (ss_hot, the output's low end) to 0.956 V (ss_cold, the tail), and vref is 0.83 V. Each device's share of the noise, the predicted figures at every corner and the headroom at each corner are in sizing.txt.
 
 The area estimate counts each side's 105 units in an 11 by 10 block with a ring of dummies at the drawn pitch of 11.0 um by 9.54 um, CL without a ring, 4.5 times the gate area for each transistor (the drawn 400/2 pair takes 4.65 times), every resistor unit at 1.2 um pitch, and 1.2 for wiring. It gives 71,521 um2 against 72,000 um2, which is 90% of the limit. The drawn array holds the same units in 15 rows of 7 (16,909 um2 a side), against 16,370 um2 a side in the estimate, which is 3% low there. The layout is not drawn, so the area row stays open.
 
-The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.18 to 5.19 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 6.00 uV at tt (tests/size.test), 29% above the prediction of 4.65 uV. The prediction reads low for the unfaulted design too (3.94 against 4.25 uV at tt), as it leaves out the cascodes, the tail and the bias.
+The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.18 to 5.17 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 6.00 uV at tt (tests/size.test), 29% above the prediction of 4.65 uV. The prediction reads low for the unfaulted design too (3.94 against 4.25 uV at tt), as it leaves out the cascodes, the tail and the bias.
+
+## Reset
+
+While reset is high the inverter pulls resetb to vss and both switches conduct at VSG = vref. The switch on fgp holds it at vref, and the one on fgn closes the OTA as a follower, so fgn settles to vref plus the OTA's offset and vout to vref. The slowest settling time constant is 2.1 us at tt and 27 us at ss_cold (sizing.txt), within 1/20 of the 1 ms pulse. When reset falls, each switch leaves the drain's share of its channel charge and its overlap coupling on its floating node, 0.115 fC at tt. One switch alone would move vout by 0.87 mV at tt, but the two steps cancel, and vout lands within 0.26 mV of vref at every corner.
+
+The predicted step of fgp is 7.33 uV at tt, against 7.8 uV in the recovery bench (signoff run of 07cdbd0), and 3.95 to 11.58 uV over the corners against 4.3 to 13.6 uV, so the prediction reads 6% to 17% low. tests/size.test holds the tt figure within 0.75 to 1.4 times the simulated one.
+
+Without a reset the output recovers from an overload only as fast as the pseudo-resistors let the floating node's charge go. While the output clips, the input step of 0.18 V moves fgn by about 0.16 V through C1/C_T. The bench shows almost no recovery within 1 s at five corners, which we read as the chain carrying little more than its saturation current with that much across it. The run ends at 1 s, so the time to recover is not measured. The recovery bench reads, for the datasheet:
+
+| Output offset after an overload, no reset | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
+|---|---|---|---|---|---|---|---|
+| 10 ms after, mV | 449 | 537 | 361 | 239 | 585 | 32 | 710 |
+| 1 s after, mV | 440 | 276 | 361 | 239 | 0.065 | 32 | 710 |
 
 ## Schematic results
 
-signoff judges each row on the schematic as ROW/schematic at the seven corners of the locked limits, and the gain over 30 mismatch samples at tt. These figures come from `signoff run signoff/bpamp_sky130.toml` on commit a37492e, which ended SIGNOFF OPEN.
+signoff judges each row on the schematic as ROW/schematic at the seven corners of the locked limits, and the gain over 30 mismatch samples at tt. These figures come from `signoff run signoff/bpamp_sky130.toml` in the clean-clone CI run of commit 07cdbd0 (`bash .ci/run` on 2 cores), which ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gain, dB | 39 to 41 | 40.09 | 40.10 | 40.10 | 40.06 | 40.04 | 40.09 | 40.09 |
-| f_high, Hz | at least 5000 | 7383 | 5999 | 6985 | 9029 | 7597 | 7565 | 7197 |
+| gain, dB | 39 to 41 | 40.18 | 40.17 | 40.18 | 40.16 | 40.13 | 40.17 | 40.18 |
+| f_high, Hz | at least 5000 | 7298 | 5950 | 6926 | 8934 | 7478 | 7498 | 7106 |
 | noise, uV | at most 6 | 4.25 | 4.66 | 3.63 | 3.88 | 5.02 | 4.14 | 4.36 |
 | current, uA | at most 5 | 4.54 | 4.52 | 4.40 | 4.55 | 4.62 | 4.53 | 4.55 |
-| thd, % | at most 1 | 0.039 | 0.049 | 0.030 | 0.034 | 0.143 | 0.037 | 0.040 |
-| f_low, Hz (stretch) | at most 20 | 0.30 | 1.92 | 0.26 | 0.34 | 2.51 | 0.30 | 0.30 |
-| psrr, dB (stretch) | at least 80 | 79.0 | 77.5 | 70.7 | 78.9 | 80.0 | 79.2 | 78.5 |
-| cmrr, dB (stretch) | at least 80 | 91.2 | 89.5 | 91.3 | 93.0 | 90.1 | 91.6 | 91.0 |
+| thd, % | at most 1 | 0.038 | 0.122 | 0.031 | 0.035 | 0.480 | 0.037 | 0.071 |
+| recovery after power-up, mV | at most 25 | 0.111 | 0.022 | 0.099 | 0.256 | 0.031 | 0.063 | 0.134 |
+| recovery after an overload, mV | at most 25 | 0.020 | 0.032 | 0.041 | 0.173 | 0.032 | 0.017 | 0.073 |
+| fg_offset, mV | at most 5 (tt and hot) | 0.011 | 0.021 | | | 0.020 | 0.009 | 0.009 |
+| f_low, Hz (stretch) | at most 20 | 0.028 | 1.13 | 0.10 | 0.14 | 10.3 | 5.1e-4 | 0.50 |
+| psrr, dB (stretch) | at least 80 | 79.0 | 77.5 | 70.7 | 78.9 | 77.1 | 79.2 | 78.7 |
+| cmrr, dB (stretch) | at least 80 | 91.3 | 89.6 | 91.4 | 93.1 | 91.3 | 91.7 | 91.1 |
 
-The 30 mismatch samples give 40.057 to 40.108 dB (sigma 0.013 dB). The predictions in sizing.txt give the upper corner 2.1% above the simulated one at ss_hot and the noise 2% to 12% below it. The output branches carry 0.278 to 0.322 uA (op bench, sf and fs). The psrr stretch row is missed at six corners, worst at ss_cold. It gates nothing and is printed by signoff in every run. The rows themselves stay open in signoff/pending until the layout exists.
+The 30 mismatch samples give 40.143 to 40.192 dB (sigma 0.013 dB). The lower corner follows the ladder's prediction (10.5 Hz at ff_hot, 0.0287 Hz at tt and 5.2e-4 Hz at sf predicted). At the cold corners it is set by the benches' stand-in conductance of 1e-13 S (design review B2), not by the chain. We take the THD at ff_hot, 0.48%, to come from the chain, whose current at 1 kHz is 1% of C2's there and strongly nonlinear with 0.25 V across one element. At every other corner f_low is at least 9 times lower and the THD at most 0.12%. The fg_offset row leaves out the cold corners, where the floating nodes would take days to reach a DC level and the recovery rows judge the reset instead. The psrr stretch row is missed at every corner, worst at ss_cold. The rows themselves stay open in signoff/pending until the layout exists.
 
 ## Benches
 
-The benches are plain ngspice decks written by arbuno/bench.tcl beside the netlist. Each includes bpamp.spice, feeds the block from {vdd} with the reference current hung from vdd, and prints its figures as "name = number".
+The benches are plain ngspice decks written by arbuno/bench.tcl beside the netlist. Each includes bpamp.spice, feeds the block from {vdd} with the reference current hung from vdd, holds reset low unless it drives it, and prints its figures as "name = number".
 
 | Bench | Figures | Method |
 |---|---|---|
-| ac | gain_db, f_high_hz, f_low_hz | .ac from 0.1 Hz to 10 MHz at 50 points a decade, gain at the peak of v(vout), corners at 3 dB below it searched on each side of the peak |
+| ac | gain_db, f_high_hz, f_low_hz | .ac from 1 nHz to 10 MHz at 50 points a decade, gain at the peak of v(vout), corners at 3 dB below it searched on each side of the peak |
 | noise | vin_uvrms | .noise at 100 points a decade, inoise_total from 10 Hz to 10 kHz |
-| op | idd_ua, branch_p_ua, branch_n_ua | current from vdd, the reference included, and the current of each n-cascode |
+| op | idd_ua, fg_offset_mv | current from vdd, the reference included, and the larger of \|v(fgp) - vref\| and \|v(fgn) - vref\| |
 | thd | thd_pct | gain at 1 kHz first, the input set for 0.5 Vpp out, then 4 periods to settle and 4 whole periods analysed at 512 points a period, harmonics 2 to 9 by correlation |
 | psrr, cmrr | psrr_db, cmrr_db | two .ac runs at 1 kHz, the signal on the inputs and then on vdd or on both inputs |
+| recovery | powerup_mv, overload_mv, inject_fgp_uv, late_10ms_mv, late_1s_mv | one transient from uncharged capacitors (uic): vdd and ibias ramp in 10 us with reset high for 1 ms, then an input step of vdd/10 for 1 ms and a reset pulse of 1 ms, each figure \|v(vout) - vref\| 1 ms after reset falls; a second overload without reset, read 10 ms and 1 s after it ends; time steps of at most 10 us |
+| check | gain_db, f_high_hz, vout_band_uv, vout_whole_uv, branch_p_ua, branch_n_ua | for `arbuno check`, with the current of each n-cascode |
 
-tests/benches.test runs each deck on a stand-in with a known answer (tests/cases/bench_cal_*.spice): a divider with an RC on each side (-20.004 dB, 10.014 Hz and 19,973 Hz against -20 dB, 10 Hz and 20 kHz), a 1 MOhm resistor against 4kTR (12.868 uV), a resistor for the current, second harmonics of 0.5% and 2% (0.50005% and 2.0002%), and known couplings of 60 dB and 80 dB. The branch probes name devices of the schematic, so the op bench must change when the extracted netlist renumbers them.
+The op bench probes fgp and fgn as nets of the block, so it runs on the extracted netlist once both are labelled in the layout. The branch currents name devices of the schematic, so only the check deck, which runs on the schematic, prints them.
+
+ngspice puts gmin across every junction, 1 pS unless set, which outweighs the chain. Every deck runs its analyses at gmin 1e-22 S above 0 C. Below 0 C the chain's nodes conduct 1e-19 to 1e-17 S, and no operating point at that gmin converges (design review B2). There every deck but the recovery deck runs at 1e-14 S, and two bench conductances of 1e-13 S, fgp to vref and fgn to vout, stand in for the state that the reset leaves. A bench node reads the temperature (a B source on temper), and the control part sets gmin before each analysis and again after every reset, because ngspice's reset restores the deck's own options. The recovery deck solves no operating point and runs at 1e-22 S at every temperature.
+
+tests/benches.test runs each deck on a stand-in with a known answer (tests/cases/bench_cal_*.spice): a divider with an RC on each side (-20.004 dB, 10.014 Hz and 19,973 Hz against -20 dB, 10 Hz and 20 kHz), a 1 MOhm resistor against 4kTR (12.868 uV), a resistor for the current, second harmonics of 0.5% and 2% (0.50005% and 2.0002%), known couplings of 60 dB and 80 dB, floating nodes at known offsets in both orders and below vref, a floating node that only the cold aid holds, and a reset switch with an RC whose overload figure lands 0.27 mV above and 0.33 mV below the recovery limit. It also checks the gmin lines of every deck, with eight planted faults.

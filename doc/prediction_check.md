@@ -9,39 +9,39 @@
 | Output noise in the band | each device's density with the response, plus 2 kT/C2 | .noise, 10 Hz to 10 kHz | fraction of the simulated rms | 30% |
 | Whole-band output noise | eq. 12 with the excess factor, plus flicker and pseudo-resistor parts | .noise, 1 mHz to 1 GHz | ratio | printed only |
 
-The check deck is written by `arbuno size` beside the six signoff benches, from the same settings. It measures the gain and f_high as the ac bench does, then runs .noise over the specification's band and over the whole band. The check reads both bands from the deck and stops if the band run differs from the specification's band.
+The check deck is written by `arbuno size` beside the seven signoff benches, from the same settings. It measures the gain and f_high as the ac bench does, then runs .noise over the specification's band and over the whole band. The check reads both bands from the deck and stops if the band run differs from the specification's band.
 
 ## Results
 
-From `bin/arbuno check designs/bpamp_sky130` on commit 864edd1. The simulated gain and f_high at ss_hot (40.104 dB, 5998.5 Hz) are the figures of signoff's ac bench at that corner.
+From `bin/arbuno check designs/bpamp_sky130` in the clean-clone CI run of commit 07cdbd0. The simulated gain and f_high at ss_hot (40.170 dB, 5950.4 Hz) are the figures of signoff's ac bench at that corner in the same run.
 
 | Corner | Gain, predicted (dB) | Gain, simulated (dB) | Error (dB) | tau_h, predicted (us) | tau_h, simulated (us) | Error | Noise, predicted (uVrms) | Noise, simulated (uVrms) | Error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 40.102 | 40.091 | +0.011 | 21.26 | 21.56 | -1.4% | 344.0 | 372.9 | -7.8% |
-| ss_hot | 40.066 | 40.104 | -0.039 | 25.97 | 26.53 | -2.1% | 370.4 | 390.2 | -5.1% |
-| ss_cold | 40.134 | 40.102 | +0.032 | 21.84 | 22.78 | -4.1% | 282.4 | 319.7 | -11.7% |
-| ff_cold | 40.118 | 40.064 | +0.054 | 17.50 | 17.63 | -0.7% | 322.8 | 354.4 | -8.9% |
-| ff_hot | 40.030 | 40.039 | -0.010 | 20.76 | 20.95 | -0.9% | 428.3 | 437.9 | -2.2% |
-| sf | 40.103 | 40.090 | +0.013 | 20.88 | 21.04 | -0.7% | 340.4 | 365.2 | -6.8% |
-| fs | 40.100 | 40.090 | +0.010 | 21.67 | 22.11 | -2.0% | 348.1 | 381.1 | -8.7% |
+| tt | 40.102 | 40.178 | -0.076 | 21.26 | 21.81 | -2.5% | 344.1 | 375.6 | -8.4% |
+| ss_hot | 40.066 | 40.170 | -0.104 | 25.97 | 26.75 | -2.9% | 367.4 | 392.6 | -6.4% |
+| ss_cold | 40.134 | 40.177 | -0.043 | 21.84 | 22.98 | -4.9% | 282.4 | 322.0 | -12.3% |
+| ff_cold | 40.118 | 40.158 | -0.039 | 17.50 | 17.82 | -1.8% | 322.8 | 357.7 | -9.7% |
+| ff_hot | 40.030 | 40.129 | -0.100 | 20.76 | 21.28 | -2.4% | 464.2 | 439.1 | +5.7% |
+| sf | 40.103 | 40.171 | -0.068 | 20.88 | 21.23 | -1.6% | 340.4 | 368.0 | -7.5% |
+| fs | 40.100 | 40.178 | -0.079 | 21.67 | 22.40 | -3.2% | 350.9 | 383.9 | -8.6% |
 
-Every row is met at every corner. The worst errors are +0.054 dB (ff_cold), -4.1% and -11.7% (both ss_cold). The band noise reads low at every corner because the prediction leaves out the cascodes, the tail and the bias devices. The same shortfall appears in the input-referred figures of signoff's noise bench (2% to 12%).
+Every row is met at every corner. The worst errors are -0.104 dB (ss_hot), -4.9% and -12.3% (both ss_cold). The band noise reads low at every corner but ff_hot because the prediction leaves out the cascodes, the tail and the bias devices. At ff_hot the predicted pseudo-resistor part (2.1 uV at the input, with f_low at 10.5 Hz) outweighs that shortfall. The simulated gain lies 0.04 to 0.10 dB above the prediction at every corner, where the run of 864edd1, with the former chain of two 0.42/4 um elements, gave -0.039 to +0.054 dB. We have not traced that shift, which stays well within the limit.
 
 Whole-band output noise from 1 mHz to 1 GHz, same run, in uVrms:
 
 | Corner | Eq. 12 (2qI) | Excess factor | Eq. 12 with excess | Flicker | Pseudo-resistors | Predicted | Simulated | Ratio | Pair over 2qI | Sink over 2qI |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 390.8 | 1.000 | 390.8 | 264.3 | 232.7 | 526.1 | 466.9 | 1.127 | 0.560 | 1.736 |
-| ss_hot | 378.9 | 1.124 | 401.7 | 198.3 | 255.4 | 515.7 | 465.2 | 1.109 | 0.670 | 1.853 |
-| ss_cold | 347.5 | 0.741 | 299.2 | 262.0 | 1.9 | 397.7 | 394.8 | 1.007 | 0.399 | 1.499 |
-| ff_cold | 407.3 | 0.809 | 366.4 | 294.9 | 2.5 | 470.4 | 454.7 | 1.035 | 0.400 | 1.496 |
-| ff_hot | 443.7 | 1.217 | 489.4 | 222.8 | 292.6 | 612.2 | 541.9 | 1.130 | 0.666 | 1.852 |
-| sf | 387.3 | 1.008 | 388.9 | 260.9 | 232.6 | 522.9 | 459.4 | 1.138 | 0.568 | 1.733 |
-| fs | 394.5 | 0.994 | 393.4 | 267.7 | 233.1 | 529.9 | 475.0 | 1.116 | 0.554 | 1.732 |
+| tt | 390.8 | 1.000 | 390.8 | 247.3 | 247.0 | 524.3 | 479.0 | 1.095 | 0.560 | 1.736 |
+| ss_hot | 378.9 | 1.124 | 401.7 | 203.0 | 255.4 | 517.5 | 471.5 | 1.098 | 0.670 | 1.853 |
+| ss_cold | 347.5 | 0.741 | 299.2 | 262.0 | 5.9 | 397.7 | 401.4 | 0.991 | 0.399 | 1.499 |
+| ff_cold | 407.3 | 0.809 | 366.4 | 294.9 | 21.9 | 470.9 | 462.2 | 1.019 | 0.400 | 1.496 |
+| ff_hot | 443.7 | 1.217 | 489.4 | 200.5 | 292.7 | 604.4 | 536.7 | 1.126 | 0.666 | 1.852 |
+| sf | 387.3 | 1.008 | 388.9 | 273.8 | 138.2 | 495.3 | 480.8 | 1.030 | 0.568 | 1.733 |
+| fs | 394.5 | 0.994 | 393.4 | 219.9 | 249.7 | 515.2 | 475.2 | 1.084 | 0.554 | 1.732 |
 
 Eq. 12 assumes two devices at 2qI each. The excess factor is the OTA's drain noise from the tables (both sides of the pair, the degenerated sinks, their resistors and the top mirror) over that 4qI. The pair's own thermal density is 0.40 to 0.67 of 2qI and the sink's 1.50 to 1.85, so the two nearly cancel and the excess lies between 0.74 and 1.22. The flicker part integrates the output's 1/f density through both corners, and the pseudo-resistor part is 2 kT/C2 times its share of the run.
 
-The prediction reads 1% to 14% high. It is closest at ss_cold and ff_cold, where the predicted lower corner (1.3e-7 and 1.7e-7 Hz) lies below the run's start and the pseudo-resistor part vanishes. The other corners carry 230 to 290 uV of pseudo-resistor noise in the prediction. With ngspice's gmin set to 1e-18 instead of the default 1e-12, the tt whole-band figure rose from 466.9 to 482.2 uV (one run of the tt deck, not part of the check), so part of the pseudo-resistors' noise is shunted by the default gmin in the simulation. The band figures hardly change (372.93 uV both ways).
+The prediction reads from 1% low to 13% high. It is closest at ss_cold and ff_cold, where the predicted lower corner (1.3e-6 and 1.4e-5 Hz) lies near the run's start and the pseudo-resistor part nearly vanishes, and at sf (5.2e-4 Hz). Below 0 C the deck runs at gmin 1e-14 S with the reset's stand-in conductances, so the simulated figure there carries their noise-free 1e-13 S in place of the chain.
 
 ## Misses and the pending list
 
@@ -67,9 +67,11 @@ Of the seven that survived, one is equivalent: a constant added in the THD windo
 |---|---|---|
 | m04_ac_points | bench.tcl writes the ac and check decks with 100 points a decade instead of 50 | size-decks-committed, which writes every deck from the committed sizes and compares it with designs/bpamp_sky130/ byte for byte; before, only `make design-check` saw it |
 | m08_idd_scale | predict.tcl prints idd_ua with the scale 2e6 | predict-printed-table, which reads every printed figure and input-referred contribution back against its value in its row's unit, with the test's own scale for each unit |
-| m09_pseudo_swapped | predict.tcl's whole_run passes c2 and kelvin in each other's place, so the pseudo-resistor part drops to almost zero | predict-whole-run-pseudo, the part at tt against 2 kT/C2 times its share by hand (5.8238e-8 V²), and check-log-whole-band-doubled |
+| m09_pseudo_swapped | predict.tcl's whole_run passes c2 and kelvin in each other's place, so the pseudo-resistor part drops to almost zero | predict-whole-run-pseudo, the part at tt against 2 kT/C2 times its share by hand (6.10251e-8 V² since the one-element chain of 07cdbd0), and check-log-whole-band-doubled |
 | m16_excess_scale | predict.tcl prints the excess factor with the scale 0 | predict-printed-table |
 | m18_refusal_swapped | afga.tcl's b_factor passes its refusal's reason and argument in each other's place | afga-b-factor-co-below, C_o just below C2, whose error must name co; mutants-missed fails too, as its stand-in patch is run against afga.test, which now fails |
 | m23_eq12_exc_scale | check.tcl prints the eq12_exc column with the scale 2e6 | check-log-whole-band-columns, which requires eq12_exc to equal eq12 times the square root of excess, and the other columns their sources, at every corner |
+| m24_beta_no_fgn_shunt | predict.tcl's ladder leaves fgn's own junctions out of the DC feedback fraction (added with the reset, not part of the draw) | predict-ladder-two, predict-lower-corner and predict-ladder-simulated (`tests/mutants/run m24_beta_no_fgn_shunt` on 07cdbd0: predict.test 38 passed, 3 failed) |
+| m25_injection_no_overlap | reset.tcl leaves the overlap out of the switch's charge (added with the reset, not part of the draw) | size-injection-simulated, the fgp step at tt against the recovery bench (size.test 30 passed, 1 failed in the same run) |
 
 The predict-printed-table-wrong and check-log-whole-band-doubled cases each take the command's output, change one figure and require the reading helper to name that figure alone. Under a mutant they fail too, because the output that they start from already carries the mutant's error. The runner's own cases are in tests/mutants.test, with their patches in tests/cases/mutants/: a patch that is missing, one that names no test file, one that does not apply, one that names a test file that does not exist, and one that changes only a comment, which must be called missed.

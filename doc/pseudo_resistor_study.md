@@ -166,10 +166,11 @@ The off switch's channel conducts 4.6e-19 to 1.1e-17 S at 85 C, so it adds only 
 - The price is a junction to vref on every p+ diffusion. The one on fgp shunts the element directly, and both junctions of the middle node now go to vref, where the old layout had one of them on fgp. The junction is 0.16 to 0.66 times the channel conductance at tt from 0 to 85 C and 1.3 times at ss_hot, so it carries 22% to 62% of the element's conductance.
 - The element's resistance is therefore 1.25 to 1.77 times lower with the wells on vref than with the old layout (lowest ratio at 0 C, highest at ss_hot). The switch's junction lowers it by a further 1.2 to 1.6 times. At 85 C f_low from the element and switch is 19.9 to 30.0 Hz with C2 = 0.134 pF.
 - The junction leakage and the channel both rise steeply with temperature, so the element still spans more than three decades between 0 and 85 C.
+- On fgn the element ends at vout, but its junctions still go to vref, so they shunt the feedback instead of adding to it. The amplifier's lower corner there follows the chain's transfer conductance from vout to fgn, which the sizing tool computes as a ladder (design review B1): 10.5 Hz predicted at ff_hot against 10.3 Hz in signoff's ac bench on 07cdbd0. That is lower than the 22 to 30 Hz above, which count the junctions as conductance to the far end.
 
 ### What was not run
 
-- fgn's element, whose far end is vout while its wells are on vref. It matches this case only while vout sits at vref.
+- fgn's element alone, whose far end is vout while its junctions go to vref. The amplifier's benches and the sizing tool's ladder cover it instead.
 - Any temperature below 0 C. The -40 C runs give no figure, as stated above.
 - The project's res and cap corner files. The ss and ff sections were used with nominal res and cap, which does not change a DC figure of this deck.
 - A well with a tap, a well shared with other devices, and layout-extracted diffusion. Every figure assumes the drawn diffusion and the minimum well stated above.

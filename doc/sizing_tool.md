@@ -20,6 +20,8 @@ specs/bpamp.spec holds the amplifier's targets independently of the kit, with th
 | supply_ua | max | 5 |
 | thd_pct | max, vout_pp, f_hz | 1, 0.5, 1000 |
 | area_um2 | max | 80000 |
+| recovery_mv | max, pulse_ms, after_ms | 25, 1, 1 |
+| fg_offset_mv | max | 5 |
 | f_low_hz | max, stretch | 20, 1 |
 | psrr_db, cmrr_db | min, f_hz, stretch | 80, 1000, 1 |
 | ibias_ua | | 0.1 |
@@ -39,7 +41,7 @@ A corner's supply sets no bias in a table of single devices, and the grid reache
 
 ## gm/ID tables
 
-`arbuno tables --kit KIT` writes tables/KIT/CORNER.csv and CORNER_pseudo.csv. Each corner is one ngspice run in its own folder under build/runs/tables/, with one thread, and the runs go in parallel up to the core count. Every device, length and VDS of the grid is one instance on its own drain source, and the gate voltage steps through the grid. At each step an operating point gives the currents, conductances, capacitance and voltages, and one noise analysis at 1 Hz gives every noise generator of every device at once. A chain of current-controlled sources sums the drain currents into the noise output, so each device's own generators appear in the output with unit gain.
+`arbuno tables --kit KIT` writes tables/KIT/CORNER.csv, CORNER_pseudo.csv and, where the kit has a reset switch, CORNER_switch.csv. Each corner is one ngspice run in its own folder under build/runs/tables/, with one thread, and the runs go in parallel up to the core count. Every device, length and VDS of the grid is one instance on its own drain source, and the gate voltage steps through the grid. At each step an operating point gives the currents, conductances, capacitance and voltages, and one noise analysis at 1 Hz gives every noise generator of every device at once. A chain of current-controlled sources sums the drain currents into the noise output, so each device's own generators appear in the output with unit gain.
 
 | Column | Unit | Source |
 |---|---|---|
@@ -53,7 +55,9 @@ A corner's supply sets no bias in a table of single devices, and the grid reache
 
 The SG13G2 models print two flicker generators under one name, which is why the flicker column is the device total less the rest. A value that ngspice cannot give is written na and never as zero. gm_id and gds_id are na below 1 pA of drain current, where leakage rather than the channel sets them, and sfl_w is na where flicker is below a millionth of the total. The reader refuses to interpolate across an na.
 
-The pseudo-resistor table holds the zero-bias resistance of two diode-connected devices back to back (pfet_01v8 or sg13_lv_pmos, 0.42 um wide, lengths 1, 2, 4 and 10 um), from each device's gm + gds + gbd at gmin = 1e-24, the method of the design note "Pseudo-resistor leakage over temperature". At tt the SKY130 0.42/1 element reads 1.22e14 ohm, as in that study.
+The pseudo-resistor table (CORNER_pseudo.csv) holds, for one diode-connected device (pfet_01v8 or sg13_lv_pmos, 0.42 um wide, lengths 0.3, 0.35, 0.4, 0.5, 1, 2 and 4 um), its channel conductance g_ch_s (gm + gds, gate and drain together against the source, body on the source) and the junction conductance of one of its diffusions g_j_s (gbd), both at zero bias. The amplifier puts every body on vref, so at DC each diffusion is a junction to vref that shunts the chain. At tt the SKY130 0.42/0.35 device reads 6.03e-14 S of channel and 1.57e-14 S of junction. The reader refuses a table in which any row holds a field that is not a positive number.
+
+The switch table (CORNER_switch.csv, SKY130 only) holds the reset switch (pfet_01v8, 0.42 um wide, lengths 0.15, 0.25, 0.5 and 1 um) at zero drain-source voltage with its body on the source, over the gate grid: its conductance g_s (gds), vth, the drain's share of the intrinsic charge qd_c (qd) and the overlap capacitance cov_f (cgdo).
 
 Numbers are written with five significant digits, so the tables come out the same on every run. `make tables-check` builds them again into build/tables and fails on any difference from the committed files. `make test` runs it first. In the clean-clone CI runs of commit 67d0d43 the stage took 71 s on 2 cores and 34 s on 8 cores.
 
@@ -99,19 +103,22 @@ The same run puts the clip of the folded cascode at 15.1 mV on the floating node
 
 ## Predictions
 
-`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. The noise band and the amplitude of the full-power bandwidth come from the specification (specs/bpamp.spec unless `--spec` names another), which must list the sizes' kit. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. A sizes file with a degeneration section divides the sinks' own noise by (1 + gm R)^2 and adds the resistor's 4kT/R times (gm R / (1 + gm R))^2, with R at the corner's res setting and temperature. Cascodes and the tail add next to nothing and are left out. The unit capacitor follows the corner's cap setting. Two hand-written sizes files (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl) keep the tests of this command apart from the sizer, and `make test` prints both.
+`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. The noise band and the amplitude of the full-power bandwidth come from the specification (specs/bpamp.spec unless `--spec` names another), which must list the sizes' kit. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. The fgn chain is a ladder of 2 n devices of conductance g_ch, with two junctions g_j at each inner node and at fgn (the first device and the reset switch). Its transfer conductance y_t sets f_low = y_t / (2 pi C2), and the DC feedback fraction beta = y_t / (y_in + 2 g_j), with y_in the conductance of fgn into the chain, gives how far fgn follows vout at DC. The OTA's input offset reaches vout times 1 / beta. A sizes file with a degeneration section divides the sinks' own noise by (1 + gm R)^2 and adds the resistor's 4kT/R times (gm R / (1 + gm R))^2, with R at the corner's res setting and temperature. Cascodes and the tail add next to nothing and are left out. The unit capacitor follows the corner's cap setting. Two hand-written sizes files (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl) keep the tests of this command apart from the sizer, and `make test` prints both.
 
-Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables and kit of commit a37492e, where the unit capacitor follows each corner's cap setting:
+Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables and kit of commit 07cdbd0, where the unit capacitor follows each corner's cap setting and the pseudo-resistor is one 0.42/0.35 element a side:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
 | kappa | 0.548 | 0.596 | 0.463 | 0.589 |
 | Midband gain (dB) | 39.85 | 39.84 | 39.85 | 39.82 |
 | Upper corner (Hz) | 9133 | 7453 | 9011 | 9101 |
-| Input-referred noise, 10 Hz to 10 kHz (uVrms) | 7.78 | 8.39 | 6.97 | 9.02 |
+| Input-referred noise, 10 Hz to 10 kHz (uVrms) | 7.78 | 8.33 | 6.97 | 9.15 |
 | of which the sinks (uVrms) | 7.04 | 7.42 | 6.42 | 7.95 |
-| Lower corner (Hz) | 0.0095 | 3.4 | 2.6e-7 | 4.4 |
+| Lower corner (Hz) | 0.029 | 1.15 | 1.3e-6 | 10.5 |
+| DC feedback fraction of the fgn chain | 0.35 | 0.065 | 0.47 | 0.30 |
 | Clip-limited DR (dB) | 52.3 | 52.6 | 53.4 | 51.1 |
+
+Where the sizes hold a reset section, a second table gives at every corner the switch's on-resistance at VSG = vref, the slowest settling time constant while reset is high (the fgp side's R C_T pole, and on the fgn side the OTA as a follower through the switch), the charge that one switch leaves on its floating node when reset falls (the drain's share of the intrinsic charge at vref less its share at the grid's lowest VSG, and the overlap times vdd), the step of fgp (q / C_T) and the step at vout from one switch alone (q / C2). The two switches' steps cancel to first order. tests/size.test compares the fgp step at tt with the recovery bench (7.33 uV predicted, within 0.75 to 1.4 times the simulated step).
 
 The case's sinks are plain 40/8 devices without degeneration, and they carry most of the noise, as design review R1 found, so the sizer degenerates them. The pair's thermal density is 0.41 to 0.69 of 2qI over the corners and the sinks' 1.55 to 1.93, the ratios that `arbuno check` prints beside eq. 12 (design note "Predictions against ngspice").
 
