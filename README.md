@@ -69,19 +69,19 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 6e00c88 with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 3c7a247 with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
-| install | 2 s | 2 s |
-| tables (14 ngspice runs, rebuilt and compared) | 63 s | 30 s |
-| design (`arbuno size` again, compared with the committed files) | 13 s | 15 s |
+| install | 2 s | 3 s |
+| tables (14 ngspice runs, rebuilt and compared) | 75 s | 43 s |
+| design (`arbuno size` again, compared with the committed files) | 19 s | 18 s |
 | layouts | 1 s | 1 s |
-| tests | 52 s | 56 s |
-| mutants (six mutated copies and four unchanged ones, each running one test file) | 38 s | 27 s |
+| tests | 113 s | 110 s |
+| mutants (eight mutated copies and four unchanged ones, each running one test file; m25 then named size.test) | 167 s | 71 s |
 | predictions | 2 s | 2 s |
-| check (7 ngspice runs, predictions against simulation) | 4 s | 4 s |
-| signoff bpamp_sky130 (7 corners and 30 samples on the schematic, the fault kappa_dropped) | 35 s | 20 s |
-| whole run | 210 s | 157 s |
+| check (7 ngspice runs, predictions against simulation) | 10 s | 8 s |
+| signoff bpamp_sky130 (7 corners and 30 samples on the schematic, the fault kappa_dropped) | 148 s | 49 s |
+| whole run | 537 s | 305 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores they took at most 5.2 (with the mutants), 0.5, 1.2 and 0.2 core-minutes.
+The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 6.3 core-minutes, and 11.9 with the mutants, which is over that budget; sizing and layouts took 0.7, signoff 4.9 and the prediction check 0.4. The stage ran size.test three times (two mutated copies and one unchanged), and its ngspice runs of the whole amplifier (the operating point, the quartered pair and the recovery transient) take most of its time. Since 3c7a247 the mutant m25 names predict.test, which takes one size.test run out of the mutants stage.

@@ -72,6 +72,6 @@ Of the seven that survived, one is equivalent: a constant added in the THD windo
 | m18_refusal_swapped | afga.tcl's b_factor passes its refusal's reason and argument in each other's place | afga-b-factor-co-below, C_o just below C2, whose error must name co; mutants-missed fails too, as its stand-in patch is run against afga.test, which now fails |
 | m23_eq12_exc_scale | check.tcl prints the eq12_exc column with the scale 2e6 | check-log-whole-band-columns, which requires eq12_exc to equal eq12 times the square root of excess, and the other columns their sources, at every corner |
 | m24_beta_no_fgn_shunt | predict.tcl's ladder leaves fgn's own junctions out of the DC feedback fraction (added with the reset, not part of the draw) | predict-ladder-two, predict-lower-corner and predict-ladder-simulated (`tests/mutants/run m24_beta_no_fgn_shunt` on 07cdbd0: predict.test 38 passed, 3 failed) |
-| m25_injection_no_overlap | reset.tcl leaves the overlap out of the switch's charge (added with the reset, not part of the draw) | size-injection-simulated, the fgp step at tt against the recovery bench (size.test 30 passed, 1 failed in the same run) |
+| m25_injection_no_overlap | reset.tcl leaves the overlap out of the switch's charge (added with the reset, not part of the draw) | predict-reset-tt, the charge and steps at tt against hand figures, and predict-reset-printed-wrong (`tests/mutants/run m25_injection_no_overlap` on 3c7a247 with the patch naming predict.test: 39 passed, 2 failed); on 07cdbd0, when the patch named size.test, size-injection-simulated failed too (30 passed, 1 failed) |
 
 The predict-printed-table-wrong and check-log-whole-band-doubled cases each take the command's output, change one figure and require the reading helper to name that figure alone. Under a mutant they fail too, because the output that they start from already carries the mutant's error. The runner's own cases are in tests/mutants.test, with their patches in tests/cases/mutants/: a patch that is missing, one that names no test file, one that does not apply, one that names a test file that does not exist, and one that changes only a comment, which must be called missed.
