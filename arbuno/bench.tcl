@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] number.tcl]
 namespace eval ::arbuno::bench {
     variable decks {ac noise op thd psrr cmrr recovery check}
     variable needed {vdd vref ibias_ua cell netlist noise_from_hz noise_to_hz
-        thd_vout_pp thd_f_hz psrr_f_hz cmrr_f_hz probes}
+        thd_vout_pp thd_f_hz psrr_f_hz cmrr_f_hz reset_pulse_ms reset_after_ms probes}
     variable points_per_decade 50
     # Hz: the lower corner falls to about 5e-4 Hz at sf
     variable response_band {1e-9 1e7}
@@ -29,12 +29,11 @@ namespace eval ::arbuno::bench {
     variable gmin_cold 1e-14
     variable aid_s 1e-13
     variable cold_below 0
-    # RECOVERY, in seconds: the supply ramp, the reset pulse and the time
-    # from its fall to the figure, the overload's length, the edges of the
-    # reset and input steps, and the datasheet's two late points
+    # RECOVERY, in seconds: the supply ramp, the overload's length, the
+    # edges of the reset and input steps, and the datasheet's two late
+    # points. The reset pulse and the time from its fall to each figure are
+    # the specification's.
     variable ramp 10e-6
-    variable pulse 1e-3
-    variable after 1e-3
     variable overload 1e-3
     variable edge 100e-9
     variable late {10e-3 1}
@@ -56,7 +55,8 @@ proc ::arbuno::bench::settings {settings} {
             error "bench settings: $key is missing"
         }
     }
-    foreach key {vdd vref ibias_ua noise_from_hz noise_to_hz thd_vout_pp thd_f_hz psrr_f_hz cmrr_f_hz} {
+    foreach key {vdd vref ibias_ua noise_from_hz noise_to_hz thd_vout_pp thd_f_hz psrr_f_hz cmrr_f_hz
+            reset_pulse_ms reset_after_ms} {
         set value [dict get $settings $key]
         if {![::arbuno::number::finite $value] || $value <= 0} {
             error "bench settings: $key is '$value', not a positive number"
@@ -271,14 +271,14 @@ proc ::arbuno::bench::op {settings} {
 # time step is at most a hundredth of the pulse.
 proc ::arbuno::bench::recovery {settings} {
     variable ramp
-    variable pulse
-    variable after
     variable overload
     variable edge
     variable late
     variable overload_share
     variable recovery_step_share
     set ibias [expr {[dict get $settings ibias_ua] * 1e-6}]
+    set pulse [expr {[dict get $settings reset_pulse_ms] * 1e-3}]
+    set after [expr {[dict get $settings reset_after_ms] * 1e-3}]
     set fall [expr {$ramp + $pulse}]
     set powerup_at [expr {$fall + $after}]
     set kick [expr {$powerup_at + $edge}]

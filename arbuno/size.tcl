@@ -158,6 +158,7 @@ proc ::arbuno::size::bench_settings {sizes spec kit} {
         noise_from_hz [dict get $spec noise_uvrms from_hz] noise_to_hz [dict get $spec noise_uvrms to_hz] \
         thd_vout_pp [dict get $spec thd_pct vout_pp] thd_f_hz [dict get $spec thd_pct f_hz] \
         psrr_f_hz [dict get $spec psrr_db f_hz] cmrr_f_hz [dict get $spec cmrr_db f_hz] \
+        reset_pulse_ms [dict get $spec recovery_mv pulse_ms] reset_after_ms [dict get $spec recovery_mv after_ms] \
         probes [list branch_p_ua "@[::arbuno::tables::internal $kit dut.xcasp $cascode_model]\[[dict get $kit op id]\]" \
             branch_n_ua "@[::arbuno::tables::internal $kit dut.xcasn $cascode_model]\[[dict get $kit op id]\]"]
 }
@@ -169,8 +170,9 @@ proc ::arbuno::size::run {spec_path kit_name out {tables ""}} {
     if {$tables ne ""} {
         set ::arbuno::tables::folders($kit_name) $tables
     }
+    set suffixes [expr {[dict exists $kit switch] ? {"" _pseudo _switch} : {"" _pseudo}}]
     foreach corner [dict get $kit corners] {
-        foreach suffix {"" _pseudo} {
+        foreach suffix $suffixes {
             set path [file join [::arbuno::tables::folder $kit_name ""] [dict get $corner name]$suffix.csv]
             if {![file isfile $path]} {
                 error "$path: no table for corner [dict get $corner name]; run arbuno tables --kit $kit_name"

@@ -6,7 +6,7 @@ source [file join $root arbuno bench.tcl]
 proc benches_settings {} {
     dict create vdd 1.8 vref 0.8 ibias_ua 0.1 cell bpamp netlist bpamp.spice \
         noise_from_hz 10 noise_to_hz 10000 thd_vout_pp 0.5 thd_f_hz 1000 \
-        psrr_f_hz 1000 cmrr_f_hz 1000 \
+        psrr_f_hz 1000 cmrr_f_hz 1000 reset_pulse_ms 1 reset_after_ms 1 \
         probes {branch_p_ua @r.xdut.rp[i] branch_n_ua @r.xdut.rn[i]}
 }
 
@@ -91,6 +91,28 @@ test benches-settings-missing "the writer names a missing setting" -body {
     list [catch {::arbuno::bench::write [file join $::work benches none] \
         [dict remove [benches_settings] thd_f_hz]} message] $message
 } -result {1 {bench settings: thd_f_hz is missing}}
+
+# A pulse of 2 ms after a 10 us ramp falls at 2.01 ms; the power-up figure
+# follows 3 ms later, the overload runs 1 ms from 100 ns after it, the second
+# pulse from its end, and the overload figure 3 ms after that pulse falls.
+test benches-recovery-timing "the reset pulse and the wait come from the settings" -body {
+    set settings [dict merge [benches_settings] {reset_pulse_ms 2 reset_after_ms 3}]
+    set folder [file join $::work benches timing]
+    file delete -force $folder
+    ::arbuno::bench::write $folder $settings
+    set text [benches_text [file join $folder recovery.sp]]
+    list [regexp -line {^vreset reset 0 pwl\(0 0 1e-05 \{vdd\} 0\.00201 \{vdd\} 0\.0020101 0 0\.0060101 0 0\.0060102 \{vdd\} 0\.0080101 \{vdd\} 0\.0080102 0\)$} $text] \
+        [regexp -line {^meas tran vout_powerup find v\(vout\) at=0\.00501$} $text] \
+        [regexp -line {^meas tran vout_overload find v\(vout\) at=0\.0110101$} $text] \
+        [regexp -line {^tran 2e-06 \S+ 0 2e-05 uic$} $text]
+} -result {1 1 1 1}
+
+foreach {key value} {reset_pulse_ms 0 reset_after_ms -1 reset_pulse_ms 1x} {
+    test benches-settings-$key-$value "the writer refuses $key $value" -body {
+        list [catch {::arbuno::bench::write [file join $::work benches none] \
+            [dict merge [benches_settings] [list $key $value]]} message] $message
+    } -result [list 1 "bench settings: $key is '$value', not a positive number"]
+}
 
 # The check deck prints the probes beside its gain, corner and noise figures
 test benches-settings-probe "the writer refuses a probe named like a figure of the check deck" -body {

@@ -48,6 +48,15 @@ test size-table-missing "a tables folder without the corner's table is refused" 
     list $code [string match "*tt.csv: no table for corner tt*" $message] $written
 } -result {1 1 0}
 
+test size-switch-table-missing "a tables folder without a corner's switch table is refused before sizing" -body {
+    set folder [file join $::work size no_switch_tables]
+    file delete -force $folder
+    file copy [file join $::root tables sky130] $folder
+    file delete [file join $folder ss_cold_switch.csv]
+    lassign [size_run [file join $::root specs bpamp.spec] --tables $folder] code message written
+    list $code [string match "*ss_cold_switch.csv: no table for corner ss_cold*" $message] $written
+} -result {1 1 0}
+
 test size-garbled-spec "a garbled specification stops before any sizing" -body {
     lassign [size_run [size_case spec_nan.spec]] code message written
     list $code [string match "*spec_nan.spec:*" $message] $written

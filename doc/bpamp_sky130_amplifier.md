@@ -103,7 +103,7 @@ The benches are plain ngspice decks written by arbuno/bench.tcl beside the netli
 | op | idd_ua, fg_offset_mv | current from vdd, the reference included, and the larger of \|v(fgp) - vref\| and \|v(fgn) - vref\| |
 | thd | thd_pct | gain at 1 kHz first, the input set for 0.5 Vpp out, then 4 periods to settle and 4 whole periods analysed at 512 points a period, harmonics 2 to 9 by correlation |
 | psrr, cmrr | psrr_db, cmrr_db | two .ac runs at 1 kHz, the signal on the inputs and then on vdd or on both inputs |
-| recovery | powerup_mv, overload_mv, inject_fgp_uv, late_10ms_mv, late_1s_mv | one transient from uncharged capacitors (uic): vdd and ibias ramp in 10 us with reset high for 1 ms, then an input step of vdd/10 for 1 ms and a reset pulse of 1 ms, each figure \|v(vout) - vref\| 1 ms after reset falls; a second overload without reset, read 10 ms and 1 s after it ends; time steps of at most 10 us |
+| recovery | powerup_mv, overload_mv, inject_fgp_uv, late_10ms_mv, late_1s_mv | one transient from uncharged capacitors (uic), with the reset pulse and the wait of the specification's recovery_mv (pulse_ms, after_ms): vdd and ibias ramp in 10 us with reset high for 1 ms, then an input step of vdd/10 for 1 ms and a reset pulse of 1 ms, each figure \|v(vout) - vref\| 1 ms after reset falls; a second overload without reset, read 10 ms and 1 s after it ends; time steps of at most 10 us |
 | check | gain_db, f_high_hz, vout_band_uv, vout_whole_uv, branch_p_ua, branch_n_ua | for `arbuno check`, with the current of each n-cascode |
 
 The op bench probes fgp and fgn as nets of the block, so it runs on the extracted netlist once both are labelled in the layout. The branch currents name devices of the schematic, so only the check deck, which runs on the schematic, prints them.
