@@ -1,14 +1,16 @@
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 SIZES := designs/bpamp_sky130/sizes.tcl
-CELLS := bpamp_pair bpamp_caparray
+CELLS := bpamp_pair bpamp_caparray bpamp_ota bpamp_resistors bpamp_pseudo bpamp_cload
 GDS := $(CELLS:%=build/gds/%.gds)
-LAYOUT_SOURCES := layout/sky130/build.tcl layout/sky130/draw.tcl arbuno/sizes.tcl arbuno/number.tcl
+LAYOUT_SOURCES := layout/sky130/build.tcl layout/sky130/draw.tcl arbuno/sizes.tcl arbuno/number.tcl \
+	arbuno/pairs.tcl arbuno/kit.tcl arbuno/outline.tcl kits/sky130.tcl
 KITS := sky130 sg13g2
 PREDICT_CASES := tests/cases/bpamp_sky130_sizes.tcl tests/cases/bpamp_sg13g2_sizes.tcl
 SPEC := specs/bpamp.spec
 DESIGN := designs/bpamp_sky130
 DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray.spice \
+	bpamp_ota.spice bpamp_resistors.spice bpamp_pseudo.spice bpamp_cload.spice \
 	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp check.sp
 
 .DELETE_ON_ERROR:

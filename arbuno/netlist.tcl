@@ -72,14 +72,6 @@ proc ::arbuno::netlist::stack {kit name top gate bottom body flavour w l fingers
     }
 }
 
-proc ::arbuno::netlist::ratio {path numerator denominator what} {
-    set value [expr {double($numerator) / $denominator}]
-    if {abs($value - round($value)) > 1e-6 || round($value) < 1} {
-        fail "$path: $what is [format %.4g $value], not a whole number"
-    }
-    return [expr {int(round($value))}]
-}
-
 proc ::arbuno::netlist::chain {kit name top bottom count l prefix} {
     set count [::arbuno::sizes::whole sizes "$name count" $count 1]
     set upper $top
@@ -96,16 +88,8 @@ proc ::arbuno::netlist::text {sizes kit header} {
     set lines {}
     set bias [dict get $kit bias]
     set i_ref [dict get $sizes bias ibias_ua]
-    set i_sink [dict get $sizes sink current_ua]
-    set i_branch [dict get $sizes cascode current_ua]
-
-    # derived counts
-    set tail_fingers [::arbuno::sizes::whole sizes tail.fingers [dict get $sizes tail fingers] 1]
-    ratio sizes [dict get $sizes tail current_ua] [expr {$i_ref * $tail_fingers}] "the tail current per finger over ibias"
-    set sink_fingers [::arbuno::sizes::whole sizes sink.fingers [dict get $sizes sink fingers] 1]
-    set replica_stack [ratio sizes $i_sink [expr {$i_ref * $sink_fingers}] "the sink current per finger over ibias"]
-    set replica_resistors [ratio sizes $i_sink $i_ref "the sink current over ibias"]
-    set cascode_scale [ratio sizes $i_branch $i_ref "the branch current over ibias"]
+    set counts [::arbuno::sizes::counts sizes $sizes]
+    dict with counts {}
 
     foreach line [split [string trimright $header \n] \n] {
         add "* $line"
@@ -115,17 +99,17 @@ proc ::arbuno::netlist::text {sizes kit header} {
 
     add "* CAPACITORS"
     set caparray [dict get $sizes caparray]
-    set counts {}
+    set units {}
     foreach key {c1 c2 cw} {
-        dict set counts $key [::arbuno::sizes::whole sizes caparray.$key [dict get $caparray $key] 1]
+        dict set units $key [::arbuno::sizes::whole sizes caparray.$key [dict get $caparray $key] 1]
     }
     set cl [::arbuno::sizes::whole sizes load.cl [dict get $sizes load cl] 0]
-    capacitors $kit XC1P fgp vinp [dict get $counts c1]
-    capacitors $kit XC2P fgp vref [dict get $counts c2]
-    capacitors $kit XCWP fgp vss [dict get $counts cw]
-    capacitors $kit XC1N fgn vinn [dict get $counts c1]
-    capacitors $kit XC2N fgn vout [dict get $counts c2]
-    capacitors $kit XCWN fgn vss [dict get $counts cw]
+    capacitors $kit XC1P fgp vinp [dict get $units c1]
+    capacitors $kit XC2P fgp vref [dict get $units c2]
+    capacitors $kit XCWP fgp vss [dict get $units cw]
+    capacitors $kit XC1N fgn vinn [dict get $units c1]
+    capacitors $kit XC2N fgn vout [dict get $units c2]
+    capacitors $kit XCWN fgn vss [dict get $units cw]
     capacitors $kit XCL vout vss $cl
     add ""
 
@@ -186,7 +170,6 @@ proc ::arbuno::netlist::text {sizes kit header} {
     # the same resistor, so the sinks' current holds at their own VDS.
     add "* SINK REPLICA"
     set cascode [dict get $sizes cascode]
-    set cascode_fingers [::arbuno::sizes::whole sizes cascode.fingers [dict get $cascode fingers] 1]
     mos $kit XREPC {nsink ncas rep0 vss} [dict get $cascode flavour] \
         [expr {[dict get $cascode w] / double($cascode_fingers)}] [expr {[dict get $cascode l] * $cascode_scale}] 1
     set sink [dict get $sizes sink]
@@ -202,10 +185,9 @@ proc ::arbuno::netlist::text {sizes kit header} {
     add "* CASCODE GATES"
     mos $kit XNCD {ncas ncas ncd vss} [dict get $cascode flavour] \
         [expr {[dict get $cascode w] / double($cascode_fingers)}] [expr {[dict get $cascode l] * $cascode_scale}] 1
-    chain $kit XRNC ncd vss [dict get $sizes cascode_bias resistors] $degeneration_l rnc
+    chain $kit XRNC ncd vss $cascode_bias $degeneration_l rnc
     set mirror_cascode [dict get $sizes mirror_cascode]
-    set mirror_cascode_fingers [::arbuno::sizes::whole sizes mirror_cascode.fingers [dict get $mirror_cascode fingers] 1]
-    chain $kit XRPC vdd pcd [dict get $sizes mirror_bias resistors] $degeneration_l rpc
+    chain $kit XRPC vdd pcd $mirror_bias $degeneration_l rpc
     mos $kit XPCD {pcas pcas pcd vdd} [dict get $mirror_cascode flavour] \
         [expr {[dict get $mirror_cascode w] / double($mirror_cascode_fingers)}] \
         [expr {[dict get $mirror_cascode l] * $cascode_scale}] 1

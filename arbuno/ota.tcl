@@ -9,8 +9,7 @@ namespace eval ::arbuno::ota {
     variable branch_share 0.15      ;# of the sink current, at least
     variable pseudo_thermal 2.5     ;# thermal voltages across each pseudo device at full swing
     variable beta_least 0.01        ;# DC feedback fraction of the fgn chain, at the worst corner
-    variable routing 1.2            ;# area factor for wiring and spacing
-    variable device_area 4.5        ;# outline over gate area for a transistor, rings included
+    variable routing 1.25           ;# area factor for the channels between cells
 }
 
 proc ::arbuno::ota::fail {message} {
@@ -164,36 +163,10 @@ proc ::arbuno::ota::resistor_l {kit ohms} {
     expr {round($l * 10) / 10.0}
 }
 
-# AREA ESTIMATE
-# Each side's array is a rectangle of whole units in a ring of dummies, at
-# the drawn pitch. CL has no ring. Transistors take their gate area times a
-# fixed outline factor, and wiring a fixed share on top.
-proc ::arbuno::ota::area {sizes kit} {
-    variable routing
-    variable device_area
-    set unit [dict get $kit capacitor]
-    set pitch [expr {[dict get $unit pitch_x] * [dict get $unit pitch_y]}]
-    set active [expr {[dict get $sizes caparray c1] + [dict get $sizes caparray c2] + [dict get $sizes caparray cw]}]
-    set side [expr {int(ceil(sqrt($active)))}]
-    set rows [expr {int(ceil(double($active) / $side))}]
-    set array [expr {($side + 2) * ($rows + 2) * $pitch}]
-    set load [expr {[dict get $sizes load cl] * $pitch}]
-    set gates 0.0
-    foreach {name count} {pair 2 tail 1 sink 2 cascode 2 mirror 2 mirror_cascode 2} {
-        set gates [expr {$gates + $count * [dict get $sizes $name w] * [dict get $sizes $name l]}]
-    }
-    set resistor [dict get $kit resistor]
-    set units [expr {2 + [dict get $sizes sink current_ua] / [dict get $sizes bias ibias_ua]
-        + [dict get $sizes cascode_bias resistors] + [dict get $sizes mirror_bias resistors]}]
-    set resistors [expr {$units * ([dict get $sizes degeneration l] + 2) * [dict get $resistor pitch]}]
-    set total [expr {(2 * $array + $load + $device_area * $gates + $resistors) * $routing}]
-    dict create arrays [expr {2 * $array}] load $load transistors [expr {$device_area * $gates}] \
-        resistors $resistors total $total array_side $side array_rows $rows
-}
-
 # ONE CANDIDATE
 # Steps 1, 4, 6, 7 and 8 for a given pair, degeneration and flavour.
 proc ::arbuno::ota::candidate {spec kit base} {
+    variable routing
     variable noise_share
     variable f_high_share
     set sizes $base
@@ -267,7 +240,7 @@ proc ::arbuno::ota::candidate {spec kit base} {
     foreach corner $corners {
         dict set results [dict get $corner name] [::arbuno::predict::corner_figures $sizes $kit $corner]
     }
-    dict create sizes $sizes window $window results $results area [area $sizes $kit] fails ""
+    dict create sizes $sizes window $window results $results area [::arbuno::outline::estimate $sizes $kit $routing] fails ""
 }
 
 # C_o that puts the lowest upper corner at the target, from the corner with
@@ -485,10 +458,12 @@ proc ::arbuno::ota::size {spec kit} {
     set closest ""
     set closest_noise 1e9
     set outside 0
+    # The layout puts the two sinks in one row in common centroid, which
+    # needs an even finger count, so no odd count is tried.
     set unit_count [dict get $currents units sink]
     foreach l [dict get [::arbuno::kit::device $kit $chosen] lengths] {
         foreach fingers {40 80 120} {
-            foreach sink_fingers {2 4 5} {
+            foreach sink_fingers {2 4} {
                 if {$unit_count % $sink_fingers != 0} continue
                 foreach r_l $resistors {
                     set sizes [with_pair $base $kit $l $fingers]

@@ -79,10 +79,13 @@ proc ::arbuno::size::report {spec kit candidate spec_shown} {
     lappend lines {*}[lmap line [dict get $sizes reset_choice] { string cat "  " $line }]
     set area [dict get $candidate area]
     lappend lines ""
-    lappend lines [format "Area estimate: %.0f um2 (two arrays of %d x %d units in a dummy ring %.0f, CL %.0f,\
-transistors %.0f, resistors %.0f, times %.1f for wiring)." [dict get $area total] \
-        [dict get $area array_side] [dict get $area array_rows] [dict get $area arrays] [dict get $area load] \
-        [dict get $area transistors] [dict get $area resistors] $::arbuno::ota::routing]
+    set cells [dict get $area cells]
+    lappend lines [format "Area estimate: %.0f um2, the cells' outlines %.0f um2 times %.2f for the channels.\
+Two arrays of %d x %d units in a dummy ring %.0f, pair %.0f, OTA %.0f, reset and pseudo-resistors %.0f,\
+resistors %.0f, CL %.0f over the resistors (%.0f counted once)." [dict get $area total] [dict get $area sum] \
+        $::arbuno::ota::routing [dict get $area array_rows] [dict get $area array_columns] [dict get $cells arrays] \
+        [dict get $cells pair] [dict get $cells ota] [dict get $cells pseudo] [dict get $cells resistors] \
+        [dict get $cells load] [dict get $area overlap]]
     return [join $lines \n]
 }
 

@@ -133,11 +133,28 @@ resistor {
     head 718
     tc1 0.514e-3
     tnom 30
-    pitch 1.2
 }
 
 # BIAS DEVICES
 # The reference units mirror ibias into the bias branches.
 bias {
     reference {device nfet_01v8 w 2 l 8}
+}
+
+# OUTLINES OF THE DRAWN CELLS
+# Measured on the cells of layout/sky130/ for the area estimate: each
+# array's margin beyond its slots, outline per um2 of gate for the pair and
+# the OTA, per device for the reset and pseudo-resistor cell, the resistor
+# strips' pitch, length beyond l and ring, and CL's unit and margin.
+outline {
+    array_margin_x 6.0
+    array_margin_y -1.18
+    pair_per_gate 4.65
+    ota_per_gate 2.06
+    pseudo_per_device 34
+    resistor_pitch 1.0
+    resistor_extra 4.16
+    resistor_margin 548
+    load_unit 87.074
+    load_margin 324
 }

@@ -192,9 +192,14 @@ test check-log-whole-band-columns "each column of the whole-band table against i
 
 test check-log-whole-band-doubled "an eq12_exc column printed twice too large at tt is found" -body {
     lassign [check_stub check_ngspice_gain_high.txt check_pending_gain.txt] code message
-    set message [regsub -line {^(tt\s+390\.8\s+1\.000\s+)390\.8} $message {\1781.6}]
-    lindex [check_whole_table $message] 1
-} -result {{tt eq12_exc 781.6, not 390.8000} {tt total 524.3, not 856.1921}}
+    regexp -line {^tt\s+(\S+)\s+(\S+)\s+(\S+)\s} $message - eq12 excess exc
+    set doubled [format %.1f [expr {2 * $exc}]]
+    set message [regsub -line "^(tt\\s+$eq12\\s+$excess\\s+)$exc" $message "\\1$doubled"]
+    set bad [lindex [check_whole_table $message] 1]
+    set expected [lindex [regexp -inline {, not (\S+)$} [lindex $bad 0]] 1]
+    list [llength $bad] [string match "tt eq12_exc $doubled, not *" [lindex $bad 0]] \
+        [expr {abs($expected - $exc) < 0.25}] [string match "tt total *, not *" [lindex $bad 1]]
+} -result {2 1 1 1}
 
 test check-log-line "a figure printed without its equals sign counts as missing" -body {
     list [catch {::arbuno::bench::figures "gain_db = 40.1\nf_high_hz 7382.8\n" {gain_db f_high_hz} log} message] \

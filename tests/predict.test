@@ -274,21 +274,22 @@ test predict-ladder-simulated "y_t and beta of one 0.42/0.35 element at tt again
 } -result {}
 
 # RESET SWITCH
-# At tt from tt_switch.csv at l 0.15: at vsg = vref = 0.83 V, g_s is
-# 1.506577e-5 S (66.376 kohm) and qd_c 6.010750e-17 C; at the lowest point
-# qd_c is 1.1827e-18 C, and cov_f is 3.108850e-17 F. The charge is
-# 5.892480e-17 + 3.108850e-17 x 1.8 = 1.148841e-16 C, which one unit of C2
-# (132.8 fF) turns into 0.865091 mV at vout.
+# At tt from tt_switch.csv at l 0.15: at vsg = vref = 0.85 V, between the
+# rows at 0.84 and 0.86 V, g_s is sqrt(1.6122e-5 x 1.8279e-5) = 1.716665e-5 S
+# (58.2525 kohm) and qd_c 6.41025e-17 C; at the lowest point qd_c is
+# 1.1827e-18 C, and cov_f is 3.1089e-17 F. The charge is 6.29198e-17 +
+# 3.1089e-17 x 1.8 = 1.18880e-16 C, which one unit of C2 (132.8 fF) turns
+# into 0.895181 mV at vout.
 test predict-reset-tt "the reset figures at tt against a hand calculation" -body {
     lassign [::arbuno::predict::report [file join $root designs bpamp_sky130 sizes.tcl] $spec] - design
     set figures [dict get $design tt]
     set reset [dict get $figures reset]
     set ct [expr {[dict get $figures ct_pf]}]
-    set ron 66375.7
+    set ron 58252.5
     set tau [expr {2 * $ron * $ct}]
-    list [near [dict get $reset switch_ron_kohm] $ron 1e-4] [near [dict get $reset inject_fc] 1.148841e-16 1e-5] \
-        [near [dict get $reset inject_fgp_uv] [expr {1.148841e-16 / $ct}] 1e-5] \
-        [near [dict get $reset inject_vout_mv] 0.865091e-3 1e-5] [near [dict get $reset reset_tau_us] $tau 1e-4]
+    list [near [dict get $reset switch_ron_kohm] $ron 1e-4] [near [dict get $reset inject_fc] 1.18880e-16 1e-5] \
+        [near [dict get $reset inject_fgp_uv] [expr {1.18880e-16 / $ct}] 1e-5] \
+        [near [dict get $reset inject_vout_mv] 0.895181e-3 1e-5] [near [dict get $reset reset_tau_us] $tau 1e-4]
 } -result {1 1 1 1 1}
 
 test predict-reset-printed "every printed reset figure equals its value in its row's unit" -body {
@@ -314,7 +315,7 @@ test predict-reset-printed "every printed reset figure equals its value in its r
 
 test predict-reset-printed-wrong "an injection printed twice too large is found" -body {
     lassign [::arbuno::predict::report [file join $root designs bpamp_sky130 sizes.tcl] $spec] text design
-    set text [regsub -line {^(inject_fc\s+fC\s+)0\.115} $text {\10.230}]
+    set text [regsub -line {^(inject_fc\s+fC\s+)0\.119} $text {\10.238}]
     set line [lsearch -inline -regexp [split $text \n] {^inject_fc}]
     set printed [lindex $line 2]
     expr {abs($printed - [dict get $design tt reset inject_fc] * 1e15) > [predict_step $printed]}

@@ -1,7 +1,7 @@
 package require tcltest 2.5
 namespace import ::tcltest::*
 
-foreach part {number kit spec sizes tables afga predict ota netlist bench size} {
+foreach part {number kit spec sizes tables afga outline predict ota netlist bench size} {
     source [file join $root arbuno $part.tcl]
 }
 
@@ -106,19 +106,44 @@ test size-margins-past "just past each margin or bound, each row is named" -body
 } -result 6
 
 # AREA ESTIMATE
-# Hand count for the committed sizes: 105 active units in 11 x 10 slots with
-# a ring, so 13 x 12 slots of 11.0 x 9.54 um a side, and CL unringed.
-test size-area-hand "the array part of the estimate matches a hand count of slots" -body {
+# Hand count for the committed sizes: 105 active units in 15 rows of 7 with
+# a ring, so 17 x 9 slots of 9.54 x 11.0 um and the drawn margins, 105.0 by
+# 161.0 um a side as bpamp_caparray is drawn; CL 45 units of 9.85 x 8.84 um
+# and the drawn margin.
+test size-area-hand "the arrays and CL in the estimate match a hand count of slots" -body {
     set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
     set kit [::arbuno::kit::load sky130]
-    set area [::arbuno::ota::area $sizes $kit]
-    set units [expr {[dict get $sizes caparray c1] + [dict get $sizes caparray c2] + [dict get $sizes caparray cw]}]
-    set side [expr {int(ceil(sqrt($units)))}]
-    set rows [expr {int(ceil(double($units) / $side))}]
-    set hand [expr {2 * 13 * 12 * 11.0 * 9.54}]
-    list $units $side $rows [expr {abs([dict get $area arrays] - $hand) < 1e-6}] \
-        [expr {abs([dict get $area load] - [dict get $sizes load cl] * 104.94) < 1e-6}]
-} -result {105 11 10 1 1}
+    set area [::arbuno::outline::estimate $sizes $kit 1.0]
+    list [dict get $area array_rows] [dict get $area array_columns] \
+        [expr {abs([dict get $area cells arrays] - 2 * 105.0 * 161.0) < 0.01}] \
+        [expr {abs([dict get $area cells load] - (45 * 9.85 * 8.84 + 324)) < 0.01}]
+} -result {15 7 1 1}
+
+# Every transistor and resistor of the netlist counts: the gate areas and
+# unit counts of the estimate against the sums over each cell's schematic.
+proc size_schematic_sums {cell} {
+    set channel [open [file join $::root designs bpamp_sky130 $cell.spice] r]
+    set gate 0.0
+    set devices 0
+    foreach line [split [read $channel] \n] {
+        if {![string match X* $line]} continue
+        incr devices
+        if {[regexp { w=(\S+) l=(\S+) nf=} $line - w l]} {
+            set gate [expr {$gate + $w * $l}]
+        }
+    }
+    close $channel
+    list [format %.2f $gate] $devices
+}
+
+test size-area-every-device "the estimate's gates and units are those of the cells' schematics" -body {
+    set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
+    set gates [::arbuno::outline::gates $sizes [::arbuno::kit::load sky130]]
+    list [expr {[format %.2f [dict get $gates ota]] eq [lindex [size_schematic_sums bpamp_ota] 0]}] \
+        [expr {[format %.2f [dict get $gates pair]] eq [lindex [size_schematic_sums bpamp_pair] 0]}] \
+        [expr {[dict get $gates pseudo_devices] == [lindex [size_schematic_sums bpamp_pseudo] 1]}] \
+        [expr {[dict get $gates resistors] == [lindex [size_schematic_sums bpamp_resistors] 1]}]
+} -result {1 1 1 1}
 
 # HEADROOM AGAINST A SECOND SIMULATION
 # The sizer's degeneration drop, fold voltage and pair source-gate voltage at
@@ -228,20 +253,29 @@ test size-window-least "a window of 0.2 V is enough, and 1 mV less is not" -body
 } -result {1 0}
 
 # WHOLE AREA ESTIMATE
-# Hand sum for the committed sizes: gates times 4.5, every resistor unit at
-# its length plus 2 um on a 1.2 um pitch, and 1.2 for wiring.
+# Hand sum for the committed sizes: the arrays as above, the pair's 1,600
+# um2 of gate and the OTA's 2,118 um2 at their outline factors, eight small
+# devices, 86 resistor strips of 89.4 + 4.16 um on a 1 um pitch with the
+# ring, and CL over the resistors, counted at the larger. The channels add
+# 25%.
 test size-area-total "the whole estimate matches a hand sum" -body {
     set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
     set kit [::arbuno::kit::load sky130]
-    set gates 0.0
-    foreach {name count} {pair 2 tail 1 sink 2 cascode 2 mirror 2 mirror_cascode 2} {
-        set gates [expr {$gates + $count * [dict get $sizes $name w] * [dict get $sizes $name l]}]
-    }
-    set units [expr {2 + 20 + [dict get $sizes cascode_bias resistors] + [dict get $sizes mirror_bias resistors]}]
-    set resistors [expr {$units * ([dict get $sizes degeneration l] + 2) * 1.2}]
-    set hand [expr {(2 * 13 * 12 * 11.0 * 9.54 + [dict get $sizes load cl] * 104.94 + 4.5 * $gates + $resistors) * 1.2}]
-    expr {abs([dict get [::arbuno::ota::area $sizes $kit] total] - $hand) < 1e-6 * $hand}
-} -result 1
+    set resistors [expr {86 * 1.0 * (89.4 + 4.16) + 548}]
+    set load [expr {45 * 9.85 * 8.84 + 324}]
+    set hand [expr {(2 * 105.0 * 161.0 + 1600 * 4.65 + 2118 * 2.06 + 8 * 34 + max($resistors, $load)) * 1.25}]
+    set total [dict get [::arbuno::outline::estimate $sizes $kit $::arbuno::ota::routing] total]
+    list [expr {abs($total - $hand) < 1e-6 * $hand}] [format %.0f $hand]
+} -result {1 68099}
+
+# A specification whose area leaves every candidate of the search over the
+# sizer's margin stops with the area named, and writes nothing. The least
+# estimate of any candidate of the search is 64,148 um2, and 71,200 um2
+# gives a margin of 64,080 um2, just under it.
+test size-area-unmet "an area limit that every candidate passes stops the search" -body {
+    lassign [size_run [size_case size_area_small.spec]] code message written
+    list $code [string match "*no size meets the specification*misses: *area *um2*" $message] $written
+} -result {1 1 0}
 
 # PAIR_QUARTERED AGAINST A SECOND SIMULATION
 # The faulted pair's noise at tt from the sizer, against the noise bench on

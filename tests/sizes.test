@@ -34,3 +34,29 @@ foreach {value least outcome} {
         set result
     } -result [expr {[string is integer $outcome] ? $outcome : "f: $outcome"}]
 }
+
+# COUNTS OF THE CORE
+set design_sizes [::arbuno::sizes::read [file join $root designs bpamp_sky130 sizes.tcl]]
+
+test sizes-counts-design "the core's counts of the design" -body {
+    ::arbuno::sizes::counts d $design_sizes
+} -result {tail_fingers 34 sink_fingers 4 cascode_fingers 1 mirror_cascode_fingers 1 replica_stack 5 replica_resistors 20 cascode_scale 3 cascode_bias 37 mirror_bias 19}
+
+foreach {name path value message} {
+    sink-between sink.current_ua 2.05 "d: the sink current per finger over ibias is 5.125, not a whole number"
+    ibias-over bias.ibias_ua 0.35 "d: the tail current per finger over ibias is 0.2857, not a whole number"
+    tail-between tail.current_ua 3.45 "d: the tail current per finger over ibias is 1.015, not a whole number"
+    cascode-zero cascode_bias.resistors 0 "d: cascode_bias.resistors: 0 is not a whole number of at least 1"
+} {
+    test sizes-counts-refuses-$name "a core count that is no whole number stops ($path $value)" -body {
+        set sizes $design_sizes
+        dict set sizes {*}[split $path .] $value
+        catch {::arbuno::sizes::counts d $sizes} result
+        set result
+    } -result $message
+}
+
+test sizes-counts-missing-section "a missing section of the core stops the counts" -body {
+    catch {::arbuno::sizes::counts d [dict remove $design_sizes sink]} result
+    set result
+} -result "d: sink: missing"

@@ -5,7 +5,7 @@
 .option gmin=1e-22
 .include bpamp.spice
 .param vdd=1.8
-.param vref=0.83
+.param vref=0.85
 .param overload={vdd*0.1}
 vdd vdd 0 pwl(0 0 1e-05 {vdd})
 vss vss 0 0

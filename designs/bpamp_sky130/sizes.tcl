@@ -22,13 +22,13 @@ caparray {
 bias {
     ibias_ua 0.1
     branches_ua 0.4
-    vref 0.83
+    vref 0.85
     swing 0.25
 }
 
 input {
     current_ua 1.7
-    vds 0.868
+    vds 0.867
 }
 
 tail {
@@ -38,7 +38,7 @@ tail {
     finger_w 10
     fingers 34
     current_ua 3.4
-    vds 0.621
+    vds 0.601
 }
 
 sink {
@@ -48,19 +48,19 @@ sink {
     finger_w 10
     fingers 4
     current_ua 2
-    vds 0.152
+    vds 0.153
 }
 
 degeneration {
-    l 79.3
+    l 89.4
 }
 
 cascode_bias {
-    resistors 39
+    resistors 37
 }
 
 mirror_bias {
-    resistors 22
+    resistors 19
 }
 
 cascode {
@@ -70,7 +70,7 @@ cascode {
     finger_w 10
     fingers 1
     current_ua 0.3
-    vds 0.519
+    vds 0.517
 }
 
 mirror {
@@ -80,7 +80,7 @@ mirror {
     finger_w 10
     fingers 1
     current_ua 0.3
-    vds 0.176
+    vds 0.171
 }
 
 mirror_cascode {
@@ -90,7 +90,7 @@ mirror_cascode {
     finger_w 10
     fingers 1
     current_ua 0.3
-    vds 0.794
+    vds 0.779
 }
 
 pseudo {

@@ -9,7 +9,7 @@ baidp xdut.fgp vref i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgp) - v(vref))
 baidn xdut.fgn vout i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgn) - v(vout))
 .include bpamp.spice
 .param vdd=1.8
-.param vref=0.83
+.param vref=0.85
 .param thd_amplitude=1m
 vdd vdd 0 dc {vdd}
 vss vss 0 0

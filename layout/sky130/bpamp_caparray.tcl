@@ -27,26 +27,6 @@ proc caparray_check {path sizes} {
     return $cap
 }
 
-# Rows and columns of active units inside the dummy ring. The least total
-# of units wins, then the squarer block.
-proc caparray_shape {count pitch_x pitch_y} {
-    set best {}
-    for {set rows 1} {$rows <= $count} {incr rows} {
-        set columns [expr {($count + $rows - 1) / $rows}]
-        set width [expr {($columns + 2) * $pitch_x}]
-        set height [expr {($rows + 2) * $pitch_y}]
-        set units [expr {($rows + 2) * ($columns + 2)}]
-        set skew [expr {max($width, $height) / min($width, $height)}]
-        if {$skew > 2.0} continue
-        set score [list $units $skew]
-        if {$best eq "" || [lindex $score 0] < [lindex $best 0] ||
-            ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] < [lindex $best 1])} {
-            set best [list $units $skew $rows $columns]
-        }
-    }
-    return [lrange $best 2 3]
-}
-
 # Role of each inner slot, keyed row,column. C2 sits at the centre with Cw
 # beside it. Spare slots become dummies at opposite corners, in pairs.
 proc caparray_roles {rows columns c1 c2 cw} {
@@ -118,7 +98,7 @@ proc bpamp_caparray_draw {path sizes} {
     set pitch_y [expr {ceil($pitch_y * 100) / 100.0}]
 
     set active [expr {$c1 + $c2 + $cw}]
-    lassign [caparray_shape $active $pitch_x $pitch_y] rows columns
+    lassign [::arbuno::outline::array_shape $active $pitch_x $pitch_y] rows columns
     set roles [caparray_roles $rows $columns $c1 $c2 $cw]
 
     # TRACKS

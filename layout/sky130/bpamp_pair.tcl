@@ -74,25 +74,6 @@ proc bpamp_pair_role {row column last_column} {
     return [expr {($row + $column) % 2 == 0 ? 1 : 2}]
 }
 
-# A strip of tap diffusion with its contacts, local interconnect and metal1
-proc bpamp_pair_tap {diffusion contact x1 y1 x2 y2} {
-    ::draw::rect $diffusion $x1 $y1 $x2 $y2
-    set inset 0.215
-    ::draw::rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    ::draw::rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    ::draw::rect mcon [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    ::draw::rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-}
-
-# A ring of such strips whose outer edge is the given box
-proc bpamp_pair_ring {diffusion contact x1 y1 x2 y2} {
-    set width 0.6
-    bpamp_pair_tap $diffusion $contact $x1 $y1 $x2 [expr {$y1 + $width}]
-    bpamp_pair_tap $diffusion $contact $x1 [expr {$y2 - $width}] $x2 $y2
-    bpamp_pair_tap $diffusion $contact $x1 $y1 [expr {$x1 + $width}] $y2
-    bpamp_pair_tap $diffusion $contact [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
 proc bpamp_pair_draw {path sizes} {
     set pair [bpamp_pair_check $path $sizes]
     dict with pair {}
@@ -216,16 +197,16 @@ proc bpamp_pair_draw {path sizes} {
     # The pair's own n-well, tied to the common source by an n-tap ring,
     # and a p-tap ring outside it for the substrate
     ::draw::rect nwell $well_x1 $well_y1 $well_x2 $well_y2
-    bpamp_pair_ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    ::draw::ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
     for {set row 0} {$row < $rows - 1} {incr row} {
         set y [expr {$row * $pitch_y}]
-        bpamp_pair_tap nsubdiff nsubdiffcont $ring_x1 [expr {$y + $tap_y1}] $ring_x2 [expr {$y + $tap_y2}]
+        ::draw::tap nsubdiff nsubdiffcont $ring_x1 [expr {$y + $tap_y1}] $ring_x2 [expr {$y + $tap_y2}]
     }
     set sub_x1 [expr {$well_x1 - 1.5}]
     set sub_y1 [expr {$well_y1 - 1.5}]
     set sub_x2 [expr {$well_x2 + 1.5}]
     set sub_y2 [expr {$well_y2 + 1.5}]
-    bpamp_pair_ring psubdiff psubdiffcont $sub_x1 $sub_y1 $sub_x2 $sub_y2
+    ::draw::ring psubdiff psubdiffcont $sub_x1 $sub_y1 $sub_x2 $sub_y2
 
     # PORTS
     set mid_y [expr {($spine_y1 + $spine_y2) / 2.0}]

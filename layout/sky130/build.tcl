@@ -14,6 +14,8 @@ if {[catch {
         error "no layout script for cell $cell"
     }
     source [file join $root arbuno sizes.tcl]
+    source [file join $root arbuno kit.tcl]
+    source [file join $root arbuno outline.tcl]
     source [file join $here draw.tcl]
     source $script
 

@@ -37,12 +37,20 @@ proc ::draw::pin {name layer x1 y1 x2 y2} {
     port make [incr port_index]
 }
 
-# Places one instance of a generated cell with its origin at (x, y)
-proc ::draw::place {cell x y} {
+# Places one instance of a generated cell with its origin at (x, y). A name
+# given becomes the instance's name, which Magic writes into the GDS, so a
+# check can find each device's units there.
+proc ::draw::place {cell x y {name ""}} {
     box position [ongrid $x]um [ongrid $y]um
     set instance [getcell $cell child 0 0]
     if {$instance eq ""} {
         error "Magic placed no $cell at ($x, $y)"
+    }
+    if {$name ne ""} {
+        select cell $instance
+        identify $name
+        select clear
+        set instance $name
     }
     return $instance
 }
@@ -82,7 +90,9 @@ proc ::draw::extent {cell layer} {
     select top cell
     edit
     select clear
-    if {[llength $values] != 4 || [lindex $values 0] == [lindex $values 2]} {
+    # Magic answers a layer that the cell lacks with a box of one grid unit
+    if {[llength $values] != 4 || [lindex $values 2] - [lindex $values 0] <= 1
+            || [lindex $values 3] - [lindex $values 1] <= 1} {
         error "cell $cell has no $layer"
     }
     set result {}
@@ -90,4 +100,23 @@ proc ::draw::extent {cell layer} {
         lappend result [expr {$value * 0.005}]
     }
     return $result
+}
+
+# A strip of tap diffusion with its contacts, local interconnect and metal1
+proc ::draw::tap {diffusion contact x1 y1 x2 y2} {
+    ::draw::rect $diffusion $x1 $y1 $x2 $y2
+    set inset 0.215
+    ::draw::rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    ::draw::rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    ::draw::rect mcon [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    ::draw::rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# A ring of such strips whose outer edge is the given box
+proc ::draw::ring {diffusion contact x1 y1 x2 y2} {
+    set width 0.6
+    tap $diffusion $contact $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap $diffusion $contact $x1 [expr {$y2 - $width}] $x2 $y2
+    tap $diffusion $contact $x1 $y1 [expr {$x1 + $width}] $y2
+    tap $diffusion $contact [expr {$x2 - $width}] $y1 $x2 $y2
 }
