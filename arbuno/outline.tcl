@@ -51,19 +51,24 @@ proc ::arbuno::outline::gates {sizes kit} {
 }
 
 # AREA ESTIMATE
-# Each cell's outline as the layout draws it: the arrays from their shape
-# and pitch, the pair and the OTA from their gate area, the reset and
-# pseudo-resistor cell from its device count, the resistors from their
-# strips (two groups, one with the cascode chain and one with the rest, each
-# with a dummy at both ends) and CL from its unit count. CL lies over the resistors, so the two count once, at
-# the larger. Channels between the cells take the routing share on top.
+# Each cell's outline as the layout draws it. The arrays come from their
+# shape and pitch, the pair and the OTA from their gate area, the reset and
+# pseudo-resistor cell from its device count, and CL from its units. The
+# resistors take two groups of strips, the cascode chain in one and the rest
+# in the other, both padded with dummies to the taller one's count plus one
+# at each end. CL lies over the resistors, so the two count once, at the
+# larger. Channels between the cells take the routing share on top.
 proc ::arbuno::outline::estimate {sizes kit routing} {
     set outline [dict get $kit outline]
     set unit [dict get $kit capacitor]
     set pitch_x [dict get $unit pitch_x]
     set pitch_y [dict get $unit pitch_y]
     set active [expr {[dict get $sizes caparray c1] + [dict get $sizes caparray c2] + [dict get $sizes caparray cw]}]
-    lassign [array_shape $active $pitch_x $pitch_y] rows columns
+    set shape [array_shape $active $pitch_x $pitch_y]
+    if {$shape eq ""} {
+        error "caparray: $active units make no block within 2 to 1" {} [list ARBUNO SIZE area]
+    }
+    lassign $shape rows columns
     set array_w [expr {($columns + 2) * $pitch_x + [dict get $outline array_margin_x]}]
     set array_h [expr {($rows + 2) * $pitch_y + [dict get $outline array_margin_y]}]
 

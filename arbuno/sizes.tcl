@@ -78,10 +78,10 @@ proc ::arbuno::sizes::require {path sizes sections} {
 # Whole numbers that the netlist and the layout both take from the sizes:
 # fingers, the replica's stack and resistor count, and the scale of the
 # cascode-gate diodes. A current that is no whole number of units stops.
-proc ::arbuno::sizes::ratio {path numerator denominator what} {
+proc ::arbuno::sizes::ratio {path key numerator denominator what} {
     set value [expr {double($numerator) / $denominator}]
     if {abs($value - round($value)) > 1e-6 || round($value) < 1} {
-        error "$path: $what is [format %.4g $value], not a whole number" {} [list ARBUNO SIZES ratio]
+        error "$path: $key: $what is [format %.4g $value], not a whole number" {} [list ARBUNO SIZES $key]
     }
     return [expr {int(round($value))}]
 }
@@ -94,12 +94,12 @@ proc ::arbuno::sizes::counts {path sizes} {
     foreach section {tail sink cascode mirror_cascode} {
         dict set counts ${section}_fingers [whole $path $section.fingers [dict get $sizes $section fingers] 1]
     }
-    ratio $path [dict get $sizes tail current_ua] [expr {$i_ref * [dict get $counts tail_fingers]}] \
+    ratio $path tail.current_ua [dict get $sizes tail current_ua] [expr {$i_ref * [dict get $counts tail_fingers]}] \
         "the tail current per finger over ibias"
-    dict set counts replica_stack [ratio $path $i_sink [expr {$i_ref * [dict get $counts sink_fingers]}] \
+    dict set counts replica_stack [ratio $path sink.current_ua $i_sink [expr {$i_ref * [dict get $counts sink_fingers]}] \
         "the sink current per finger over ibias"]
-    dict set counts replica_resistors [ratio $path $i_sink $i_ref "the sink current over ibias"]
-    dict set counts cascode_scale [ratio $path [dict get $sizes cascode current_ua] $i_ref \
+    dict set counts replica_resistors [ratio $path sink.current_ua $i_sink $i_ref "the sink current over ibias"]
+    dict set counts cascode_scale [ratio $path cascode.current_ua [dict get $sizes cascode current_ua] $i_ref \
         "the branch current over ibias"]
     dict set counts cascode_bias [whole $path cascode_bias.resistors [dict get $sizes cascode_bias resistors] 1]
     dict set counts mirror_bias [whole $path mirror_bias.resistors [dict get $sizes mirror_bias resistors] 1]

@@ -165,9 +165,10 @@ First review
        the pitch that the rules give (11.0 um by 9.54 um, because each
        unit's bottom plate stands alone), and signoff measures 16,467 um2
        for one side. ``arbuno size`` estimates the area from whole units,
-       the dummy ring and that pitch (71,521 um2 for the sized amplifier),
-       and tests/size.test checks the estimate against a hand count. The
-       area row waits for the layout (bpamp_sky130:spec:area).
+       the dummy ring and that pitch, since 1433e90 with the array's own
+       shape rule (16,905 um2 a side, 16,909 um2 drawn), and
+       tests/size.test checks the estimate against a hand count. The area
+       row waits for the layout (bpamp_sky130:spec:area).
    * - R12
      - SG13G2 headroom. The plan took 0.5 V for the pair from one 800 um
        finger, where 80 fingers of 10 um need 0.24 V, so the real limit at
@@ -318,8 +319,15 @@ cells.
      - The area estimate leaves out the bias and replica devices and reads
        the arrays 3% small, so the true figure is near 76,000 um2.
      - low
-     - The estimate counts every device and the drawn outlines.
-     - Not yet, as the remaining cells are not drawn (arbuno:layout:bpamp_sky130).
+     - The estimate counts every device and the drawn outlines, with CL
+       over the resistors counted once and 25% for the channels. It gives
+       68,099 um2 for the sizes of 1433e90, whose six cells sum to
+       54,514 um2 and whose floorplan on paper is 66,982 um2.
+     - size-area-every-device (the estimate's gates and units against the
+       cells' schematics), size-area-hand, size-area-total and
+       size-area-unmet in tests/size.test, and the estimate against
+       signoff's CELL.area_um2 in the cells note. The area row waits for
+       the top cell (bpamp_sky130:spec:area).
 
 Found while building the reset
 ------------------------------

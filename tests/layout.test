@@ -58,6 +58,7 @@ foreach {cell case message} {
     bpamp_caparray caparray_unit_under_minimum "caparray.unit_w: 1.99 um is outside the kit's range of 2.00 to 30.0 um for cap_mim_m3_1"
     bpamp_caparray caparray_unit_over_maximum "caparray.unit_l: 30.01 um is outside the kit's range of 2.00 to 30.0 um for cap_mim_m3_1"
     bpamp_caparray caparray_c1_zero "caparray.c1: 0 is not a whole number of at least 1"
+    bpamp_caparray caparray_no_shape "caparray: 3 units of 30 um by 2 um make no block within 2 to 1"
     bpamp_pair sizes_kit_nokit "kit: nokit is not sky130, which these scripts draw"
     bpamp_pair sizes_nan "caparray.unit_w: 'NaN' is not a finite decimal number"
     bpamp_caparray sizes_inf "caparray.unit_l: 'Inf' is not a finite decimal number"
@@ -65,6 +66,7 @@ foreach {cell case message} {
     bpamp_ota ota_sink_missing "sink: missing"
     bpamp_ota ota_sink_fingers_zero "sink.fingers: 0 is not a whole number of at least 1"
     bpamp_ota ota_sink_fingers_odd "sink.fingers: 3 fingers cannot make a common centroid in one row, which needs an even count"
+    bpamp_ota ota_sink_finger_narrow "sink.finger_w: the sink row's tracks miss the diffusion of the kit's bias reference, 2 um wide, beside it"
     bpamp_ota ota_cascode_l_under_minimum "cascode.l: 0.14 um is under the kit's minimum length of 0.15 um for nfet_01v8"
     bpamp_ota ota_mirror_fingers_negative "mirror.fingers: -1 is not a whole number of at least 1"
     bpamp_ota ota_tail_flavour_nfet "tail.flavour: nfet_01v8 is not a p-channel device of the kit (pfet_01v8, pfet_01v8_lvt)"
@@ -166,8 +168,9 @@ test layout-caparray-c2-central "C2 and Cw take the slots nearest the centre" -b
 } -result {c2 cw 100 {0,0 12,7}}
 
 # CENTROIDS OF MATCHED DEVICES
-# Made-up units on a 2 um pitch: the check passes at one pitch apart and
+# Made-up units on a 2 um pitch. The check passes at one pitch apart and
 # fails 5 nm past it, whatever the order of the lines or of the devices.
+
 # KLayout's Python module is in $PYTHON_EXE, or in the python3 on PATH
 proc python_exe {} {
     expr {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne "" ? $::env(PYTHON_EXE) : "python3"}
@@ -227,6 +230,15 @@ foreach {name input group message} {
     } -result {1 1}
 }
 
+test layout-centroids-binary-units "a binary file given as units fails the check" -body {
+    set path [file join $::work binary_units.txt]
+    set channel [open $path wb]
+    puts -nonewline $channel [binary format c* {0 1 2 200 201 255 10}]
+    close $channel
+    lassign [centroids_run $path XA,XB] status line
+    list $status [string match "centroids: *not a text list of units*" $line]
+} -result {1 1}
+
 test layout-centroids-garbled-gds "a file that is no GDS fails the check" -body {
     set path [file join $::work not_a_layout.gds]
     set channel [open $path w]
@@ -257,3 +269,53 @@ test layout-ota-centroids-apart "the OTA drawn from the patched copy fails the c
     list $built [centroids_run [file join $::work layout_bpamp_ota.gds] XSINKP,XSINKN] \
         [centroids_run [file join $::work layout_bpamp_ota.gds] XMIRP,XMIRN]
 } -result {{0 {} 1} {1 {centroids: FAIL}} {0 {centroids: PASS}}}
+
+# With one finger a side the top mirror's two units are the group's pitch
+# apart, so its check above passes at the limit and cannot fail. The case
+# ota_mirror_two draws two fingers a side, where the order A B B A matters,
+# and the deliberate test bug of tests/cases/ota_mirror_apart.patch puts
+# them A A B B.
+test layout-ota-mirror-two-centroids "two mirror fingers a side share one centroid, and the patched order does not" -body {
+    build_layout bpamp_ota [case_file ota_mirror_two]
+    set drawn [centroids_run [file join $::work layout_bpamp_ota.gds] XMIRP,XMIRN]
+    set copy [file join $::work ota_mirror_apart]
+    file delete -force $copy
+    file mkdir $copy
+    foreach folder {layout arbuno kits signoff} {
+        file copy [file join $root $folder] $copy
+    }
+    exec patch -s -p1 -d $copy < [file join $::tests_dir cases ota_mirror_apart.patch]
+    set built [build_layout bpamp_ota [case_file ota_mirror_two] $copy]
+    list $drawn $built [centroids_run [file join $::work layout_bpamp_ota.gds] XMIRP,XMIRN]
+} -result {{0 {centroids: PASS}} {0 {} 1} {1 {centroids: FAIL}}}
+
+# AREA ESTIMATE AGAINST THE DRAWN CELLS
+# The factors of the estimate were measured on these cells, so at the
+# committed sizes each estimate must lie within 2% of the drawn outline.
+foreach part {sizes kit} {
+    source [file join $root arbuno $part.tcl]
+}
+
+proc drawn_area {gds} {
+    set script {import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+box = layout.top_cell().bbox()
+print(box.width() * box.height() * layout.dbu ** 2)}
+    exec [python_exe] -c $script $gds
+}
+
+test layout-estimate-drawn "the estimate of each cell with a fitted outline lies within 2% of the drawn cell" -body {
+    set path [file join $root designs bpamp_sky130 sizes.tcl]
+    set estimate [dict get [::arbuno::outline::estimate [::arbuno::sizes::read $path] \
+        [::arbuno::kit::load sky130] 1.0] cells]
+    set off {}
+    foreach {cell key} {bpamp_ota ota bpamp_resistors resistors bpamp_pseudo pseudo bpamp_cload load} {
+        build_layout $cell $path
+        set drawn [drawn_area [file join $::work layout_$cell.gds]]
+        if {abs([dict get $estimate $key] / $drawn - 1) > 0.02} {
+            lappend off [format "%s estimated %.0f um2, drawn %.0f um2" $cell [dict get $estimate $key] $drawn]
+        }
+    }
+    set off
+} -result {}

@@ -106,10 +106,10 @@ test size-margins-past "just past each margin or bound, each row is named" -body
 } -result 6
 
 # AREA ESTIMATE
-# Hand count for the committed sizes: 105 active units in 15 rows of 7 with
-# a ring, so 17 x 9 slots of 9.54 x 11.0 um and the drawn margins, 105.0 by
-# 161.0 um a side as bpamp_caparray is drawn; CL 45 units of 9.85 x 8.84 um
-# and the drawn margin.
+# Hand count for the committed sizes. The 105 active units lie in 15 rows
+# of 7 with a ring, so 17 by 9 slots of 9.54 by 11.0 um with the drawn
+# margins give 105.0 by 161.0 um a side, as bpamp_caparray is drawn. CL is
+# 45 units of 9.85 by 8.84 um with the drawn margin.
 test size-area-hand "the arrays and CL in the estimate match a hand count of slots" -body {
     set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
     set kit [::arbuno::kit::load sky130]
@@ -253,11 +253,11 @@ test size-window-least "a window of 0.2 V is enough, and 1 mV less is not" -body
 } -result {1 0}
 
 # WHOLE AREA ESTIMATE
-# Hand sum for the committed sizes: the arrays as above, the pair's 1,600
-# um2 of gate and the OTA's 2,118 um2 at their outline factors, eight small
-# devices, 86 resistor strips of 89.4 + 4.16 um on a 1 um pitch with the
-# ring, and CL over the resistors, counted at the larger. The channels add
-# 25%.
+# Hand sum for the committed sizes. It takes the arrays as above, the
+# pair's 1,600 um2 of gate and the OTA's 2,118 um2 at their outline
+# factors, eight small devices, and 86 resistor strips of 89.4 + 4.16 um on
+# a 1 um pitch with the ring. CL lies over the resistors and counts at the
+# larger of the two. The channels add 25%.
 test size-area-total "the whole estimate matches a hand sum" -body {
     set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
     set kit [::arbuno::kit::load sky130]

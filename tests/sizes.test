@@ -43,9 +43,10 @@ test sizes-counts-design "the core's counts of the design" -body {
 } -result {tail_fingers 34 sink_fingers 4 cascode_fingers 1 mirror_cascode_fingers 1 replica_stack 5 replica_resistors 20 cascode_scale 3 cascode_bias 37 mirror_bias 19}
 
 foreach {name path value message} {
-    sink-between sink.current_ua 2.05 "d: the sink current per finger over ibias is 5.125, not a whole number"
-    ibias-over bias.ibias_ua 0.35 "d: the tail current per finger over ibias is 0.2857, not a whole number"
-    tail-between tail.current_ua 3.45 "d: the tail current per finger over ibias is 1.015, not a whole number"
+    sink-between sink.current_ua 2.05 "d: sink.current_ua: the sink current per finger over ibias is 5.125, not a whole number"
+    ibias-over bias.ibias_ua 0.35 "d: tail.current_ua: the tail current per finger over ibias is 0.2857, not a whole number"
+    tail-between tail.current_ua 3.45 "d: tail.current_ua: the tail current per finger over ibias is 1.015, not a whole number"
+    branch-between cascode.current_ua 0.35 "d: cascode.current_ua: the branch current over ibias is 3.5, not a whole number"
     cascode-zero cascode_bias.resistors 0 "d: cascode_bias.resistors: 0 is not a whole number of at least 1"
 } {
     test sizes-counts-refuses-$name "a core count that is no whole number stops ($path $value)" -body {

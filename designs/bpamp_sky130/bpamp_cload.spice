@@ -1,4 +1,4 @@
-* bpamp_cload, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl; edit those, not this file
+* bpamp_cload, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl and the kit file; edit those, not this file
 .subckt bpamp_cload vout vss
 XCL_1 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_2 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8

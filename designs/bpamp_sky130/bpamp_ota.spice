@@ -1,4 +1,4 @@
-* bpamp_ota, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl; edit those, not this file
+* bpamp_ota, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl and the kit file; edit those, not this file
 .subckt bpamp_ota ibias tail foldp foldn vout degp degn repdeg ncd pcd vdd vss
 XTAIL tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=340 l=2 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44
 XSINKP foldp nsink degp vss sky130_fd_pr__nfet_01v8 w=40 l=8 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74

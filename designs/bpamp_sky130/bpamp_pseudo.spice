@@ -1,4 +1,4 @@
-* bpamp_pseudo, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl; edit those, not this file
+* bpamp_pseudo, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl and the kit file; edit those, not this file
 .subckt bpamp_pseudo fgp fgn vout vref reset vdd vss
 XPRP1A prp1m prp1m fgp vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPRP1B prp1m prp1m vref vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-* bpamp_resistors, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl; edit those, not this file
+* bpamp_resistors, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl and the kit file; edit those, not this file
 .subckt bpamp_resistors degp degn repdeg ncd pcd vdd vss
 XRDEGP degp vss vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRDEGN degn vss vss sky130_fd_pr__res_high_po_0p35 l=89.4

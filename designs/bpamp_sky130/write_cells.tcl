@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# The schematics are written from the sizes alone, never from the layout
-# scripts, so LVS compares two descriptions made apart.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
@@ -8,14 +6,16 @@ foreach part {kit tables sizes netlist} {
     source [file join $root arbuno $part.tcl]
 }
 
-proc header {cell} {
-    return "* $cell, written by designs/bpamp_sky130/write_cells.tcl from sizes.tcl; edit those, not this file\n"
+proc header {cell {sources sizes.tcl}} {
+    return "* $cell, written by designs/bpamp_sky130/write_cells.tcl from $sources; edit those, not this file\n"
 }
 
-# Each cell takes the devices of the amplifier's netlist whose names match
-# its patterns. A net of the cell that another cell or a port of the
-# amplifier also uses must be one of the cell's ports, and a port must be
-# used inside the cell.
+# The schematics never come from the layout scripts, so LVS compares two
+# descriptions made apart. The core cells are cut from the netlist that
+# arbuno writes from the sizes and the kit file, each taking the devices
+# whose names match its patterns. A net of the cell that another cell or a
+# port of the amplifier also uses must be one of the cell's ports, and a
+# port must be used inside the cell.
 set cells {
     bpamp_ota {ibias tail foldp foldn vout degp degn repdeg ncd pcd vdd vss}
         {XTAIL XSINK* XCAS* XMIR* XMCAS* XREF XPBN XPCN XPB XREPF XNCF XREPC XREPS* XNCD XPCD}
@@ -83,7 +83,7 @@ proc split_cells {path amplifier cells} {
                 error "$path: port $net of $cell is not used by any of its devices"
             }
         }
-        set text [header $cell]
+        set text [header $cell "sizes.tcl and the kit file"]
         append text ".subckt $cell [join $cell_ports]\n"
         foreach line [dict get $owner $cell] {
             append text "$line\n"

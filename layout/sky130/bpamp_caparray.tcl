@@ -12,15 +12,7 @@ set via4_y 0.5
 
 proc caparray_check {path sizes} {
     set cap [dict get $sizes caparray]
-    set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    foreach {key least most} [list \
-            unit_w [dict get $defaults wmin] [dict get $defaults wmax] \
-            unit_l [dict get $defaults lmin] [dict get $defaults lmax]] {
-        set value [dict get $cap $key]
-        if {$value < $least || $value > $most} {
-            error "$path: caparray.$key: $value um is outside the kit's range of $least to $most um for cap_mim_m3_1"
-        }
-    }
+    ::draw::mim_unit $path $cap
     dict set cap c1 [::arbuno::sizes::whole $path caparray.c1 [dict get $cap c1] 1]
     dict set cap c2 [::arbuno::sizes::whole $path caparray.c2 [dict get $cap c2] 1]
     dict set cap cw [::arbuno::sizes::whole $path caparray.cw [dict get $cap cw] 1]
@@ -98,7 +90,11 @@ proc bpamp_caparray_draw {path sizes} {
     set pitch_y [expr {ceil($pitch_y * 100) / 100.0}]
 
     set active [expr {$c1 + $c2 + $cw}]
-    lassign [::arbuno::outline::array_shape $active $pitch_x $pitch_y] rows columns
+    set shape [::arbuno::outline::array_shape $active $pitch_x $pitch_y]
+    if {$shape eq ""} {
+        error "$path: caparray: $active units of $unit_w um by $unit_l um make no block within 2 to 1"
+    }
+    lassign $shape rows columns
     set roles [caparray_roles $rows $columns $c1 $c2 $cw]
 
     # TRACKS

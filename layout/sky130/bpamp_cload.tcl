@@ -1,7 +1,7 @@
 # RULES
-# capm.2a: 0.84 um between MIM capacitors. capm.5: via3 keeps 0.14 um from
-# a MIM capacitor. m4.5b: metal4 wider than 3 um, as every top plate is,
-# keeps 0.4 um from other metal4.
+# MIM capacitors keep 0.84 um apart (capm.2a), and via3 keeps 0.14 um from
+# one (capm.5). Metal4 wider than 3 um keeps 0.4 um from other metal4
+# (m4.5b), which the top plates of units that large need.
 set cload_capm_space 0.84
 set cload_via3_to_capm 0.14
 set cload_metal4_space 0.4
@@ -17,15 +17,7 @@ set cload_bridge_w 2.0
 proc cload_check {path sizes} {
     ::arbuno::sizes::require $path $sizes {load}
     set cap [dict get $sizes caparray]
-    set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    foreach {key least most} [list \
-            unit_w [dict get $defaults wmin] [dict get $defaults wmax] \
-            unit_l [dict get $defaults lmin] [dict get $defaults lmax]] {
-        set value [dict get $cap $key]
-        if {$value < $least || $value > $most} {
-            error "$path: caparray.$key: $value um is outside the kit's range of $least to $most um for cap_mim_m3_1"
-        }
-    }
+    ::draw::mim_unit $path $cap
     set count [::arbuno::sizes::whole $path load.cl [dict get $sizes load cl] 1]
     return [dict create unit_w [dict get $cap unit_w] unit_l [dict get $cap unit_l] count $count]
 }

@@ -54,7 +54,8 @@ proc bpamp_ota_check {path sizes} {
     }
 
     # DERIVED DEVICES
-    # Taken from the counts exactly as the netlist takes them
+    # The counts are the netlist's own, and each size below is derived from
+    # them as arbuno/netlist.tcl derives it
     set counts [::arbuno::sizes::counts $path $sizes]
     set scale [dict get $counts cascode_scale]
     set tail_fingers [dict get $counts tail_fingers]
@@ -87,7 +88,8 @@ proc bpamp_ota_sink_order {count} {
 }
 
 # Order of the top mirror's units. An odd count starts with A B, which
-# leaves the two centroids one unit apart.
+# leaves the two centroids one unit apart for one finger a side and closer
+# for more.
 proc bpamp_ota_mirror_order {count} {
     set order [expr {$count % 2 ? {A B} : {}}]
     for {set index 0} {$index < $count / 2} {incr index} {
@@ -248,6 +250,9 @@ proc bpamp_ota_vias {path tracks_name wired slots} {
         }
         set y [dict get $slots $net]
         if {$y - 0.25 < $diff_y1 || $y + 0.25 > $diff_y2 - 0.1} {
+            if {$section eq "reference"} {
+                error "$path: sink.finger_w: the sink row's tracks miss the diffusion of the kit's bias reference, [format %g $w] um wide, beside it"
+            }
             error "$path: $section.finger_w: [format %g $w] um fingers are too narrow for the tracks of their row"
         }
         ::draw::via via1 $x $y 0.26 0.5
@@ -257,7 +262,7 @@ proc bpamp_ota_vias {path tracks_name wired slots} {
 
 # A gate bar's via up to the metal2 of its net, placed near the net's
 # spine. Returns the height of that metal2.
-proc bpamp_ota_link {tracks_name bars net spine_x} {
+proc bpamp_ota_link {path tracks_name bars net spine_x} {
     upvar 1 $tracks_name tracks
     foreach bar $bars {
         lassign $bar bar_net x1 x2 y1 y2
@@ -269,7 +274,7 @@ proc bpamp_ota_link {tracks_name bars net spine_x} {
         bpamp_ota_reach tracks $net $y $x
         return $y
     }
-    error "no gate bar of $net in the row"
+    error "$path: routing: no gate bar of $net in its row"
 }
 
 proc bpamp_ota_draw {path sizes} {
@@ -288,7 +293,7 @@ proc bpamp_ota_draw {path sizes} {
             sink sink [dict get $ota sink] 1 \
             cascode cascode [dict get $ota cascode] 1 \
             diode cascode [dict get $ota diode] 1 \
-            reference bias [dict get $ota reference] 1] {
+            reference reference [dict get $ota reference] 1] {
         set device [dict get $part flavour]
         dict set shapes $kind [bpamp_ota_shape bpamp_ota $section $device [dict get $channels $device] \
             [dict get $part w] [dict get $part l] $nf]
@@ -419,8 +424,8 @@ proc bpamp_ota_draw {path sizes} {
     set left_ports {degp degn repdeg ncd pcd}
 
     # ROUTING
-    # Each net keeps its own slot in a row, so tracks of two nets at one
-    # height never share x.
+    # Nets that share a slot height run over different stretches of the row,
+    # and the metal2 pass below stops where two of them would meet.
     set tracks [dict create]
     set tail_slots [bpamp_ota_slots $tail_y [dict get $shapes tail diff_y1] {tail 0 pbias 1 nsink 2 ncas 3}]
     set middle_slots [bpamp_ota_slots $middle_y [dict get $shapes mirror diff_y1] \
@@ -433,16 +438,16 @@ proc bpamp_ota_draw {path sizes} {
 
     set wired [bpamp_ota_wire $shapes $mirror_units vdd [list down [expr {$mirror_ring_y1 + 0.3}]]]
     bpamp_ota_vias $path tracks $wired $middle_slots
-    bpamp_ota_link tracks [lindex $wired 0] mirror [dict get $spines mirror]
+    bpamp_ota_link $path tracks [lindex $wired 0] mirror [dict get $spines mirror]
 
     set wired [bpamp_ota_wire $shapes $replica_units vss {}]
     bpamp_ota_vias $path tracks $wired $middle_slots
-    bpamp_ota_link tracks [lindex $wired 0] nsink [dict get $spines nsink]
+    bpamp_ota_link $path tracks [lindex $wired 0] nsink [dict get $spines nsink]
 
     set wired [bpamp_ota_wire $shapes $sink_units vss [list down [expr {$ota_implant + 0.3}]]]
     bpamp_ota_vias $path tracks $wired $sink_slots
-    bpamp_ota_link tracks [lindex $wired 0] nsink [dict get $spines nsink]
-    bpamp_ota_link tracks [lindex $wired 0] ncas [dict get $spines ncas]
+    bpamp_ota_link $path tracks [lindex $wired 0] nsink [dict get $spines nsink]
+    bpamp_ota_link $path tracks [lindex $wired 0] ncas [dict get $spines ncas]
 
     set gate_vias {}
     foreach unit $column_units {
@@ -473,7 +478,7 @@ proc bpamp_ota_draw {path sizes} {
             # the mirror's drains reach their cascodes within the row
             if {$net in {topp topn}} continue
             if {![dict exists $spines $net]} {
-                error "net $net has a track and no spine"
+                error "$path: routing: net $net has a track and no spine"
             }
             set x [dict get $spines $net]
             bpamp_ota_reach tracks $net $key $x
@@ -501,7 +506,7 @@ proc bpamp_ota_draw {path sizes} {
         foreach span $spans {
             lassign $span net x1 x2
             if {$previous ne {} && $x1 - 0.3 < [lindex $previous 2] + 0.6} {
-                error "tracks of [lindex $previous 0] and $net meet at y = $key"
+                error "$path: routing: tracks of [lindex $previous 0] and $net meet at y = $key"
             }
             ::draw::rect metal2 [expr {$x1 - 0.3}] [expr {$key - 0.25}] [expr {$x2 + 0.3}] [expr {$key + 0.25}]
             set previous $span
@@ -513,7 +518,7 @@ proc bpamp_ota_draw {path sizes} {
             lassign [dict get $extent $net_a] low_a high_a
             lassign [dict get $extent $net_b] low_b high_b
             if {$low_a < $high_b && $low_b < $high_a} {
-                error "spines of $net_a and $net_b meet at x = $x_a"
+                error "$path: routing: spines of $net_a and $net_b meet at x = $x_a"
             }
         }
     }
@@ -544,6 +549,9 @@ proc bpamp_ota_draw {path sizes} {
             ::draw::pin $net metal3 [expr {$x - 0.3}] [expr {$top_y - 0.6}] [expr {$x + 0.3}] $top_y
         } elseif {$net in $left_ports} {
             set key [lindex [dict keys [dict filter $tracks script {key nets} {dict exists $nets $net}]] 0]
+            if {$key eq ""} {
+                error "$path: routing: port $net has no track to the left edge"
+            }
             ::draw::pin $net metal2 $left_x [expr {$key - 0.25}] [expr {$left_x + 0.6}] [expr {$key + 0.25}]
         } elseif {$net eq "ibias"} {
             ::draw::pin $net metal3 [expr {$column_x - 0.3}] 0 [expr {$column_x + 0.3}] 0.6

@@ -95,11 +95,11 @@ proc pseudo_side {side x0 rows chain switch elements} {
     dict with rows {}
     set upper [string toupper $side]
     set pitch [dict get $chain pitch]
-    lassign [dict get $chain diff] - dy1 - dy2
+    lassign [dict get $chain diff] - chain_diff_y1 - chain_diff_y2
     lassign [dict get $chain pad] pad_x1 pad_y1 pad_x2 pad_y2
     set left [dict get $chain left]
     set right [dict get $chain right]
-    set strip_y [expr {$chain_y + ($dy1 + $dy2) / 2.0}]
+    set strip_y [expr {$chain_y + ($chain_diff_y1 + $chain_diff_y2) / 2.0}]
 
     # CHAIN
     set x [list]
@@ -115,18 +115,18 @@ proc pseudo_side {side x0 rows chain switch elements} {
         # both gates on the shared inner diffusion
         ::draw::rect metal1 [expr {$xa + $pad_x1}] [expr {$chain_y + $pad_y1}] \
             [expr {$xb + $pad_x2}] [expr {$chain_y + $pad_y2}]
-        ::draw::rect metal1 [expr {$xa + $right - 0.115}] [expr {$chain_y + $dy1}] \
+        ::draw::rect metal1 [expr {$xa + $right - 0.115}] [expr {$chain_y + $chain_diff_y1}] \
             [expr {$xb + $left + 0.115}] [expr {$chain_y + $pad_y2}]
-        pseudo_label pr${side}${element}m metal1 [expr {$xa + $right - 0.115}] [expr {$chain_y + $dy1}] \
-            [expr {$xb + $left + 0.115}] [expr {$chain_y + $dy2}]
+        pseudo_label pr${side}${element}m metal1 [expr {$xa + $right - 0.115}] [expr {$chain_y + $chain_diff_y1}] \
+            [expr {$xb + $left + 0.115}] [expr {$chain_y + $chain_diff_y2}]
 
         # next element
         if {$element < $elements} {
             set xn [lindex $x [expr {2 * $element}]]
-            ::draw::rect metal1 [expr {$xb + $right - 0.115}] [expr {$chain_y + $dy1}] \
-                [expr {$xn + $left + 0.115}] [expr {$chain_y + $dy2}]
-            pseudo_label pr${side}${element} metal1 [expr {$xb + $right - 0.115}] [expr {$chain_y + $dy1}] \
-                [expr {$xn + $left + 0.115}] [expr {$chain_y + $dy2}]
+            ::draw::rect metal1 [expr {$xb + $right - 0.115}] [expr {$chain_y + $chain_diff_y1}] \
+                [expr {$xn + $left + 0.115}] [expr {$chain_y + $chain_diff_y2}]
+            pseudo_label pr${side}${element} metal1 [expr {$xb + $right - 0.115}] [expr {$chain_y + $chain_diff_y1}] \
+                [expr {$xn + $left + 0.115}] [expr {$chain_y + $chain_diff_y2}]
         }
     }
     set fg_x [expr {[lindex $x 0] + $left}]
@@ -135,8 +135,8 @@ proc pseudo_side {side x0 rows chain switch elements} {
     # SWITCH
     set switch_x [expr {($fg_x + $low_x) / 2.0 - ([dict get $switch left] + [dict get $switch right]) / 2.0}]
     ::draw::place [dict get $switch cell] $switch_x $switch_y XSW$upper
-    lassign [dict get $switch diff] - sy1 - sy2
-    set switch_strip_y [expr {$switch_y + ($sy1 + $sy2) / 2.0}]
+    lassign [dict get $switch diff] - switch_diff_y1 - switch_diff_y2
+    set switch_strip_y [expr {$switch_y + ($switch_diff_y1 + $switch_diff_y2) / 2.0}]
     set switch_fg_x [expr {$switch_x + [dict get $switch left]}]
     set switch_low_x [expr {$switch_x + [dict get $switch right]}]
 
@@ -164,10 +164,10 @@ proc pseudo_side {side x0 rows chain switch elements} {
     ::draw::via via2 $gate_x $pseudo_resetb_y 0.28 0.28
 
     # WELL AND TAP
-    lassign [dict get $chain well] - - - wy2
+    lassign [dict get $chain well] - - - chain_well_y2
     set well_x1 [expr {[lindex $x 0] + [lindex [dict get $chain well] 0] - 0.2}]
     set well_x2 [expr {[lindex $x end] + [lindex [dict get $chain well] 2] + 0.2}]
-    ::draw::rect nwell $well_x1 $pseudo_well_y $well_x2 [expr {$chain_y + $wy2 + 0.2}]
+    ::draw::rect nwell $well_x1 $pseudo_well_y $well_x2 [expr {$chain_y + $chain_well_y2 + 0.2}]
     lassign $pseudo_tap_y tap_y1 tap_y2
     ::draw::tap nsubdiff nsubdiffcont [expr {$well_x1 + 0.25}] $tap_y1 [expr {$well_x2 - 0.25}] $tap_y2
     set tap_x [expr {$well_x1 + 0.6}]
@@ -201,53 +201,53 @@ proc bpamp_pseudo_draw {path sizes} {
     set switch [dict get $shapes switch]
     set pfet [dict get $shapes inverter_p]
     set nfet [dict get $shapes inverter_n]
-    lassign [dict get $chain diff] dx1 dy1 dx2 dy2
+    lassign [dict get $chain diff] chain_diff_x1 chain_diff_y1 chain_diff_x2 chain_diff_y2
     lassign [dict get $chain poly] poly_y1 -
-    lassign [dict get $chain well] wx1 - wx2 wy2
-    dict set chain pitch [pseudo_up [expr {$dx2 - $dx1 + 0.37}]]
-    lassign [dict get $switch diff] - sy1 - sy2
-    lassign [dict get $switch pad] - spad_y1 - -
-    lassign [dict get $switch poly] - spoly_y2
-    lassign [dict get $nfet diff] - ny1 - ny2
-    lassign [dict get $nfet pad] ngx1 ngy1 ngx2 ngy2
-    lassign [dict get $nfet poly] - npoly_y2
-    lassign [dict get $pfet diff] px1 py1 - py2
-    lassign [dict get $pfet pad] - pgy1 - pgy2
-    lassign [dict get $pfet poly] ppoly_y1 -
-    lassign [dict get $pfet well] - pwy1 pwx2 pwy2
+    lassign [dict get $chain well] chain_well_x1 - chain_well_x2 chain_well_y2
+    dict set chain pitch [pseudo_up [expr {$chain_diff_x2 - $chain_diff_x1 + 0.37}]]
+    lassign [dict get $switch diff] - switch_diff_y1 - switch_diff_y2
+    lassign [dict get $switch pad] - switch_pad_y1 - -
+    lassign [dict get $switch poly] - switch_poly_y2
+    lassign [dict get $nfet diff] - nfet_diff_y1 - nfet_diff_y2
+    lassign [dict get $nfet pad] nfet_pad_x1 nfet_pad_y1 nfet_pad_x2 nfet_pad_y2
+    lassign [dict get $nfet poly] - nfet_poly_y2
+    lassign [dict get $pfet diff] pfet_diff_x1 pfet_diff_y1 - pfet_diff_y2
+    lassign [dict get $pfet pad] - pfet_pad_y1 - pfet_pad_y2
+    lassign [dict get $pfet poly] pfet_poly_y1 -
+    lassign [dict get $pfet well] - pfet_well_y1 pfet_well_x2 pfet_well_y2
 
     # ROWS
     # The switch's gate via must clear the tap strip's metal1 by 0.14 um.
     lassign $pseudo_tap_y - tap_y2
-    set switch_y [pseudo_up [expr {$tap_y2 - 0.1 + 0.14 + 0.48 - $spad_y1}]]
-    set chain_y [pseudo_up [expr {max($switch_y + $sy2 - $dy1 + 0.5, $switch_y + $spoly_y2 - $poly_y1 + 0.3)}]]
+    set switch_y [pseudo_up [expr {$tap_y2 - 0.1 + 0.14 + 0.48 - $switch_pad_y1}]]
+    set chain_y [pseudo_up [expr {max($switch_y + $switch_diff_y2 - $chain_diff_y1 + 0.5, $switch_y + $switch_poly_y2 - $poly_y1 + 0.3)}]]
 
     # INVERTER SHAPE
     # Relative to the inverter's axis. The vdd tap stands left of the pfet.
     # The resetb riser is placed on the cell's axis, so both switch gates see
     # the same wire.
-    set tap_h [expr {max($py2 - $py1, 0.6)}]
-    set vdd_x2 [expr {$px1 - 0.3}]
+    set tap_h [expr {max($pfet_diff_y2 - $pfet_diff_y1, 0.6)}]
+    set vdd_x2 [expr {$pfet_diff_x1 - 0.3}]
     set vdd_x1 [expr {$vdd_x2 - 0.6}]
-    set vdd_well [list [expr {$vdd_x1 - 0.25}] [expr {min($pwy1, $py1 - 0.25)}] \
-        $pwx2 [expr {max($pwy2, $py1 + $tap_h + 0.25)}]]
+    set vdd_well [list [expr {$vdd_x1 - 0.25}] [expr {min($pfet_well_y1, $pfet_diff_y1 - 0.25)}] \
+        $pfet_well_x2 [expr {max($pfet_well_y2, $pfet_diff_y1 + $tap_h + 0.25)}]]
     set bar_x1 [expr {max([dict get $nfet right], [dict get $pfet right]) + 0.115 + 0.2}]
     set bar_x2 [expr {$bar_x1 + 0.32}]
     set riser [expr {($bar_x1 + $bar_x2) / 2.0}]
     set reach [expr {max($riser - [lindex $vdd_well 0], [lindex $vdd_well 2] - $riser)}]
-    set n_y [pseudo_up [expr {$pseudo_ring + 0.3 - $ny1}]]
-    set p_y [pseudo_up [expr {max($n_y + $ny2 + 0.4 - [lindex $vdd_well 1], $n_y + $npoly_y2 + 0.25 - $ppoly_y1)}]]
+    set n_y [pseudo_up [expr {$pseudo_ring + 0.3 - $nfet_diff_y1}]]
+    set p_y [pseudo_up [expr {max($n_y + $nfet_diff_y2 + 0.4 - [lindex $vdd_well 1], $n_y + $nfet_poly_y2 + 0.25 - $pfet_poly_y1)}]]
 
     # OUTLINE
-    set height [expr {max($chain_y + $wy2 + 0.2, $p_y + [lindex $vdd_well 3]) + 0.3 + $pseudo_ring}]
+    set height [expr {max($chain_y + $chain_well_y2 + 0.2, $p_y + [lindex $vdd_well 3]) + 0.3 + $pseudo_ring}]
     set height [expr {ceil($height * 10 - 1e-6) / 10.0}]
     set rows [dict create switch_y $switch_y chain_y $chain_y height $height]
     set margin 1.0
-    set side_w [expr {(2 * $elements - 1) * [dict get $chain pitch] + $wx2 - $wx1 + 0.4}]
+    set side_w [expr {(2 * $elements - 1) * [dict get $chain pitch] + $chain_well_x2 - $chain_well_x1 + 0.4}]
     set width [expr {max($pseudo_width, ceil(2 * ($margin + $side_w + 1.5 + $reach)))}]
 
     # SIDES
-    set p_x0 [expr {$margin - $wx1 + 0.2}]
+    set p_x0 [expr {$margin - $chain_well_x1 + 0.2}]
     set n_x0 [expr {$width - $p_x0 - (2 * $elements - 1) * [dict get $chain pitch]}]
     lassign [pseudo_side p $p_x0 $rows $chain $switch $elements] fgp_x vref_x tap_p_x
     lassign [pseudo_side n $n_x0 $rows $chain $switch $elements] fgn_x vout_x tap_n_x
@@ -259,28 +259,28 @@ proc bpamp_pseudo_draw {path sizes} {
     ::draw::place [dict get $pfet cell] $xc $p_y XINVP
 
     # vdd tap and well
-    set vdd_y1 [expr {$p_y + $py1}]
+    set vdd_y1 [expr {$p_y + $pfet_diff_y1}]
     set vdd_y2 [expr {$vdd_y1 + $tap_h}]
     ::draw::tap nsubdiff nsubdiffcont [expr {$xc + $vdd_x1}] $vdd_y1 [expr {$xc + $vdd_x2}] $vdd_y2
     lassign $vdd_well x1 y1 x2 y2
     ::draw::rect nwell [expr {$xc + $x1}] [expr {$p_y + $y1}] [expr {$xc + $x2}] [expr {$p_y + $y2}]
     ::draw::rect metal1 [expr {$xc + $vdd_x2 - 0.1}] $vdd_y1 [expr {$xc + [dict get $pfet left] + 0.115}] \
-        [expr {$p_y + $py2}]
+        [expr {$p_y + $pfet_diff_y2}]
 
     # gates
-    ::draw::rect metal1 [expr {$xc + $ngx1}] [expr {$n_y + $ngy1}] [expr {$xc + $ngx2}] [expr {$p_y + $pgy2}]
-    set reset_y [expr {($n_y + $ngy2 + $p_y + $pgy1) / 2.0}]
+    ::draw::rect metal1 [expr {$xc + $nfet_pad_x1}] [expr {$n_y + $nfet_pad_y1}] [expr {$xc + $nfet_pad_x2}] [expr {$p_y + $pfet_pad_y2}]
+    set reset_y [expr {($n_y + $nfet_pad_y2 + $p_y + $pfet_pad_y1) / 2.0}]
     ::draw::via via1 $xc $reset_y 0.26 0.3
     ::draw::rect metal2 [expr {$xc - 0.15}] 0 [expr {$xc + 0.15}] [expr {max($reset_y + 0.18, $pseudo_ring)}]
 
     # drains to resetb
-    set n_strip_y [expr {$n_y + ($ny1 + $ny2) / 2.0}]
-    ::draw::rect metal1 [expr {$xc + [dict get $nfet right] - 0.115}] [expr {$n_y + $ny1}] \
-        [expr {$xc + $bar_x2}] [expr {$n_y + $ny2}]
-    ::draw::rect metal1 [expr {$xc + [dict get $pfet right] - 0.115}] [expr {$p_y + $py1}] \
-        [expr {$xc + $bar_x2}] [expr {$p_y + $py2}]
-    ::draw::rect metal1 [expr {$xc + $bar_x1}] [expr {min($n_y + $ny1, $n_strip_y - 0.18)}] \
-        [expr {$xc + $bar_x2}] [expr {$p_y + $py2}]
+    set n_strip_y [expr {$n_y + ($nfet_diff_y1 + $nfet_diff_y2) / 2.0}]
+    ::draw::rect metal1 [expr {$xc + [dict get $nfet right] - 0.115}] [expr {$n_y + $nfet_diff_y1}] \
+        [expr {$xc + $bar_x2}] [expr {$n_y + $nfet_diff_y2}]
+    ::draw::rect metal1 [expr {$xc + [dict get $pfet right] - 0.115}] [expr {$p_y + $pfet_diff_y1}] \
+        [expr {$xc + $bar_x2}] [expr {$p_y + $pfet_diff_y2}]
+    ::draw::rect metal1 [expr {$xc + $bar_x1}] [expr {min($n_y + $nfet_diff_y1, $n_strip_y - 0.18)}] \
+        [expr {$xc + $bar_x2}] [expr {$p_y + $pfet_diff_y2}]
     set riser_x [expr {$xc + $riser}]
     ::draw::via via1 $riser_x $n_strip_y 0.26 0.3
     ::draw::rect metal2 [expr {$riser_x - 0.14}] [expr {min($n_strip_y - 0.18, $pseudo_resetb_y - 0.185)}] \
@@ -289,7 +289,7 @@ proc bpamp_pseudo_draw {path sizes} {
 
     # sources
     set vss_x [expr {$xc + [dict get $nfet left]}]
-    ::draw::rect metal1 [expr {$vss_x - 0.115}] [expr {$pseudo_ring / 2.0}] [expr {$vss_x + 0.115}] [expr {$n_y + $ny2}]
+    ::draw::rect metal1 [expr {$vss_x - 0.115}] [expr {$pseudo_ring / 2.0}] [expr {$vss_x + 0.115}] [expr {$n_y + $nfet_diff_y2}]
     set vdd_x [expr {$xc + ($vdd_x1 + $vdd_x2) / 2.0}]
     set vdd_y [expr {($vdd_y1 + $vdd_y2) / 2.0}]
     ::draw::via via1 $vdd_x $vdd_y 0.26 0.3

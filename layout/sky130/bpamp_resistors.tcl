@@ -17,8 +17,8 @@ proc resistors_check {path sizes} {
 # One serpentine chain over the given strips of a group, in chain order. The
 # first unit takes its port on the right, and each link sits at the end
 # where the previous unit left off. The last unit ends on a port or on vss.
-proc resistors_chain {rolesVar linksVar group strips device first last} {
-    upvar $rolesVar roles $linksVar links
+proc resistors_chain {roles_name links_name group strips device first last} {
+    upvar $roles_name roles $links_name links
     set count [llength $strips]
     set side right
     for {set index 0} {$index < $count} {incr index} {
@@ -150,18 +150,18 @@ proc bpamp_resistors_draw {path sizes} {
         select cell $instance
         rotate 90
         select clear
-        set cy [expr {$y + $width / 2}]
+        set centre_y [expr {$y + $width / 2}]
         foreach side {left right} {
             set end [dict get $role $side]
-            set hx [expr {$side eq "left" ? $x + $head_in : $x + $length - $head_in}]
+            set head_x [expr {$side eq "left" ? $x + $head_in : $x + $length - $head_in}]
             switch -- [lindex $end 0] {
                 vss {
                     set rail [dict get $vss_x $group,$side]
-                    ::draw::rect metal1 [expr {min($hx, $rail)}] [expr {$cy - $head_half}] \
-                        [expr {max($hx, $rail)}] [expr {$cy + $head_half}]
+                    ::draw::rect metal1 [expr {min($head_x, $rail)}] [expr {$centre_y - $head_half}] \
+                        [expr {max($head_x, $rail)}] [expr {$centre_y + $head_half}]
                 }
                 port {
-                    lappend ports [list [lindex $end 1] $strip $hx $cy]
+                    lappend ports [list [lindex $end 1] $strip $head_x $centre_y]
                 }
             }
         }
@@ -171,10 +171,10 @@ proc bpamp_resistors_draw {path sizes} {
     foreach link $links {
         lassign $link group from to side
         set x [dict get $group_x $group]
-        set hx [expr {$side eq "left" ? $x + $head_in : $x + $length - $head_in}]
+        set head_x [expr {$side eq "left" ? $x + $head_in : $x + $length - $head_in}]
         set y1 [expr {$inner + min($from, $to) * $resistors_pitch + $width / 2 - $head_half}]
         set y2 [expr {$inner + max($from, $to) * $resistors_pitch + $width / 2 + $head_half}]
-        ::draw::rect metal1 [expr {$hx - $bar_w / 2}] $y1 [expr {$hx + $bar_w / 2}] $y2
+        ::draw::rect metal1 [expr {$head_x - $bar_w / 2}] $y1 [expr {$head_x + $bar_w / 2}] $y2
     }
 
     # DUMMIES
@@ -184,9 +184,9 @@ proc bpamp_resistors_draw {path sizes} {
         set x [dict get $group_x $group]
         set top [expr {$inner + ($low - 1) * $resistors_pitch + $width / 2 + $head_half}]
         set bottom [expr {$inner + $high * $resistors_pitch + $width / 2 - $head_half}]
-        foreach hx [list [expr {$x + $head_in}] [expr {$x + $length - $head_in}]] {
-            ::draw::rect metal1 [expr {$hx - $bar_w / 2}] [expr {$ring / 2}] [expr {$hx + $bar_w / 2}] $top
-            ::draw::rect metal1 [expr {$hx - $bar_w / 2}] $bottom [expr {$hx + $bar_w / 2}] \
+        foreach head_x [list [expr {$x + $head_in}] [expr {$x + $length - $head_in}]] {
+            ::draw::rect metal1 [expr {$head_x - $bar_w / 2}] [expr {$ring / 2}] [expr {$head_x + $bar_w / 2}] $top
+            ::draw::rect metal1 [expr {$head_x - $bar_w / 2}] $bottom [expr {$head_x + $bar_w / 2}] \
                 [expr {$outline_h - $ring / 2}]
         }
     }
@@ -205,21 +205,21 @@ proc bpamp_resistors_draw {path sizes} {
         dict set track_y $net [expr {$inner + ($channel + 0.5) * $resistors_pitch + $width / 2}]
     }
     foreach port $ports {
-        lassign $port net strip hx cy
-        set ty [dict get $track_y $net]
-        ::draw::rect metal1 [expr {$hx - 0.25}] [expr {$cy - 0.2}] [expr {$hx + 0.25}] [expr {$cy + 0.2}]
-        ::draw::rect metal2 [expr {$hx - 0.25}] [expr {$cy - 0.2}] [expr {$hx + 0.25}] [expr {$cy + 0.2}]
-        ::draw::via via1 $hx $cy 0.26 0.26
-        ::draw::rect metal2 [expr {$hx - 0.15}] [expr {min($cy, $ty)}] [expr {$hx + 0.15}] [expr {max($cy, $ty)}]
-        ::draw::rect metal2 [expr {$hx - 0.15}] [expr {$ty - $resistors_track_w / 2}] \
-            $outline_w [expr {$ty + $resistors_track_w / 2}]
+        lassign $port net strip head_x centre_y
+        set level [dict get $track_y $net]
+        ::draw::rect metal1 [expr {$head_x - 0.25}] [expr {$centre_y - 0.2}] [expr {$head_x + 0.25}] [expr {$centre_y + 0.2}]
+        ::draw::rect metal2 [expr {$head_x - 0.25}] [expr {$centre_y - 0.2}] [expr {$head_x + 0.25}] [expr {$centre_y + 0.2}]
+        ::draw::via via1 $head_x $centre_y 0.26 0.26
+        ::draw::rect metal2 [expr {$head_x - 0.15}] [expr {min($centre_y, $level)}] [expr {$head_x + 0.15}] [expr {max($centre_y, $level)}]
+        ::draw::rect metal2 [expr {$head_x - 0.15}] [expr {$level - $resistors_track_w / 2}] \
+            $outline_w [expr {$level + $resistors_track_w / 2}]
     }
     ::draw::rect metal2 [expr {$outline_w - $ring}] 0.1 $outline_w [expr {$ring - 0.1}]
     ::draw::via via1 [expr {$outline_w - $ring / 2}] [expr {$ring / 2}] 0.26 0.26
     foreach net {degp degn repdeg ncd pcd vdd} {
-        set ty [dict get $track_y $net]
-        ::draw::pin $net metal2 [expr {$outline_w - $ring}] [expr {$ty - $resistors_track_w / 2}] \
-            $outline_w [expr {$ty + $resistors_track_w / 2}]
+        set level [dict get $track_y $net]
+        ::draw::pin $net metal2 [expr {$outline_w - $ring}] [expr {$level - $resistors_track_w / 2}] \
+            $outline_w [expr {$level + $resistors_track_w / 2}]
     }
     ::draw::pin vss metal2 [expr {$outline_w - $ring}] 0.1 $outline_w [expr {$ring - 0.1}]
 

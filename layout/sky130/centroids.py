@@ -12,8 +12,12 @@ class Refused(Exception):
 # the judgement can be tried on made-up units.
 def units_from_text(path):
     units = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
+    with open(path, encoding="ascii", errors="strict") as handle:
+        try:
+            lines = handle.readlines()
+        except UnicodeDecodeError:
+            raise Refused(f"{path}: not a text list of units")
+        for number, line in enumerate(lines, 1):
             words = line.split()
             if not words or words[0].startswith("#"):
                 continue
@@ -30,7 +34,10 @@ def units_from_text(path):
 # Magic writes each instance's name as GDS property 61. The units of a
 # device are the top cell's instances named DEVICE_N.
 def units_from_gds(path):
-    import klayout.db as db
+    try:
+        import klayout.db as db
+    except ImportError:
+        raise Refused("KLayout's Python module klayout.db cannot be imported")
 
     layout = db.Layout()
     try:

@@ -120,3 +120,16 @@ proc ::draw::ring {diffusion contact x1 y1 x2 y2} {
     tap $diffusion $contact $x1 $y1 [expr {$x1 + $width}] $y2
     tap $diffusion $contact [expr {$x2 - $width}] $y1 $x2 $y2
 }
+
+# A MIM unit of the sizes' caparray section within the kit's generator range
+proc ::draw::mim_unit {path cap} {
+    set defaults [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    foreach {key least most} [list \
+            unit_w [dict get $defaults wmin] [dict get $defaults wmax] \
+            unit_l [dict get $defaults lmin] [dict get $defaults lmax]] {
+        set value [dict get $cap $key]
+        if {$value < $least || $value > $most} {
+            error "$path: caparray.$key: $value um is outside the kit's range of $least to $most um for cap_mim_m3_1"
+        }
+    }
+}

@@ -2,7 +2,7 @@
 
 Arbuno is a sizing tool, written in Tcl, for operational transconductance amplifiers and the capacitive-feedback amplifiers built around them. One specification file goes in, and device sizes, SPICE netlists, ngspice testbenches and Magic layouts come out, for SKY130 and SG13G2. Its first product is a 40 dB capacitive-feedback bandpass amplifier (folded-cascode OTA, MOS pseudo-resistors, MIM capacitors) with a Miller buffer that drives an ADC.
 
-So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions, the sizer and the check of its predictions against ngspice), the SKY130 amplifier that it sizes, with its reset, netlist, seven benches and the check deck, and the first two cells of that amplifier, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic, and the predicted gain, tau_h and band noise agree with ngspice at every corner. Its whole layout, SG13G2 and the buffer are not built yet.
+So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions, the sizer and the check of its predictions against ngspice), the SKY130 amplifier that it sizes, with its reset, netlist, seven benches and the check deck, and the six cells of that amplifier, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic, and the predicted gain, tau_h and band noise agree with ngspice at every corner. Its top cell, SG13G2 and the buffer are not built yet.
 
 ## Set-up
 
@@ -20,9 +20,10 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `magic` | the layout scripts, with the kit's device generators |
 | `ngspice` | the gm/ID tables and the tests' simulations |
 | `netgen`, `klayout` | run by signoff |
+| `python3` with KLayout's Python module (or `$PYTHON_EXE`) | the centroid check of matched devices in tests/layout.test |
 | `tclsh` 8.6 with tcltest | bin/arbuno, the tests and the schematic writer |
 
-`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. The rows gain, f_high, noise, current, thd and gain_mismatch are met on the schematic at the seven corners, and the gain over 30 mismatch samples, but each stays open because the amplifier's layout is not drawn. The locked limits now also hold recovery_powerup, recovery_overload and fg_offset, which no bench measures yet: the reset input, the recovery bench and the op bench's floating-node offset are still to be built. Each such item stands in signoff/pending with its reason, and `make test` prints that list at the end.
+`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. Every binding row, the recovery and fg_offset rows included, is met on the schematic at the seven corners, and the gain over 30 mismatch samples, and the six cells pass drc, lvs and pex. Each row stays open because the top cell of the amplifier is not drawn, and stands in signoff/pending with its reason, which `make test` prints at the end.
 
 ## Sizing tool
 
@@ -38,14 +39,14 @@ The design note "Sizing tool: specification, kits, gm/ID tables and closed forms
 
 ## Predictions against ngspice
 
-`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` in the clean-clone CI run of commit 07cdbd0:
+`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` in the clean-clone CI run of commit 1433e90:
 
 | Figure | Worst error | Corner | Limit | Status |
 |---|---|---|---|---|
-| Midband gain | -0.104 dB | ss_hot | 0.5 dB | met at every corner |
-| tau_h | -4.9% | ss_cold | 25% | met at every corner |
+| Midband gain | -0.100 dB | ss_hot | 0.5 dB | met at every corner |
+| tau_h | -5.0% | ss_cold | 25% | met at every corner |
 | Output noise, 10 Hz to 10 kHz | -12.3% of the rms figure | ss_cold | 30% | met at every corner |
-| Whole-band output noise (eq. 12 with the excess factor, flicker and pseudo-resistors) | predicted 0.991 to 1.126 times the .noise run | | printed only | |
+| Whole-band output noise (eq. 12 with the excess factor, flicker and pseudo-resistors) | predicted 0.989 to 1.130 times the .noise run | | printed only | |
 
 The design note "Predictions against ngspice" in doc/ gives every corner, the whole-band parts and the planted fault kappa_dropped, which signoff's faults check plants and the check catches.
 
@@ -53,11 +54,15 @@ The design note "Predictions against ngspice" in doc/ gives every corner, the wh
 
 | Cell | Contents | Status in the signoff run of `make test` |
 |---|---|---|
-| bpamp | the whole amplifier, schematic only (designs/bpamp_sky130/bpamp.spice) | every binding row met on the schematic, the recovery and fg_offset rows included; no layout |
+| bpamp | the whole amplifier, schematic only (designs/bpamp_sky130/bpamp.spice) | every binding row met on the schematic, the recovery and fg_offset rows included; no top cell yet |
 | bpamp_pair | input pair, two pfet_01v8_lvt of 400 um by 2 um, 20 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 7,438 um2 |
 | bpamp_caparray | one side's capacitor array, 105 cap_mim_m3_1 units of 8 um by 8 um (C1 103, C2 1, Cw 1) in a ring of 48 dummies | drc, lvs and pex pass, 16,909 um2 |
+| bpamp_ota | tail, sinks in common centroid, cascodes, top mirror interdigitated, bias branch, sink replica and cascode-gate diodes, n-tap and p-tap rings | drc, lvs and pex pass, 4,365 um2 |
+| bpamp_resistors | 78 res_high_po_0p35 units of 89.4 um in two groups of strips with dummies, p-tap ring, nothing above metal2 | drc, lvs and pex pass, 8,621 um2 |
+| bpamp_pseudo | pseudo-resistors and reset switches in n-wells on vref, reset inverter | drc, lvs and pex pass, 272 um2 |
+| bpamp_cload | CL, 45 cap_mim_m3_1 units on one metal3 sheet on vss, to lie over bpamp_resistors | drc, lvs and pex pass, 4,242 um2 |
 
-The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The two cells' schematics beside them are written by designs/bpamp_sky130/write_cells.tcl, and the layout scripts are in layout/sky130/. Both cells are described in doc/, in the design notes "First cells of the SKY130 bandpass amplifier".
+The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The cells' schematics beside them are written by designs/bpamp_sky130/write_cells.tcl, and the layout scripts are in layout/sky130/. layout/sky130/centroids.py checks from the GDS that the matched devices of a cell share one centroid (it needs KLayout's Python module in python3 or $PYTHON_EXE). The cells, their floorplan and the area estimate against the drawn cells are described in doc/, in the design note "Cells of the SKY130 bandpass amplifier".
 
 ## Studies
 

@@ -10,7 +10,7 @@ The ports are in the order `vinp vinn vout vref ibias reset vdd vss`.
 |---|---|---|
 | vinp, vinn | input | signal inputs, through C1 to fgp and fgn; vinp is non-inverting |
 | vout | output | output, DC level equal to vref |
-| vref | input | reference voltage, 0.83 V for these sizes |
+| vref | input | reference voltage, 0.85 V for these sizes |
 | ibias | input | reference current of 0.1 uA sunk by the block |
 | reset | input | active high at vdd levels; while high, fgp is held at vref and fgn at vout |
 | vdd, vss | supply | 1.8 V (1.62 V to 1.98 V) and ground |
@@ -22,7 +22,7 @@ The ports are in the order `vinp vinn vout vref ibias reset vdd vss`.
 | Input pair | XINP, XINN | pfet_01v8_lvt, 40 fingers of 10 um, l = 2 um, body on the tail node | 1.7 uA each |
 | Tail | XTAIL | pfet_01v8, 34 fingers of 10 um, l = 2 um | 3.4 uA |
 | Folding sinks | XSINKP, XSINKN | nfet_01v8, 4 fingers of 10 um, l = 8 um | 2.0 uA each |
-| Degeneration | XRDEGP, XRDEGN | res_high_po_0p35, l = 79.3 um (80 kOhm at tt) | |
+| Degeneration | XRDEGP, XRDEGN | res_high_po_0p35, l = 89.4 um (90 kOhm at tt) | |
 | Cascodes | XCASP, XCASN | nfet_01v8, 10/1 um | 0.3 uA each |
 | Top mirror | XMIRP, XMIRN | pfet_01v8, 10/8 um | 0.3 uA each |
 | Top cascodes | XMCASP, XMCASN | pfet_01v8, 10/1 um | 0.3 uA each |
@@ -36,7 +36,7 @@ The bias branch holds five units of ibias. XREF takes ibias, XPBN, XPCN mirror i
 
 The sinks are biased from a replica. XREPS is five fingers of the sink in series, so it carries 0.1 uA at the sinks' current density, and it sits on 20 units of the degeneration resistor in series, which drop what the sinks' own resistors drop. Its cascode XREPC has the cascodes' width at three times their length, so it has their density too. The sinks then carry 20 units of ibias at whatever VDS the corner gives them.
 
-Each cascode gate is one diode above a chain of degeneration units that carries ibias. The diode (XNCD, XPCD) has the cascode's density, so the chain's drop is what the cascode leaves below it: 39 units under the n-cascodes, which is the sinks' 20 units of drop plus their vdsat and a 50 mV margin at the worst corner, and 22 units above the p-cascodes for the top mirror's vdsat and margin. The chains track the sinks' own drop over the res corners. Stacks of narrow diodes could set these gates too, but their voltage cannot be read from the tables, which hold only the layout's finger width.
+Each cascode gate is one diode above a chain of degeneration units that carries ibias. The diode (XNCD, XPCD) has the cascode's density, so the chain's drop is what the cascode leaves below it: 37 units under the n-cascodes, which is the sinks' 20 units of drop plus their vdsat and a 50 mV margin at the worst corner, and 19 units above the p-cascodes for the top mirror's vdsat and margin. The chains track the sinks' own drop over the res corners. Stacks of narrow diodes could set these gates too, but their voltage cannot be read from the tables, which hold only the layout's finger width.
 
 The degeneration uses res_high_po rather than res_xhigh_po. ngspice's dynamic gmin stepping lands the xhigh_po model, whose voltage coefficient turns the body resistance negative above about 70 V, in a root with a source node at 1.6e9 V. The op then looks converged, and the AC gain is nonsense. res_high_po has a linear model and converges at every corner with ngspice's default options.
 
@@ -46,51 +46,51 @@ The tool follows the plan's eight steps, with its own margins printed in sizing.
 
 - Currents are whole units of ibias, because each bias device is one unit. Of 0.9 x 5 uA, five units go to the bias, each output branch takes 3 units (15% of its sink), and the tail takes the rest, 34 units.
 - The pair's flavour comes from the vref window of the first cut (80 fingers, l = 2 um) at every corner. pfet_01v8 has none left (0.574 V at ss_hot against 0.521 V at ss_cold), and pfet_01v8_lvt has 0.574 V to 0.981 V. Both are printed.
-- The search then runs over the pair's length and finger count, the sink's finger count and the degeneration from 20 to 200 kOhm. For each candidate it sets the chains, drops it if the window is under 200 mV or a bias falls outside the tables, sets C1 from the centre of the gain row and the loop gain at the worst corner, sets CL to the most units that keep every corner's upper corner above 6 kHz, and predicts every figure at every corner. Of the candidates that meet every row with the margins, the one with the least noise at its worst corner is kept.
+- The search then runs over the pair's length and finger count, the sink's finger count (2 or 4, since the layout puts the two sinks in one row in common centroid, which needs an even count) and the degeneration from 20 to 200 kOhm. For each candidate it sets the chains, drops it if the window is under 200 mV or a bias falls outside the tables, sets C1 from the centre of the gain row and the loop gain at the worst corner, sets CL to the most units that keep every corner's upper corner above 6 kHz, and predicts every figure at every corner. Of the candidates that meet every row with the margins, the one with the least noise at its worst corner is kept.
 - C2 is one unit. C1 is 103 units, so that the worst corner's predicted gain, with the loop gain of the tables, sits at the centre of the row, 40 dB. Cw is one unit, because the clip-limited output range already covers the swing at every corner.
 - Each device's VDS at tt comes from the headroom with vref set (the pair 0.87 V, the sinks 0.15 V, the cascodes 0.52 V), and the small-signal figures are read from the tables there.
 - The pseudo-resistor chain is sized as a ladder with its junctions (design review B1). Every body sits on vref, so each p+ diffusion of the fgn chain is a junction to vref that shunts the feedback from vout. The tool takes the fewest elements, then the shortest length whose lower corner stays within the stretch row's 20 Hz at every corner and whose DC feedback fraction beta stays at least 0.01. One element of 0.42/0.35 um is kept: 0.42/0.3 um gives 51.9 Hz at ff_hot. Beta runs from 0.012 (sf) to 0.90 (fs), 0.35 at tt, so the OTA's offset reaches vout at most 80 times at sf. Two elements would keep each device within 2.5 thermal voltages at full swing, but their extra junctions lower beta further.
 - The reset switch is the kit's narrowest pfet_01v8 at the longest length whose settling time constant fits 20 times in the 1 ms reset pulse at every corner and whose step at vout stays within 0.2 of the recovery limit. Longer switches settle too slowly at ss_cold or tt, so l = 0.15 um is kept. sizing.txt lists each length tried with its reason.
 - The unit capacitor follows each corner's cap setting (115.5 fF low, 132.8 fF nominal, 151.6 fF high, from the kit's model), and the degeneration resistor its res setting and temperature.
 
-With these sizes the window is 0.718 V (ss_hot, the output's low end) to 0.956 V (ss_cold, the tail), and vref is 0.83 V. Each device's share of the noise, the predicted figures at every corner and the headroom at each corner are in sizing.txt.
+With these sizes the window is 0.743 V (ss_hot, the output's low end) to 0.956 V (ss_cold, the tail), and vref is 0.85 V. Each device's share of the noise, the predicted figures at every corner and the headroom at each corner are in sizing.txt.
 
-The area estimate counts each side's 105 units in an 11 by 10 block with a ring of dummies at the drawn pitch of 11.0 um by 9.54 um, CL without a ring, 4.5 times the gate area for each transistor (the drawn 400/2 pair takes 4.65 times), every resistor unit at 1.2 um pitch, and 1.2 for wiring. It gives 71,521 um2 against 72,000 um2, which is 90% of the limit. The drawn array holds the same units in 15 rows of 7 (16,909 um2 a side), against 16,370 um2 a side in the estimate, which is 3% low there. The layout is not drawn, so the area row stays open.
+The area estimate takes each cell's outline as the layout draws it, with every device of the netlist, CL over the resistors counted once and 25% for the channels between the cells (cells note, Area estimate against the drawn cells). It gives 68,099 um2 against 72,000 um2, which is 90% of the limit. The six cells are drawn, and the floorplan on paper is 66,982 um2, but the top cell is not, so the area row stays open.
 
-The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.18 to 5.17 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 6.00 uV at tt (tests/size.test), 29% above the prediction of 4.65 uV. The prediction reads low for the unfaulted design too (3.94 against 4.25 uV at tt), as it leaves out the cascodes, the tail and the bias.
+The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.14 to 5.12 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 5.95 uV at tt (tests/size.test, run on 1433e90), 29% above the prediction of 4.60 uV. The prediction reads low for the unfaulted design too (3.87 against 4.16 uV at tt), as it leaves out the cascodes, the tail and the bias.
 
 ## Reset
 
-While reset is high the inverter pulls resetb to vss and both switches conduct at VSG = vref. The switch on fgp holds it at vref, and the one on fgn closes the OTA as a follower, so fgn settles to vref plus the OTA's offset and vout to vref. The slowest settling time constant is 2.1 us at tt and 27 us at ss_cold (sizing.txt), within 1/20 of the 1 ms pulse. When reset falls, each switch leaves the drain's share of its channel charge and its overlap coupling on its floating node, 0.115 fC at tt. One switch alone would move vout by 0.87 mV at tt, but the two steps cancel, and vout lands within 0.26 mV of vref at every corner.
+While reset is high the inverter pulls resetb to vss and both switches conduct at VSG = vref. The switch on fgp holds it at vref, and the one on fgn closes the OTA as a follower, so fgn settles to vref plus the OTA's offset and vout to vref. The settling time constant is 1.8 us at tt and 20 us at ss_cold, the slowest (sizing.txt), within 1/20 of the 1 ms pulse. When reset falls, each switch leaves the drain's share of its channel charge and its overlap coupling on its floating node, 0.119 fC at tt. One switch alone would move vout by 0.90 mV at tt, but the two steps cancel, and vout lands within 0.19 mV of vref at every corner.
 
-The predicted step of fgp is 7.33 uV at tt, against 7.8 uV in the recovery bench (signoff run of 07cdbd0), and 3.95 to 11.58 uV over the corners against 4.3 to 13.6 uV, so the prediction reads 6% to 17% low. tests/size.test holds the tt figure within 0.75 to 1.4 times the simulated one.
+The predicted step of fgp is 7.58 uV at tt, against 8.3 uV in the recovery bench (signoff run of 1433e90), and 4.11 to 11.91 uV over the corners against 4.4 to 14.1 uV, so the prediction reads 7% to 16% low. tests/size.test holds the tt figure within 0.75 to 1.4 times the simulated one.
 
-Without a reset the output recovers from an overload only as fast as the pseudo-resistors let the floating node's charge go. While the output clips, the input step of 0.18 V moves fgn by about 0.16 V through C1/C_T. The bench shows almost no recovery within 1 s at five corners, which we read as the chain carrying little more than its saturation current with that much across it. The run ends at 1 s, so the time to recover is not measured. The recovery bench reads, for the datasheet:
+Without a reset the output recovers from an overload only as fast as the pseudo-resistors let the floating node's charge go. While the output clips, the input step of 0.18 V moves fgn by about 0.16 V through C1/C_T. The bench shows almost no recovery within 1 s at five corners (signoff run of 1433e90), which we read as the chain carrying little more than its saturation current with that much across it. The run ends at 1 s, so the time to recover is not measured. The recovery bench reads, for the datasheet:
 
 | Output offset after an overload, no reset | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
-| 10 ms after, mV | 449 | 537 | 361 | 239 | 585 | 32 | 710 |
-| 1 s after, mV | 440 | 276 | 361 | 239 | 0.065 | 32 | 710 |
+| 10 ms after, mV | 555 | 570 | 275 | 330 | 591 | 44 | 718 |
+| 1 s after, mV | 552 | 387 | 275 | 330 | 0.054 | 44 | 717 |
 
 ## Schematic results
 
-signoff judges each row on the schematic as ROW/schematic at the seven corners of the locked limits, and the gain over 30 mismatch samples at tt. These figures come from `signoff run signoff/bpamp_sky130.toml` in the clean-clone CI run of commit 07cdbd0 (`bash .ci/run` on 2 cores), which ended SIGNOFF OPEN.
+signoff judges each row on the schematic as ROW/schematic at the seven corners of the locked limits, and the gain over 30 mismatch samples at tt. These figures come from `signoff run signoff/bpamp_sky130.toml` in the clean-clone CI run of commit 1433e90 (`bash .ci/run` on 2 cores), which ended SIGNOFF OPEN.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gain, dB | 39 to 41 | 40.18 | 40.17 | 40.18 | 40.16 | 40.13 | 40.17 | 40.18 |
-| f_high, Hz | at least 5000 | 7298 | 5950 | 6926 | 8934 | 7478 | 7498 | 7106 |
-| noise, uV | at most 6 | 4.25 | 4.66 | 3.63 | 3.88 | 5.02 | 4.14 | 4.36 |
-| current, uA | at most 5 | 4.54 | 4.52 | 4.40 | 4.55 | 4.62 | 4.53 | 4.55 |
-| thd, % | at most 1 | 0.038 | 0.122 | 0.031 | 0.035 | 0.480 | 0.037 | 0.071 |
-| recovery after power-up, mV | at most 25 | 0.111 | 0.022 | 0.099 | 0.256 | 0.031 | 0.063 | 0.134 |
-| recovery after an overload, mV | at most 25 | 0.020 | 0.032 | 0.041 | 0.173 | 0.032 | 0.017 | 0.073 |
-| fg_offset, mV | at most 5 (tt and hot) | 0.011 | 0.021 | | | 0.020 | 0.009 | 0.009 |
+| gain, dB | 39 to 41 | 40.18 | 40.17 | 40.18 | 40.16 | 40.14 | 40.17 | 40.18 |
+| f_high, Hz | at least 5000 | 7308 | 5958 | 6922 | 8945 | 7509 | 7508 | 7116 |
+| noise, uV | at most 6 | 4.16 | 4.58 | 3.56 | 3.79 | 4.91 | 4.06 | 4.27 |
+| current, uA | at most 5 | 4.54 | 4.52 | 4.41 | 4.55 | 4.62 | 4.53 | 4.55 |
+| thd, % | at most 1 | 0.037 | 0.123 | 0.030 | 0.033 | 0.480 | 0.036 | 0.070 |
+| recovery after power-up, mV | at most 25 | 0.011 | 0.059 | 0.051 | 0.046 | 0.126 | 0.149 | 0.031 |
+| recovery after an overload, mV | at most 25 | 0.029 | 0.026 | 0.008 | 0.041 | 0.183 | 0.015 | 0.075 |
+| fg_offset, mV | at most 5 (tt and hot) | 0.012 | 0.023 | | | 0.016 | 0.017 | 0.010 |
 | f_low, Hz (stretch) | at most 20 | 0.028 | 1.13 | 0.10 | 0.14 | 10.3 | 5.1e-4 | 0.50 |
-| psrr, dB (stretch) | at least 80 | 79.0 | 77.5 | 70.7 | 78.9 | 77.1 | 79.2 | 78.7 |
-| cmrr, dB (stretch) | at least 80 | 91.3 | 89.6 | 91.4 | 93.1 | 91.3 | 91.7 | 91.1 |
+| psrr, dB (stretch) | at least 80 | 79.1 | 77.2 | 66.6 | 79.1 | 77.4 | 79.2 | 78.9 |
+| cmrr, dB (stretch) | at least 80 | 91.3 | 89.6 | 91.5 | 93.1 | 91.5 | 91.7 | 91.0 |
 
-The 30 mismatch samples give 40.143 to 40.192 dB (sigma 0.013 dB). The lower corner follows the ladder's prediction (10.5 Hz at ff_hot, 0.0287 Hz at tt and 5.2e-4 Hz at sf predicted). At the cold corners it is set by the benches' stand-in conductance of 1e-13 S (design review B2), not by the chain. We take the THD at ff_hot, 0.48%, to come from the chain, whose current at 1 kHz is 1% of C2's there and strongly nonlinear with 0.25 V across one element. At every other corner f_low is at least 9 times lower and the THD at most 0.12%. The fg_offset row leaves out the cold corners, where the floating nodes would take days to reach a DC level and the recovery rows judge the reset instead. The psrr stretch row is missed at every corner, worst at ss_cold. The rows themselves stay open in signoff/pending until the layout exists.
+The 30 mismatch samples give 40.146 to 40.194 dB (sigma 0.012 dB). The lower corner follows the ladder's prediction (10.5 Hz at ff_hot, 0.0287 Hz at tt and 5.2e-4 Hz at sf predicted). At the cold corners it is set by the benches' stand-in conductance of 1e-13 S (design review B2), not by the chain. We take the THD at ff_hot, 0.48%, to come from the chain, whose current at 1 kHz is 1% of C2's there and strongly nonlinear with 0.25 V across one element. At every other corner f_low is at least 9 times lower and the THD at most 0.123%. The fg_offset row leaves out the cold corners, where the floating nodes would take days to reach a DC level and the recovery rows judge the reset instead. The psrr stretch row is missed at every corner. At ss_cold it fell from 70.7 dB (07cdbd0, degeneration of 79.3 um) to 66.6 dB with the longer degeneration, and we have not traced which path carries vdd there. The rows themselves stay open in signoff/pending until the layout exists.
 
 ## Benches
 

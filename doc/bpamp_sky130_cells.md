@@ -1,8 +1,19 @@
-# First cells of the SKY130 bandpass amplifier
+# Cells of the SKY130 bandpass amplifier
 
-The input pair and one side's capacitor array set the amplifier's noise, gain accuracy and most of its area, so we draw them first. Both are drawn by Magic Tcl scripts in layout/sky130/ from designs/bpamp_sky130/sizes.tcl, which `arbuno size` writes from the specification. The kit's generators draw each transistor and capacitor, and our scripts place, connect and label them. No kit cell is copied.
+The amplifier is placed from six cells, each clean in drc, lvs and pex on its own. The input pair and one side's capacitor array set the noise, the gain accuracy and most of the area, so they were drawn first. The OTA's other devices, the resistors, the reset with the pseudo-resistors and CL followed. Every cell is drawn by a Magic Tcl script in layout/sky130/ from designs/bpamp_sky130/sizes.tcl, which `arbuno size` writes from the specification. The kit's generators draw each transistor, resistor and capacitor, and our scripts place, connect and label them. No kit cell is copied.
 
-Build one cell with `make build/gds/bpamp_pair.gds` (or `bpamp_caparray`). The figures below come from the signoff run in `make test` on commit a37492e, on the sizes that the tool wrote.
+Each cell's schematic is written by designs/bpamp_sky130/write_cells.tcl from the sizes alone. The pair and the array are written from their own sections. The other four are cut from the amplifier's netlist, each device going to the cell whose name patterns it matches. A net that the cell shares with another cell or with the amplifier's ports must be one of the cell's ports, and each port must be used inside, or the writer stops. So the six cells hold every device of bpamp.spice exactly once (tests/schematics.test).
+
+| Cell | Ports, in order | Devices |
+|---|---|---|
+| bpamp_pair | g1 g2 d1 d2 s sub | XINP, XINN |
+| bpamp_caparray | fg c1 c2 cw gnd | C1, C2 and Cw of one side |
+| bpamp_ota | ibias tail foldp foldn vout degp degn repdeg ncd pcd vdd vss | tail, sinks, cascodes, top mirror and its cascodes, bias branch, sink replica, cascode-gate diodes |
+| bpamp_resistors | degp degn repdeg ncd pcd vdd vss | every res_high_po_0p35 unit |
+| bpamp_pseudo | fgp fgn vout vref reset vdd vss | the pseudo-resistor devices, both reset switches, the reset inverter |
+| bpamp_cload | vout vss | the units of CL |
+
+Build one cell with `make build/gds/bpamp_ota.gds`, or all of them with `make gds`. The pair and the array were first measured in the signoff run in `make test` on commit a37492e. Every figure below, theirs included, comes from the signoff run in the clean-clone CI of commit 1433e90, on the sizes that the tool wrote there, and the two first cells gave the same figures in both runs.
 
 ## Input pair (bpamp_pair)
 
@@ -55,6 +66,105 @@ The outline is 105.0 um by 161.0 um (16,909 um2 in the signoff run). Wiring capa
 | c2 to c1 | 7.1 fF | output to input, outside the loop |
 
 The cell has no substrate tap of its own. The amplifier's one ground (vss) will tap the substrate.
+
+## OTA (bpamp_ota)
+
+The OTA's devices sit in three rows, each in its own rings.
+
+| Row | Units, left to right | Well and ring |
+|---|---|---|
+| top | dummy, XTAIL as 17 units of 2 fingers, XPB, XREPF, XNCF, dummy | n-well with an n-tap ring on vdd |
+| middle, left | dummy, XMIRP, XMIRN, dummy, XMCASP, XMCASN, XPCD | n-well with an n-tap ring on vdd |
+| middle, right | XNCD, XREPC, XREPS1 to XREPS5 | p-tap ring on vss |
+| bottom | dummy, XSINKP and XSINKN as A B B A A B B A, dummy, XCASP, XCASN, XREF, XPBN, XPCN | p-tap ring on vss |
+
+Each unit is one finger of 10 um (two for the tail), every matched unit has the same orientation, and vss is the only net that taps the substrate. The sinks' four fingers a side in A B B A order give both devices one centroid, and the bias devices that mirror the tail (XPB, XREPF, XNCF) are fingers of the tail's own row. The top mirror has one finger a side, so its two devices sit side by side between dummies and their centroids lie one pitch apart. The replica's five-device stack, the cascode-gate diodes (l = 3 um, three cascode lengths) and the reference devices take their sizes from the same counts as the netlist (::arbuno::sizes::counts).
+
+Each placed unit carries its device's name in the GDS (XSINKP_1 and so on, Magic's instance name). layout/sky130/centroids.py reads them with KLayout's Python module and requires every device of a matched group to have its centroid within one finger pitch of every other's, the pitch being the least distance between two of the group's units. In the drawn OTA the sinks' centroids coincide at (45.53, 6.52) um, and the mirror's lie 8.92 um apart on a pitch of 8.92 um. tests/layout.test draws the OTA from the committed sizes and checks both groups, and draws it again from a copy patched with tests/cases/ota_sinks_apart.patch, a deliberate test bug that orders the sinks A A A A B B B B. The patched sinks lie 35.68 um apart and the check fails. With one finger a side the mirror's two units are the group's pitch apart, so its check passes at the limit and cannot fail on these sizes. The test case ota_mirror_two draws two fingers a side as A B B A, whose centroids coincide, and tests/cases/ota_mirror_apart.patch orders them A A B B, which the check refuses.
+
+The script refuses a sink finger count that is odd, because one row in common centroid needs an even count, so the sizer no longer tries five sink fingers.
+
+| Port | Edge and layer |
+|---|---|
+| foldp, foldn, vout, tail | top, metal3 |
+| degp, degn, pcd, ncd, repdeg | left, metal2 |
+| vdd, ibias | bottom, metal3 |
+| vss | bottom, metal2 |
+
+The outline is 105.63 um by 41.33 um (4,365 um2), with 589 fF of wiring capacitance.
+
+## Resistors (bpamp_resistors)
+
+The 78 res_high_po_0p35 units of l = 89.4 um lie horizontally, one strip every 1.0 um (0.35 um of body, 0.65 um between), in two groups of 43 strips side by side. Each group is one row of strips with dummies at both ends, and a dummy is a drawn unit with both ends on vss.
+
+- The left group holds the chain under the n-cascode gates (XRNC1 to XRNC37).
+- The right group holds the replica chain (XRREP20 down to XRREP1), then XRDEGP and XRDEGN side by side, then the chain above the p-cascode gates (XRPC1 to XRPC19). Each degeneration resistor is a single unit, so interleaving them means neighbours of the same kind on both sides. They sit one pitch below the group's centre, because the chains beside them have 20 and 19 units.
+- The chains run as serpentines, with metal1 links at alternating ends of neighbouring strips.
+
+A p-tap ring on vss surrounds the cell, with a tap spine between the groups. The cell uses nothing above metal2, so CL's metal3 sheet can lie over it. Every port is on metal2 on the right edge. The outline is 191.57 um by 45.0 um (8,621 um2).
+
+The kit's generator draws the body 0.16 um shorter than l, so at its own least length of 0.5 um the body is 0.34 um and fails the rule P+ poly.1a (0.35 um in both directions). The script refuses any length whose drawn body is under 0.35 um, so the shortest length it draws is 0.51 um.
+
+## Reset and pseudo-resistors (bpamp_pseudo)
+
+A junction or a well on a floating node leaks enough at 85 C to move it by hundreds of millivolts (design review, V1), so every p+ diffusion of fgp, fgn and the chains' inner nodes sits in an n-well tied to vref, and no n-well and no n+ diffusion touches them. Each side has its own well with a vref n-tap strip, holding its chain (XPRP1A and XPRP1B, gates on the inner node) in a row and its switch below. The right side is the left side moved over, in the same orientation. The inverter sits between the two wells, its pfet in its own well on vdd and its nfet on the substrate, and a p-tap ring on vss surrounds the cell. resetb climbs the cell's centre line to a metal3 bus that runs under both sides over the same length, so fgp and fgn each couple 0.037 fF to it.
+
+The extraction holds no diode, and the only devices on fgp, fgn, prp1m and prn1m are the pfets whose bodies are on vref. fgp, fgn and vout leave on metal2 at the top and bottom edges, and vref, reset, vdd and vss at the bottom. The outline is 44.0 um by 5.9 um (272 um2 with the tap implant), so the cell fits the 16 um between the pair and the bottom of the arrays.
+
+## Load capacitor (bpamp_cload)
+
+CL is 45 cap_mim_m3_1 units of 8 um by 8 um in 3 rows of 15. Every bottom plate is vss, so one metal3 sheet carries them all and the rule capm.11 does not space the units. The pitch is 9.85 um across, set by the generator's metal4 strip beside each unit and the 0.4 um that metal4 wider than 3 um needs (m4.5b), and 8.84 um up, set by the 0.84 um between capacitors (capm.2a). Metal4 bridges join each column's top plates to a vout bus along the top edge. The cell holds nothing below metal3 and no substrate tap, so it can lie over the resistors with its grounded sheet between them and vout. vout leaves on metal4 and vss on metal3, both at the left edge. The outline is 149.26 um by 28.42 um (4,242 um2), and the extraction gives 364 fF from vout to vss beside the 45 units, about 8 fF a unit, most of it the top plates' metal4 over the sheet.
+
+## Refused sizes
+
+Each script stops on sizes that it cannot draw, naming the file, the key and the reason, and leaves no GDS. tests/layout.test runs each case of tests/cases/ through Magic.
+
+| Cell | Cases, each just past its limit |
+|---|---|
+| bpamp_ota | no sink section, sink fingers 0, sink fingers 3 (odd), sink fingers of 7 um (8 um draws), a cascode of 0.14 um, mirror fingers -1, an n-channel tail, kit nokit |
+| bpamp_resistors | no degeneration section, cascode chain of 0 units, mirror chain of -1, l of 0.49 um, l of 0.5 um (body under 0.35 um), kit nokit |
+| bpamp_pseudo | no pseudo section, no reset section, 0 and -1 elements, a switch of 0.41 um width, kit nokit |
+| bpamp_cload | no load section, cl of 0 and -1, a unit of 1.99 um, 65 units (more than the outline holds), kit nokit |
+| bpamp_caparray | (besides the earlier cases) 3 units of 30 um by 2 um, which make no block within 2 to 1 |
+
+## Floorplan
+
+The whole amplifier is placed from the drawn outlines as below, in um with the origin at the lower left. CL lies over the resistors, and the pseudo-resistor cell lies in the gap under the pair.
+
+| Cell | Drawn size | Place (lower left) | Note |
+|---|---|---|---|
+| bpamp_resistors | 191.57 x 45.0 | (0, 0) | ports on the right edge, facing the OTA |
+| bpamp_cload | 149.26 x 28.42 | (21.2, 8.3) | over the resistors, mirrored so that vout faces the OTA |
+| bpamp_ota | 105.63 x 41.33 | (201.6, 0) | 10 um channel to the resistors |
+| bpamp_caparray, side p | 105.0 x 161.04 | (21.9, 57.0) | fg spine towards the pair |
+| bpamp_pseudo | 44.25 x 6.15 | (142.4, 57.0) | under the pair, fgp and fgn on its top edge |
+| bpamp_pair | 51.28 x 145.05 | (138.9, 67.2) | 12 um channels to both arrays |
+| bpamp_caparray, side n | 105.0 x 161.04 | (202.2, 57.0) | mirrored, fg spine towards the pair |
+
+- Each floating node runs from its array's fg spine across the 12 um channel to the pair's gate spine and down to the pseudo-resistor cell, crossing nothing but its own array's edge.
+- The 12 um channel between the rows carries tail, foldp, foldn and vout from the OTA's top edge to the pair and to the side n array's c2, and vref to the side p array's c2 and the pseudo-resistor cell. vout, the supplies, ibias and reset keep to this channel and the one between the resistors and the OTA, away from fgp and fgn.
+- The lower row is 307.2 um wide and 45.0 um tall, the upper row 285.3 um wide (right-aligned over the lower one) and 161.04 um tall.
+
+The bounding box is 307.2 um by 218.04 um, 66,982 um2, against the sizer's margin of 72,000 um2 and the limit of 80,000 um2. It is on paper: the top cell and its routing are the next issue's.
+
+## Area estimate against the drawn cells
+
+`arbuno size` estimates the area from the outline of each cell as the layout draws it: the arrays from their shape rule (::arbuno::outline::array_shape, which the array's script also uses) and pitch with the drawn margins, the pair and the OTA from their gate area at 4.65 and 2.06 um2 of outline per um2 of gate, the pseudo-resistor cell at 34 um2 a device, the resistors from their strips (pitch, length beyond l, two groups with their dummies, and the ring), and CL from its units. Every transistor and resistor of the netlist is counted (tests/size.test compares the estimate's gates and units with the cells' schematics). CL lies over the resistors, so the two count once, at the larger. The channels add 25%, the ratio of the floorplan's bounding box to the sum of the cells (66,982 against 54,479 um2 is 1.23). The factors were measured on the cells of this run, so the agreement below shows the model's form, not a prediction. tests/layout.test draws the OTA, the resistors, the pseudo-resistor cell and CL from the committed sizes and holds each estimate within 2% of the drawn outline, so a factor that drifts from the drawing is caught.
+
+| Cell | Estimate, um2 | Drawn, um2 (signoff run of 1433e90) |
+|---|---|---|
+| bpamp_caparray, each | 16,905 | 16,909 |
+| bpamp_pair | 7,440 | 7,438 |
+| bpamp_ota | 4,363 | 4,365 |
+| bpamp_pseudo | 272 | 272 |
+| bpamp_resistors | 8,594 | 8,621 |
+| bpamp_cload, over the resistors | 4,242 | 4,242 |
+| sum of the cells, CL counted once | 54,479 | 54,514 |
+| with the channels | 68,099 | 66,982 (floorplan) |
+
+Other sizes, drawn from the test cases: CL of 17 units is estimated at 1,804 um2 and drawn at 1,765 um2, the pseudo-resistor cell with three elements a side at 544 um2 against 272 um2 (its width is fixed by the script), and 25 resistor units of 0.51 um at 782 um2 against 372 um2 (the ring's margin dominates). The estimate errs high for small cells, which costs nothing at these sizes.
+
+The earlier estimate counted 4.5 um2 of outline per um2 of signal-path gate and left the bias devices out, which overstated the OTA about twice, and it put the arrays in an 11 by 10 block. With the outlines the sizer found room for longer degeneration (89.4 um against 79.3 um) at slightly lower noise, and it now keeps that design at 68,099 um2.
 
 ## m= on kit devices
 

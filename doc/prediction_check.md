@@ -13,33 +13,33 @@ The check deck is written by `arbuno size` beside the seven signoff benches, fro
 
 ## Results
 
-From `bin/arbuno check designs/bpamp_sky130` in the clean-clone CI run of commit 07cdbd0. The simulated gain and f_high at ss_hot (40.170 dB, 5950.4 Hz) are the figures of signoff's ac bench at that corner in the same run.
+From `bin/arbuno check designs/bpamp_sky130` in the clean-clone CI run of commit 1433e90, whose sizes have the degeneration of 89.4 um. The simulated gain and f_high at ss_hot (40.172 dB, 5958.4 Hz) are the figures of signoff's ac bench at that corner in the same run.
 
 | Corner | Gain, predicted (dB) | Gain, simulated (dB) | Error (dB) | tau_h, predicted (us) | tau_h, simulated (us) | Error | Noise, predicted (uVrms) | Noise, simulated (uVrms) | Error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 40.102 | 40.178 | -0.076 | 21.26 | 21.81 | -2.5% | 344.1 | 375.6 | -8.4% |
-| ss_hot | 40.066 | 40.170 | -0.104 | 25.97 | 26.75 | -2.9% | 367.4 | 392.6 | -6.4% |
-| ss_cold | 40.134 | 40.177 | -0.043 | 21.84 | 22.98 | -4.9% | 282.4 | 322.0 | -12.3% |
-| ff_cold | 40.118 | 40.158 | -0.039 | 17.50 | 17.82 | -1.8% | 322.8 | 357.7 | -9.7% |
-| ff_hot | 40.030 | 40.129 | -0.100 | 20.76 | 21.28 | -2.4% | 464.2 | 439.1 | +5.7% |
-| sf | 40.103 | 40.171 | -0.068 | 20.88 | 21.23 | -1.6% | 340.4 | 368.0 | -7.5% |
-| fs | 40.100 | 40.178 | -0.079 | 21.67 | 22.40 | -3.2% | 350.9 | 383.9 | -8.6% |
+| tt | 40.106 | 40.181 | -0.074 | 21.26 | 21.78 | -2.4% | 337.2 | 367.6 | -8.3% |
+| ss_hot | 40.072 | 40.172 | -0.100 | 25.97 | 26.71 | -2.8% | 361.0 | 384.8 | -6.2% |
+| ss_cold | 40.136 | 40.178 | -0.042 | 21.84 | 22.99 | -5.0% | 276.9 | 315.5 | -12.3% |
+| ff_cold | 40.121 | 40.160 | -0.039 | 17.50 | 17.79 | -1.7% | 315.3 | 349.2 | -9.7% |
+| ff_hot | 40.038 | 40.136 | -0.098 | 20.76 | 21.20 | -2.0% | 456.7 | 429.6 | +6.3% |
+| sf | 40.107 | 40.173 | -0.066 | 20.88 | 21.20 | -1.5% | 333.6 | 360.3 | -7.4% |
+| fs | 40.104 | 40.181 | -0.077 | 21.67 | 22.37 | -3.1% | 343.9 | 375.6 | -8.4% |
 
-Every row is met at every corner. The worst errors are -0.104 dB (ss_hot), -4.9% and -12.3% (both ss_cold). The band noise reads low at every corner but ff_hot because the prediction leaves out the cascodes, the tail and the bias devices. At ff_hot the predicted pseudo-resistor part (2.1 uV at the input, with f_low at 10.5 Hz) outweighs that shortfall. The simulated gain lies 0.04 to 0.10 dB above the prediction at every corner, where the run of 864edd1, with the former chain of two 0.42/4 um elements, gave -0.039 to +0.054 dB. We have not traced that shift, which stays well within the limit.
+Every row is met at every corner. The worst errors are -0.100 dB (ss_hot), -5.0% and -12.3% (both ss_cold). The band noise reads low at every corner but ff_hot because the prediction leaves out the cascodes, the tail and the bias devices. At ff_hot the predicted pseudo-resistor part (2.1 uV at the input, with f_low at 10.5 Hz) outweighs that shortfall. The simulated gain lies 0.04 to 0.10 dB above the prediction at every corner, as it did with the degeneration of 79.3 um (07cdbd0). The run of 864edd1, with the former chain of two 0.42/4 um elements, gave -0.039 to +0.054 dB. We have not traced that shift, which stays well within the limit.
 
 Whole-band output noise from 1 mHz to 1 GHz, same run, in uVrms:
 
 | Corner | Eq. 12 (2qI) | Excess factor | Eq. 12 with excess | Flicker | Pseudo-resistors | Predicted | Simulated | Ratio | Pair over 2qI | Sink over 2qI |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 390.8 | 1.000 | 390.8 | 247.3 | 247.0 | 524.3 | 479.0 | 1.095 | 0.560 | 1.736 |
-| ss_hot | 378.9 | 1.124 | 401.7 | 203.0 | 255.4 | 517.5 | 471.5 | 1.098 | 0.670 | 1.853 |
-| ss_cold | 347.5 | 0.741 | 299.2 | 262.0 | 5.9 | 397.7 | 401.4 | 0.991 | 0.399 | 1.499 |
-| ff_cold | 407.3 | 0.809 | 366.4 | 294.9 | 21.9 | 470.9 | 462.2 | 1.019 | 0.400 | 1.496 |
-| ff_hot | 443.7 | 1.217 | 489.4 | 200.5 | 292.7 | 604.4 | 536.7 | 1.126 | 0.666 | 1.852 |
-| sf | 387.3 | 1.008 | 388.9 | 273.8 | 138.2 | 495.3 | 480.8 | 1.030 | 0.568 | 1.733 |
-| fs | 394.5 | 0.994 | 393.4 | 219.9 | 249.7 | 515.2 | 475.2 | 1.084 | 0.554 | 1.732 |
+| tt | 390.8 | 0.967 | 384.3 | 239.6 | 247.0 | 515.9 | 469.8 | 1.098 | 0.560 | 1.737 |
+| ss_hot | 378.9 | 1.090 | 395.5 | 197.0 | 255.4 | 510.4 | 462.9 | 1.103 | 0.670 | 1.855 |
+| ss_cold | 347.5 | 0.717 | 294.2 | 255.2 | 5.9 | 389.5 | 394.0 | 0.989 | 0.399 | 1.500 |
+| ff_cold | 407.3 | 0.780 | 359.6 | 285.2 | 21.9 | 459.5 | 452.3 | 1.016 | 0.400 | 1.497 |
+| ff_hot | 443.7 | 1.175 | 481.0 | 193.4 | 292.7 | 595.3 | 526.8 | 1.130 | 0.666 | 1.853 |
+| sf | 387.3 | 0.975 | 382.5 | 265.4 | 138.2 | 485.6 | 471.8 | 1.029 | 0.568 | 1.734 |
+| fs | 394.5 | 0.961 | 386.8 | 213.0 | 249.7 | 507.3 | 465.9 | 1.089 | 0.554 | 1.734 |
 
-Eq. 12 assumes two devices at 2qI each. The excess factor is the OTA's drain noise from the tables (both sides of the pair, the degenerated sinks, their resistors and the top mirror) over that 4qI. The pair's own thermal density is 0.40 to 0.67 of 2qI and the sink's 1.50 to 1.85, so the two nearly cancel and the excess lies between 0.74 and 1.22. The flicker part integrates the output's 1/f density through both corners, and the pseudo-resistor part is 2 kT/C2 times its share of the run.
+Eq. 12 assumes two devices at 2qI each. The excess factor is the OTA's drain noise from the tables (both sides of the pair, the degenerated sinks, their resistors and the top mirror) over that 4qI. The pair's own thermal density is 0.40 to 0.67 of 2qI and the sink's 1.50 to 1.85, so the two nearly cancel and the excess lies between 0.72 and 1.18. The flicker part integrates the output's 1/f density through both corners, and the pseudo-resistor part is 2 kT/C2 times its share of the run.
 
 The prediction reads from 1% low to 13% high. It is closest at ss_cold and ff_cold, where the predicted lower corner (1.3e-6 and 1.4e-5 Hz) lies near the run's start and the pseudo-resistor part nearly vanishes, and at sf (5.2e-4 Hz). Below 0 C the deck runs at gmin 1e-14 S with the reset's stand-in conductances, so the simulated figure there carries their noise-free 1e-13 S in place of the chain.
 
