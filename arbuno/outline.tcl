@@ -22,7 +22,6 @@ proc ::arbuno::outline::array_shape {count pitch_x pitch_y} {
     return [lrange $best 2 3]
 }
 
-
 # GATE AREAS OF THE CORE
 # Every transistor of the netlist, cell by cell, with the derivations of
 # arbuno/netlist.tcl: the bias devices are tail fingers or the kit's
