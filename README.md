@@ -74,19 +74,19 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones of commit 3c7a247 with an empty HOME, once limited to 2 cores with `taskset -c 0,1` and once on all 8 cores of the machine. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones with an empty HOME: commit 499f2ee limited to 2 cores with `taskset -c 0,1`, and commit 0d1b761 (the same code, one blank line apart) on all 8 cores of the machine. The 8-core run shared the machine with layout and signoff runs of other work, which slowed its tests stage below the 2-core figure. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores | 8 cores |
 |---|---|---|
-| install | 2 s | 3 s |
-| tables (14 ngspice runs, rebuilt and compared) | 75 s | 43 s |
-| design (`arbuno size` again, compared with the committed files) | 19 s | 18 s |
-| layouts | 1 s | 1 s |
-| tests | 113 s | 110 s |
-| mutants (eight mutated copies and four unchanged ones, each running one test file; m25 then named size.test) | 167 s | 71 s |
-| predictions | 2 s | 2 s |
-| check (7 ngspice runs, predictions against simulation) | 10 s | 8 s |
-| signoff bpamp_sky130 (7 corners and 30 samples on the schematic, the fault kappa_dropped) | 148 s | 49 s |
-| whole run | 537 s | 305 s |
+| install | 4 s | 5 s |
+| tables (14 ngspice runs, rebuilt and compared) | 63 s | 57 s |
+| design (`arbuno size` again, compared with the committed files) | 10 s | 16 s |
+| layouts (six cells) | 2 s | 3 s |
+| tests | 116 s | 182 s |
+| mutants (eight mutated copies and four unchanged ones, each running one test file) | 110 s | 98 s |
+| predictions | 2 s | 3 s |
+| check (7 ngspice runs, predictions against simulation) | 10 s | 11 s |
+| signoff bpamp_sky130 (drc, lvs and pex of six cells; 7 corners and 30 samples on the schematic; the fault kappa_dropped) | 151 s | 68 s |
+| whole run | 468 s | 443 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 6.3 core-minutes, and 11.9 with the mutants, which is over that budget; sizing and layouts took 0.7, signoff 4.9 and the prediction check 0.4. The stage ran size.test three times (two mutated copies and one unchanged), and its ngspice runs of the whole amplifier (the operating point, the quartered pair and the recovery transient) take most of its time. Since 3c7a247 the mutant m25 names predict.test, which takes one size.test run out of the mutants stage.
+The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 6.1 core-minutes, and 9.8 with the mutants, which is over that budget; sizing and layouts took 0.4, signoff 5.0 and the prediction check 0.4. Most of the tests stage is size.test, whose ngspice runs of the whole amplifier (the operating point, the quartered pair and the recovery transient) take most of its time.
