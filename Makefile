@@ -2,7 +2,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 SIZES := designs/bpamp_sky130/sizes.tcl
 CELLS := bpamp_pair bpamp_caparray bpamp_ota bpamp_resistors bpamp_pseudo bpamp_cload
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(CELLS:%=build/gds/%.gds) build/gds/bpamp.gds
 LAYOUT_SOURCES := layout/sky130/build.tcl layout/sky130/draw.tcl arbuno/sizes.tcl arbuno/number.tcl \
 	arbuno/pairs.tcl arbuno/kit.tcl arbuno/outline.tcl kits/sky130.tcl
 KITS := sky130 sg13g2
@@ -23,7 +23,10 @@ gds: $(GDS)
 build/gds/%.gds: layout/sky130/%.tcl $(LAYOUT_SOURCES) $(SIZES)
 	@mkdir -p $(dir $@)
 	CELL=$* SIZES=$(SIZES) GDS=$@ $(MAGIC) layout/sky130/build.tcl </dev/null >build/gds/$*.log 2>&1 || { cat build/gds/$*.log; exit 1; }
-	@grep -h "^bpamp_" build/gds/$*.log || true
+	@grep -h "^bpamp" build/gds/$*.log || true
+
+# The whole amplifier draws its six cells again in its own Magic session
+build/gds/bpamp.gds: $(CELLS:%=layout/sky130/%.tcl)
 
 # Sizes, netlist, benches and the cells' schematics, written again from the
 # specification

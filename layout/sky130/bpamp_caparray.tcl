@@ -185,6 +185,9 @@ proc bpamp_caparray_draw {path sizes} {
     ::draw::rect metal3 $c1_spine_x1 [expr {$pitch_y + $bottom_y}] $c1_spine_x2 [expr {$rows * $pitch_y + $plate_y2}]
     ::draw::rect metal5 $fg_spine_x1 [expr {$pitch_y + $capm_y2 + $via4_y - 0.8}] \
         $fg_spine_x2 [expr {$rows * $pitch_y + $capm_y2 + $via4_y + 0.8}]
+    ::draw::mark fg_spine metal5 $fg_spine_x1 [expr {$pitch_y + $capm_y2 + $via4_y - 0.8}] \
+        $fg_spine_x2 [expr {$rows * $pitch_y + $capm_y2 + $via4_y + 0.8}]
+    ::draw::mark gnd_spine metal3 $ground_spine_x1 $bottom_y $ground_spine_x2 $top_y
 
     # PORTS
     set mid_y [expr {($rows + 1) * $pitch_y / 2.0}]
@@ -195,6 +198,7 @@ proc bpamp_caparray_draw {path sizes} {
         set low [tcl::mathfunc::min {*}[dict get $port_y $net]]
         set high [tcl::mathfunc::max {*}[dict get $port_y $net]]
         ::draw::rect metal3 $x1 [expr {$low - 0.5}] [expr {$x1 + 1.0}] [expr {$high + 0.5}]
+        ::draw::mark ${net}_bar metal3 $x1 [expr {$low - 0.5}] [expr {$x1 + 1.0}] [expr {$high + 0.5}]
         ::draw::pin $net metal3 $x1 [expr {$low - 0.5}] [expr {$x1 + 1.0}] [expr {$low + 0.5}]
     }
     ::draw::pin gnd metal3 $ground_spine_x1 [expr {$mid_y - 0.5}] $ground_spine_x2 [expr {$mid_y + 0.5}]

@@ -191,6 +191,7 @@ proc bpamp_pair_draw {path sizes} {
     foreach net {d1 g1 d2 g2} {
         lassign [dict get $spine_x $net] sx1 sx2
         ::draw::rect metal3 $sx1 $spine_y1 $sx2 $spine_y2
+        ::draw::mark ${net}_spine metal3 $sx1 $spine_y1 $sx2 $spine_y2
     }
 
     # WELL AND RINGS
@@ -207,6 +208,8 @@ proc bpamp_pair_draw {path sizes} {
     set sub_x2 [expr {$well_x2 + 1.5}]
     set sub_y2 [expr {$well_y2 + 1.5}]
     ::draw::ring psubdiff psubdiffcont $sub_x1 $sub_y1 $sub_x2 $sub_y2
+    ::draw::mark s_ring metal1 $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    ::draw::mark sub_ring metal1 $sub_x1 $sub_y1 $sub_x2 $sub_y2
 
     # PORTS
     set mid_y [expr {($spine_y1 + $spine_y2) / 2.0}]

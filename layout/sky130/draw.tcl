@@ -26,23 +26,43 @@ proc ::draw::via {type x y width height} {
         [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
 }
 
-# A port label on metal, numbered in the order the ports are made
+# A port label on metal, numbered in the order the ports are made in the
+# cell. Each pin's layer and box are kept for the level above.
 proc ::draw::pin {name layer x1 y1 x2 y2} {
     variable port_index
-    if {![info exists port_index]} {
-        set port_index 0
+    set cell [cellname list self]
+    if {![info exists port_index($cell)]} {
+        set port_index($cell) 0
     }
     area $x1 $y1 $x2 $y2
     label $name c $layer
-    port make [incr port_index]
+    port make [incr port_index($cell)]
+    mark $name $layer $x1 $y1 $x2 $y2
 }
 
-# Places one instance of a generated cell with its origin at (x, y). A name
-# given becomes the instance's name, which Magic writes into the GDS, so a
-# check can find each device's units there.
-proc ::draw::place {cell x y {name ""}} {
+# Keeps a named box of the cell being drawn, such as a spine or a ring,
+# for the level above to connect to. Nothing is painted.
+proc ::draw::mark {name layer x1 y1 x2 y2} {
+    variable marks
+    dict set marks([cellname list self]) $name [list $layer $x1 $y1 $x2 $y2]
+}
+
+# A kept box of a drawn cell: layer x1 y1 x2 y2
+proc ::draw::marked {cell name} {
+    variable marks
+    if {![info exists marks($cell)] || ![dict exists $marks($cell) $name]} {
+        error "cell $cell has no box named $name"
+    }
+    return [dict get $marks($cell) $name]
+}
+
+# Places one instance of a cell with its origin at (x, y). A name given
+# becomes the instance's name, which Magic writes into the GDS, so a check
+# can find each device's units there. Orientation h mirrors the cell left to
+# right about its origin.
+proc ::draw::place {cell x y {name ""} {orientation 0}} {
     box position [ongrid $x]um [ongrid $y]um
-    set instance [getcell $cell child 0 0]
+    set instance [getcell $cell $orientation child 0 0]
     if {$instance eq ""} {
         error "Magic placed no $cell at ($x, $y)"
     }
