@@ -194,3 +194,40 @@ proc ::arbuno::netlist::text {sizes kit header} {
     add ".ends bpamp"
     return "[join $lines \n]\n"
 }
+
+# COMMAND
+# arbuno netlist writes bpamp.spice again from a sizes file, on the kit that
+# the file names, without sizing anything. The planted faults patch a copy
+# of the sizes and build the netlist and the layout from it.
+proc ::arbuno::netlist::command {arguments} {
+    set usage "usage: arbuno netlist SIZES ?--out FILE?"
+    lassign $arguments path option out
+    if {!([llength $arguments] == 1 || [llength $arguments] == 3 && $option eq "--out")
+            || [string match -* $path]} {
+        puts stderr $usage
+        return 2
+    }
+    set path [::arbuno::predict::sizes_path $path]
+    if {$out eq ""} {
+        set out [file join [file dirname $path] bpamp.spice]
+    }
+    if {[catch {
+        set sizes [::arbuno::sizes::read $path]
+        ::arbuno::sizes::require $path $sizes {bias tail sink cascode mirror mirror_cascode pseudo reset
+            degeneration cascode_bias mirror_bias load}
+        set kit [::arbuno::kit::load [dict get $sizes kit]]
+        set shown [::arbuno::predict::shown $path]
+        set text [text $sizes $kit "bpamp, the bandpass amplifier on [dict get $kit name]\nwritten by arbuno netlist\
+            $shown (arbuno/netlist.tcl) from the sizes alone; do not edit"]
+        set channel [open $out.part w]
+        puts -nonewline $channel $text
+        close $channel
+        file rename -force $out.part $out
+    } message]} {
+        file delete $out.part
+        puts stderr "arbuno: $message"
+        return 1
+    }
+    puts "arbuno netlist: [::arbuno::predict::shown $out] from $shown"
+    return 0
+}

@@ -118,6 +118,34 @@ foreach {cell case} {
     } -result [list 0 "" 1]
 }
 
+# THE WHOLE AMPLIFIER
+# The top cell draws its six cells first, so a cell's refusal stops it
+# with the cell's own message. Its drawings of the planted faults' sizes
+# are built by signoff's fault runs.
+proc bpamp_sizes_copy {name from to} {
+    set channel [open [file join $::root designs bpamp_sky130 sizes.tcl] r]
+    set text [read $channel]
+    close $channel
+    if {[string first $from $text] < 0} {
+        error "the committed sizes hold no '$from'"
+    }
+    set path [file join $::work layout_$name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+    return $path
+}
+
+test layout-refuses-bpamp-nokit "the top cell refuses sizes on the kit nokit" -body {
+    set path [bpamp_sizes_copy bpamp_nokit "kit sky130" "kit nokit"]
+    build_layout bpamp $path
+} -result [list 1 "layout bpamp: [file join $::work layout_bpamp_nokit.tcl]: kit: nokit is not sky130, which these scripts draw" 0]
+
+test layout-refuses-bpamp-cl-over "the top cell stops where CL's cell refuses 65 units" -body {
+    set path [bpamp_sizes_copy bpamp_cl_65 "    cl 45\n" "    cl 65\n"]
+    build_layout bpamp $path
+} -result [list 1 "layout bpamp: [file join $::work layout_bpamp_cl_65.tcl]: load.cl: 65 units do not fit in 165 um by 45 um at a pitch of 9.85 um by 8.84 um" 0]
+
 # ARRANGEMENT
 source [file join $root arbuno outline.tcl]
 source [file join $root layout sky130 bpamp_pair.tcl]

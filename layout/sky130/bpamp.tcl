@@ -101,6 +101,17 @@ proc bpamp_stack {from to x y dx dy} {
     return [list $x $y]
 }
 
+# The OTA riser that a metal3 span from a to b at height y would come
+# within 0.35 um of, or nothing
+proc bpamp_riser_at {risers a b y} {
+    foreach {net x1 x2 top} $risers {
+        if {$top > $y && $a < $x2 + 0.35 && $b > $x1 - 0.35} {
+            return $net
+        }
+    }
+    return ""
+}
+
 proc bpamp_label {name layer x y {port 1}} {
     global bpamp_width
     set half [expr {[dict get $bpamp_width $layer] / 2.0}]
@@ -152,22 +163,43 @@ proc bpamp_draw {path sizes} {
     set pseudo_w [expr {$x2 - $x1}]
     set pseudo_h [expr {$y2 - $y1}]
     set cap_n_x1 [expr {$ota_x2 - $cap_w}]
-    set pair_x1 [expr {$cap_n_x1 - $bpamp_side - $pair_w}]
-    set cap_p_x1 [expr {$pair_x1 - $bpamp_side - $cap_w}]
-    if {$cap_p_x1 < 0} {
-        error "$path: the upper row is [format %.2f [expr {$ota_x2 - $cap_p_x1}]] um wide, wider than the lower row"
-    }
+    # The pair and the pseudo-resistor cell under it share one slot between
+    # the arrays, as wide as the wider of the two, each centred in it.
+    set slot_w [expr {max($pair_w, $pseudo_w)}]
+    set slot_x1 [expr {$cap_n_x1 - $bpamp_side - $slot_w}]
+    set pair_x1 [expr {$slot_x1 + ($slot_w - $pair_w) / 2.0}]
+    set cap_p_x1 [expr {$slot_x1 - $bpamp_side - $cap_w}]
+    # An upper row wider than the lower one reaches past the resistors'
+    # left edge, and the vss strap and rails reach with it.
+    set left_x [expr {min(0.0, $cap_p_x1)}]
     bpamp_put cap_p bpamp_caparray $cap_p_x1 $row_y
     bpamp_put cap_n bpamp_caparray $cap_n_x1 $row_y 1
-    set pseudo_x1 [expr {$pair_x1 + ($pair_w - $pseudo_w) / 2.0}]
+    set pseudo_x1 [expr {$slot_x1 + ($slot_w - $pseudo_w) / 2.0}]
     lassign [bpamp_put pseudo bpamp_pseudo $pseudo_x1 $row_y] - - - pseudo_y2
     bpamp_put pair bpamp_pair $pair_x1 [expr {$pseudo_y2 + $bpamp_pseudo_gap}]
 
     # CHANNEL TRACKS
     # Metal4 runs along the channel and metal3 or metal2 across it, so the
     # drops from both rows pass under every track but their own.
+    # The folding nodes drop on metal4 from the pair beside the
+    # pseudo-resistor cell's reset pin, foldp on the left, and take the two
+    # top tracks. The drop to the lower of the two passes the upper one's
+    # height, so the upper one is the node whose track runs away from the
+    # other's drop: foldn where the OTA's pins lie to the right, foldp where
+    # they lie to the left.
+    lassign [bpamp_centre pseudo reset] reset_x -
+    set fold_drop [dict create foldp [expr {$reset_x - 2.0}] foldn [expr {$reset_x + 2.0}]]
+    set foldp_ota_x [lindex [bpamp_centre ota foldp] 0]
+    set foldn_ota_x [lindex [bpamp_centre ota foldn] 0]
+    if {$foldn_ota_x > [dict get $fold_drop foldp]} {
+        set fold_tracks {foldp 8.6 foldn 9.8}
+    } elseif {$foldp_ota_x < [dict get $fold_drop foldn]} {
+        set fold_tracks {foldn 8.6 foldp 9.8}
+    } else {
+        error "$path: the OTA's foldp and foldn pins lie on either side of the folding nodes' drops"
+    }
     set track [dict create]
-    foreach {net offset} {vdd 1.0 vss 3.0 vref 5.0 vout 6.2 tail 7.4 foldp 8.6 foldn 9.8} {
+    foreach {net offset} [list vdd 1.0 vss 3.0 vref 5.0 vout 6.2 tail 7.4 {*}$fold_tracks] {
         dict set track $net [expr {$channel_y1 + $offset}]
     }
     set rail_vdd [expr {-$bpamp_rails + 1.2}]
@@ -178,17 +210,31 @@ proc bpamp_draw {path sizes} {
     # the array's own c2 and cw bars, and the gate spine runs down past the
     # pair's rings to the pseudo-resistor cell, so fgp and fgn cross nothing
     # but their own array and the pair's rings.
+    # Where the two spines share no height, as beside a short pair, the
+    # metal5 line turns at the pair's edge to the nearest end of the gate
+    # spine.
     foreach side {p n} gate {g1 g2} drain {d1 d2} {
         lassign [bpamp_box cap_$side fg_spine] - fg_x1 fg_y1 fg_x2 fg_y2
         lassign [bpamp_box pair ${gate}_spine] - g_x1 g_y1 g_x2 g_y2
         lassign [bpamp_box cap_$side c2_bar] - - - - c2_y2
         lassign [bpamp_box cap_$side cw_bar] - - - - cw_y2
-        set low [expr {max($fg_y1, $g_y1, $c2_y2 + 3.0, $cw_y2 + 3.0)}]
-        set high [expr {min($fg_y2, $g_y2) - 1.0}]
-        if {$low > $high} {
-            error "$path: fg$side: the array's spine and the pair's gate spine share no height above the c2 and cw bars"
+        set array_low [expr {max($fg_y1, $c2_y2 + 3.0, $cw_y2 + 3.0)}]
+        set array_high [expr {$fg_y2 - 1.0}]
+        if {$array_low > $array_high} {
+            error "$path: fg$side: the array's spine has no height above its c2 and cw bars"
         }
-        set fg_y [expr {($low + $high) / 2.0}]
+        set low [expr {max($array_low, $g_y1)}]
+        set high [expr {min($array_high, $g_y2 - 1.0)}]
+        if {$low <= $high} {
+            set fg_y [expr {($low + $high) / 2.0}]
+            set gate_y $fg_y
+        } elseif {$array_low > $g_y2 - 1.0} {
+            set fg_y $array_low
+            set gate_y [expr {$g_y2 - 1.0}]
+        } else {
+            set fg_y $array_high
+            set gate_y $g_y1
+        }
         set g_x [expr {($g_x1 + $g_x2) / 2.0}]
         lassign [bpamp_box pair outline] - pair_x1 - pair_x2 -
         if {$side eq "p"} {
@@ -198,10 +244,10 @@ proc bpamp_draw {path sizes} {
             set edge_x [expr {$fg_x1 + 0.8}]
             set via_x [expr {$pair_x2 - 1.0}]
         }
-        bpamp_path metal5 $edge_x $fg_y $via_x $fg_y
-        bpamp_via via4 $via_x $fg_y
-        bpamp_path metal4 $via_x $fg_y $g_x $fg_y
-        bpamp_via via3 $g_x $fg_y
+        bpamp_path metal5 $edge_x $fg_y $via_x $fg_y $via_x $gate_y
+        bpamp_via via4 $via_x $gate_y
+        bpamp_path metal4 $via_x $gate_y $g_x $gate_y
+        bpamp_via via3 $g_x $gate_y
         bpamp_label fg$side metal5 [expr {($edge_x + $via_x) / 2.0}] $fg_y 0
 
         lassign [bpamp_box pseudo fg$side] - pin_x1 - pin_x2 pin_y2
@@ -212,16 +258,24 @@ proc bpamp_draw {path sizes} {
         bpamp_path metal2 $g_x $jog_y $pin_x $jog_y $pin_x [expr {$pin_y2 - 0.3}]
     }
 
+    # OTA RISERS
+    # foldp, foldn, vout and tail rise from the OTA's top edge on metal3 to
+    # their tracks, each a span of x up to the height of its track.
+    set risers {}
+    foreach net {foldp foldn vout tail} {
+        set x [lindex [bpamp_centre ota $net] 0]
+        lappend risers $net [expr {$x - 0.3}] [expr {$x + 0.3}] [dict get $track $net]
+    }
+
     # FOLDING NODES
     # Each drain spine leaves at its foot on metal4 and drops over the
     # pseudo-resistor cell's inverter, away from its fg lines.
-    lassign [bpamp_centre pseudo reset] reset_x -
-    foreach drain {d1 d2} net {foldp foldn} shift {-2.0 2.0} {
+    foreach drain {d1 d2} net {foldp foldn} {
         lassign [bpamp_box pair ${drain}_spine] - x1 y1 x2 -
         set x [expr {($x1 + $x2) / 2.0}]
         set y [expr {$y1 + 0.25}]
         bpamp_via via3 $x $y
-        set drop_x [expr {$reset_x + $shift}]
+        set drop_x [dict get $fold_drop $net]
         lassign [bpamp_centre ota $net] ota_x ota_y
         bpamp_path metal4 $x $y $drop_x $y $drop_x [dict get $track $net] $ota_x [dict get $track $net]
         bpamp_via via3 $ota_x [dict get $track $net]
@@ -230,14 +284,20 @@ proc bpamp_draw {path sizes} {
 
     # TAIL
     # The pair's n-well ring is its source; it is taken at the ring's lower
-    # right corner into the channel beside array n.
+    # right corner into the channel beside array n, past the right edge of
+    # the pair and of the pseudo-resistor cell.
     lassign [bpamp_box pair s_ring] - - ring_y1 ring_x2 -
     lassign [bpamp_box pair outline] - - - pair_x2 -
-    set tail_x [expr {$pair_x2 + 3.2}]
+    lassign [bpamp_box pseudo outline] - pseudo_x1 - pseudo_x2 -
+    set tail_x [expr {max($pair_x2, $pseudo_x2) + 3.2}]
     set y [expr {$ring_y1 + 0.3}]
     bpamp_via via1 [expr {$ring_x2 - 0.6}] $y
     bpamp_path metal2 [expr {$ring_x2 - 0.6}] $y $tail_x $y
     bpamp_via via2 $tail_x $y
+    set riser [bpamp_riser_at $risers [expr {$tail_x - 0.3}] [expr {$tail_x + 0.3}] [dict get $track tail]]
+    if {$riser ne ""} {
+        error "$path: the pair's tail drop crosses the OTA's $riser riser"
+    }
     bpamp_path metal3 $tail_x $y $tail_x [dict get $track tail]
     bpamp_via via3 $tail_x [dict get $track tail]
     lassign [bpamp_centre ota tail] ota_x ota_y
@@ -248,6 +308,9 @@ proc bpamp_draw {path sizes} {
     # ARRAY EDGES
     # c2 and cw leave each array on metal3 towards the pair. The net whose
     # bar sits higher takes the outer column, so neither crosses the other.
+    # Every metal3 piece that comes down into the channel is kept as an x
+    # span in crossing, so that CL's riser can keep clear of them all.
+    set crossing {}
     set column [dict create]
     foreach side {p n} c2_net {vref vout} {
         lassign [bpamp_box cap_$side outline] - cap_x1 - cap_x2 -
@@ -260,45 +323,115 @@ proc bpamp_draw {path sizes} {
             lassign [bpamp_centre cap_$side $net] x y
             set column_x [expr {$edge + $toward * $offset}]
             set to [expr {$net eq "cw" ? "vss" : $c2_net}]
+            set riser [bpamp_riser_at $risers [expr {$column_x - 0.3}] [expr {$column_x + 0.3}] \
+                [dict get $track $to]]
+            if {$riser ne ""} {
+                error "$path: array $side's $net column crosses the OTA's $riser riser"
+            }
             bpamp_path metal3 $x $y $column_x $y $column_x [dict get $track $to]
             bpamp_via via3 $column_x [dict get $track $to]
             dict set column $to$side $column_x
+            lappend crossing [expr {$column_x - 0.3}] [expr {$column_x + 0.3}]
         }
     }
 
     # PAIR SUBSTRATE RING
+    # Taken at the ring's lower left corner, and down to the channel left of
+    # the pseudo-resistor cell where that cell is the wider.
     lassign [bpamp_box pair sub_ring] - sub_x1 sub_y1 - -
     set x [expr {$sub_x1 + 1.1}]
     set y [expr {$sub_y1 + 0.3}]
+    set drop_x [expr {min($x, $pseudo_x1 - 1.1)}]
     bpamp_via via1 $x $y
-    bpamp_path metal2 $x $y $x [dict get $track vss]
-    bpamp_stack metal2 metal4 $x [dict get $track vss] 0.8 0
+    bpamp_path metal2 $x $y $drop_x $y $drop_x [dict get $track vss]
+    bpamp_stack metal2 metal4 $drop_x [dict get $track vss] 0.8 0
+    lappend crossing [expr {$drop_x - 0.3}] [expr {$drop_x + 1.1}]
 
     # PSEUDO-RESISTOR CELL
-    foreach net {vref vout vdd vss} {
+    # Each pin drops on metal2 to its track and steps up there. Where the
+    # step would come within 0.35 um of an OTA riser that passes the track,
+    # as when the upper row sits over the OTA, the drop first runs along
+    # the track on metal2, in 0.5 um steps up to 3 um, away from the pins
+    # that reach lower tracks: vref and vdd to the left, vss and vout to
+    # the right.
+    foreach net {vref vout vdd vss} dx {0.8 -0.8 0.8 0.8} away {-1 1 -1 1} {
         lassign [bpamp_box pseudo $net] - x1 y1 x2 -
         set x [expr {($x1 + $x2) / 2.0}]
         set y [dict get $track $net]
-        bpamp_path metal2:0.3 $x [expr {$y1 + 0.3}] $x $y
-        bpamp_stack metal2 metal4 $x $y [expr {$net eq "vout" ? -0.8 : 0.8}] 0
+        set landing ""
+        for {set step 0} {$step <= 6} {incr step} {
+            set try [expr {$x + $away * 0.5 * $step}]
+            set a [expr {min($try, $try + $dx) - 0.3}]
+            set b [expr {max($try, $try + $dx) + 0.3}]
+            if {[bpamp_riser_at $risers $a $b $y] eq ""} {
+                set landing $try
+                break
+            }
+        }
+        if {$landing eq ""} {
+            error "$path: the pseudo-resistor cell's $net finds no landing on its track clear of the OTA's\
+                [bpamp_riser_at $risers $a $b $y] riser"
+        }
+        bpamp_path metal2:0.3 $x [expr {$y1 + 0.3}] $x $y $landing $y
+        bpamp_stack metal2 metal4 $landing $y $dx 0
+        lappend crossing [expr {min($landing, $landing + $dx) - 0.3}] [expr {max($landing, $landing + $dx) + 0.3}]
     }
     lassign [bpamp_centre pseudo reset] reset_x reset_y
     set reset_low [expr {$row_y - 1.6}]
     bpamp_path metal2:0.3 $reset_x $reset_y $reset_x $reset_low
 
+    # ARRAYS' GROUND
+    foreach key {cap_p cap_n} {
+        lassign [bpamp_box $key gnd_spine] - x1 y1 x2 -
+        set x [expr {($x1 + $x2) / 2.0}]
+        set riser [bpamp_riser_at $risers [expr {$x - 0.3}] [expr {$x + 0.3}] [dict get $track vss]]
+        if {$riser ne ""} {
+            error "$path: $key's ground drop crosses the OTA's $riser riser"
+        }
+        bpamp_path metal3 $x [expr {$y1 + 0.3}] $x [dict get $track vss]
+        bpamp_via via3 $x [dict get $track vss]
+        lappend crossing [expr {$x - 0.3}] [expr {$x + 0.3}]
+    }
+
     # OUTPUT
     # CL's vout bus rises on metal4 past its own outline before it drops to
-    # metal3, since CL's bottom plates fill the outline on metal3.
+    # metal3, since CL's bottom plates fill the outline on metal3. The riser
+    # leaves the bus, which spans CL's width, at its pin, or at the nearest
+    # point in steps of 1 um that keeps 0.3 um from every metal3 piece in
+    # the channel.
     lassign [bpamp_box cload vout] - x1 - x2 y2
     lassign [bpamp_box cload outline] - cl_x1 cl_y1 cl_x2 cl_y2
-    set x [expr {($x1 + $x2) / 2.0}]
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set x ""
+    for {set step 0} {$step <= 2 * ($cl_x2 - $cl_x1)} {incr step} {
+        set try [expr {$middle + ($step % 2 ? 1 : -1) * (($step + 1) / 2)}]
+        if {$try < $cl_x1 + 0.5 || $try > $cl_x2 - 0.5} continue
+        set clear 1
+        foreach {a b} $crossing {
+            if {$try > $a - 0.6 && $try < $b + 0.6} {
+                set clear 0
+            }
+        }
+        if {$clear} {
+            set x $try
+            break
+        }
+    }
+    if {$x eq ""} {
+        error "$path: load.cl: no point of CL's vout bus keeps clear of the channel's metal3"
+    }
     set y [expr {$cl_y2 + 1.0}]
     bpamp_path metal4 $x [expr {$y2 - 0.4}] $x $y
     bpamp_via via3 $x $y
     bpamp_path metal3 $x $y $x [dict get $track vout]
     bpamp_via via3 $x [dict get $track vout]
     lassign [bpamp_centre ota vout] ota_x ota_y
-    bpamp_path metal4 $x [dict get $track vout] $ota_x [dict get $track vout]
+    # The track spans every drop onto it: CL's, the OTA's, array n's c2
+    # column and the pseudo-resistor cell's, wherever the upper row sits.
+    lassign [bpamp_centre pseudo vout] pseudo_vout_x -
+    set ends [list $x $ota_x [dict get $column voutn] [expr {$pseudo_vout_x - 0.8}]]
+    bpamp_path metal4 [tcl::mathfunc::min {*}$ends] [dict get $track vout] \
+        [tcl::mathfunc::max {*}$ends] [dict get $track vout]
     bpamp_via via3 $ota_x [dict get $track vout]
     bpamp_path metal3 $ota_x [dict get $track vout] $ota_x $ota_y
 
@@ -312,21 +445,14 @@ proc bpamp_draw {path sizes} {
     bpamp_path metal4 [expr {($x1 + $x2) / 2.0}] [dict get $track vdd] $vdd_x [dict get $track vdd] \
         $vdd_x [expr {$channel_y1 - 1.0}]
     bpamp_via via4 $vdd_x [expr {$channel_y1 - 1.0}]
-    set strap_l 1.5
-    set strap_r [expr {$ota_x2 - 1.0}]
-    ::draw::rect metal4 0.5 [expr {[dict get $track vss] - 1.0}] $ota_x2 [expr {[dict get $track vss] + 1.0}]
-    foreach key {cap_p cap_n} {
-        lassign [bpamp_box $key gnd_spine] - x1 y1 x2 -
-        set x [expr {($x1 + $x2) / 2.0}]
-        bpamp_path metal3 $x [expr {$y1 + 0.3}] $x [dict get $track vss]
-        bpamp_via via3 $x [dict get $track vss]
-    }
+    ::draw::rect metal4 [expr {$left_x + 0.5}] [expr {[dict get $track vss] - 1.0}] $ota_x2 \
+        [expr {[dict get $track vss] + 1.0}]
 
     # SUPPLY RAILS
     # vss on metal4 and vdd on metal5 under the lower row. vss drops to it
     # at both ends of the channel, vdd on metal5 between CL and the OTA.
-    ::draw::rect metal4 0.5 [expr {$rail_vss - 1.0}] $ota_x2 [expr {$rail_vss + 1.0}]
-    ::draw::rect metal4 0.5 $rail_vss [expr {0.5 + 2.0}] [dict get $track vss]
+    ::draw::rect metal4 [expr {$left_x + 0.5}] [expr {$rail_vss - 1.0}] $ota_x2 [expr {$rail_vss + 1.0}]
+    ::draw::rect metal4 [expr {$left_x + 0.5}] $rail_vss [expr {$left_x + 2.5}] [dict get $track vss]
     ::draw::rect metal4 [expr {$ota_x2 - 2.0}] $rail_vss $ota_x2 [dict get $track vss]
     bpamp_path metal5 $vdd_x [expr {$channel_y1 - 1.0}] $vdd_x $rail_vdd
     lassign [bpamp_centre ota vdd] ota_vdd_x -
@@ -362,9 +488,12 @@ proc bpamp_draw {path sizes} {
     lassign [bpamp_centre resistors vss] x y
     bpamp_path metal2:0.3 $x $y $x $rail_vss
     bpamp_stack metal2 metal4 $x $rail_vss 0.8 0
+    # The OTA's vss steps up to the right, or to the left where its ibias
+    # pin, which runs down past the rails on metal3, lies just to the right.
     lassign [bpamp_centre ota vss] x y
+    lassign [bpamp_centre ota ibias] ibias_x -
     bpamp_path metal2 $x $y $x $rail_vss
-    bpamp_stack metal2 metal4 $x $rail_vss 0.8 0
+    bpamp_stack metal2 metal4 $x $rail_vss [expr {$ibias_x > $x && $ibias_x - $x < 2.0 ? -0.8 : 0.8}] 0
     lassign [bpamp_centre ota vdd] x y
     bpamp_path metal3 $x $y $x $rail_vdd
     bpamp_stack metal3 metal5 $x $rail_vdd 1.0 0
@@ -382,7 +511,7 @@ proc bpamp_draw {path sizes} {
     bpamp_label ibias metal3 $ibias_x $bottom
     bpamp_label reset metal2 $reset_x $reset_low
     bpamp_label vdd metal5 $ota_vdd_x $rail_vdd
-    bpamp_label vss metal4 1.5 $rail_vss
+    bpamp_label vss metal4 [expr {$left_x + 1.5}] $rail_vss
 
     select top cell
     lassign [box values] x1 y1 x2 y2
