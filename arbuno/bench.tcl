@@ -125,7 +125,8 @@ proc ::arbuno::bench::header {settings title figures {fixed 0}} {
             "baidn xdut.fgn vout i=$aid * (v(xdut.fgn) - v(vout))"
     }
     lappend lines ".include [dict get $settings netlist]" \
-        ".param vdd=[number [dict get $settings vdd]]" \
+        "* vdd is the run's: signoff sets it for each corner ahead of these lines, and a\
+                .param here would override it" \
         ".param vref=[number [dict get $settings vref]]"
     return $lines
 }
@@ -425,9 +426,11 @@ proc ::arbuno::bench::write {folder settings} {
 # RUNNER
 # The models and temperature go after the title and the netlist is included
 # by its full path. -netlist FILE stands in for the deck's only .include,
-# and -parameters {NAME VALUE ...} are set after the deck's own, as signoff
-# sets vdd. An empty models path runs without a .lib line, and -head LINES
-# go in its place, for a corner that the library's sections do not hold.
+# and -parameters {NAME VALUE ...} are set after the deck's lines. A deck
+# sets no vdd, since signoff sets it ahead of the deck's lines and a .param
+# of the deck's own would win, so the run needs vdd among its parameters.
+# An empty models path runs without a .lib line, and -head LINES go in its
+# place, for a corner that the library's sections do not hold.
 proc ::arbuno::bench::run {deck folder models section temp args} {
     if {[llength $args] % 2 != 0} {
         error "bench run: options must be pairs"
@@ -474,6 +477,14 @@ proc ::arbuno::bench::run {deck folder models section temp args} {
     }
     if {[llength $figures] == 0} {
         error "$deck: no '* Figures:' line"
+    }
+    if {![dict exists [dict get $options -parameters] vdd]} {
+        error "$deck: no vdd for the run: give -parameters {vdd VOLTS}"
+    }
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.param\s+vdd\s*=} $line]} {
+            error "$deck: sets vdd itself, which would override the corner's"
+        }
     }
     set head [list [lindex $lines 0]]
     if {$models ne ""} {

@@ -29,10 +29,11 @@ proc benches_run {deck case args} {
     benches_run_at 27 $deck $case {*}$args
 }
 
+# at 1.8 V unless -parameters gives another vdd
 proc benches_run_at {temp deck case args} {
     ::arbuno::bench::run [file join $::work benches decks $deck.sp] \
         [file join $::work benches runs $case $temp] "" tt $temp \
-        -netlist [file join $::tests_dir cases bench_cal_$case.spice] {*}$args
+        -netlist [file join $::tests_dir cases bench_cal_$case.spice] -parameters {vdd 1.8} {*}$args
 }
 
 proc benches_refusal {name text} {
@@ -42,7 +43,8 @@ proc benches_refusal {name text} {
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    list [catch {::arbuno::bench::run $deck [file join $::work benches runs refuse_$name] "" tt 27} message] \
+    list [catch {::arbuno::bench::run $deck [file join $::work benches runs refuse_$name] "" tt 27 \
+        -parameters {vdd 1.8}} message] \
         [regsub {^.*?: } $message ""]
 }
 
@@ -73,7 +75,7 @@ test benches-written "eight decks, each with its title, the do-not-edit line and
         "* Figures: gain_db f_high_hz vout_band_uv vout_whole_uv branch_p_ua branch_n_ua"]
 
 # signoff refuses a deck that sets its own temperature
-test benches-no-kit-lines "no deck sets models or temperature, and each feeds the cell from {vdd}, recovery by a ramp" -body {
+test benches-no-kit-lines "no deck sets models, temperature or vdd, and each feeds the cell from {vdd}, recovery by a ramp" -body {
     set found {}
     foreach deck {ac noise op thd psrr cmrr recovery check} {
         set text [benches_text [file join $::work benches decks $deck.sp]]
@@ -81,7 +83,7 @@ test benches-no-kit-lines "no deck sets models or temperature, and each feeds th
         if {$deck eq "recovery"} {
             set supply {^vdd vdd 0 pwl\(0 0 \S+ \{vdd\}\)$}
         }
-        lappend found [regexp -nocase -line {^\s*\.(lib|temp)} $text] \
+        lappend found [regexp -nocase -line {^\s*\.(lib|temp|param\s+vdd)} $text] \
             [regexp -line $supply $text] [regexp -line {^\.include bpamp\.spice$} $text]
     }
     return $found
@@ -310,7 +312,7 @@ foreach {benches_case benches_offset benches_nodes} {
     } -result ok
 }
 
-test benches-op-vdd "a vdd set after the deck's own, as signoff sets it, gives 15.4 uA at 1.62 V" -body {
+test benches-op-vdd "a vdd given to the run gives 15.4 uA at 1.62 V" -body {
     benches_near [dict get [benches_run op op -parameters {vdd 1.62}] idd_ua] 15.4 1e-6
 } -result ok
 
@@ -408,5 +410,18 @@ test benches-refuse-netlist "a netlist in place of the cell needs exactly one .i
     puts -nonewline $channel $text
     close $channel
     list [catch {::arbuno::bench::run $deck [file join $::work benches runs refuse_includes] "" tt 27 \
-        -netlist [file join $::tests_dir cases bench_cal_op.spice]} message] [regsub {^.*?: } $message ""]
+        -netlist [file join $::tests_dir cases bench_cal_op.spice] -parameters {vdd 1.8}} message] \
+        [regsub {^.*?: } $message ""]
 } -result {1 {-netlist needs exactly one .include, the deck has 2}}
+
+# signoff sets vdd ahead of the deck's lines, where a .param of the deck's
+# own would override it: a run needs vdd, and a deck that sets it is refused
+test benches-refuse-no-vdd "the runner refuses a run given no vdd" -body {
+    list [catch {::arbuno::bench::run [file join $::work benches decks op.sp] \
+        [file join $::work benches runs refuse_no_vdd] "" tt 27 \
+        -netlist [file join $::tests_dir cases bench_cal_op.spice]} message] [regsub {^.*?: } $message ""]
+} -result {1 {no vdd for the run: give -parameters {vdd VOLTS}}}
+
+test benches-refuse-own-vdd "the runner refuses a deck that sets vdd itself" -body {
+    benches_refusal own_vdd "$benches_head\n.param vdd=1.8\necho \"gain_db = 1\"\n.endc\n.end\n"
+} -result {1 {sets vdd itself, which would override the corner's}}

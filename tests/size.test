@@ -301,7 +301,7 @@ test size-quartered-simulated "the predicted noise of the quartered pair at tt l
     close $channel
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set result [::arbuno::bench::run [file join $::root designs bpamp_sky130 noise.sp] [file join $folder run] \
-        $models tt 27 -netlist $netlist]
+        $models tt 27 -netlist $netlist -parameters {vdd 1.8}]
     set simulated [dict get $result vin_uvrms]
     expr {abs($predicted - $simulated) <= 0.25 * $simulated ? "ok" : "predicted $predicted, simulated $simulated"}
 } -result ok
@@ -482,7 +482,7 @@ test size-injection-simulated "the predicted step of fgp at tt against the recov
     set predicted [expr {[dict get [::arbuno::reset::corner_figures $sizes $kit $corner $amplifier] inject_fgp_uv] * 1e6}]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
     set result [::arbuno::bench::run [file join $design recovery.sp] [file join $::work size recovery] \
-        $models tt 27 -netlist [file join $design bpamp.spice]]
+        $models tt 27 -netlist [file join $design bpamp.spice] -parameters {vdd 1.8}]
     set simulated [dict get $result inject_fgp_uv]
     set ratio [expr {$predicted / $simulated}]
     expr {$ratio >= 0.75 && $ratio <= 1.4 ? "ok" : "predicted $predicted uV, simulated $simulated uV"}

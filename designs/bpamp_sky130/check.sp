@@ -8,7 +8,7 @@ rtemp bench_temp 0 1
 baidp xdut.fgp vref i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgp) - v(vref))
 baidn xdut.fgn vout i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgn) - v(vout))
 .include bpamp.spice
-.param vdd=1.8
+* vdd is the run's: signoff sets it for each corner ahead of these lines, and a .param here would override it
 .param vref=0.85
 vdd vdd 0 dc {vdd}
 vss vss 0 0

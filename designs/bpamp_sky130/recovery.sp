@@ -4,7 +4,7 @@
 * gmin is 1e-22 S, far below the pseudo-resistors' conductance, so that ngspice's own conductance across each junction does not tie the floating nodes to vref
 .option gmin=1e-22
 .include bpamp.spice
-.param vdd=1.8
+* vdd is the run's: signoff sets it for each corner ahead of these lines, and a .param here would override it
 .param vref=0.85
 .param overload={vdd*0.1}
 vdd vdd 0 pwl(0 0 1e-05 {vdd})
