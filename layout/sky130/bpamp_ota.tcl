@@ -100,9 +100,11 @@ proc bpamp_ota_mirror_order {count} {
 
 # One generated unit and the measures that the routing needs, in um from
 # the unit's origin. Strips are the x of each source and drain column.
+# diffcov 20 puts contacts over a fifth of each column, as in the input pair:
+# the currents are microamperes, and every cut is a node of the extraction.
 proc bpamp_ota_shape {top section device channel w l nf} {
     set unit [::draw::device $top sky130_fd_pr__$device \
-        w $w l $l nf $nf guard 0 full_metal 1 topc 1 botc 0]
+        w $w l $l nf $nf guard 0 full_metal 1 diffcov 20 topc 1 botc 0]
     lassign [::draw::extent $unit ${channel}diff] diff_x1 diff_y1 diff_x2 diff_y2
     lassign [::draw::extent $unit ${channel}diffc] contact_x1 - contact_x2 -
     lassign [::draw::extent $unit polycont] pad_x1 - pad_x2 -

@@ -78,8 +78,12 @@ proc bpamp_pair_draw {path sizes} {
     set pair [bpamp_pair_check $path $sizes]
     dict with pair {}
 
+    # diffcov 20: each source and drain column gets contacts over a fifth
+    # of the finger's width and metal1 over all of it. The pair's currents
+    # are microamperes, and a full column of cuts would add an extraction
+    # node for every cut to the source net.
     set unit [::draw::device bpamp_pair sky130_fd_pr__$flavour \
-        w $finger_w l $l nf $per_unit guard 0 full_metal 1 topc 1 botc 0]
+        w $finger_w l $l nf $per_unit guard 0 full_metal 1 diffcov 20 topc 1 botc 0]
     lassign [::draw::extent $unit pdiff] diff_x1 diff_y1 diff_x2 diff_y2
     lassign [::draw::extent $unit pdiffc] contact_x1 - contact_x2 -
     lassign [::draw::extent $unit polycont] pad_x1 pad_y1 pad_x2 pad_y2

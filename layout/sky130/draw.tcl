@@ -122,14 +122,45 @@ proc ::draw::extent {cell layer} {
     return $result
 }
 
-# A strip of tap diffusion with its contacts, local interconnect and metal1
+# A strip of tap diffusion with its local interconnect and metal1 along the
+# whole strip, and contacts 0.17 um long on a grid of 2 um along it, kept a
+# strip's width plus 0.2 um from each end so that strips which cross or meet
+# at a corner keep licon.2 and ct.2 between their contacts. A continuous row
+# of contacts would add one extraction node for every cut to a supply or well
+# net; a tap carries no current worth a second cut. A strip too short for the
+# grid gets one contact in its middle.
 proc ::draw::tap {diffusion contact x1 y1 x2 y2} {
     ::draw::rect $diffusion $x1 $y1 $x2 $y2
-    set inset 0.215
-    ::draw::rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     ::draw::rect locali [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-    ::draw::rect mcon [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
     ::draw::rect metal1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    set inset 0.215
+    set pitch 2.0
+    set size 0.17
+    set along_x [expr {$x2 - $x1 >= $y2 - $y1}]
+    if {$along_x} {
+        lassign [list $x1 $x2 [expr {$y1 + $inset}] [expr {$y2 - $inset}] [expr {$y2 - $y1}]] a1 a2 c1 c2 width
+    } else {
+        lassign [list $y1 $y2 [expr {$x1 + $inset}] [expr {$x2 - $inset}] [expr {$x2 - $x1}]] a1 a2 c1 c2 width
+    }
+    set margin [expr {$width + 0.2}]
+    set starts {}
+    set first [expr {ceil(($a1 + $margin) / $pitch) * $pitch}]
+    for {set a $first} {$a + $size <= $a2 - $margin + 1e-9} {set a [expr {$a + $pitch}]} {
+        lappend starts $a
+    }
+    if {[llength $starts] == 0} {
+        lappend starts [expr {round(($a1 + $a2 - $size) / 2.0 * 200) / 200.0}]
+    }
+    foreach a $starts {
+        set b [expr {$a + $size}]
+        foreach layer [list $contact mcon] {
+            if {$along_x} {
+                ::draw::rect $layer $a $c1 $b $c2
+            } else {
+                ::draw::rect $layer $c1 $a $c2 $b
+            }
+        }
+    }
 }
 
 # A ring of such strips whose outer edge is the given box
