@@ -14,7 +14,7 @@ DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray
 	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp check.sp
 
 .DELETE_ON_ERROR:
-.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff pending test clean
+.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff fg-offset pending test clean
 
 all: gds signoff
 
@@ -74,6 +74,18 @@ mutants:
 signoff: gds
 	signoff run signoff/bpamp_sky130.toml
 
+# The fg_offset row on the extracted amplifier, with the floating nets' pieces
+# made one node each, at the corners where the limits judge it
+FG_CORNERS := tt ss_hot ff_hot sf fs
+fg-offset: gds
+	signoff extract signoff/bpamp_sky130.toml bpamp
+	bin/arbuno merge build/extracted/bpamp.spice --nets 'fgp,fgn,prp*,prn*' --out build/extracted/bpamp_fg.spice
+	@rm -f build/fg_offset.txt
+	@for corner in $(FG_CORNERS); do \
+	  signoff sim signoff/bpamp_sky130_fg.toml op --corner $$corner >>build/fg_offset.txt 2>&1 || { cat build/fg_offset.txt; exit 1; }; \
+	done; grep '^op ' build/fg_offset.txt
+	bin/arbuno judge build/fg_offset.txt --figure op.fg_offset_mv --corners $$(echo $(FG_CORNERS) | tr ' ' ,) --max 5
+
 pending:
 	@echo "signoff/pending, the open items:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -90,7 +102,8 @@ test:
 	             "mutants:$(MAKE) --no-print-directory mutants" \
 	             "predictions:$(MAKE) --no-print-directory predict" \
 	             "check:$(MAKE) --no-print-directory check" \
-	             "signoff bpamp_sky130:signoff run signoff/bpamp_sky130.toml"; do \
+	             "signoff bpamp_sky130:signoff run signoff/bpamp_sky130.toml" \
+	             "fg_offset stand-in:$(MAKE) --no-print-directory fg-offset"; do \
 	  start=$$(date +%s); sh -c "$${stage#*:}" || status=1; \
 	  echo "stage $${stage%%:*}: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \

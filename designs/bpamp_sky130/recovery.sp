@@ -3,6 +3,8 @@
 * Figures: powerup_mv overload_mv inject_fgp_uv late_10ms_mv late_1s_mv
 * gmin is 1e-22 S, far below the pseudo-resistors' conductance, so that ngspice's own conductance across each junction does not tie the floating nodes to vref
 .option gmin=1e-22
+* KLU finds the operating point of the extracted block four times as fast as Sparse 1.3
+.option klu
 .include bpamp.spice
 * vdd is the run's: signoff sets it for each corner ahead of these lines, and a .param here would override it
 .param vref=0.85

@@ -1,0 +1,96 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+# arbuno merge makes one node of each piece of the floating nets in an
+# extracted netlist, and arbuno judge reads the figures that signoff sim
+# prints. Together they stand in for the fg_offset row on the extracted
+# amplifier, which double precision cannot resolve with the wiring's
+# resistors in place.
+source [file join $root arbuno merge.tcl]
+
+proc merge_case {} {
+    ::arbuno::merge::read_file [file join $::root tests cases merge_small.spice]
+}
+
+proc merge_lines {text} {
+    lsearch -all -inline -not -glob [split $text \n] {\**}
+}
+
+test merge-pieces "the pieces of fgp and fgn become one node each, and only their wiring goes" -body {
+    lassign [::arbuno::merge::netlist small [merge_case] {fgp fgn}] text counts
+    list [regexp {fg[pn]__} $text] [regexp -all -line {^Rw} $text] \
+        [lsearch -inline -glob [merge_lines $text] X1*] \
+        [lsearch -inline -glob [merge_lines $text] C1*] $counts
+} -result {0 2 {X1 tail fgp foldp tail sky130_fd_pr__pfet_01v8_lvt ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=2} {C1 fgn fgp 0.4e-15} {fgn 3 2 fgp 3 2}}
+
+test merge-pattern "a pattern takes every net it matches, and other nets keep their pieces" -body {
+    lassign [::arbuno::merge::netlist small [merge_case] {fgp pr*}] text counts
+    list [lsearch -inline -glob [merge_lines $text] X2*] [regexp {vdd__label6xt1} $text] \
+        [regexp {fgn__label5xt2} $text] $counts
+} -result {{X2 prp1m prp1m fgp vref sky130_fd_pr__pfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.35} 1 1 {fgp 3 2 prp1m 2 1}}
+
+test merge-refuse-missing-net "a net that the netlist lacks is refused" -body {
+    ::arbuno::merge::netlist small [merge_case] {fgp fgq}
+} -returnCodes error -result {small: no net matches fgq}
+
+test merge-refuse-short-line "a resistor line without its value is refused with its line number" -body {
+    ::arbuno::merge::netlist small "R1 fgp__a fgp__b\n" {fgp}
+} -returnCodes error -result {small line 1: R element with fewer than two nodes and a value}
+
+test merge-refuse-unknown-element "an element of a kind that is not read is refused" -body {
+    ::arbuno::merge::netlist small "L1 fgp__a fgp__b 1n\n" {fgp}
+} -returnCodes error -result {small line 1: element L1 is of a kind that is not read}
+
+test merge-refuse-continuation "a continuation line is refused" -body {
+    ::arbuno::merge::netlist small "X1 fgp__a vinp\n+ sky130_fd_pr__cap_mim_m3_1 l=8 w=8\n" {fgp}
+} -returnCodes error -result {small: continuation lines are not read; Magic's ext2spice writes none}
+
+test merge-refuse-missing-file "a netlist that is not there is refused" -body {
+    exec tclsh [file join $root bin arbuno] merge [file join $::work nothing.spice] --nets fgp --out [file join $::work merged.spice]
+} -returnCodes error -match glob -result {*nothing.spice: no such file*}
+
+# JUDGE
+set judge_output "op tt: idd_ua=4.5395, fg_offset_mv=0.012456
+row fg_offset, met: 0.01245638 mV (at most 5) at tt
+op fs: idd_ua=4.543, fg_offset_mv=0.25
+op sf: idd_ua=4.5, fg_offset_mv=1.5"
+
+test judge-worst-first "the largest figure wins when it comes first" -body {
+    ::arbuno::merge::judge out "op sf: fg_offset_mv=1.5\nop tt: fg_offset_mv=0.2" op fg_offset_mv {tt sf} 5
+} -result {sf 1.5}
+
+test judge-worst-last "the largest figure wins when it comes last" -body {
+    ::arbuno::merge::judge out "op tt: fg_offset_mv=1.5\nop sf: fg_offset_mv=0.2" op fg_offset_mv {sf tt} 5
+} -result {tt 1.5}
+
+test judge-just-under "a figure just under the limit passes" -body {
+    ::arbuno::merge::judge out "op tt: fg_offset_mv=4.999" op fg_offset_mv {tt} 5
+} -result {tt 4.999}
+
+test judge-just-over "a figure just over the limit fails" -body {
+    ::arbuno::merge::judge out "op tt: idd_ua=4.5, fg_offset_mv=5.001" op fg_offset_mv {tt} 5
+} -returnCodes error -result {out: fg_offset_mv missed, 5.001 at tt (at most 5)}
+
+test judge-missing-corner "a corner that printed nothing fails" -body {
+    ::arbuno::merge::judge out $judge_output op fg_offset_mv {tt fs ss_hot} 5
+} -returnCodes error -result {out: no fg_offset_mv at ss_hot}
+
+test judge-garbled "a figure that is no number fails" -body {
+    ::arbuno::merge::judge out "op tt: fg_offset_mv=nan(x)" op fg_offset_mv {tt} 5
+} -returnCodes error -result {out: fg_offset_mv at tt is no number: nan(x)}
+
+test judge-nan "a figure of NaN fails, since every comparison with it is false" -body {
+    ::arbuno::merge::judge out "op tt: fg_offset_mv=NaN" op fg_offset_mv {tt} 5
+} -returnCodes error -result {out: fg_offset_mv at tt is no number: NaN}
+
+test judge-command "arbuno judge names the worst corner" -body {
+    set path [file join $::work judge_output.txt]
+    set channel [open $path w]
+    puts $channel $judge_output
+    close $channel
+    set result [exec tclsh [file join $root bin arbuno] judge $path --figure op.fg_offset_mv --corners tt,fs,sf --max 5]
+    file delete $path
+    return $result
+} -result {op.fg_offset_mv met at tt, fs, sf, worst 1.5 at sf (at most 5)}
+
+cleanupTests

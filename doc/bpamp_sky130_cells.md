@@ -145,7 +145,21 @@ The whole amplifier is placed from the drawn outlines as below, in um with the o
 - The 12 um channel between the rows carries tail, foldp, foldn and vout from the OTA's top edge to the pair and to the side n array's c2, and vref to the side p array's c2 and the pseudo-resistor cell. vout, the supplies, ibias and reset keep to this channel and the one between the resistors and the OTA, away from fgp and fgn.
 - The lower row is 307.2 um wide and 45.0 um tall, the upper row 285.3 um wide (right-aligned over the lower one) and 161.04 um tall.
 
-The bounding box is 307.2 um by 218.04 um, 66,982 um2, against the sizer's margin of 72,000 um2 and the limit of 80,000 um2. It is on paper: the top cell and its routing are the next issue's.
+The bounding box on paper is 307.2 um by 218.04 um, 66,982 um2, against the sizer's margin of 72,000 um2 and the limit of 80,000 um2.
+
+## Top cell (bpamp)
+
+layout/sky130/bpamp.tcl draws the top cell bpamp from the six cells in the floorplan above, with the placements computed from the drawn outlines rather than fixed, so the faulted sizes of signoff's planted faults draw too. The lower row is the resistors with CL over them and the OTA 10 um to their right. The upper row sits 12 um above it, right-aligned to the OTA: array p, the pair over the pseudo-resistor cell (4.05 um between them), and array n mirrored, 12 um from the pair on each side.
+
+- The 12 um channel holds the tracks of tail, foldp, foldn, vout and vref on metal4, with metal3 and metal2 across it. The OTA's nets rise from its top edge on metal3 to their tracks.
+- Each array's top-plate spine joins the pair's gate spine on metal5 above the array's own c2 and cw bars, and the gate spine runs down to the pseudo-resistor cell. fgp and fgn cross nothing but their own array and the pair's rings.
+- The pair's n-well ring is its source (tail). It leaves at the ring's lower right corner into the channel beside array n. The pair's substrate ring and the arrays' ground go down to vss at the channel's left.
+- vss runs on metal4 and vdd on metal5 in a 6 um band under the lower row. vss is the only net on the substrate.
+- Every port and fgp and fgn carry labels on metal in the top cell.
+
+The drawn outline is 306.95 um by 223.79 um, 68,692 um2 (signoff's bpamp.area_um2 is 68,720 um2, which counts the tap implant's margin). That is 1,710 um2 over the paper floorplan, mostly the supply band, and 593 um2 over the tool's estimate of 68,099 um2, within the sizer's margin of 72,000 um2 and the limit of 80,000 um2.
+
+Signoff's rc extraction splits a net at every contact cut. A tap strip with a contact all along it, and a source column with contacts over its whole width, gave the extraction of bpamp 32,744 resistors, 25,338 of them on tail (the pair's source columns, its n-well and its taps), and an operating point of 135 s at fs. Tap strips now carry a contact every 2 um, and the pair's and the OTA's columns are contacted over a fifth of the finger (diffcov 20 in the kit's generator). The extraction holds 12,667 resistors and the same operating point takes 18 s. The currents are microamperes, so the contacts' resistance is of no consequence.
 
 ## Area estimate against the drawn cells
 
