@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] number.tcl]
 
 namespace eval ::arbuno::bench {
-    variable decks {ac noise op thd psrr cmrr recovery check}
+    variable decks {ac noise op thd psrr cmrr recovery overload check}
     variable needed {vdd vref ibias_ua cell netlist noise_from_hz noise_to_hz
         thd_vout_pp thd_f_hz psrr_f_hz cmrr_f_hz reset_pulse_ms reset_after_ms probes}
     variable points_per_decade 50
@@ -29,10 +29,10 @@ namespace eval ::arbuno::bench {
     variable gmin_cold 1e-14
     variable aid_s 1e-13
     variable cold_below 0
-    # RECOVERY, in seconds: the supply ramp, the overload's length, the
-    # edges of the reset and input steps, and the datasheet's two late
-    # points. The reset pulse and the time from its fall to each figure are
-    # the specification's.
+    # RECOVERY and OVERLOAD, in seconds: the supply ramp, the overload's
+    # length, the edges of the reset and input steps, and the overload
+    # deck's two late points, for the datasheet. The reset pulse and the
+    # time from its fall to each figure are the specification's.
     variable ramp 10e-6
     variable overload 1e-3
     variable edge 100e-9
@@ -268,20 +268,65 @@ proc ::arbuno::bench::op {settings} {
 # ibias ramp from 0 V in the ramp time with reset high, and reset falls one
 # pulse later. Just after the first figure is read, the input steps by a
 # tenth of vdd for the overload time, which drives vout into a rail, and a
-# reset pulse follows at once. Each figure is |v(vout) - vref|
-# a fixed time after reset falls. A second overload follows without reset,
-# and vout is read at the two late points after it ends, for the datasheet.
+# reset pulse follows at once. Each figure is |v(vout) - vref| a fixed time
+# after reset falls, and the run stops one time step after the second.
 # inject_fgp_uv is the step of fgp when the first reset falls, read a
 # tenth of the wait later. Every figure is read at a fixed time, and the
 # time step is at most a hundredth of the pulse.
 proc ::arbuno::bench::recovery {settings} {
+    variable recovery_step_share
+    set times [recovery_times $settings]
+    set step [expr {[dict get $times pulse] * $recovery_step_share}]
+    set stop [expr {[dict get $times overload_at] + $step}]
+    set lines [header $settings "recovery testbench: output offset after power-up and after an overload" \
+        {powerup_mv overload_mv inject_fgp_uv} 1]
+    set lines [concat $lines [recovery_sources $settings $times 1]]
+    lappend lines ".control" \
+        "tran [number [expr {$step / 10}]] [number $stop] 0 [number $step] uic" \
+        "meas tran vout_powerup find v(vout) at=[number [dict get $times powerup_at]]" \
+        "meas tran vout_overload find v(vout) at=[number [dict get $times overload_at]]" \
+        "meas tran fgp_inject find v(xdut.fgp) at=[number [dict get $times inject_at]]" \
+        "meas tran vref_level find v(vref) at=[number [dict get $times powerup_at]]" \
+        "let powerup_mv = 1e3 * abs(vout_powerup - vref_level)" \
+        "let overload_mv = 1e3 * abs(vout_overload - vref_level)" \
+        "let inject_fgp_uv = 1e6 * (fgp_inject - vref_level)" \
+        "print powerup_mv overload_mv inject_fgp_uv"
+    concat $lines [footer]
+}
+
+# OVERLOAD
+# For the datasheet: the recovery deck's power-up and reset, then the same
+# overload with no reset after it, and vout read at the two late points
+# after the overload ends. The run lasts more than a second at the
+# recovery deck's time step, a hundred times the recovery deck's, so
+# signoff does not run it on the extracted block.
+proc ::arbuno::bench::overload {settings} {
+    variable late
+    variable recovery_step_share
+    set times [recovery_times $settings]
+    set step [expr {[dict get $times pulse] * $recovery_step_share}]
+    set free_end [dict get $times kick_end]
+    lassign $late first_late second_late
+    set stop [expr {$free_end + $second_late}]
+    set lines [header $settings "overload testbench: output offset long after an overload without reset" \
+        {late_10ms_mv late_1s_mv} 1]
+    set lines [concat $lines [recovery_sources $settings $times 0]]
+    lappend lines ".control" \
+        "tran [number [expr {$step / 10}]] [number $stop] 0 [number $step] uic" \
+        "meas tran vout_late_first find v(vout) at=[number [expr {$free_end + $first_late}]]" \
+        "meas tran vout_late_second find v(vout) at=[number [expr {$free_end + $second_late}]]" \
+        "meas tran vref_level find v(vref) at=[number [dict get $times powerup_at]]" \
+        "let late_10ms_mv = 1e3 * abs(vout_late_first - vref_level)" \
+        "let late_1s_mv = 1e3 * abs(vout_late_second - vref_level)" \
+        "print late_10ms_mv late_1s_mv"
+    concat $lines [footer]
+}
+
+# The times of the recovery and overload decks, in seconds
+proc ::arbuno::bench::recovery_times {settings} {
     variable ramp
     variable overload
     variable edge
-    variable late
-    variable overload_share
-    variable recovery_step_share
-    set ibias [expr {[dict get $settings ibias_ua] * 1e-6}]
     set pulse [expr {[dict get $settings reset_pulse_ms] * 1e-3}]
     set after [expr {[dict get $settings reset_after_ms] * 1e-3}]
     set fall [expr {$ramp + $pulse}]
@@ -289,43 +334,33 @@ proc ::arbuno::bench::recovery {settings} {
     set kick [expr {$powerup_at + $edge}]
     set kick_end [expr {$kick + $overload}]
     set second_fall [expr {$kick_end + $pulse}]
-    set overload_at [expr {$second_fall + $after}]
-    set free [expr {$overload_at + $edge}]
-    set free_end [expr {$free + $overload}]
-    lassign $late first_late second_late
-    set stop [expr {$free_end + $second_late}]
-    set step [expr {$pulse * $recovery_step_share}]
+    dict create pulse $pulse fall $fall powerup_at $powerup_at kick $kick kick_end $kick_end \
+        second_fall $second_fall overload_at [expr {$second_fall + $after}] \
+        inject_at [expr {$fall + $edge + $after / 10}]
+}
 
-    set lines [header $settings "recovery testbench: output offset after power-up and after an overload" \
-        {powerup_mv overload_mv inject_fgp_uv late_10ms_mv late_1s_mv} 1]
-    lappend lines ".param overload={vdd*[number $overload_share]}"
+# Supplies, reset and inputs: reset high through the power-up pulse and,
+# where second_pulse is 1, again for one pulse after the overload
+proc ::arbuno::bench::recovery_sources {settings times second_pulse} {
+    variable ramp
+    variable edge
+    variable overload_share
+    dict with times {}
+    set ibias [expr {[dict get $settings ibias_ua] * 1e-6}]
+    set lines [list ".param overload={vdd*[number $overload_share]}"]
     lappend lines "vdd vdd 0 pwl(0 0 [number $ramp] {vdd})" "vss vss 0 0" "vref vref 0 dc {vref}"
     lappend lines "ibias vdd ibias pwl(0 0 [number $ramp] [number $ibias])"
-    lappend lines "vreset reset 0 pwl(0 0 [number $ramp] {vdd} [number $fall] {vdd} [number [expr {$fall + $edge}]] 0\
-        [number $kick_end] 0 [number [expr {$kick_end + $edge}]] {vdd}\
-        [number $second_fall] {vdd} [number [expr {$second_fall + $edge}]] 0)"
+    set reset "vreset reset 0 pwl(0 0 [number $ramp] {vdd} [number $fall] {vdd} [number [expr {$fall + $edge}]] 0"
+    if {$second_pulse} {
+        append reset " [number $kick_end] 0 [number [expr {$kick_end + $edge}]] {vdd}\
+            [number $second_fall] {vdd} [number [expr {$second_fall + $edge}]] 0"
+    }
+    lappend lines "$reset)"
     lappend lines "vinp vinp 0 pwl(0 {vref} [number $kick] {vref} [number [expr {$kick + $edge}]] {vref+overload}\
-        [number $kick_end] {vref+overload} [number [expr {$kick_end + $edge}]] {vref}\
-        [number $free] {vref} [number [expr {$free + $edge}]] {vref+overload}\
-        [number $free_end] {vref+overload} [number [expr {$free_end + $edge}]] {vref})"
+        [number $kick_end] {vref+overload} [number [expr {$kick_end + $edge}]] {vref})"
     lappend lines "vinn vinn 0 dc {vref}"
     lappend lines [instance $settings]
-    set inject_at [expr {$fall + $edge + $after / 10}]
-    lappend lines ".control" \
-        "tran [number [expr {$step / 10}]] [number $stop] 0 [number $step] uic" \
-        "meas tran vout_powerup find v(vout) at=[number $powerup_at]" \
-        "meas tran vout_overload find v(vout) at=[number $overload_at]" \
-        "meas tran fgp_inject find v(xdut.fgp) at=[number $inject_at]" \
-        "meas tran vout_late_first find v(vout) at=[number [expr {$free_end + $first_late}]]" \
-        "meas tran vout_late_second find v(vout) at=[number [expr {$free_end + $second_late}]]" \
-        "meas tran vref_level find v(vref) at=[number $powerup_at]" \
-        "let powerup_mv = 1e3 * abs(vout_powerup - vref_level)" \
-        "let overload_mv = 1e3 * abs(vout_overload - vref_level)" \
-        "let inject_fgp_uv = 1e6 * (fgp_inject - vref_level)" \
-        "let late_10ms_mv = 1e3 * abs(vout_late_first - vref_level)" \
-        "let late_1s_mv = 1e3 * abs(vout_late_second - vref_level)" \
-        "print powerup_mv overload_mv inject_fgp_uv late_10ms_mv late_1s_mv"
-    concat $lines [footer]
+    return $lines
 }
 
 # DISTORTION

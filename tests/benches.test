@@ -52,17 +52,17 @@ file delete -force [file join $::work benches]
 ::arbuno::bench::write [file join $::work benches decks] [benches_settings]
 
 # WRITTEN DECKS
-test benches-written "eight decks, each with its title, the do-not-edit line and the figures it prints" -body {
+test benches-written "nine decks, each with its title, the do-not-edit line and the figures it prints" -body {
     set heads [list $::arbuno::bench::decks \
         [lsort [glob -tails -directory [file join $::work benches decks] *.sp]]]
-    foreach deck {ac noise op thd psrr cmrr recovery check} {
+    foreach deck {ac noise op thd psrr cmrr recovery overload check} {
         set lines [split [benches_text [file join $::work benches decks $deck.sp]] \n]
         lappend heads [string match "* bpamp $deck testbench*" [lindex $lines 0]] \
             [lindex $lines 1] [lindex $lines 2]
     }
     return $heads
-} -result [list {ac noise op thd psrr cmrr recovery check} \
-    {ac.sp check.sp cmrr.sp noise.sp op.sp psrr.sp recovery.sp thd.sp} \
+} -result [list {ac noise op thd psrr cmrr recovery overload check} \
+    {ac.sp check.sp cmrr.sp noise.sp op.sp overload.sp psrr.sp recovery.sp thd.sp} \
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: gain_db f_high_hz f_low_hz" \
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: vin_uvrms" \
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: idd_ua fg_offset_mv" \
@@ -70,24 +70,26 @@ test benches-written "eight decks, each with its title, the do-not-edit line and
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: psrr_db" \
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." "* Figures: cmrr_db" \
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." \
-        "* Figures: powerup_mv overload_mv inject_fgp_uv late_10ms_mv late_1s_mv" \
+        "* Figures: powerup_mv overload_mv inject_fgp_uv" \
+    1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." \
+        "* Figures: late_10ms_mv late_1s_mv" \
     1 "* Written by arbuno size (arbuno/bench.tcl). Do not edit." \
         "* Figures: gain_db f_high_hz vout_band_uv vout_whole_uv branch_p_ua branch_n_ua"]
 
 # signoff refuses a deck that sets its own temperature
-test benches-no-kit-lines "no deck sets models, temperature or vdd, and each feeds the cell from {vdd}, recovery by a ramp" -body {
+test benches-no-kit-lines "no deck sets models, temperature or vdd, and each feeds the cell from {vdd}, recovery and overload by a ramp" -body {
     set found {}
-    foreach deck {ac noise op thd psrr cmrr recovery check} {
+    foreach deck {ac noise op thd psrr cmrr recovery overload check} {
         set text [benches_text [file join $::work benches decks $deck.sp]]
         set supply {^vdd vdd 0 dc \{vdd\}}
-        if {$deck eq "recovery"} {
+        if {$deck in {recovery overload}} {
             set supply {^vdd vdd 0 pwl\(0 0 \S+ \{vdd\}\)$}
         }
         lappend found [regexp -nocase -line {^\s*\.(lib|temp|param\s+vdd)} $text] \
             [regexp -line $supply $text] [regexp -line {^\.include bpamp\.spice$} $text]
     }
     return $found
-} -result {0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1}
+} -result {0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1 0 1 1}
 
 test benches-settings-missing "the writer names a missing setting" -body {
     list [catch {::arbuno::bench::write [file join $::work benches none] \
@@ -130,10 +132,11 @@ test benches-settings-probe-twice "the writer refuses two probes of one name" -b
 } -result {1 {bench settings: probe name branch_p_ua is taken}}
 
 # GMIN
-# Faults in one deck's text. Every deck but recovery holds the temperature
-# node and both aids, and runs the gmin lines (an op, then gmin set from a
-# threshold at or below 27 C) before any analysis and again after every
-# reset. The recovery deck states 1e-22 S and holds none of them.
+# Faults in one deck's text. Every deck but recovery and overload holds the
+# temperature node and both aids, and runs the gmin lines (an op, then gmin
+# set from a threshold at or below 27 C) before any analysis and again after
+# every reset. The recovery and overload decks state 1e-22 S and hold none
+# of them.
 proc benches_gmin_faults {deck text} {
     set lines [lmap line [split $text \n] {string trim $line}]
     set start [lsearch -exact $lines .control]
@@ -151,8 +154,8 @@ proc benches_gmin_faults {deck text} {
         }
     }
 
-    # recovery
-    if {$deck eq "recovery"} {
+    # recovery and overload
+    if {$deck in {recovery overload}} {
         if {[llength $stated] != 1 || ![string is double -strict $stated] || $stated != 1e-22} {
             lappend faults "gmin stated as '$stated', not 1e-22"
         }
@@ -211,13 +214,13 @@ proc benches_gmin_faults {deck text} {
     return $faults
 }
 
-test benches-gmin "every deck but recovery runs the gmin lines first and after each reset, recovery states 1e-22 S" -body {
+test benches-gmin "every deck but recovery and overload runs the gmin lines first and after each reset, those two state 1e-22 S" -body {
     set found {}
-    foreach deck {ac noise op thd psrr cmrr recovery check} {
+    foreach deck {ac noise op thd psrr cmrr recovery overload check} {
         lappend found $deck [benches_gmin_faults $deck [benches_text [file join $::work benches decks $deck.sp]]]
     }
     return $found
-} -result {ac {} noise {} op {} thd {} psrr {} cmrr {} recovery {} check {}}
+} -result {ac {} noise {} op {} thd {} psrr {} cmrr {} recovery {} overload {} check {}}
 
 # Each change must take, or the case reports that nothing was planted
 set benches_block "op\nif v(bench_temp) >= 0\n  option gmin=1e-22\nend\n"
@@ -231,6 +234,7 @@ foreach {benches_name benches_deck benches_from benches_to benches_faults} [list
     recovery_cold recovery ".option gmin=1e-22" ".option gmin=1e-14" {{gmin stated as '1e-14', not 1e-22}} \
     recovery_aid recovery ".control\n" "btemp bench_temp 0 v=temper\n.control\n" \
         {{temperature or aid line: btemp bench_temp 0 v=temper}} \
+    overload_cold overload ".option gmin=1e-22" ".option gmin=1e-14" {{gmin stated as '1e-14', not 1e-22}} \
 ] {
     test benches-gmin-planted-$benches_name "the gmin check finds a planted fault: $benches_name" -body {
         set text [benches_text [file join $::work benches decks $benches_deck.sp]]
@@ -360,13 +364,10 @@ test benches-cmrr "differential gain 100 against common-mode gain 0.01 is 80 dB"
 # Reset ties fgn to vref until it falls at 1.01 ms and at 4.01 ms, and
 # fgn then charges toward 160 mV through 10 Mohm into 1 nF (10 ms). One
 # millisecond after each fall it is 160 mV (1 - e^-0.1), 15.226 mV. The
-# first overload, 0.18 V for 1 ms into 405 nS and 1.8 nF, leaves -40.5 mV
-# at vout that no reset clears (399 nS leave -39.9 mV), so overload_mv is
-# 25.274 mV (24.674 mV). The second overload doubles the residue, and
-# 12 ms after the second fall fgn is at 160 mV (1 - e^-1.2), 111.809 mV, so
-# late_10ms_mv is 30.809 mV (32.009 mV) and late_1s_mv 79.0 mV (80.2 mV).
-# fgp stays at vref. The switch opens halfway down the 100 ns edge, which
-# moves each figure by under 1e-4.
+# overload, 0.18 V for 1 ms into 405 nS and 1.8 nF, leaves -40.5 mV at vout
+# that no reset clears (399 nS leave -39.9 mV), so overload_mv is 25.274 mV
+# (24.674 mV). fgp stays at vref. The switch opens halfway down the 100 ns
+# edge, which moves each figure by under 1e-4.
 foreach {benches_case benches_siemens benches_side} {
     recovery_above 405e-9 above
     recovery_below 399e-9 below
@@ -378,11 +379,22 @@ foreach {benches_case benches_siemens benches_side} {
         list [benches_near [dict get $figures powerup_mv] $settled 2e-4] \
             [benches_near [dict get $figures overload_mv] [expr {$residue - $settled}] 2e-4] \
             [expr {[dict get $figures overload_mv] > 25}] \
-            [expr {abs([dict get $figures inject_fgp_uv]) < 1e-3}] \
-            [benches_near [dict get $figures late_10ms_mv] [expr {160 * (1 - exp(-1.2)) - 2 * $residue}] 2e-4] \
-            [benches_near [dict get $figures late_1s_mv] [expr {160 - 2 * $residue}] 2e-4]
-    } -result [list ok ok [expr {$benches_side eq "above"}] 1 ok ok]
+            [expr {abs([dict get $figures inject_fgp_uv]) < 1e-3}]
+    } -result [list ok ok [expr {$benches_side eq "above"}] 1]
 }
+
+# The overload deck on the same stand-in: reset falls only at 1.01 ms, the
+# overload runs from 2.01 ms to 3.01 ms and leaves -40.5 mV, and 10 ms
+# after it ends fgn is at 160 mV (1 - e^-1.2), 111.809 mV, so late_10ms_mv
+# is 71.309 mV and late_1s_mv 119.5 mV. The run stops at the second point.
+test benches-overload "the late figures after an overload without reset are as by hand" -body {
+    set figures [benches_run overload recovery_above]
+    set residue [expr {1e3 * 405e-9 * 0.18 * 1e-3 / 1.8e-9}]
+    list [benches_near [dict get $figures late_10ms_mv] [expr {160 * (1 - exp(-1.2)) - $residue}] 2e-4] \
+        [benches_near [dict get $figures late_1s_mv] [expr {160 - $residue}] 2e-4] \
+        [regexp -line {^tran 1e-06 1\.0030101 0 1e-05 uic$} \
+            [benches_text [file join $::work benches decks overload.sp]]]
+} -result {ok ok 1}
 
 test benches-recovery-unlabelled "the runner refuses a recovery run whose measure of fgp fails" -body {
     list [catch {benches_run recovery recovery_unlabelled} message] [regsub {^.*?: } $message ""]
