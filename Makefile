@@ -14,7 +14,7 @@ DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray
 	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp check.sp
 
 .DELETE_ON_ERROR:
-.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff fg-offset pending test clean
+.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff merged merged-netlist overload pending test clean
 
 all: gds signoff
 
@@ -74,17 +74,22 @@ mutants:
 signoff: gds
 	signoff run signoff/bpamp_sky130.toml
 
-# The fg_offset row on the extracted amplifier, with the floating nets' pieces
-# made one node each, at the corners where the limits judge it
-FG_CORNERS := tt ss_hot ff_hot sf fs
-fg-offset: gds
+# The rows on signoff's extraction with the floating nets' pieces made one
+# node each, which stands in for the 'tool:' rows of signoff/pending
+merged: merged-netlist
+	signoff run signoff/bpamp_sky130_merged.toml --only spec,faults
+
+merged-netlist: gds
 	signoff extract signoff/bpamp_sky130.toml bpamp
-	bin/arbuno merge build/extracted/bpamp.spice --nets 'fgp,fgn,prp*,prn*' --out build/extracted/bpamp_fg.spice
-	@rm -f build/fg_offset.txt
-	@for corner in $(FG_CORNERS); do \
-	  signoff sim signoff/bpamp_sky130_fg.toml op --corner $$corner >>build/fg_offset.txt 2>&1 || { cat build/fg_offset.txt; exit 1; }; \
-	done; grep '^op ' build/fg_offset.txt
-	bin/arbuno judge build/fg_offset.txt --figure op.fg_offset_mv --corners $$(echo $(FG_CORNERS) | tr ' ' ,) --max 5
+	bin/arbuno merge build/extracted/bpamp.spice --nets 'fgp,fgn,prp*,prn*' --out build/extracted/bpamp_merged.spice
+
+# The datasheet's late figures after an overload without reset, on the
+# schematic at every corner
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot sf fs
+overload:
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/bpamp_sky130.toml overload --corner $$corner --schematic --samples 0 | grep '^overload ' || exit 1; \
+	done
 
 pending:
 	@echo "signoff/pending, the open items:"
@@ -103,7 +108,7 @@ test:
 	             "predictions:$(MAKE) --no-print-directory predict" \
 	             "check:$(MAKE) --no-print-directory check" \
 	             "signoff bpamp_sky130:signoff run signoff/bpamp_sky130.toml" \
-	             "fg_offset stand-in:$(MAKE) --no-print-directory fg-offset"; do \
+	             "signoff merged (stand-in):$(MAKE) --no-print-directory merged"; do \
 	  start=$$(date +%s); sh -c "$${stage#*:}" || status=1; \
 	  echo "stage $${stage%%:*}: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \

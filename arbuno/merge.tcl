@@ -111,42 +111,6 @@ proc ::arbuno::merge::matches {net patterns} {
     return 0
 }
 
-# The largest figure over the named corners from the lines that signoff sim
-# prints ("op tt: idd_ua=4.54, fg_offset_mv=0.012"). A corner with no such
-# line, a figure that is no number or a figure over the limit fails.
-proc ::arbuno::merge::judge {name text bench figure corners limit} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {![regexp "^$bench (\\S+): (.*)\$" $line - corner rest]} {
-            continue
-        }
-        foreach pair [split $rest ,] {
-            set pair [string trim $pair]
-            if {[regexp "^$figure=(.*)\$" $pair - value]} {
-                if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-                    fail "$name: $figure at $corner is no number: $value"
-                }
-                dict set values $corner $value
-            }
-        }
-    }
-    set worst {}
-    foreach corner $corners {
-        if {![dict exists $values $corner]} {
-            fail "$name: no $figure at $corner"
-        }
-        set value [dict get $values $corner]
-        if {$worst eq "" || $value > [lindex $worst 1]} {
-            set worst [list $corner $value]
-        }
-    }
-    lassign $worst corner value
-    if {$value > $limit} {
-        fail "$name: $figure missed, $value at $corner (at most $limit)"
-    }
-    return $worst
-}
-
 proc ::arbuno::merge::read_file {path} {
     if {![file readable $path]} {
         fail "$path: no such file"
@@ -178,26 +142,5 @@ proc ::arbuno::merge::command {arguments} {
         puts "$net: $pieces pieces made one node, $dropped resistors and capacitors between them dropped"
     }
     puts "wrote $out"
-    return 0
-}
-
-# arbuno judge OUTPUT --figure BENCH.FIGURE --corners C,C... --max LIMIT
-proc ::arbuno::merge::judge_command {arguments} {
-    set usage "usage: arbuno judge OUTPUT --figure BENCH.FIGURE --corners CORNER,CORNER... --max LIMIT"
-    if {[llength $arguments] != 7 || [lindex $arguments 1] ne "--figure"
-            || [lindex $arguments 3] ne "--corners" || [lindex $arguments 5] ne "--max"} {
-        puts stderr $usage
-        return 2
-    }
-    lassign $arguments path - figure - corners - limit
-    if {![regexp {^(\w+)\.(\w+)$} $figure - bench name] || ![string is double -strict $limit]} {
-        puts stderr $usage
-        return 2
-    }
-    if {[catch {judge $path [read_file $path] $bench $name [split $corners ,] $limit} worst]} {
-        puts stderr "arbuno judge: $worst"
-        return 1
-    }
-    puts "$figure met at [join [split $corners ,] {, }], worst [lindex $worst 1] at [lindex $worst 0] (at most $limit)"
     return 0
 }

@@ -2,10 +2,9 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 # arbuno merge makes one node of each piece of the floating nets in an
-# extracted netlist, and arbuno judge reads the figures that signoff sim
-# prints. Together they stand in for the fg_offset row on the extracted
-# amplifier, which double precision cannot resolve with the wiring's
-# resistors in place.
+# extracted netlist. signoff judges the amplifier's rows on the merged
+# netlist (make merged) where double precision cannot resolve the floating
+# nets' DC level with the wiring's resistors in place.
 source [file join $root arbuno merge.tcl]
 
 proc merge_case {} {
@@ -49,48 +48,5 @@ test merge-refuse-missing-file "a netlist that is not there is refused" -body {
     exec tclsh [file join $root bin arbuno] merge [file join $::work nothing.spice] --nets fgp --out [file join $::work merged.spice]
 } -returnCodes error -match glob -result {*nothing.spice: no such file*}
 
-# JUDGE
-set judge_output "op tt: idd_ua=4.5395, fg_offset_mv=0.012456
-row fg_offset, met: 0.01245638 mV (at most 5) at tt
-op fs: idd_ua=4.543, fg_offset_mv=0.25
-op sf: idd_ua=4.5, fg_offset_mv=1.5"
-
-test judge-worst-first "the largest figure wins when it comes first" -body {
-    ::arbuno::merge::judge out "op sf: fg_offset_mv=1.5\nop tt: fg_offset_mv=0.2" op fg_offset_mv {tt sf} 5
-} -result {sf 1.5}
-
-test judge-worst-last "the largest figure wins when it comes last" -body {
-    ::arbuno::merge::judge out "op tt: fg_offset_mv=1.5\nop sf: fg_offset_mv=0.2" op fg_offset_mv {sf tt} 5
-} -result {tt 1.5}
-
-test judge-just-under "a figure just under the limit passes" -body {
-    ::arbuno::merge::judge out "op tt: fg_offset_mv=4.999" op fg_offset_mv {tt} 5
-} -result {tt 4.999}
-
-test judge-just-over "a figure just over the limit fails" -body {
-    ::arbuno::merge::judge out "op tt: idd_ua=4.5, fg_offset_mv=5.001" op fg_offset_mv {tt} 5
-} -returnCodes error -result {out: fg_offset_mv missed, 5.001 at tt (at most 5)}
-
-test judge-missing-corner "a corner that printed nothing fails" -body {
-    ::arbuno::merge::judge out $judge_output op fg_offset_mv {tt fs ss_hot} 5
-} -returnCodes error -result {out: no fg_offset_mv at ss_hot}
-
-test judge-garbled "a figure that is no number fails" -body {
-    ::arbuno::merge::judge out "op tt: fg_offset_mv=nan(x)" op fg_offset_mv {tt} 5
-} -returnCodes error -result {out: fg_offset_mv at tt is no number: nan(x)}
-
-test judge-nan "a figure of NaN fails, since every comparison with it is false" -body {
-    ::arbuno::merge::judge out "op tt: fg_offset_mv=NaN" op fg_offset_mv {tt} 5
-} -returnCodes error -result {out: fg_offset_mv at tt is no number: NaN}
-
-test judge-command "arbuno judge names the worst corner" -body {
-    set path [file join $::work judge_output.txt]
-    set channel [open $path w]
-    puts $channel $judge_output
-    close $channel
-    set result [exec tclsh [file join $root bin arbuno] judge $path --figure op.fg_offset_mv --corners tt,fs,sf --max 5]
-    file delete $path
-    return $result
-} -result {op.fg_offset_mv met at tt, fs, sf, worst 1.5 at sf (at most 5)}
 
 cleanupTests

@@ -517,4 +517,4 @@ test size-decks-committed "each deck written from the committed sizes equals the
         }
     }
     list [llength [glob -directory $folder *.sp]] $differing
-} -result {8 {}}
+} -result {9 {}}

@@ -2,7 +2,7 @@
 
 The amplifier is the symmetric capacitive-feedback stage of the plan. Each input drives a floating node through C1, C2 and a pseudo-resistor join fgn to vout and fgp to vref, an explicit Cw hangs on each floating node, and CL loads vout. A reset input closes a pfet switch across each pseudo-resistor. All capacitors are cap_mim_m3_1 units of 8 um by 8 um. The OTA is a folded cascode with a pfet_01v8_lvt input pair in its own well, degenerated nfet_01v8 folding sinks biased from a replica, nfet_01v8 cascodes, and a low-voltage pfet_01v8 cascode mirror at the top. Every bias comes from the 0.1 uA sunk at ibias, and the block holds no ideal element.
 
-`arbuno size specs/bpamp.spec --kit sky130` writes the whole design into designs/bpamp_sky130/: sizes.tcl, the netlist bpamp.spice, the seven benches, the check deck of `arbuno check` and sizing.txt, which holds the tool's choices and its predictions at every corner. Each file says on its first lines that arbuno wrote it. CI writes them again and fails where they differ (`make design-check`).
+`arbuno size specs/bpamp.spec --kit sky130` writes the whole design into designs/bpamp_sky130/: sizes.tcl, the netlist bpamp.spice, the eight benches, the check deck of `arbuno check` and sizing.txt, which holds the tool's choices and its predictions at every corner. Each file says on its first lines that arbuno wrote it. CI writes them again and fails where they differ (`make design-check`).
 
 The ports are in the order `vinp vinn vout vref ibias reset vdd vss`.
 
@@ -63,34 +63,86 @@ The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.14 to 5.12 uV
 
 While reset is high the inverter pulls resetb to vss and both switches conduct at VSG = vref. The switch on fgp holds it at vref, and the one on fgn closes the OTA as a follower, so fgn settles to vref plus the OTA's offset and vout to vref. The settling time constant is 1.8 us at tt and 20 us at ss_cold, the slowest (sizing.txt), within 1/20 of the 1 ms pulse. When reset falls, each switch leaves the drain's share of its channel charge and its overlap coupling on its floating node, 0.119 fC at tt. One switch alone would move vout by 0.90 mV at tt, but the two steps cancel, and vout lands within 0.19 mV of vref at every corner.
 
-The predicted step of fgp is 7.58 uV at tt, against 8.3 uV in the recovery bench (signoff run of 1433e90), and 4.11 to 11.91 uV over the corners against 4.4 to 14.1 uV, so the prediction reads 7% to 16% low. tests/size.test holds the tt figure within 0.75 to 1.4 times the simulated one.
+The predicted step of fgp is 7.58 uV at tt, against 8.3 uV in the recovery bench on the schematic (`signoff sim ... recovery --schematic` on ac0d6d8), and 4.11 to 11.91 uV over the corners against 4.5 to 13.2 uV, so the prediction reads 9% to 11% low at each corner. tests/size.test holds the tt figure within 0.75 to 1.4 times the simulated one.
 
-Without a reset the output recovers from an overload only as fast as the pseudo-resistors let the floating node's charge go. While the output clips, the input step of 0.18 V moves fgn by about 0.16 V through C1/C_T. The bench shows almost no recovery within 1 s at five corners (signoff run of 1433e90), which we read as the chain carrying little more than its saturation current with that much across it. The run ends at 1 s, so the time to recover is not measured. The recovery bench reads, for the datasheet:
+Without a reset the output recovers from an overload only as fast as the pseudo-resistors let the floating node's charge go. While the output clips, the input step of 0.18 V moves fgn by about 0.16 V through C1/C_T. The overload bench shows almost no recovery within 1 s at five corners, which we read as the chain carrying little more than its saturation current with that much across it. The run ends at 1 s, so the time to recover is not measured. The overload bench reads, for the datasheet, on the schematic (`make overload`, the same decks as ac0d6d8):
 
 | Output offset after an overload, no reset | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|
 | 10 ms after, mV | 555 | 570 | 275 | 330 | 591 | 44 | 718 |
 | 1 s after, mV | 552 | 387 | 275 | 330 | 0.054 | 44 | 717 |
 
-## Schematic results
+## Results on the extracted block
 
-signoff judges each row on the schematic as ROW/schematic at the seven corners of the locked limits, and the gain over 30 mismatch samples at tt. These figures come from `signoff run signoff/bpamp_sky130.toml` in the clean-clone CI run of commit 1433e90 (`bash .ci/run` on 2 cores), which ended SIGNOFF OPEN.
+The top cell bpamp is drawn (design note "Cells of the SKY130 bandpass amplifier", Top cell), and signoff extracts it with resistance and capacitance: 12,667 resistors and 1,184 coupling capacitors beside the 351 MIM units and the transistors.
+
+### The floating nodes on signoff's extraction
+
+The extraction splits fgp and fgn into about 176 pieces each, joined by resistors down to 0.18 ohm (5.5 S), while the only DC path from either net to the rest of the block is its pseudo-resistor, about 1e-15 S at tt. In double precision 5.5 + 1e-15 is 5.5, so the matrix that ngspice factors has no reliable pivot for the floating nets, and the operating point places them wherever the rounding falls. The fg_offset row reads 0.55 to 96 mV where the schematic reads at most 0.09 mV, and at the cold corners no operating point converges except by ngspice's transient fallback, which leaves the OTA's branches far off (a supply current of -20 uA, a gain of -51 dB). signoff's extraction also names the nodes differently on each run, so the factor order and the rounding change, and which rows fail changes with them:
+
+| Run of signoff run signoff/bpamp_sky130.toml (KLU) | Failing rows |
+|---|---|
+| whole run, layout of 2a9576f, decks of fdc9c8d (stopped in the recovery bench) | gain at ss_cold, ff_cold and sf (38.76 dB), 2 of the 30 mismatch samples (-43.5 and -41.9 dB), f_high, noise, current and thd at the cold corners, fg_offset (79 mV at tt) |
+| whole run, ac0d6d8 | gain at ss_cold (-51.2 dB) and sf (37.07 dB), f_high at ss_cold, noise, current and thd at the cold corners, fg_offset (96 mV at sf); the 30 samples pass (40.096 to 40.137 dB) |
+
+The decks take ngspice's KLU solver, which finds the extracted block's operating point about four times as fast as the default Sparse solver. The failures do not come from KLU: the same extraction with its floating nets merged passes every row under KLU (below).
+
+This is a limit of double precision against a design whose floating nets hang on femtosiemens, not a fault of the block, and it stays open in signoff/pending as a row that starts 'tool:'. `arbuno merge` stands in: it makes the pieces of fgp, fgn and the two chains' inner nets (prp1m, prn1m) one node each, drops the resistors and capacitors between pieces of one net, and keeps every device and every capacitance to other nets. signoff judges every row on that netlist (signoff/bpamp_sky130_merged.toml, `make merged`, a stage of `make test`). The merged netlist loses only the floating nets' own wiring resistance, a few ohms in series with about 15 pF, whose pole lies far above 1 GHz.
+
+### Every row at every corner
+
+Extracted: `signoff run signoff/bpamp_sky130_fg.toml --only spec` on ac0d6d8 (the configuration that is now signoff/bpamp_sky130_merged.toml), on the merged netlist; it passed all 11 rows. Schematic: `signoff sim signoff/bpamp_sky130_fg.toml BENCH --corner CORNER --schematic --samples 0` on ac0d6d8 for each bench and corner. Each cell gives the extracted figure, then the schematic's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gain, dB | 39 to 41 | 40.18 | 40.17 | 40.18 | 40.16 | 40.14 | 40.17 | 40.18 |
-| f_high, Hz | at least 5000 | 7308 | 5958 | 6922 | 8945 | 7509 | 7508 | 7116 |
-| noise, uV | at most 6 | 4.16 | 4.58 | 3.56 | 3.79 | 4.91 | 4.06 | 4.27 |
-| current, uA | at most 5 | 4.54 | 4.52 | 4.41 | 4.55 | 4.62 | 4.53 | 4.55 |
-| thd, % | at most 1 | 0.037 | 0.123 | 0.030 | 0.033 | 0.480 | 0.036 | 0.070 |
-| recovery after power-up, mV | at most 25 | 0.011 | 0.059 | 0.051 | 0.046 | 0.126 | 0.149 | 0.031 |
-| recovery after an overload, mV | at most 25 | 0.029 | 0.026 | 0.008 | 0.041 | 0.183 | 0.015 | 0.075 |
-| fg_offset, mV | at most 5 (tt and hot) | 0.012 | 0.023 | | | 0.016 | 0.017 | 0.010 |
-| f_low, Hz (stretch) | at most 20 | 0.028 | 1.13 | 0.10 | 0.14 | 10.3 | 5.1e-4 | 0.50 |
-| psrr, dB (stretch) | at least 80 | 79.1 | 77.2 | 66.6 | 79.1 | 77.4 | 79.2 | 78.9 |
-| cmrr, dB (stretch) | at least 80 | 91.3 | 89.6 | 91.5 | 93.1 | 91.5 | 91.7 | 91.0 |
+| gain, dB | 39 to 41 | 40.131 / 40.181 | 40.126 / 40.172 | 40.133 / 40.178 | 40.103 / 40.160 | 40.080 / 40.136 | 40.119 / 40.173 | 40.137 / 40.181 |
+| f_high, Hz | at least 5000 | 6704 / 7308 | 5505 / 5958 | 6392 / 6922 | 8149 / 8945 | 6827 / 7509 | 6828 / 7508 | 6587 / 7116 |
+| noise, uV | at most 6 | 4.23 / 4.16 | 4.66 / 4.58 | 3.63 / 3.56 | 3.85 / 3.79 | 4.99 / 4.91 | 4.19 / 4.06 | 4.28 / 4.27 |
+| current, uA | at most 5 | 4.54 / 4.54 | 4.51 / 4.52 | 4.40 / 4.41 | 4.56 / 4.55 | 4.62 / 4.62 | 4.54 / 4.53 | 4.54 / 4.55 |
+| thd, % | at most 1 | 0.042 / 0.037 | 0.123 / 0.123 | 0.034 / 0.030 | 0.038 / 0.033 | 0.457 / 0.480 | 0.042 / 0.036 | 0.070 / 0.070 |
+| recovery after power-up, mV | at most 25 | 0.089 / 0.011 | 0.040 / 0.055 | 0.082 / 0.359 | 0.015 / 0.030 | 0.043 / 0.246 | 0.005 / 0.109 | 0.122 / 0.014 |
+| recovery after an overload, mV | at most 25 | 0.043 / 0.009 | 0.007 / 0.026 | 0.053 / 0.047 | 0.042 / 0.041 | 0.214 / 0.004 | 0.019 / 0.015 | 0.149 / 0.075 |
+| fg_offset, mV | at most 5 (tt and hot) | 0.009 / 0.012 | 0.024 / 0.023 | | | 0.016 / 0.016 | 0.021 / 0.010 | 0.009 / 0.010 |
+| area, um2 | at most 80,000 | 68,720 | | | | | | |
+| f_low, Hz (stretch) | at most 20 | 0.027 / 0.028 | 1.08 / 1.13 | 0.099 / 0.104 | 0.128 / 0.137 | 9.66 / 10.3 | 4.8e-4 / 5.1e-4 | 0.47 / 0.50 |
+| psrr, dB (stretch) | at least 80 | 77.0 / 79.1 | 75.3 / 77.2 | 64.8 / 66.6 | 76.9 / 79.1 | 75.8 / 77.4 | 76.7 / 79.2 | 77.2 / 78.9 |
+| cmrr, dB (stretch) | at least 80 | 67.7 / 91.3 | 68.8 / 89.6 | 68.7 / 91.5 | 66.6 / 93.1 | 66.6 / 91.4 | 67.7 / 91.7 | 67.7 / 91.1 |
 
-The 30 mismatch samples give 40.146 to 40.194 dB (sigma 0.012 dB). The lower corner follows the ladder's prediction (10.5 Hz at ff_hot, 0.0287 Hz at tt and 5.2e-4 Hz at sf predicted). At the cold corners it is set by the benches' stand-in conductance of 1e-13 S (design review B2), not by the chain. We take the THD at ff_hot, 0.48%, to come from the chain, whose current at 1 kHz is 1% of C2's there and strongly nonlinear with 0.25 V across one element. At every other corner f_low is at least 9 times lower and the THD at most 0.123%. The fg_offset row leaves out the cold corners, where the floating nodes would take days to reach a DC level and the recovery rows judge the reset instead. The psrr stretch row is missed at every corner. At ss_cold it fell from 70.7 dB (07cdbd0, degeneration of 79.3 um) to 66.6 dB with the longer degeneration, and we have not traced which path carries vdd there. The rows themselves stay open in signoff/pending until the layout exists.
+The gain over 30 mismatch samples at tt is 40.099 to 40.145 dB extracted (sigma 0.0106 dB) against 40.146 to 40.194 dB on the schematic (sigma 0.0123 dB, `signoff sim ... ac --corner tt --schematic` on ac0d6d8). The area is signoff's bpamp.area_um2 in the whole run of ac0d6d8, against the tool's estimate of 68,099 um2 (0.9% under the drawn figure).
+
+Every binding row holds on the extracted block with margin. The upper corner falls 8% to 9% at every corner, from the capacitance that the wiring adds to vout and to the floating nodes; the worst, 5505 Hz at ss_hot, keeps 10% above the row. The noise rises by at most 3%. The recovery figures move by tenths of a millivolt against a limit of 25 mV: they are the difference of two switches' charge steps, and the wiring of resetb adds 0.038 fF to fgp, which at 1.8 V is 0.068 fC beside the switch's 0.119 fC. That makes the step of fgp 1.57 times the schematic's by hand, 13.0 uV at tt, and the bench reads 12.7 uV against 8.3 uV.
+
+The cmrr stretch row falls from about 91 dB to 67 dB. The largest difference between the two sides that we found in the extraction is the capacitance to tail: 97.1 fF from fgn and 87.1 fF from fgp. 10 fF of the floating node's 15 pF is 0.07%, which bounds a common-mode rejection of about 64 dB, the size of the drop. The psrr stretch row is missed at every corner, on the schematic too. At ss_cold it fell from 70.7 dB (07cdbd0, degeneration of 79.3 um) to 66.6 dB with the longer degeneration, and we have not traced which path carries vdd there.
+
+The lower corner follows the ladder's prediction (10.5 Hz at ff_hot, 0.0287 Hz at tt and 5.2e-4 Hz at sf predicted). At the cold corners it is set by the benches' stand-in conductance of 1e-13 S (design review B2), not by the chain. We take the THD at ff_hot, 0.46%, to come from the chain, whose current at 1 kHz is 1% of C2's there and strongly nonlinear with 0.25 V across one element. At every other corner f_low is at least 9 times lower and the THD at most 0.123%. The fg_offset row leaves out the cold corners, where the floating nodes would take days to reach a DC level and the recovery rows judge the reset instead.
+
+### Wiring capacitance and the gain ratio
+
+From signoff's extraction of the layout of 2a9576f (`signoff extract`, unchanged since), summing the coupling capacitors by net:
+
+| Net | Wiring capacitance, fF | Largest parts, fF |
+|---|---|---|
+| fgp | 1,062 | vinp 751.4, vss 118.2, tail 87.1, foldp 46.9, fgn 36.9, foldn 13.4, vref 8.0 |
+| fgn | 1,066 | vinn 751.4, vss 119.6, tail 97.1, foldn 46.9, fgp 36.9, vout 7.8, foldp 5.8 |
+| vout | 435 | vss 393.1, fgn 7.8, vinn 7.1 |
+
+The 751.4 fF between each floating node and its input is the metal4 of the top plates over the metal3 bottom plates around the 103 units of C1, 7.3 fF a unit. vout's 393 fF to vss is CL's top plate over its vss sheet.
+
+The sized ratio C1/C2 is 103 units to 1. On the n side, C1 gains the 751.4 fF of fgn to vinn and C2 the 7.8 fF of fgn to vout. With the unit of 132.8 fF at the nominal cap corner (sizing.txt):
+
+    C1 = 103 x 132.8 + 751.4 = 14,430 fF
+    C2 = 132.8 + 7.8 = 140.6 fF
+    C1 / C2 = 102.6, against 103 sized: 20 log10(102.6 / 103) = -0.035 dB
+
+The p side gives the same: 751.4 fF to vinp and 8.0 fF from fgp to vref. The bench's gain at tt falls by 0.050 dB from the schematic to the merged extraction (40.181 to 40.131 dB). The ratio accounts for 0.035 dB of it; we take the other 0.015 dB to be the loop gain, lowered by the 1.07 pF that the wiring adds to each floating node, and have not computed it.
+
+### Faults on the extracted block
+
+signoff plants the specification's three faults in a copy, writes the netlist, the cells and the layout again, and judges the row that each must fail. On signoff's own extraction all three fail with 'spec:ROW fails without the fault too' (whole run of ac0d6d8), since those rows already fail there, so they stay open in signoff/pending beside the tool row. On the merged netlist (`signoff run signoff/bpamp_sky130_fg.toml --only spec` on a copy with each patch applied and built, on ac0d6d8):
+
+- c2_doubled: the gain reads 34.14 to 34.17 dB at the seven corners and 34.157 to 34.176 dB over the 30 samples, so spec:gain and spec:gain_mismatch fail. `make merged` plants it through signoff's faults check.
+- pair_quartered: `make merged` plants it through signoff's faults check, which requires spec:noise to fail (figures in the CI run of `make merged`).
+- tail_doubled: the supply current reads 4.47 to 4.72 uA (4.62 uA at tt) against 4.40 to 4.62 uA (4.54 uA at tt) without the fault, within the current row's 5 uA, so spec:current does not catch it, as design review R4 expects. Every microampere from vdd returns through the sinks (20 units of ibias each) and the bias branches, so the doubled tail can only take the top mirror's 0.3 uA a side: the output branches starve, and the block stops amplifying. The fault fails gain (-57.4 to -50.8 dB), f_high (no corner found), noise, thd, gain_mismatch, both recovery rows, fg_offset and, with 34 more tail fingers drawn, area (88,541 um2). It stays open as arbuno:faults:tail_doubled in signoff/pending, and `make merged` does not plant it, since signoff would fail the run for a miss that the specification expects.
 
 ## Benches
 
@@ -103,7 +155,8 @@ The benches are plain ngspice decks written by arbuno/bench.tcl beside the netli
 | op | idd_ua, fg_offset_mv | current from vdd, the reference included, and the larger of \|v(fgp) - vref\| and \|v(fgn) - vref\| |
 | thd | thd_pct | gain at 1 kHz first, the input set for 0.5 Vpp out, then 4 periods to settle and 4 whole periods analysed at 512 points a period, harmonics 2 to 9 by correlation |
 | psrr, cmrr | psrr_db, cmrr_db | two .ac runs at 1 kHz, the signal on the inputs and then on vdd or on both inputs |
-| recovery | powerup_mv, overload_mv, inject_fgp_uv, late_10ms_mv, late_1s_mv | one transient from uncharged capacitors (uic), with the reset pulse and the wait of the specification's recovery_mv (pulse_ms, after_ms): vdd and ibias ramp in 10 us with reset high for 1 ms, then an input step of vdd/10 for 1 ms and a reset pulse of 1 ms, each figure \|v(vout) - vref\| 1 ms after reset falls; a second overload without reset, read 10 ms and 1 s after it ends; time steps of at most 10 us |
+| recovery | powerup_mv, overload_mv, inject_fgp_uv | one transient from uncharged capacitors (uic), with the reset pulse and the wait of the specification's recovery_mv (pulse_ms, after_ms): vdd and ibias ramp in 10 us with reset high for 1 ms, then an input step of vdd/10 for 1 ms and a reset pulse of 1 ms, each figure \|v(vout) - vref\| 1 ms after reset falls; time steps of at most 10 us, and the run stops one step after the last figure |
+| overload | late_10ms_mv, late_1s_mv | for the datasheet, run on the schematic only (`make overload`): the same power-up and reset, the same overload with no reset after it, vout read 10 ms and 1 s after it ends; no row uses it, so signoff run leaves it out |
 | check | gain_db, f_high_hz, vout_band_uv, vout_whole_uv, branch_p_ua, branch_n_ua | for `arbuno check`, with the current of each n-cascode |
 
 The op bench probes fgp and fgn as nets of the block, so it runs on the extracted netlist once both are labelled in the layout. The branch currents name devices of the schematic, so only the check deck, which runs on the schematic, prints them.

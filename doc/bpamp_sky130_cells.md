@@ -159,7 +159,7 @@ layout/sky130/bpamp.tcl draws the top cell bpamp from the six cells in the floor
 
 The drawn outline is 306.95 um by 223.79 um, 68,692 um2 (signoff's bpamp.area_um2 is 68,720 um2, which counts the tap implant's margin). That is 1,710 um2 over the paper floorplan, mostly the supply band, and 593 um2 over the tool's estimate of 68,099 um2, within the sizer's margin of 72,000 um2 and the limit of 80,000 um2.
 
-Signoff's rc extraction splits a net at every contact cut. A tap strip with a contact all along it, and a source column with contacts over its whole width, gave the extraction of bpamp 32,744 resistors, 25,338 of them on tail (the pair's source columns, its n-well and its taps), and an operating point of 135 s at fs. Tap strips now carry a contact every 2 um, and the pair's and the OTA's columns are contacted over a fifth of the finger (diffcov 20 in the kit's generator). The extraction holds 12,667 resistors and the same operating point takes 18 s. The currents are microamperes, so the contacts' resistance is of no consequence.
+Signoff's rc extraction splits a net at every contact cut. A tap strip with a contact all along it, and a source column with contacts over its whole width, gave the extraction of bpamp 32,744 resistors, 25,338 of them on tail (the pair's source columns, its n-well and its taps), and an operating point of 135 s at fs (`signoff sim` of the op bench with the Sparse solver, before 2a9576f). Tap strips now carry a contact every 2 um, and the pair's and the OTA's columns are contacted over a fifth of the finger (diffcov 20 in the kit's generator). The extraction holds 12,667 resistors and the same operating point takes 18 s (the same run on 2a9576f). The currents are microamperes, so the contacts' resistance is of no consequence.
 
 ## Area estimate against the drawn cells
 
