@@ -77,19 +77,20 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on clean clones with an empty HOME: commit 499f2ee limited to 2 cores with `taskset -c 0,1`, and commit 0d1b761 (the same code, one blank line apart) on all 8 cores of the machine. The 8-core run shared the machine with layout and signoff runs of other work, which slowed its tests stage below the 2-core figure. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on a clean clone of commit 976d2be with an empty HOME, limited to 2 cores with `taskset -c 0,1`; it ended green. CI must end within 60 minutes on 2 cores.
 
-| Stage | 2 cores | 8 cores |
-|---|---|---|
-| install | 4 s | 5 s |
-| tables (14 ngspice runs, rebuilt and compared) | 63 s | 57 s |
-| design (`arbuno size` again, compared with the committed files) | 10 s | 16 s |
-| layouts (six cells) | 2 s | 3 s |
-| tests | 116 s | 182 s |
-| mutants (eight mutated copies and four unchanged ones, each running one test file) | 110 s | 98 s |
-| predictions | 2 s | 3 s |
-| check (7 ngspice runs, predictions against simulation) | 10 s | 11 s |
-| signoff bpamp_sky130 (drc, lvs and pex of six cells; 7 corners and 30 samples on the schematic; the fault kappa_dropped) | 151 s | 68 s |
-| whole run | 468 s | 443 s |
+| Stage | 2 cores |
+|---|---|
+| install | 4 s |
+| tables (14 ngspice runs, rebuilt and compared) | 59 s |
+| design (`arbuno size` again, compared with the committed files) | 12 s |
+| layouts (six cells and the top cell) | 5 s |
+| tests (512 cases) | 87 s |
+| mutants (eight mutated copies and four unchanged ones, each running one test file) | 55 s |
+| predictions | 2 s |
+| check (7 ngspice runs, predictions against simulation) | 4 s |
+| signoff bpamp_sky130 (drc, lvs and pex of seven cells; every row at 7 corners and 30 samples on the extraction; four planted faults) | 872 s |
+| signoff merged (the stand-in: every row at 7 corners and 30 samples on the merged extraction, two planted faults) | 421 s |
+| whole run | 1,521 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 6.1 core-minutes, and 9.8 with the mutants, which is over that budget; sizing and layouts took 0.4, signoff 5.0 and the prediction check 0.4. Most of the tests stage is size.test, whose ngspice runs of the whole amplifier (the operating point, the quartered pair and the recovery transient) take most of its time.
+The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 5.0 core-minutes, and 6.8 with the mutants; sizing and layouts took 0.6, signoff bpamp_sky130 29.1 and the prediction check 0.2. The stand-in, which the plan does not budget, took 14.0. Most of the signoff stage is the spec check (665 s) and the faults check (206 s).

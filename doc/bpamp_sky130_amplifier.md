@@ -84,6 +84,9 @@ The extraction splits fgp and fgn into about 176 pieces each, joined by resistor
 |---|---|
 | whole run, layout of 2a9576f, decks of fdc9c8d (stopped in the recovery bench) | gain at ss_cold, ff_cold and sf (38.76 dB), 2 of the 30 mismatch samples (-43.5 and -41.9 dB), f_high, noise, current and thd at the cold corners, fg_offset (79 mV at tt) |
 | whole run, ac0d6d8 | gain at ss_cold (-51.2 dB) and sf (37.07 dB), f_high at ss_cold, noise, current and thd at the cold corners, fg_offset (96 mV at sf); the 30 samples pass (40.096 to 40.137 dB) |
+| spec only (--only spec), ac0d6d8 | gain at three corners (-56.9 dB at ss_cold), f_high at ss_cold (no corner found), noise and thd at three corners, current at ff_cold (25.5 uA), fg_offset (91.3 mV at sf); the 30 samples pass |
+| spec only, ac0d6d8, a second copy | the same figures as the run of fdc9c8d, the two samples included |
+| whole run in the clean-clone CI run of 976d2be | gain at ff_cold (-41.3 dB) and one more corner, f_high at ff_cold (1.7 Hz), noise at three corners (5.9e9 uV at ss_cold), current at ff_cold (25.8 uA), thd at two corners, 2 of the 30 samples (-41.5 dB), fg_offset (86.9 mV at sf) |
 
 The decks take ngspice's KLU solver, which finds the extracted block's operating point about four times as fast as the default Sparse solver. The failures do not come from KLU: the same extraction with its floating nets merged passes every row under KLU (below).
 
@@ -140,8 +143,8 @@ The p side gives the same: 751.4 fF to vinp and 8.0 fF from fgp to vref. The ben
 
 signoff plants the specification's three faults in a copy, writes the netlist, the cells and the layout again, and judges the row that each must fail. On signoff's own extraction all three fail with 'spec:ROW fails without the fault too' (whole run of ac0d6d8), since those rows already fail there, so they stay open in signoff/pending beside the tool row. On the merged netlist (`signoff run signoff/bpamp_sky130_fg.toml --only spec` on a copy with each patch applied and built, on ac0d6d8):
 
-- c2_doubled: the gain reads 34.14 to 34.17 dB at the seven corners and 34.157 to 34.176 dB over the 30 samples, so spec:gain and spec:gain_mismatch fail. `make merged` plants it through signoff's faults check.
-- pair_quartered: `make merged` plants it through signoff's faults check, which requires spec:noise to fail (figures in the CI run of `make merged`).
+- c2_doubled: the gain reads 34.14 to 34.17 dB at the seven corners and 34.157 to 34.176 dB over the 30 samples, so spec:gain and spec:gain_mismatch fail; every other row holds. `make merged` plants it through signoff's faults check.
+- pair_quartered: the noise reads 5.35 to 6.92 uV and misses the row's 6 uV at tt (6.01 uV), ss_hot, ff_hot (6.92 uV) and fs, so spec:noise fails; every other row holds. `make merged` plants it through signoff's faults check.
 - tail_doubled: the supply current reads 4.47 to 4.72 uA (4.62 uA at tt) against 4.40 to 4.62 uA (4.54 uA at tt) without the fault, within the current row's 5 uA, so spec:current does not catch it, as design review R4 expects. Every microampere from vdd returns through the sinks (20 units of ibias each) and the bias branches, so the doubled tail can only take the top mirror's 0.3 uA a side: the output branches starve, and the block stops amplifying. The fault fails gain (-57.4 to -50.8 dB), f_high (no corner found), noise, thd, gain_mismatch, both recovery rows, fg_offset and, with 34 more tail fingers drawn, area (88,541 um2). It stays open as arbuno:faults:tail_doubled in signoff/pending, and `make merged` does not plant it, since signoff would fail the run for a miss that the specification expects.
 
 ## Benches
