@@ -11,10 +11,10 @@ SPEC := specs/bpamp.spec
 DESIGN := designs/bpamp_sky130
 DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray.spice \
 	bpamp_ota.spice bpamp_resistors.spice bpamp_pseudo.spice bpamp_cload.spice \
-	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp check.sp
+	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp recovery.sp overload.sp check.sp
 
 .DELETE_ON_ERROR:
-.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff merged merged-netlist overload pending test clean
+.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff merged merged-netlist overload rebuild pending test clean
 
 all: gds signoff
 
@@ -46,6 +46,13 @@ design-check:
 
 schematics:
 	tclsh $(DESIGN)/write_cells.tcl
+
+# The netlist, the cells' schematics and the layout written again from the
+# sizes: the build of each planted fault, after its patch changes the sizes
+rebuild:
+	bin/arbuno netlist $(DESIGN)
+	tclsh $(DESIGN)/write_cells.tcl
+	$(MAKE) --no-print-directory gds
 
 # Writes the committed tables again, one ngspice run per kit and corner
 tables:
@@ -87,8 +94,11 @@ merged-netlist: gds
 # schematic at every corner
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot sf fs
 overload:
+	@mkdir -p build/overload
 	@for corner in $(CORNERS); do \
-	  signoff sim signoff/bpamp_sky130.toml overload --corner $$corner --schematic --samples 0 | grep '^overload ' || exit 1; \
+	  signoff sim signoff/bpamp_sky130.toml overload --corner $$corner --schematic --samples 0 \
+	    >build/overload/$$corner.txt 2>&1 || { cat build/overload/$$corner.txt; exit 1; }; \
+	  grep '^overload ' build/overload/$$corner.txt || { cat build/overload/$$corner.txt; exit 1; }; \
 	done
 
 pending:
