@@ -14,7 +14,7 @@ DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray
 	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp recovery.sp overload.sp check.sp
 
 .DELETE_ON_ERROR:
-.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff merged merged-netlist overload rebuild pending test clean
+.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff merged-netlist overload rebuild pending test clean
 
 all: gds signoff
 
@@ -78,16 +78,14 @@ check:
 mutants:
 	tests/mutants/run
 
-signoff: gds
+# signoff judges bpamp on its rc extraction with the floating nets' pieces
+# made one node each, which merged-netlist writes first
+signoff: merged-netlist
 	signoff run signoff/bpamp_sky130.toml
-
-# The rows on signoff's extraction with the floating nets' pieces made one
-# node each, which stands in for the 'tool:' rows of signoff/pending
-merged: merged-netlist
-	signoff run signoff/bpamp_sky130_merged.toml --only spec,faults
+	bin/arbuno stretch build/signoff/bpamp_sky130/report.json
 
 merged-netlist: gds
-	signoff extract signoff/bpamp_sky130.toml bpamp
+	signoff extract signoff/bpamp_sky130.toml bpamp -D merged=
 	bin/arbuno merge build/extracted/bpamp.spice --nets 'fgp,fgn,prp*,prn*' --out build/extracted/bpamp_merged.spice
 
 # The datasheet's late figures after an overload without reset, on the
@@ -117,8 +115,7 @@ test:
 	             "mutants:$(MAKE) --no-print-directory mutants" \
 	             "predictions:$(MAKE) --no-print-directory predict" \
 	             "check:$(MAKE) --no-print-directory check" \
-	             "signoff bpamp_sky130:signoff run signoff/bpamp_sky130.toml" \
-	             "signoff merged (stand-in):$(MAKE) --no-print-directory merged"; do \
+	             "signoff bpamp_sky130:$(MAKE) --no-print-directory signoff"; do \
 	  start=$$(date +%s); sh -c "$${stage#*:}" || status=1; \
 	  echo "stage $${stage%%:*}: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \

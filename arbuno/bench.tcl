@@ -29,6 +29,21 @@ namespace eval ::arbuno::bench {
     variable gmin_cold 1e-14
     variable aid_s 1e-13
     variable cold_below 0
+    # Newton's iteration limit for the op deck's second try. On one
+    # extraction of the block with tail_doubled, at ss_cold, ngspice's
+    # limit of 100 left gmin and source stepping short, and its fallback,
+    # a transient of 10 us, left every capacitor charging: the op bench
+    # read -8.5 uA from vdd with 30 uA into each input. With 1000 gmin
+    # stepping reached the operating point (4.47 uA, as on the schematic).
+    # Set in every deck it slowed the ac and noise decks of the extracted
+    # block by half and more, so only the op deck takes it, and only when
+    # its first point is no DC solution.
+    variable op_iterations 1000
+    # A DC solution drives no current into vinp and vinn, which only
+    # capacitors load; the op deck refuses one that drives more than this
+    # in all (A), far above the solver's 1e-12 A and far below the 30 uA of
+    # a transient's end
+    variable input_dc_limit 1e-9
     # RECOVERY and OVERLOAD, in seconds: the supply ramp, the overload's
     # length, the edges of the reset and input steps, and the overload
     # deck's two late points, for the datasheet. The reset pulse and the
@@ -245,13 +260,29 @@ proc ::arbuno::bench::probe_lines {probes} {
 # OPERATING POINT
 # The supply current, and the larger DC offset of the two floating nodes
 # from vref. Both are read from nets, so the bench runs on the extracted
-# netlist as well, where fgp and fgn are labelled.
+# netlist as well, where fgp and fgn are labelled. A point that drives
+# more than input_dc_limit into the inputs is no DC solution: the deck
+# solves again with Newton's limit at op_iterations, and if that point
+# fails too it prints an error line, which voids the run.
 proc ::arbuno::bench::op {settings} {
+    variable input_dc_limit
+    variable op_iterations
     set lines [header $settings "op testbench: supply current and the floating nodes' offset" \
         {idd_ua fg_offset_mv}]
     lappend lines {*}[fixture $settings]
     lappend lines "vinp vinp 0 dc {vref}" "vinn vinn 0 dc {vref}"
-    lappend lines ".control" {*}[gmin_lines] "op" "let idd_ua = -1e6 * i(vdd)" "print idd_ua" \
+    set limit_na [number [expr {$input_dc_limit * 1e9}]]
+    lappend lines ".control" {*}[gmin_lines] "op" \
+        "let input_dc_na = 1e9 * (abs(i(vinp)) + abs(i(vinn)))" \
+        "if input_dc_na > $limit_na" \
+        "  option itl1=$op_iterations" \
+        "  op" \
+        "  let input_dc_na = 1e9 * (abs(i(vinp)) + abs(i(vinn)))" \
+        "end" \
+        "if input_dc_na > $limit_na" \
+        "  echo error: the operating point drives \$&input_dc_na nA into the inputs and is no DC solution" \
+        "end" \
+        "let idd_ua = -1e6 * i(vdd)" "print idd_ua" \
         "let offset_p = 1e3 * abs(v(xdut.fgp) - v(vref))" \
         "let offset_n = 1e3 * abs(v(xdut.fgn) - v(vref))" \
         "let fg_offset_mv = offset_n" \

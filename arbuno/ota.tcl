@@ -217,7 +217,8 @@ proc ::arbuno::ota::candidate {spec kit base} {
         set lowest [expr {min($lowest, [dict get [::arbuno::predict::corner_figures $sizes $kit $corner] f_high_hz])}]
     }
     if {$lowest < $target} {
-        return [dict create sizes $sizes window $window fails "f_high: [format %.0f $lowest] Hz without CL"]
+        return [dict create sizes $sizes window $window fails "f_high: [format %.0f $lowest] Hz without CL" \
+            f_high_hz $lowest target_hz $target]
     }
     set c_unit [expr {[dict get $kit capacitor unit_ff] * 1e-15}]
     set cl [expr {int(floor([lowest_co $sizes $kit $corners $target] / $c_unit))}]
@@ -458,6 +459,10 @@ proc ::arbuno::ota::size {spec kit} {
     set closest ""
     set closest_noise 1e9
     set outside 0
+    set narrow 0
+    set slow 0
+    set slow_best 0
+    set target 0
     # The layout puts the two sinks in one row in common centroid, which
     # needs an even finger count, so no odd count is tried.
     set unit_count [dict get $currents units sink]
@@ -475,13 +480,21 @@ proc ::arbuno::ota::size {spec kit} {
                     try {
                         set sizes [chains $sizes $kit]
                         set window [window $sizes $kit]
-                        if {![enough [expr {[dict get $window high] - [dict get $window low]}]]} continue
+                        if {![enough [expr {[dict get $window high] - [dict get $window low]}]]} {
+                            incr narrow
+                            continue
+                        }
                         set candidate [candidate $spec $kit $sizes]
                     } trap {ARBUNO TABLES OUTSIDE} {} {
                         incr outside
                         continue
                     }
-                    if {[dict get $candidate fails] ne ""} continue
+                    if {[dict get $candidate fails] ne ""} {
+                        incr slow
+                        set slow_best [expr {max($slow_best, [dict get $candidate f_high_hz])}]
+                        set target [dict get $candidate target_hz]
+                        continue
+                    }
                     lassign [worst [dict get $candidate results] vin_band_uv max] noise
                     set missed [misses $spec $candidate]
                     if {$missed eq ""} {
@@ -496,7 +509,15 @@ proc ::arbuno::ota::size {spec kit} {
     }
     if {$passing eq ""} {
         if {$closest eq ""} {
-            fail "no size of the $chosen pair leaves the least vref window of [expr {round($window_least * 1000)}] mV"
+            set lines [list [format "%d leave less than the least vref window of %.0f mV" $narrow [expr {$window_least * 1000}]] \
+                "$outside bias a device outside the tables"]
+            if {$slow > 0} {
+                lappend lines [format "%d keep f_high under its target of %.0f Hz with one unit of CL, at best %.0f Hz" \
+                    $slow $target $slow_best]
+            } else {
+                lappend lines "0 keep f_high under its target with one unit of CL"
+            }
+            fail "no size of the $chosen pair is a candidate. Of the [expr {$narrow + $outside + $slow}] sizes tried:\n  [join $lines "\n  "]"
         }
         lassign $closest missed candidate
         set sizes [dict get $candidate sizes]

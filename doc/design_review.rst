@@ -74,8 +74,11 @@ First review
      - medium
      - No change to the design. The fault names the current row, and its
        miss stays listed with this reason, which blocks a release.
-     - Not yet. The signoff fault item tail_doubled
-       (arbuno:faults:tail_doubled).
+     - signoff's faults item tail_doubled, planted in every run of
+       signoff/bpamp_sky130.toml on the merged extraction: spec:current
+       does not catch it (the supply current rises by 1.3% to 2.4% over
+       the seven corners), and it stays listed as
+       bpamp_sky130:faults:tail_doubled.
    * - R5
      - The planted fault pair_quartered. The pair's flicker noise rises about
        nine times while Cin falls sixteen times, so the faulted figure sits

@@ -316,6 +316,34 @@ foreach {benches_case benches_offset benches_nodes} {
     } -result ok
 }
 
+# A DC solution drives no current into the inputs. 1.05 nA out of vinp, or
+# into vinn, is past the deck's 1 nA: the deck solves a third time, after
+# the gmin lines' op and its own, with Newton's limit raised, and the run
+# is refused when that point drives as much. 0.95 nA is read after two.
+proc benches_op_count {case} {
+    regexp -all {No\. of Data Rows} \
+        [benches_text [file join $::work benches runs $case 27 op.log]]
+}
+
+foreach {benches_case benches_where} {op_input_past "out of vinp" op_input_past_n "into vinn"} {
+    test benches-$benches_case "1.05 nA $benches_where is no DC solution after a second try, and the run is refused" -body {
+        list [catch {benches_run op $benches_case} message] \
+            [regexp -nocase {ngspice: error: the operating point drives 1\.05\d* nA into the inputs and is no DC solution$} $message] \
+            [benches_op_count $benches_case]
+    } -result {1 1 3}
+}
+
+test benches-op-input-inside "0.95 nA out of vinp is within the limit, and the figures are read without a second try" -body {
+    list [benches_near [dict get [benches_run op op_input_inside] idd_ua] 17.1 1e-6] \
+        [benches_op_count op_input_inside]
+} -result {ok 2}
+
+test benches-op-retry "the op deck's second try raises Newton's limit to 1000" -body {
+    set lines [lmap line [split [benches_text [file join $::work benches decks op.sp]] \n] {string trim $line}]
+    set retry [lsearch -exact $lines "option itl1=1000"]
+    list [expr {$retry > 0}] [lindex $lines $retry-1] [lindex $lines $retry+1]
+} -result {1 {if input_dc_na > 1} op}
+
 test benches-op-vdd "a vdd given to the run gives 15.4 uA at 1.62 V" -body {
     benches_near [dict get [benches_run op op -parameters {vdd 1.62}] idd_ua] 15.4 1e-6
 } -result ok

@@ -140,6 +140,23 @@ test check-log-gain-unlisted "a gain miss that is not listed fails the command" 
         [string match "*tau_h: met at every corner*noise: met at every corner*CHECK FAIL*" $message]
 } -result {1 1 1}
 
+# The limits as the specification's rows give them, in each row of the
+# table and in the summary
+test check-log-limits "every printed limit reads 0.5 dB, 25% or 30%" -body {
+    lassign [check_stub check_ngspice_gain_high.txt check_pending_empty.txt] code message
+    set table {}
+    foreach line [split $message \n] {
+        if {[regexp {^(gain|tau_h|noise)\s+\S+\s+\S+\s+\S+\s+\S+(?: dB|%)\s+(\S+(?: dB)?)\s+(?:met|missed)$} $line -> row limit]} {
+            dict lappend table $row $limit
+        }
+    }
+    list [lsort -unique [dict get $table gain]] [lsort -unique [dict get $table tau_h]] \
+        [lsort -unique [dict get $table noise]] [llength [dict get $table tau_h]] \
+        [regexp {\ntau_h: met at every corner, worst \+20\.5% at ss_hot, limit 25%\n} $message] \
+        [regexp {\nnoise: met at every corner, worst -25\.8% at ss_cold, limit 30%\n} $message] \
+        [regexp {at ff_hot, limit 0\.5 dB, and} $message]
+} -result {{{0.5 dB}} 25% 30% 7 1 1 1}
+
 test check-log-gain-listed "the same miss with its row listed passes the command" -body {
     lassign [check_stub check_ngspice_gain_high.txt check_pending_gain.txt] code message
     list $code [regexp {gain missed at 7 corners .* listed as arbuno:predict:gain\n.*CHECK PASS} $message]

@@ -3,8 +3,9 @@ namespace import ::tcltest::*
 
 # arbuno merge makes one node of each piece of the floating nets in an
 # extracted netlist. signoff judges the amplifier's rows on the merged
-# netlist (make merged) where double precision cannot resolve the floating
-# nets' DC level with the wiring's resistors in place.
+# netlist (make merged-netlist, and the cell's extracted key), since double
+# precision cannot resolve the floating nets' DC level with the wiring's
+# resistors in place.
 source [file join $root arbuno merge.tcl]
 
 proc merge_case {} {

@@ -33,6 +33,25 @@ test size-supply-small "0.6 uA of supply leaves no tail current" -body {
     list $code [string match "*supply_ua: 0.6 uA leaves no tail current*" $message] $written
 } -result {1 1 0}
 
+# With one unit of CL the highest of the searched sizes reaches 122,284 Hz
+# at its lowest corner, against 1.2 times the row. 102 kHz (122,400 Hz) is
+# refused with each cause counted, and 101.8 kHz (122,160 Hz) is sized.
+test size-f-high-past "an upper corner just past every size's reach stops the search and names each cause" -body {
+    lassign [size_run [size_case size_f_high_past.spec]] code message written
+    list $code [string match "*no size of the pfet_01v8_lvt pair is a candidate. Of the 570 sizes tried:*" $message] \
+        [regexp {\n  194 leave less than the least vref window of 200 mV\n} $message] \
+        [regexp {\n  266 bias a device outside the tables\n} $message] \
+        [regexp {\n  110 keep f_high under its target of 122400 Hz with one unit of CL, at best 122284 Hz$} $message] \
+        $written
+} -result {1 1 1 1 1 0}
+
+test size-f-high-inside "an upper corner just inside the reach of one size is sized and written" -body {
+    lassign [size_run [size_case size_f_high_inside.spec]] code message written
+    set out [file join $::work size size_f_high_inside]
+    list $code [string match "*Search: 4 candidates met every row*" $message] \
+        [file exists [file join $out sizes.tcl]] [file exists [file join $out bpamp.spice]]
+} -result {0 1 1 1}
+
 test size-kit-unknown "the kit nokit is refused" -body {
     set out [file join $::work size nokit]
     file delete -force $out

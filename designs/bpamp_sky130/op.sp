@@ -26,6 +26,15 @@ if v(bench_temp) >= 0
   option gmin=1e-22
 end
 op
+let input_dc_na = 1e9 * (abs(i(vinp)) + abs(i(vinn)))
+if input_dc_na > 1
+  option itl1=1000
+  op
+  let input_dc_na = 1e9 * (abs(i(vinp)) + abs(i(vinn)))
+end
+if input_dc_na > 1
+  echo error: the operating point drives $&input_dc_na nA into the inputs and is no DC solution
+end
 let idd_ua = -1e6 * i(vdd)
 print idd_ua
 let offset_p = 1e3 * abs(v(xdut.fgp) - v(vref))

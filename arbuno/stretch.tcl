@@ -1,0 +1,104 @@
+package require json
+
+namespace eval ::arbuno::stretch {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc ::arbuno::stretch::fail {message} {
+    error $message {} [list ARBUNO STRETCH]
+}
+
+# STRETCH ROWS OF A SIGNOFF REPORT
+# signoff gates nothing on a stretch row and names each in a note of its
+# spec check: "stretch row NAME, STATE: TEXT". Returns NAME -> {STATE TEXT}.
+proc ::arbuno::stretch::rows {path} {
+    if {[catch {open $path r} channel]} {
+        fail "$path: cannot be read"
+    }
+    set text [read $channel]
+    close $channel
+    if {[catch {::json::json2dict $text} report] || [catch {dict size $report}]} {
+        fail "$path: not a JSON report"
+    }
+    if {![dict exists $report checks spec notes]} {
+        fail "$path: the report holds no notes of a spec check"
+    }
+    set rows [dict create]
+    foreach note [dict get $report checks spec notes] {
+        if {![string match "stretch row*" $note]} continue
+        if {![regexp {^stretch row (\S+), (met|missed|measured): (\S.*)$} $note - name state figure]} {
+            fail "$path: stretch note not understood: $note"
+        }
+        if {[dict exists $rows $name]} {
+            fail "$path: stretch row $name is noted twice"
+        }
+        dict set rows $name [list $state $figure]
+    }
+    return $rows
+}
+
+# VERDICT
+# A missed row must be listed as arbuno:stretch:NAME with a figure in its
+# reason. A met or measured row must not be listed, and neither may a key
+# that names no stretch row of the report.
+proc ::arbuno::stretch::judge {rows pending} {
+    set lines {}
+    set failed 0
+    dict for {name entry} $rows {
+        lassign $entry state figure
+        set key arbuno:stretch:$name
+        set listed [dict exists $pending $key]
+        if {$state eq "missed" && !$listed} {
+            lappend lines "$name: missed, $figure, and $key is not on the pending list"
+            set failed 1
+        } elseif {$state eq "missed" && ![regexp {[0-9]} [dict get $pending $key]]} {
+            lappend lines "$name: missed, $figure, and the reason of $key gives no figure"
+            set failed 1
+        } elseif {$state eq "missed"} {
+            lappend lines "$name: missed, $figure, listed as $key"
+        } elseif {$listed} {
+            lappend lines "$name: $state, $figure, but $key is still on the pending list; remove the row"
+            set failed 1
+        } else {
+            lappend lines "$name: $state, $figure"
+        }
+    }
+    foreach key [lsort [dict keys $pending arbuno:stretch:*]] {
+        if {![dict exists $rows [string range $key 15 end]]} {
+            lappend lines "$key names no stretch row of the report"
+            set failed 1
+        }
+    }
+    lappend lines [expr {$failed ? "STRETCH FAIL" : "STRETCH PASS"}]
+    list [join $lines \n] $failed
+}
+
+# COMMAND
+proc ::arbuno::stretch::command {arguments} {
+    variable root
+    set usage "usage: arbuno stretch REPORT ?--pending FILE?"
+    set report [lindex $arguments 0]
+    set options [lrange $arguments 1 end]
+    if {$report eq "" || [string match -* $report] || [llength $options] % 2 != 0} {
+        puts stderr $usage
+        return 2
+    }
+    set pending_path [file join $root signoff pending]
+    foreach {option value} $options {
+        switch -- $option {
+            --pending { set pending_path $value }
+            default {
+                puts stderr $usage
+                return 2
+            }
+        }
+    }
+    if {[catch {judge [rows $report] [::arbuno::check::pending $pending_path]} result]} {
+        puts stderr "arbuno stretch: $result"
+        puts stderr "STRETCH FAIL"
+        return 1
+    }
+    lassign $result text failed
+    puts $text
+    return $failed
+}

@@ -2,13 +2,13 @@
 
 Arbuno is a sizing tool, written in Tcl, for operational transconductance amplifiers and the capacitive-feedback amplifiers built around them. One specification file goes in, and device sizes, SPICE netlists, ngspice testbenches and Magic layouts come out, for SKY130 and SG13G2. Its first product is a 40 dB capacitive-feedback bandpass amplifier (folded-cascode OTA, MOS pseudo-resistors, MIM capacitors) with a Miller buffer that drives an ADC.
 
-So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions, the sizer and the check of its predictions against ngspice), the SKY130 amplifier that it sizes, with its reset, netlist, eight benches and the check deck, and its layout: six cells and the top cell bpamp, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic and on its extraction with the floating nets merged, and the predicted gain, tau_h and band noise agree with ngspice at every corner. SG13G2 and the buffer are not built yet.
+So far the repository holds the sizing tool (specification reader, kit descriptions, gm/ID tables from ngspice, the closed forms, the predictions, the sizer and the check of its predictions against ngspice), the SKY130 amplifier that it sizes, with its reset, netlist, eight benches and the check deck, and its layout: six cells and the top cell bpamp, drawn by Magic Tcl scripts from the sizes and judged by signoff. The amplifier meets every binding row on the schematic and on its extraction, and the predicted gain, tau_h and band noise agree with ngspice at every corner. SG13G2 and the buffer are not built yet.
 
 ## Set-up
 
-    make          # draw the layouts and run signoff on them
+    make          # draw the layouts, extract bpamp and merge its floating nets, run signoff
     make test     # rebuild the tables and the design, draw, run every test, predict, run signoff, print the open items
-    make merged   # every row on signoff's extraction with the floating nets' pieces made one node each
+    make merged-netlist  # signoff's extraction of bpamp, then build/extracted/bpamp_merged.spice
     make overload # the datasheet's late figures after an overload, on the schematic
     make design   # size the amplifier again and write designs/bpamp_sky130/
     make check    # the predictions against ngspice at every corner
@@ -23,9 +23,9 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `ngspice` | the gm/ID tables and the tests' simulations |
 | `netgen`, `klayout` | run by signoff |
 | `python3` with KLayout's Python module (or `$PYTHON_EXE`) | the centroid check of matched devices in tests/layout.test |
-| `tclsh` 8.6 with tcltest | bin/arbuno, the tests and the schematic writer |
+| `tclsh` 8.6 with tcltest, and tcllib's json package | bin/arbuno, the tests and the schematic writer |
 
-`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier. Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. The seven cells, the top cell included, pass drc, lvs and pex, and the area row passes. On signoff's extraction with resistance, fgp and fgn are split into pieces joined by resistors of under an ohm while their only DC path is a pseudo-resistor of about 1e-15 S, which double precision cannot resolve, so the operating point places them at random and rows fail that hold on the schematic. That stays open in signoff/pending as a row whose reason starts with 'tool:', and `make merged`, a stage of `make test`, has signoff judge every row at the seven corners, the gain over 30 mismatch samples and two of the planted faults on the same extraction with the floating nets' pieces made one node each. `make test` prints the pending list at the end.
+`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier (`make`, a stage of `make test`). Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN: the seven cells, the top cell included, pass drc, lvs and pex; every row of the specification passes at the seven corners and over 30 mismatch samples; and three of the four planted faults are caught. tail_doubled is not caught by the supply current row, as design review R4 expects, and stays open in signoff/pending. signoff judges the rows on our own extraction of bpamp, through the cell's `extracted` key, which signoff matches against the schematic and against its own capacitance. `make merged-netlist` writes it: signoff's rc extraction of bpamp, then `arbuno merge`, which makes the pieces of fgp, fgn and the pseudo-resistor chains' inner nets one node each. On signoff's rc extraction itself those nets are split into pieces joined by resistors of under an ohm while their only DC path is a pseudo-resistor of about 1e-15 S, which double precision cannot resolve, so the operating point lands wherever the rounding falls and rows fail that hold on the schematic. The merge drops only the resistance between pieces of those four nets (419 resistors on fgp, from 0.19 ohm to 61 kohm, 594 kohm in all) and keeps every device and every capacitance to other nets; at ss_hot and ff_hot, where the raw extraction's operating point landed within 1 mV of vref, the raw and merged figures agree within 0.02% (design note "Bandpass amplifier on SKY130: sizing and schematic", The floating nodes on the extraction). The psrr and cmrr stretch rows, which signoff judges but gates nothing on, are missed at every corner and stand in signoff/pending with their worst figures. `make test` prints the pending list at the end.
 
 ## Sizing tool
 
@@ -37,6 +37,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `bin/arbuno size specs/bpamp.spec --kit sky130` | sizes the amplifier and writes designs/bpamp_sky130/: sizes.tcl, bpamp.spice, the benches and sizing.txt; a specification that no size meets, an unknown kit or a missing table stops it with its reason, and nothing is written |
 | `bin/arbuno check designs/bpamp_sky130 ?--spec FILE? ?--pending FILE?` | simulates the schematic at every corner and prints the predicted gain, tau_h and output noise against ngspice, with each error and limit; a miss fails unless its row is on the pending list, and so does a listed row that is met |
 | `bin/arbuno merge NETLIST --nets NET,NET... --out FILE` | makes the pieces NET__SUFFIX of each named net (glob patterns allowed) in an extracted netlist one node, and drops the resistors and capacitors between pieces of one net; a missing net, a short line, an element of another kind or a continuation line stops it |
+| `bin/arbuno stretch REPORT ?--pending FILE?` | reads the stretch rows from the spec check of a signoff report.json and requires each missed one, and only those, to be listed as arbuno:stretch:ROW with a figure in its reason; `make` runs it after `signoff run` |
 
 The design note "Sizing tool: specification, kits, gm/ID tables and closed forms" in doc/ describes the specification keys, the table grid and method, the table points checked against direct ngspice runs, the printed forms of the paper that differ from the derived ones, and the predictions for the hand-written sizes in tests/cases/. The design note "Bandpass amplifier on SKY130: sizing and schematic" describes the circuit, the sizing steps and margins, the benches with their calibration, every row at every corner on the extraction and on the schematic, the wiring capacitance and the gain ratio by hand, and the planted faults.
 
@@ -57,7 +58,7 @@ The design note "Predictions against ngspice" in doc/ gives every corner, the wh
 
 | Cell | Contents | Status in the signoff run of `make test` |
 |---|---|---|
-| bpamp | the whole amplifier, drawn by layout/sky130/bpamp.tcl from the six cells below | drc, lvs and pex pass, 68,720 um2; every row met on the merged extraction (`make merged`); open on signoff's own extraction, a 'tool:' row in signoff/pending |
+| bpamp | the whole amplifier, drawn by layout/sky130/bpamp.tcl from the six cells below | drc, lvs and pex pass, 68,720 um2; every row met on the merged extraction; faults: three of four caught, tail_doubled listed in signoff/pending |
 | bpamp_pair | input pair, two pfet_01v8_lvt of 400 um by 2 um, 20 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 7,438 um2 |
 | bpamp_caparray | one side's capacitor array, 105 cap_mim_m3_1 units of 8 um by 8 um (C1 103, C2 1, Cw 1) in a ring of 48 dummies | drc, lvs and pex pass, 16,909 um2 |
 | bpamp_ota | tail, sinks in common centroid, cascodes, top mirror interdigitated, bias branch, sink replica and cascode-gate diodes, n-tap and p-tap rings | drc, lvs and pex pass, 4,365 um2 |

@@ -76,9 +76,9 @@ Without a reset the output recovers from an overload only as fast as the pseudo-
 
 The top cell bpamp is drawn (design note "Cells of the SKY130 bandpass amplifier", Top cell), and signoff extracts it with resistance and capacitance: 12,667 resistors and 1,184 coupling capacitors beside the 351 MIM units and the transistors.
 
-### The floating nodes on signoff's extraction
+### The floating nodes on the extraction
 
-The extraction splits fgp and fgn into about 176 pieces each, joined by resistors down to 0.18 ohm (5.5 S), while the only DC path from either net to the rest of the block is its pseudo-resistor, about 1e-15 S at tt. In double precision 5.5 + 1e-15 is 5.5, so the matrix that ngspice factors has no reliable pivot for the floating nets, and the operating point places them wherever the rounding falls. The fg_offset row reads 0.50 to 96 mV where the schematic reads at most 0.09 mV, and at the cold corners no operating point converges except by ngspice's transient fallback, which leaves the OTA's branches far off (a supply current of -25 to 26 uA, a gain down to -57 dB). signoff's extraction also names the nodes differently on each run, so the factor order and the rounding change, and which rows fail changes with them:
+The extraction splits fgp and fgn into about 176 pieces each, joined by resistors down to 0.18 ohm (5.5 S), while the only DC path from either net to the rest of the block is its pseudo-resistor, about 1e-15 S at tt. In double precision 5.5 + 1e-15 is 5.5, so the matrix that ngspice factors has no reliable pivot for the floating nets, and the operating point places them wherever the rounding falls. The fg_offset row reads 0.50 to 96 mV where the schematic reads at most 0.09 mV, and at the cold corners no operating point converges except by ngspice's transient fallback, which leaves the OTA's branches far off (a supply current of -25 to 26 uA, a gain down to -57 dB). signoff's extraction also names the nodes differently on each run, so the factor order and the rounding change, and which rows fail changes with them. These runs judged the rows on signoff's own extraction, before the configuration took the merged netlist below:
 
 | Run of signoff run signoff/bpamp_sky130.toml (KLU) | Failing rows |
 |---|---|
@@ -88,9 +88,11 @@ The extraction splits fgp and fgn into about 176 pieces each, joined by resistor
 | spec only, ac0d6d8, a second copy | the same figures as the run of fdc9c8d, the two samples included |
 | whole run in the clean-clone CI run of 976d2be | gain at ff_cold (-41.3 dB) and one more corner, f_high at ff_cold (1.7 Hz), noise at three corners (5.9e9 uV at ss_cold), current at ff_cold (25.8 uA), thd at two corners, 2 of the 30 samples (-41.5 dB), fg_offset (86.9 mV at sf) |
 
-The decks take ngspice's KLU solver, which finds the extracted block's operating point about four times as fast as the default Sparse solver. The failures do not come from KLU: the same extraction with its floating nets merged passes every row under KLU (below).
+The decks take ngspice's KLU solver, which finds the extracted block's operating point about four times as fast as the default Sparse solver. The failures do not come from KLU: the same extraction with its floating nets merged passes every row under KLU.
 
-This is a limit of double precision against a design whose floating nets hang on femtosiemens, not a fault of the block, and it stays open in signoff/pending as a row that starts 'tool:'. `arbuno merge` stands in: it makes the pieces of fgp, fgn and the two chains' inner nets (prp1m, prn1m) one node each, drops the resistors and capacitors between pieces of one net, and keeps every device and every capacitance to other nets. signoff judges every row on that netlist (signoff/bpamp_sky130_merged.toml, `make merged`, a stage of `make test`). The merged netlist loses only the floating nets' own resistance: 419 resistors on fgp, from 0.19 ohm (median 3.7 ohm) to 61 kohm where the extraction runs through a terminal of a device, 594 kohm in all. Where the raw extraction's operating point happens to land within 1 mV of vref, the two agree: at ss_hot (fg_offset 0.94 mV) the gain reads 40.126 dB on both, f_high 5504.9 against 5504.7 Hz and the noise 4.6653 against 4.6646 uV; at ff_hot (0.64 mV) 40.080 dB on both, 6827.2 against 6827.1 Hz and 4.9927 against 4.9920 uV (whole run of ac0d6d8 against the merged run below). So the resistance that the merge drops moves no figure by more than 0.02%.
+This is a limit of double precision against a design whose floating nets hang on femtosiemens, not a fault of the block. So signoff judges the rows on our own extraction, through the `extracted` key of the bpamp cell in signoff/bpamp_sky130.toml, which signoff documents for a project's own extraction: it matches that netlist against the schematic and requires it to hold at least half of the capacitance of Magic's extraction. `make merged-netlist`, which `make` and `make test` run before `signoff run`, writes it in two steps. `signoff extract signoff/bpamp_sky130.toml bpamp -D merged=` empties the key for this one command, so that signoff writes Magic's rc extraction of bpamp instead of copying the merged netlist. `arbuno merge` then makes the pieces of fgp, fgn and the two chains' inner nets (prp1m, prn1m) one node each, drops the resistors and capacitors between pieces of one net, and keeps every device and every capacitance to other nets (build/extracted/bpamp_merged.spice).
+
+The merged netlist loses only the floating nets' own resistance: 419 resistors on fgp, from 0.19 ohm (median 3.7 ohm) to 61 kohm where the extraction runs through a terminal of a device, 594 kohm in all; 416 resistors and capacitors go between the pieces of fgn and 5 on each chain's inner net. Where the raw extraction's operating point happened to land within 1 mV of vref, the two agree: at ss_hot (fg_offset 0.94 mV) the gain reads 40.126 dB on both, f_high 5504.9 against 5504.7 Hz and the noise 4.6653 against 4.6646 uV; at ff_hot (0.64 mV) 40.080 dB on both, 6827.2 against 6827.1 Hz and 4.9927 against 4.9920 uV (whole run of ac0d6d8 on signoff's own extraction against `signoff run --only spec` of ac0d6d8 on the merged netlist). So the resistance that the merge drops moves no figure by more than 0.02%.
 
 ### Every row at every corner
 

@@ -63,6 +63,8 @@ A draw of 24 single-line mutants, recorded in the issue that asked for these tes
 
 Of the seven that survived, one is equivalent: a constant added in the THD window, which spans whole periods, so the output does not change and no test can catch it. The other six are kept as deliberate test bugs in tests/mutants/. Each is a patch whose header names, in a line 'Caught by: FILE.test', the test file that must fail on it. `tests/mutants/run` (`make mutants`, a stage of `make test`) applies each patch to its own copy of the project and runs that file alone there (`tclsh tests/all.tcl -file FILE.test`), and runs the same file alone in an unchanged copy, where it must pass. A patch that does not apply, one that names no file, a named file that fails unchanged, or a mutant that the file lets pass fails the stage. With WHOLE=1 the runner runs the whole of tests/all.tcl in each mutant's copy instead. From `WHOLE=1 tests/mutants/run` on commit 5828f9d, every one is now caught by the whole suite, and these are the cases that fail:
 
+A second draw, recorded in the issue that asked for its repair, took 30 single-line mutants with Python's random and the seed 20261225 over arbuno/bench.tcl, check.tcl, predict.tcl, reset.tcl, merge.tcl, netlist.tcl, outline.tcl, size.tcl, ota.tcl and spec.tcl, and ran each against `tclsh tests/all.tcl`, `bin/arbuno check designs/bpamp_sky130` and `make design-check`. By the issue's figures 27 were caught, 4 of them only by design-check (ota.tcl line 253 and size.tcl lines 14, 198 and 209, which CI runs), one is equivalent (the starting value of `tail` in ota.tcl's search, which the loop body always sets before it is read), and two survived. Both are kept below as m26 and m27. The survivor in ota.tcl sat at line 499; the refusal that it changed was rewritten with its case, and the same mutation now sits at line 512. size-f-high-inside now runs a whole `arbuno size` that succeeds in the unit tests; the four mutants that only design-check caught have not been run against it.
+
 | Mutant | Change | Cases that fail now |
 |---|---|---|
 | m04_ac_points | bench.tcl writes the ac and check decks with 100 points a decade instead of 50 | size-decks-committed, which writes every deck from the committed sizes and compares it with designs/bpamp_sky130/ byte for byte; before, only `make design-check` saw it |
@@ -73,5 +75,7 @@ Of the seven that survived, one is equivalent: a constant added in the THD windo
 | m23_eq12_exc_scale | check.tcl prints the eq12_exc column with the scale 2e6 | check-log-whole-band-columns, which requires eq12_exc to equal eq12 times the square root of excess, and the other columns their sources, at every corner |
 | m24_beta_no_fgn_shunt | predict.tcl's ladder leaves fgn's own junctions out of the DC feedback fraction (added with the reset, not part of the draw) | predict-ladder-two, predict-lower-corner and predict-ladder-simulated (`tests/mutants/run m24_beta_no_fgn_shunt` on 07cdbd0: predict.test 38 passed, 3 failed) |
 | m25_injection_no_overlap | reset.tcl leaves the overlap out of the switch's charge (added with the reset, not part of the draw) | predict-reset-tt, the charge and steps at tt against hand figures, and predict-reset-printed-wrong (`tests/mutants/run m25_injection_no_overlap` on 3c7a247 with the patch naming predict.test: 39 passed, 2 failed); on 07cdbd0, when the patch named size.test, size-injection-simulated failed too (30 passed, 1 failed) |
+| m26_limit_divided | check.tcl prints each percentage limit as 100 over the limit (400% for tau_h) while the verdicts stay right (second draw) | check-log-limits, which reads the limits of 0.5 dB, 25% and 30% from the table and the summary |
+| m27_window_divided | ota.tcl names a least vref window of 0 mV in the refusal of `arbuno size` when no size is a candidate (second draw) | size-f-high-past, a specification whose f_high no load capacitance reaches, which requires the refusal's counts of each cause and its window of 200 mV |
 
 The predict-printed-table-wrong and check-log-whole-band-doubled cases each take the command's output, change one figure and require the reading helper to name that figure alone. Under a mutant they fail too, because the output that they start from already carries the mutant's error. The runner's own cases are in tests/mutants.test, with their patches in tests/cases/mutants/: a patch that is missing, one that names no test file, one that does not apply, one that names a test file that does not exist, and one that changes only a comment, which must be called missed.
