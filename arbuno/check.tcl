@@ -252,27 +252,34 @@ proc ::arbuno::check::report {design spec_path pending_path work} {
 }
 
 # COMMAND
+# One leading argument, then options from defaults (option -> value); an
+# empty result for a usage error
+proc ::arbuno::check::arguments {arguments defaults} {
+    set first [lindex $arguments 0]
+    set options [lrange $arguments 1 end]
+    if {$first eq "" || [string match -* $first] || [llength $options] % 2 != 0} {
+        return ""
+    }
+    foreach {option value} $options {
+        if {![dict exists $defaults $option]} {
+            return ""
+        }
+        dict set defaults $option $value
+    }
+    list $first $defaults
+}
+
 proc ::arbuno::check::command {arguments} {
     variable root
-    set usage "usage: arbuno check DESIGN ?--spec FILE? ?--pending FILE?"
-    set design [lindex $arguments 0]
-    set options [lrange $arguments 1 end]
-    if {$design eq "" || [string match -* $design] || [llength $options] % 2 != 0} {
-        puts stderr $usage
+    set parsed [arguments $arguments [dict create --spec [file join $root specs bpamp.spec] \
+        --pending [file join $root signoff pending]]]
+    if {$parsed eq ""} {
+        puts stderr "usage: arbuno check DESIGN ?--spec FILE? ?--pending FILE?"
         return 2
     }
-    set spec_path [file join $root specs bpamp.spec]
-    set pending_path [file join $root signoff pending]
-    foreach {option value} $options {
-        switch -- $option {
-            --spec { set spec_path $value }
-            --pending { set pending_path $value }
-            default {
-                puts stderr $usage
-                return 2
-            }
-        }
-    }
+    lassign $parsed design options
+    set spec_path [dict get $options --spec]
+    set pending_path [dict get $options --pending]
     set work [file join $root build check [file tail [file normalize $design]]]
     if {[catch {report $design $spec_path $pending_path $work} result]} {
         puts stderr "arbuno check: $result"

@@ -76,23 +76,13 @@ proc ::arbuno::stretch::judge {rows pending} {
 # COMMAND
 proc ::arbuno::stretch::command {arguments} {
     variable root
-    set usage "usage: arbuno stretch REPORT ?--pending FILE?"
-    set report [lindex $arguments 0]
-    set options [lrange $arguments 1 end]
-    if {$report eq "" || [string match -* $report] || [llength $options] % 2 != 0} {
-        puts stderr $usage
+    set parsed [::arbuno::check::arguments $arguments [dict create --pending [file join $root signoff pending]]]
+    if {$parsed eq ""} {
+        puts stderr "usage: arbuno stretch REPORT ?--pending FILE?"
         return 2
     }
-    set pending_path [file join $root signoff pending]
-    foreach {option value} $options {
-        switch -- $option {
-            --pending { set pending_path $value }
-            default {
-                puts stderr $usage
-                return 2
-            }
-        }
-    }
+    lassign $parsed report options
+    set pending_path [dict get $options --pending]
     if {[catch {judge [rows $report] [::arbuno::check::pending $pending_path]} result]} {
         puts stderr "arbuno stretch: $result"
         puts stderr "STRETCH FAIL"

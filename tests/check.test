@@ -315,3 +315,12 @@ test check-whole-band-tt "the whole-band prediction at tt against its .noise run
     set ratio [expr {1e6 * sqrt([dict get $whole total]) / [dict get $simulated vout_whole_uv]}]
     expr {$ratio > 0.8 && $ratio < 1.2 ? "ok" : "ratio $ratio"}
 } -result ok
+
+# USAGE
+test check-usage "no design, an unknown option and an option without its value stop with the usage" -body {
+    lmap arguments {{} {designs/bpamp_sky130 --kit sky130} {designs/bpamp_sky130 --spec}} {
+        set output [open |[list tclsh [file join $::root bin arbuno] check {*}$arguments 2>@1] r]
+        set text [read $output]
+        list [expr {[catch {close $output}] ? [lindex $::errorCode 2] : 0}] [string match "usage: arbuno check*" $text]
+    }
+} -result {{2 1} {2 1} {2 1}}

@@ -128,4 +128,13 @@ test stretch-missing-pending "a pending list that does not exist" -body {
     list [catch {close $output}] [lindex $::errorCode 2]
 } -result {1 1}
 
+# USAGE
+test stretch-usage "no report, an unknown option and an option without its value stop with the usage" -body {
+    lmap arguments [list {} [list $stretch_main --spec x] [list $stretch_main --pending]] {
+        set output [open |[list tclsh [file join $::root bin arbuno] stretch {*}$arguments 2>@1] r]
+        set text [read $output]
+        list [expr {[catch {close $output}] ? [lindex $::errorCode 2] : 0}] [string match "usage: arbuno stretch*" $text]
+    }
+} -result {{2 1} {2 1} {2 1}}
+
 cleanupTests

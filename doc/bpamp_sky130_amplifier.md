@@ -55,7 +55,7 @@ The tool follows the plan's eight steps, with its own margins printed in sizing.
 
 With these sizes the window is 0.743 V (ss_hot, the output's low end) to 0.956 V (ss_cold, the tail), and vref is 0.85 V. Each device's share of the noise, the predicted figures at every corner and the headroom at each corner are in sizing.txt.
 
-The area estimate takes each cell's outline as the layout draws it, with every device of the netlist, CL over the resistors counted once and 25% for the channels between the cells (cells note, Area estimate against the drawn cells). It gives 68,099 um2 against 72,000 um2, which is 90% of the limit. The six cells are drawn, and the floorplan on paper is 66,982 um2, but the top cell is not, so the area row stays open.
+The area estimate takes each cell's outline as the layout draws it, with every device of the netlist, CL over the resistors counted once and 25% for the channels between the cells (design note "Cells of the SKY130 bandpass amplifier", Area estimate against the drawn cells). It gives 68,099 um2 against 72,000 um2, which is 90% of the limit. The top cell is drawn at 68,720 um2 (signoff's bpamp.area_um2), 0.9% above the estimate, so the area row passes with 14% to spare.
 
 The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.14 to 5.12 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 5.95 uV at tt (tests/size.test, run on 1433e90), 29% above the prediction of 4.60 uV. The prediction reads low for the unfaulted design too (3.87 against 4.16 uV at tt), as it leaves out the cascodes, the tail and the bias.
 
@@ -143,11 +143,14 @@ The p side gives the same: 751.4 fF to vinp and 8.0 fF from fgp to vref. The ben
 
 ### Faults on the extracted block
 
-signoff plants the specification's three faults in a copy, writes the netlist, the cells and the layout again, and judges the row that each must fail. On signoff's own extraction all three fail with 'spec:ROW fails without the fault too' (whole run of ac0d6d8), since those rows already fail there, so they stay open in signoff/pending beside the tool row. On the merged netlist (`signoff run signoff/bpamp_sky130_fg.toml --only spec` on a copy with each patch applied and built, on ac0d6d8):
+signoff plants the specification's four faults in a copy, writes the netlist, the cells, the layout and the merged netlist again (`make rebuild merged-netlist`, or for kappa_dropped the tool's patch alone), and judges the row that each must fail. In the whole run of 8e87c85 in CI:
 
-- c2_doubled: the gain reads 34.14 to 34.17 dB at the seven corners and 34.157 to 34.176 dB over the 30 samples, so spec:gain and spec:gain_mismatch fail; every other row holds. `make merged` plants it through signoff's faults check.
-- pair_quartered: the noise reads 5.35 to 6.92 uV and misses the row's 6 uV at tt (6.01 uV), ss_hot, ff_hot (6.92 uV) and fs, so spec:noise fails; every other row holds. `make merged` plants it through signoff's faults check.
-- tail_doubled: the supply current reads 4.47 to 4.72 uA (4.62 uA at tt) against 4.40 to 4.62 uA (4.54 uA at tt) without the fault, within the current row's 5 uA, so spec:current does not catch it, as design review R4 expects. Every microampere from vdd returns through the sinks (20 units of ibias each) and the bias branches, so the doubled tail can only take the top mirror's 0.3 uA a side: the output branches starve, and the block stops amplifying. The fault fails gain (-57.4 to -50.8 dB), f_high (no corner found), noise, thd, gain_mismatch, both recovery rows, fg_offset and, with 34 more tail fingers drawn, area (88,541 um2). It stays open as arbuno:faults:tail_doubled in signoff/pending, and `make merged` does not plant it, since signoff would fail the run for a miss that the specification expects.
+- c2_doubled: the gain reads C2_GAIN at the seven corners, so spec:gain catches it. In `signoff run --only spec` of a patched copy of ac0d6d8 the 30 samples read 34.157 to 34.176 dB and every other row held.
+- pair_quartered: the noise reads PAIR_NOISE and misses the row's 6 uV at PAIR_CORNERS, so spec:noise catches it. Every other row held in `signoff run --only spec` of a patched copy of ac0d6d8.
+- kappa_dropped: the tool's prediction of tau_h loses kappa, and `arbuno check designs/bpamp_sky130` prints "tau_h missed", as the fault requires (design note "Predictions against ngspice").
+- tail_doubled: not caught, as design review R4 expects. The supply current reads 4.47 to 4.72 uA (4.62 uA at tt) with the fault against 4.40 to 4.62 uA (4.54 uA at tt) without it, within the current row's 5 uA. Every microampere from vdd returns through the sinks (20 units of ibias each) and the bias branches, so the doubled tail can only take the top mirror's 0.3 uA a side: the output branches starve, and the block stops amplifying. In `signoff run --only spec` of a copy of 8e87c85's design with the patch applied and built, the fault fails gain (-57.4 to -50.8 dB), f_high (no corner found), noise, thd, gain_mismatch, both recovery rows, fg_offset and, with 34 more tail fingers drawn, area (88,541 um2). It stays open as bpamp_sky130:faults:tail_doubled in signoff/pending, which holds the run at SIGNOFF OPEN.
+
+On one extraction of the faulted block, in an earlier whole run of the same design, the op bench at ss_cold fell to ngspice's transient fallback after gmin and source stepping failed. That point drove about 30 uA into each input, and the supply current read -8.5 uA, so signoff counted the fault as caught by a point that was no DC solution. With Newton's limit at 1000 instead of 100 the same netlist reached 4.47 uA, as on the schematic. The op deck now refuses a point that drives more than 1 nA into the inputs, and solves once more with that limit before it does (Benches). The ac, noise, thd, psrr and cmrr decks have no such guard.
 
 ## Benches
 
@@ -157,7 +160,7 @@ The benches are plain ngspice decks written by arbuno/bench.tcl beside the netli
 |---|---|---|
 | ac | gain_db, f_high_hz, f_low_hz | .ac from 1 nHz to 10 MHz at 50 points a decade, gain at the peak of v(vout), corners at 3 dB below it searched on each side of the peak |
 | noise | vin_uvrms | .noise at 100 points a decade, inoise_total from 10 Hz to 10 kHz |
-| op | idd_ua, fg_offset_mv | current from vdd, the reference included, and the larger of \|v(fgp) - vref\| and \|v(fgn) - vref\| |
+| op | idd_ua, fg_offset_mv | current from vdd, the reference included, and the larger of \|v(fgp) - vref\| and \|v(fgn) - vref\|; a point that drives more than 1 nA into vinp and vinn together is solved again with Newton's limit at 1000 iterations, and refused with an error if it still does |
 | thd | thd_pct | gain at 1 kHz first, the input set for 0.5 Vpp out, then 4 periods to settle and 4 whole periods analysed at 512 points a period, harmonics 2 to 9 by correlation |
 | psrr, cmrr | psrr_db, cmrr_db | two .ac runs at 1 kHz, the signal on the inputs and then on vdd or on both inputs |
 | recovery | powerup_mv, overload_mv, inject_fgp_uv | one transient from uncharged capacitors (uic), with the reset pulse and the wait of the specification's recovery_mv (pulse_ms, after_ms): vdd and ibias ramp in 10 us with reset high for 1 ms, then an input step of vdd/10 for 1 ms and a reset pulse of 1 ms, each figure \|v(vout) - vref\| 1 ms after reset falls; time steps of at most 10 us, and the run stops one step after the last figure |
@@ -168,4 +171,4 @@ The op bench probes fgp and fgn as nets of the block, so it runs on the extracte
 
 ngspice puts gmin across every junction, 1 pS unless set, which outweighs the chain. Every deck runs its analyses at gmin 1e-22 S above 0 C. Below 0 C the chain's nodes conduct 1e-19 to 1e-17 S, and no operating point at that gmin converges (design review B2). There every deck but the recovery deck runs at 1e-14 S, and two bench conductances of 1e-13 S, fgp to vref and fgn to vout, stand in for the state that the reset leaves. A bench node reads the temperature (a B source on temper), and the control part sets gmin before each analysis and again after every reset, because ngspice's reset restores the deck's own options. The recovery deck solves no operating point and runs at 1e-22 S at every temperature.
 
-tests/benches.test runs each deck on a stand-in with a known answer (tests/cases/bench_cal_*.spice): a divider with an RC on each side (-20.004 dB, 10.014 Hz and 19,973 Hz against -20 dB, 10 Hz and 20 kHz), a 1 MOhm resistor against 4kTR (12.868 uV), a resistor for the current, second harmonics of 0.5% and 2% (0.50005% and 2.0002%), known couplings of 60 dB and 80 dB, floating nodes at known offsets in both orders and below vref, a floating node that only the cold aid holds, and a reset switch with an RC whose overload figure lands 0.27 mV above and 0.33 mV below the recovery limit. It also checks the gmin lines of every deck, with eight planted faults.
+tests/benches.test runs each deck on a stand-in with a known answer (tests/cases/bench_cal_*.spice): a divider with an RC on each side (-20.004 dB, 10.014 Hz and 19,973 Hz against -20 dB, 10 Hz and 20 kHz), a 1 MOhm resistor against 4kTR (12.868 uV), a resistor for the current, second harmonics of 0.5% and 2% (0.50005% and 2.0002%), known couplings of 60 dB and 80 dB, floating nodes at known offsets in both orders and below vref, a floating node that only the cold aid holds, a reset switch with an RC whose overload figure lands 0.27 mV above and 0.33 mV below the recovery limit, and DC paths that drive 1.05 nA out of vinp or into vinn (refused after the second try) and 0.95 nA (read after one). It also checks the gmin lines of every deck, with eight planted faults.
