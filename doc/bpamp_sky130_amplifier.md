@@ -96,7 +96,7 @@ The merged netlist loses only the floating nets' own resistance: 419 resistors o
 
 ### Every row at every corner
 
-Extracted: `signoff run signoff/bpamp_sky130_fg.toml --only spec` on ac0d6d8 (the configuration that is now signoff/bpamp_sky130_merged.toml), on the merged netlist; it passed all 11 rows. Schematic: `signoff sim signoff/bpamp_sky130_fg.toml BENCH --corner CORNER --schematic --samples 0` on ac0d6d8 for each bench and corner. Each cell gives the extracted figure, then the schematic's.
+Extracted: the whole run of signoff/bpamp_sky130.toml in the clean-clone CI run of 8e87c85, on the merged netlist; it passed all 11 rows. Schematic: `signoff sim signoff/bpamp_sky130_fg.toml BENCH --corner CORNER --schematic --samples 0` on ac0d6d8 for each bench and corner (the configuration of that commit, which judged the same rows and benches). The sizes, netlist and decks of 8e87c85 are those of ac0d6d8 but for the op deck's second try, which does not run at a DC point that drives no current into the inputs. Each cell gives the extracted figure, then the schematic's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -105,19 +105,19 @@ Extracted: `signoff run signoff/bpamp_sky130_fg.toml --only spec` on ac0d6d8 (th
 | noise, uV | at most 6 | 4.23 / 4.16 | 4.66 / 4.58 | 3.63 / 3.56 | 3.85 / 3.79 | 4.99 / 4.91 | 4.19 / 4.06 | 4.28 / 4.27 |
 | current, uA | at most 5 | 4.54 / 4.54 | 4.51 / 4.52 | 4.40 / 4.41 | 4.56 / 4.55 | 4.62 / 4.62 | 4.54 / 4.53 | 4.54 / 4.55 |
 | thd, % | at most 1 | 0.042 / 0.037 | 0.123 / 0.123 | 0.034 / 0.030 | 0.038 / 0.033 | 0.457 / 0.480 | 0.042 / 0.036 | 0.070 / 0.070 |
-| recovery after power-up, mV | at most 25 | 0.089 / 0.011 | 0.040 / 0.055 | 0.082 / 0.359 | 0.015 / 0.030 | 0.043 / 0.246 | 0.005 / 0.109 | 0.122 / 0.014 |
-| recovery after an overload, mV | at most 25 | 0.043 / 0.009 | 0.007 / 0.026 | 0.053 / 0.047 | 0.042 / 0.041 | 0.214 / 0.004 | 0.019 / 0.015 | 0.149 / 0.075 |
-| fg_offset, mV | at most 5 (tt and hot) | 0.009 / 0.012 | 0.024 / 0.023 | | | 0.016 / 0.016 | 0.021 / 0.010 | 0.009 / 0.010 |
+| recovery after power-up, mV | at most 25 | 0.253 / 0.011 | 0.189 / 0.055 | 0.081 / 0.359 | 0.145 / 0.030 | 0.103 / 0.246 | 0.007 / 0.109 | 0.029 / 0.014 |
+| recovery after an overload, mV | at most 25 | 0.046 / 0.009 | 0.007 / 0.026 | 0.030 / 0.047 | 0.042 / 0.041 | 0.171 / 0.004 | 0.023 / 0.015 | 0.115 / 0.075 |
+| fg_offset, mV | at most 5 (tt and hot) | 0.009 / 0.012 | 0.024 / 0.023 | | | 0.016 / 0.016 | 0.014 / 0.010 | 0.009 / 0.010 |
 | area, um2 | at most 80,000 | 68,720 | | | | | | |
-| f_low, Hz (stretch) | at most 20 | 0.027 / 0.028 | 1.08 / 1.13 | 0.099 / 0.104 | 0.128 / 0.137 | 9.66 / 10.3 | 4.8e-4 / 5.1e-4 | 0.47 / 0.50 |
+| f_low, Hz (stretch) | at most 20 | 0.0269 / 0.028 | 1.08 / 1.13 | 0.0991 / 0.104 | 0.128 / 0.137 | 9.66 / 10.3 | 4.8e-4 / 5.1e-4 | 0.473 / 0.50 |
 | psrr, dB (stretch) | at least 80 | 77.0 / 79.1 | 75.3 / 77.2 | 64.8 / 66.6 | 76.9 / 79.1 | 75.8 / 77.4 | 76.7 / 79.2 | 77.2 / 78.9 |
 | cmrr, dB (stretch) | at least 80 | 67.7 / 91.3 | 68.8 / 89.6 | 68.7 / 91.5 | 66.6 / 93.1 | 66.6 / 91.4 | 67.7 / 91.7 | 67.7 / 91.1 |
 
-The gain over 30 mismatch samples at tt is 40.099 to 40.145 dB extracted (sigma 0.0106 dB) against 40.146 to 40.194 dB on the schematic (sigma 0.0123 dB, `signoff sim ... ac --corner tt --schematic` on ac0d6d8). The area is signoff's bpamp.area_um2 in the whole run of ac0d6d8, against the tool's estimate of 68,099 um2 (0.9% under the drawn figure).
+The gain over 30 mismatch samples at tt is 40.099 to 40.145 dB extracted (sigma 0.0106 dB) against 40.146 to 40.194 dB on the schematic (sigma 0.0123 dB, `signoff sim ... ac --corner tt --schematic` on ac0d6d8). The area is signoff's bpamp.area_um2 in the same run, against the tool's estimate of 68,099 um2 (0.9% under the drawn figure).
 
 Every binding row holds on the extracted block with margin. The upper corner falls 8% to 9% at every corner, from the capacitance that the wiring adds to vout and to the floating nodes; the worst, 5505 Hz at ss_hot, keeps 10% above the row. The noise rises by at most 3%. The recovery figures move by tenths of a millivolt against a limit of 25 mV: they are the difference of two switches' charge steps, and the wiring of resetb adds 0.038 fF to fgp, which at 1.8 V is 0.068 fC beside the switch's 0.119 fC. That makes the step of fgp 1.57 times the schematic's by hand, 13.0 uV at tt, and the bench reads 12.7 uV against 8.3 uV.
 
-The cmrr stretch row falls from about 91 dB to 67 dB. The largest difference between the two sides that we found in the extraction is the capacitance to tail: 97.1 fF from fgn and 87.1 fF from fgp. 10 fF of the floating node's 15 pF is 0.07%, which bounds a common-mode rejection of about 64 dB, the size of the drop. The psrr stretch row is missed at every corner, on the schematic too. At ss_cold it fell from 70.7 dB (07cdbd0, degeneration of 79.3 um) to 66.6 dB with the longer degeneration, and we have not traced which path carries vdd there.
+The cmrr stretch row falls from about 91 dB to 67 dB. The largest difference between the two sides that we found in the extraction is the capacitance to tail: 97.1 fF from fgn and 87.1 fF from fgp. 10 fF of the floating node's 15 pF is 0.07%, which bounds a common-mode rejection of about 64 dB, the size of the drop. The psrr stretch row is missed at every corner, on the schematic too. At ss_cold it fell from 70.7 dB (07cdbd0, degeneration of 79.3 um) to 66.6 dB with the longer degeneration, and we have not traced which path carries vdd there. Both rows stand in signoff/pending as arbuno:stretch:psrr and arbuno:stretch:cmrr with their worst figures, and `arbuno stretch`, which `make` runs after `signoff run`, fails when a missed stretch row of the report is not listed or a listed one is met.
 
 The lower corner follows the ladder's prediction (10.5 Hz at ff_hot, 0.0287 Hz at tt and 5.2e-4 Hz at sf predicted). At the cold corners it is set by the benches' stand-in conductance of 1e-13 S (design review B2), not by the chain. We take the THD at ff_hot, 0.46%, to come from the chain, whose current at 1 kHz is 1% of C2's there and strongly nonlinear with 0.25 V across one element. At every other corner f_low is at least 9 times lower and the THD at most 0.123%. The fg_offset row leaves out the cold corners, where the floating nodes would take days to reach a DC level and the recovery rows judge the reset instead.
 
@@ -145,9 +145,9 @@ The p side gives the same: 751.4 fF to vinp and 8.0 fF from fgp to vref. The ben
 
 signoff plants the specification's four faults in a copy, writes the netlist, the cells, the layout and the merged netlist again (`make rebuild merged-netlist`, or for kappa_dropped the tool's patch alone), and judges the row that each must fail. In the whole run of 8e87c85 in CI:
 
-- c2_doubled: the gain reads C2_GAIN at the seven corners, so spec:gain catches it. In `signoff run --only spec` of a patched copy of ac0d6d8 the 30 samples read 34.157 to 34.176 dB and every other row held.
-- pair_quartered: the noise reads PAIR_NOISE and misses the row's 6 uV at PAIR_CORNERS, so spec:noise catches it. Every other row held in `signoff run --only spec` of a patched copy of ac0d6d8.
-- kappa_dropped: the tool's prediction of tau_h loses kappa, and `arbuno check designs/bpamp_sky130` prints "tau_h missed", as the fault requires (design note "Predictions against ngspice").
+- c2_doubled: the gain reads 34.142 to 34.172 dB at the seven corners, so spec:gain catches it. In `signoff run --only spec` of a patched copy of ac0d6d8 the 30 samples read 34.157 to 34.176 dB and every other row held.
+- pair_quartered: the noise reads 5.35 to 6.92 uV and misses the row's 6 uV at tt (6.01 uV), ss_hot, ff_hot (6.92 uV) and fs, so spec:noise catches it. Every other row held in `signoff run --only spec` of a patched copy of ac0d6d8.
+- kappa_dropped: the tool's prediction of tau_h loses kappa, and `arbuno check designs/bpamp_sky130` misses tau_h at every corner (-49.2% at tt against the 25% limit), as the fault requires (design note "Predictions against ngspice").
 - tail_doubled: not caught, as design review R4 expects. The supply current reads 4.47 to 4.72 uA (4.62 uA at tt) with the fault against 4.40 to 4.62 uA (4.54 uA at tt) without it, within the current row's 5 uA. Every microampere from vdd returns through the sinks (20 units of ibias each) and the bias branches, so the doubled tail can only take the top mirror's 0.3 uA a side: the output branches starve, and the block stops amplifying. In `signoff run --only spec` of a copy of 8e87c85's design with the patch applied and built, the fault fails gain (-57.4 to -50.8 dB), f_high (no corner found), noise, thd, gain_mismatch, both recovery rows, fg_offset and, with 34 more tail fingers drawn, area (88,541 um2). It stays open as bpamp_sky130:faults:tail_doubled in signoff/pending, which holds the run at SIGNOFF OPEN.
 
 On one extraction of the faulted block, in an earlier whole run of the same design, the op bench at ss_cold fell to ngspice's transient fallback after gmin and source stepping failed. That point drove about 30 uA into each input, and the supply current read -8.5 uA, so signoff counted the fault as caught by a point that was no DC solution. With Newton's limit at 1000 instead of 100 the same netlist reached 4.47 uA, as on the schematic. The op deck now refuses a point that drives more than 1 nA into the inputs, and solves once more with that limit before it does (Benches). The ac, noise, thd, psrr and cmrr decks have no such guard.
