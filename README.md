@@ -25,7 +25,11 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `python3` with KLayout's Python module (or `$PYTHON_EXE`) | the centroid check of matched devices in tests/layout.test |
 | `tclsh` 8.6 with tcltest, and tcllib's json package | bin/arbuno, the tests and the schematic writer |
 
-`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier (`make`, a stage of `make test`). Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN: the seven cells, the top cell included, pass drc, lvs and pex; every row of the specification passes at the seven corners and over 30 mismatch samples; and three of the four planted faults are caught. tail_doubled is not caught by the supply current row, as design review R4 expects, and stays open in signoff/pending. signoff judges the rows on our own extraction of bpamp, through the cell's `extracted` key, which signoff matches against the schematic and against its own capacitance. `make merged-netlist` writes it: signoff's rc extraction of bpamp, then `arbuno merge`, which makes the pieces of fgp, fgn and the pseudo-resistor chains' inner nets one node each. On signoff's rc extraction itself those nets are split into pieces joined by resistors of under an ohm while their only DC path is a pseudo-resistor of about 1e-15 S, which double precision cannot resolve, so the operating point lands wherever the rounding falls and rows fail that hold on the schematic. The merge drops only the resistance between pieces of those four nets (419 resistors on fgp, from 0.19 ohm to 61 kohm, 594 kohm in all) and keeps every device and every capacitance to other nets; at ss_hot and ff_hot, where the raw extraction's operating point landed within 1 mV of vref, the raw and merged figures agree within 0.02% (design note "Bandpass amplifier on SKY130: sizing and schematic", The floating nodes on the extraction). The psrr and cmrr stretch rows, which signoff judges but gates nothing on, are missed at every corner and stand in signoff/pending with their worst figures. `make test` prints the pending list at the end.
+`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier (`make`, a stage of `make test`). Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. The seven cells, the top cell included, pass drc, lvs and pex. Every row of the specification passes at the seven corners and over 30 mismatch samples, and three of the four planted faults are caught. tail_doubled is not caught by the supply current row, as design review R4 expects, and stays open in signoff/pending.
+
+signoff judges the rows on our own extraction of bpamp, named by the cell's `extracted` key, which signoff matches against the schematic and against its own capacitance. `make merged-netlist` writes it from signoff's rc extraction of bpamp with `arbuno merge`, which makes the pieces of fgp, fgn and the pseudo-resistor chains' inner nets one node each. In signoff's rc extraction those nets are split into pieces joined by resistors of under an ohm, while their only DC path is a pseudo-resistor of about 1e-15 S. Double precision cannot resolve that, so the operating point lands wherever the rounding falls and rows fail that hold on the schematic. The merge drops only the resistance between pieces of those four nets (419 resistors on fgp, from 0.19 ohm to 61 kohm, 594 kohm in all) and keeps every device and every capacitance to other nets. At ss_hot and ff_hot, where the raw extraction's operating point landed within 1 mV of vref, the raw and merged figures agree within 0.02% (design note "Bandpass amplifier on SKY130: sizing and schematic", The floating nodes on the extraction).
+
+The psrr and cmrr stretch rows, which signoff judges but gates nothing on, are missed at every corner. They stand in signoff/pending with their worst figures, and `arbuno stretch` holds that list to the run's report. `make test` prints the pending list at the end.
 
 ## Sizing tool
 
@@ -78,20 +82,19 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on a clean clone of commit 976d2be with an empty HOME, limited to 2 cores with `taskset -c 0,1`; it ended green. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on a clean clone of commit 773541d with an empty HOME, limited to 2 cores with `taskset -c 0,1`; it ended green with SIGNOFF OPEN and STRETCH PASS. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores |
 |---|---|
-| install | 4 s |
-| tables (14 ngspice runs, rebuilt and compared) | 59 s |
-| design (`arbuno size` again, compared with the committed files) | 12 s |
-| layouts (six cells and the top cell) | 5 s |
-| tests (512 cases) | 87 s |
-| mutants (eight mutated copies and four unchanged ones, each running one test file) | 55 s |
-| predictions | 2 s |
-| check (7 ngspice runs, predictions against simulation) | 4 s |
-| signoff bpamp_sky130 (drc, lvs and pex of seven cells; every row at 7 corners and 30 samples on the extraction; four planted faults) | 872 s |
-| signoff merged (the stand-in: every row at 7 corners and 30 samples on the merged extraction, two planted faults) | 421 s |
-| whole run | 1,521 s |
+| install | 3 s |
+| tables (14 ngspice runs, rebuilt and compared) | 67 s |
+| design (`arbuno size` again, compared with the committed files) | 14 s |
+| layouts (six cells and the top cell) | 4 s |
+| tests (535 cases) | 132 s |
+| mutants (ten mutated copies and four unchanged ones, each running one test file) | 165 s |
+| predictions | 1 s |
+| check (7 ngspice runs, predictions against simulation) | 9 s |
+| signoff bpamp_sky130 (extraction and merge of bpamp; drc, lvs and pex of seven cells; every row at 7 corners and 30 samples on the merged extraction; four planted faults; the stretch rows against the pending list) | 640 s |
+| whole run | 1,035 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 5.0 core-minutes, and 6.8 with the mutants; sizing and layouts took 0.6, signoff bpamp_sky130 29.1 and the prediction check 0.2. The stand-in, which the plan does not budget, took 14.0. Most of the signoff stage is the spec check (665 s) and the faults check (206 s).
+The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 6.7 core-minutes, and 12.2 with the mutants, which the plan does not budget; sizing and layouts took 0.6, signoff bpamp_sky130 21.3 and the prediction check 0.3. Most of the signoff stage is the spec check (427 s) and the faults check (201 s).
