@@ -42,7 +42,10 @@ namespace eval ::arbuno::bench {
     # A DC solution drives no current into vinp and vinn, which only
     # capacitors load; the op deck refuses one that drives more than this
     # in all (A), far above the solver's 1e-12 A and far below the 30 uA of
-    # a transient's end
+    # a transient's end. Only the op deck guards, since its current can pass
+    # its row at such a point (-8.5 uA), while the same fallback on
+    # signoff's own extraction left the gain far outside its row (down to
+    # -57 dB).
     variable input_dc_limit 1e-9
     # RECOVERY and OVERLOAD, in seconds: the supply ramp, the overload's
     # length, the edges of the reset and input steps, and the overload
@@ -272,13 +275,9 @@ proc ::arbuno::bench::op {settings} {
     lappend lines {*}[fixture $settings]
     lappend lines "vinp vinp 0 dc {vref}" "vinn vinn 0 dc {vref}"
     set limit_na [number [expr {$input_dc_limit * 1e9}]]
-    lappend lines ".control" {*}[gmin_lines] "op" \
-        "let input_dc_na = 1e9 * (abs(i(vinp)) + abs(i(vinn)))" \
-        "if input_dc_na > $limit_na" \
-        "  option itl1=$op_iterations" \
-        "  op" \
-        "  let input_dc_na = 1e9 * (abs(i(vinp)) + abs(i(vinn)))" \
-        "end" \
+    set input_dc "let input_dc_na = 1e9 * (abs(i(vinp)) + abs(i(vinn)))"
+    lappend lines ".control" {*}[gmin_lines] "op" $input_dc \
+        "if input_dc_na > $limit_na" "  option itl1=$op_iterations" "  op" "  $input_dc" "end" \
         "if input_dc_na > $limit_na" \
         "  echo error: the operating point drives \$&input_dc_na nA into the inputs and is no DC solution" \
         "end" \

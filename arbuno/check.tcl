@@ -72,12 +72,23 @@ proc ::arbuno::check::pending {path} {
     return $rows
 }
 
+# A row against its pending key: met, stale (met, yet still listed),
+# missed (not listed), unsupported (listed with no figure in its reason) or
+# listed. Missed, stale and unsupported fail.
+proc ::arbuno::check::listing {missed pending key} {
+    set listed [dict exists $pending $key]
+    if {!$missed} {
+        return [expr {$listed ? "stale" : "met"}]
+    }
+    if {!$listed} {
+        return missed
+    }
+    expr {[regexp {[0-9]} [dict get $pending $key]] ? "listed" : "unsupported"}
+}
+
 # VERDICT
-# comparisons holds corner -> row -> {predicted simulated error}. Each row
-# is met, missed, listed (missed and on the pending list with a reason that
-# gives a figure) or stale (met, yet still listed). Missed and stale fail,
-# and so does a listed miss whose reason gives no figure (unsupported).
-# The worst corner is the one with the largest error, the first on a tie.
+# comparisons holds corner -> row -> {predicted simulated error}, and a row
+# misses where an error passes its limit at some corner. The worst corner is the one with the largest error, the first on a tie.
 proc ::arbuno::check::judge {comparisons pending} {
     variable rows
     set verdicts {}
@@ -98,16 +109,7 @@ proc ::arbuno::check::judge {comparisons pending} {
         if {$worst eq ""} {
             fail "no corner was compared"
         }
-        set listed [dict exists $pending $key]
-        if {[llength $misses] == 0} {
-            set status [expr {$listed ? "stale" : "met"}]
-        } elseif {!$listed} {
-            set status missed
-        } elseif {![regexp {[0-9]} [dict get $pending $key]]} {
-            set status unsupported
-        } else {
-            set status listed
-        }
+        set status [listing [expr {[llength $misses] > 0}] $pending $key]
         lappend verdicts [dict create row $row status $status worst $worst error $worst_error \
             limit $limit unit $unit key $key misses $misses]
     }
@@ -252,26 +254,9 @@ proc ::arbuno::check::report {design spec_path pending_path work} {
 }
 
 # COMMAND
-# One leading argument, then options from defaults (option -> value); an
-# empty result for a usage error
-proc ::arbuno::check::arguments {arguments defaults} {
-    set first [lindex $arguments 0]
-    set options [lrange $arguments 1 end]
-    if {$first eq "" || [string match -* $first] || [llength $options] % 2 != 0} {
-        return ""
-    }
-    foreach {option value} $options {
-        if {![dict exists $defaults $option]} {
-            return ""
-        }
-        dict set defaults $option $value
-    }
-    list $first $defaults
-}
-
 proc ::arbuno::check::command {arguments} {
     variable root
-    set parsed [arguments $arguments [dict create --spec [file join $root specs bpamp.spec] \
+    set parsed [::arbuno::pairs::arguments $arguments [dict create --spec [file join $root specs bpamp.spec] \
         --pending [file join $root signoff pending]]]
     if {$parsed eq ""} {
         puts stderr "usage: arbuno check DESIGN ?--spec FILE? ?--pending FILE?"

@@ -218,7 +218,7 @@ proc ::arbuno::ota::candidate {spec kit base} {
     }
     if {$lowest < $target} {
         return [dict create sizes $sizes window $window fails "f_high: [format %.0f $lowest] Hz without CL" \
-            f_high_hz $lowest target_hz $target]
+            f_high_hz $lowest]
     }
     set c_unit [expr {[dict get $kit capacitor unit_ff] * 1e-15}]
     set cl [expr {int(floor([lowest_co $sizes $kit $corners $target] / $c_unit))}]
@@ -425,6 +425,7 @@ proc ::arbuno::ota::enough {width} {
 # THE SEARCH
 proc ::arbuno::ota::size {spec kit} {
     variable window_least
+    variable f_high_share
     set currents [currents $spec]
     set p_flavours [lmap {name device} [dict get $kit devices] {
         expr {[dict get $device type] eq "p" ? $name : [continue]}
@@ -462,7 +463,6 @@ proc ::arbuno::ota::size {spec kit} {
     set narrow 0
     set slow 0
     set slow_best 0
-    set target 0
     # The layout puts the two sinks in one row in common centroid, which
     # needs an even finger count, so no odd count is tried.
     set unit_count [dict get $currents units sink]
@@ -492,7 +492,6 @@ proc ::arbuno::ota::size {spec kit} {
                     if {[dict get $candidate fails] ne ""} {
                         incr slow
                         set slow_best [expr {max($slow_best, [dict get $candidate f_high_hz])}]
-                        set target [dict get $candidate target_hz]
                         continue
                     }
                     lassign [worst [dict get $candidate results] vin_band_uv max] noise
@@ -510,13 +509,10 @@ proc ::arbuno::ota::size {spec kit} {
     if {$passing eq ""} {
         if {$closest eq ""} {
             set lines [list [format "%d leave less than the least vref window of %.0f mV" $narrow [expr {$window_least * 1000}]] \
-                "$outside bias a device outside the tables"]
-            if {$slow > 0} {
-                lappend lines [format "%d keep f_high under its target of %.0f Hz with one unit of CL, at best %.0f Hz" \
-                    $slow $target $slow_best]
-            } else {
-                lappend lines "0 keep f_high under its target with one unit of CL"
-            }
+                "$outside bias a device outside the tables" \
+                [format "%d keep f_high under its target of %.0f Hz with one unit of CL%s" \
+                    $slow [expr {$f_high_share * [dict get $spec f_high_hz min]}] \
+                    [expr {$slow ? [format ", at best %.0f Hz" $slow_best] : ""}]]]
             fail "no size of the $chosen pair is a candidate. Of the [expr {$narrow + $outside + $slow}] sizes tried:\n  [join $lines "\n  "]"
         }
         lassign $closest missed candidate

@@ -69,3 +69,21 @@ proc ::arbuno::pairs::check {path prefix body schema hooks} {
     }
     return $result
 }
+
+# COMMAND LINES
+# One leading argument, then options from defaults (option -> value); an
+# empty result for a usage error
+proc ::arbuno::pairs::arguments {arguments defaults} {
+    set first [lindex $arguments 0]
+    set options [lrange $arguments 1 end]
+    if {$first eq "" || [string match -* $first] || [llength $options] % 2 != 0} {
+        return ""
+    }
+    foreach {option value} $options {
+        if {![dict exists $defaults $option]} {
+            return ""
+        }
+        dict set defaults $option $value
+    }
+    list $first $defaults
+}

@@ -116,30 +116,15 @@ proc ::arbuno::size::quartered {sizes kit} {
 proc ::arbuno::size::command {arguments} {
     variable root
     set usage "usage: arbuno size SPEC --kit KIT ?--out FOLDER? ?--tables FOLDER?"
-    set spec_path [lindex $arguments 0]
-    set options [lrange $arguments 1 end]
-    if {[llength $arguments] % 2 != 1 || [string match -* $spec_path]} {
+    set parsed [::arbuno::pairs::arguments $arguments [dict create --kit "" --out "" --tables ""]]
+    if {$parsed eq "" || [dict get [lindex $parsed 1] --kit] eq ""} {
         puts stderr $usage
         return 2
     }
-    set kit_name ""
-    set out ""
-    set tables ""
-    foreach {option value} $options {
-        switch -- $option {
-            --kit { set kit_name $value }
-            --out { set out $value }
-            --tables { set tables $value }
-            default {
-                puts stderr $usage
-                return 2
-            }
-        }
-    }
-    if {$kit_name eq ""} {
-        puts stderr $usage
-        return 2
-    }
+    lassign $parsed spec_path options
+    set kit_name [dict get $options --kit]
+    set out [dict get $options --out]
+    set tables [dict get $options --tables]
     if {$out eq ""} {
         set out [file join $root designs bpamp_$kit_name]
     }

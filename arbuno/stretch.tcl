@@ -4,6 +4,8 @@ namespace eval ::arbuno::stretch {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
+source [file join [file dirname [info script]] check.tcl]
+
 proc ::arbuno::stretch::fail {message} {
     error $message {} [list ARBUNO STRETCH]
 }
@@ -38,29 +40,25 @@ proc ::arbuno::stretch::rows {path} {
 }
 
 # VERDICT
-# A missed row must be listed as arbuno:stretch:NAME with a figure in its
-# reason. A met or measured row must not be listed, and neither may a key
-# that names no stretch row of the report.
+# A missed row stands on the pending list as arbuno:stretch:NAME, as a row
+# of arbuno check does, and a met or measured one does not. A key that names
+# no stretch row of the report fails too.
 proc ::arbuno::stretch::judge {rows pending} {
     set lines {}
     set failed 0
     dict for {name entry} $rows {
         lassign $entry state figure
         set key arbuno:stretch:$name
-        set listed [dict exists $pending $key]
-        if {$state eq "missed" && !$listed} {
-            lappend lines "$name: missed, $figure, and $key is not on the pending list"
+        set status [::arbuno::check::listing [expr {$state eq "missed"}] $pending $key]
+        switch -- $status {
+            met { lappend lines "$name: $state, $figure" }
+            listed { lappend lines "$name: missed, $figure, listed as $key" }
+            stale { lappend lines "$name: $state, $figure, but $key is still on the pending list; remove the row" }
+            missed { lappend lines "$name: missed, $figure, and $key is not on the pending list" }
+            unsupported { lappend lines "$name: missed, $figure, and the reason of $key gives no figure" }
+        }
+        if {$status ni {met listed}} {
             set failed 1
-        } elseif {$state eq "missed" && ![regexp {[0-9]} [dict get $pending $key]]} {
-            lappend lines "$name: missed, $figure, and the reason of $key gives no figure"
-            set failed 1
-        } elseif {$state eq "missed"} {
-            lappend lines "$name: missed, $figure, listed as $key"
-        } elseif {$listed} {
-            lappend lines "$name: $state, $figure, but $key is still on the pending list; remove the row"
-            set failed 1
-        } else {
-            lappend lines "$name: $state, $figure"
         }
     }
     foreach key [lsort [dict keys $pending arbuno:stretch:*]] {
@@ -76,7 +74,7 @@ proc ::arbuno::stretch::judge {rows pending} {
 # COMMAND
 proc ::arbuno::stretch::command {arguments} {
     variable root
-    set parsed [::arbuno::check::arguments $arguments [dict create --pending [file join $root signoff pending]]]
+    set parsed [::arbuno::pairs::arguments $arguments [dict create --pending [file join $root signoff pending]]]
     if {$parsed eq ""} {
         puts stderr "usage: arbuno stretch REPORT ?--pending FILE?"
         return 2

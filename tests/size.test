@@ -537,3 +537,16 @@ test size-decks-committed "each deck written from the committed sizes equals the
     }
     list [llength [glob -directory $folder *.sp]] $differing
 } -result {9 {}}
+
+# USAGE
+test size-usage "no kit, an unknown option and an option without its value stop with the usage, and nothing is written" -body {
+    set out [file join $::work size_usage]
+    file delete -force $out
+    set codes [lmap arguments [list [list specs/bpamp.spec --out $out] \
+        [list specs/bpamp.spec --kit sky130 --out $out --corner tt] [list specs/bpamp.spec --kit sky130 --out]] {
+        set output [open |[list tclsh [file join $::root bin arbuno] size {*}$arguments 2>@1] r]
+        set text [read $output]
+        list [expr {[catch {close $output}] ? [lindex $::errorCode 2] : 0}] [string match "usage: arbuno size*" $text]
+    }]
+    list $codes [file exists $out]
+} -result {{{2 1} {2 1} {2 1}} 0}

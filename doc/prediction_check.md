@@ -63,7 +63,7 @@ A draw of 24 single-line mutants, recorded in the issue that asked for these tes
 
 Of the seven that survived, one is equivalent: a constant added in the THD window, which spans whole periods, so the output does not change and no test can catch it. The other six are kept as deliberate test bugs in tests/mutants/. Each is a patch whose header names, in a line 'Caught by: FILE.test', the test file that must fail on it. `tests/mutants/run` (`make mutants`, a stage of `make test`) applies each patch to its own copy of the project and runs that file alone there (`tclsh tests/all.tcl -file FILE.test`), and runs the same file alone in an unchanged copy, where it must pass. A patch that does not apply, one that names no file, a named file that fails unchanged, or a mutant that the file lets pass fails the stage. With WHOLE=1 the runner runs the whole of tests/all.tcl in each mutant's copy instead. From `WHOLE=1 tests/mutants/run` on commit 5828f9d, every one is now caught by the whole suite, and these are the cases that fail:
 
-A second draw, recorded in the issue that asked for its repair, took 30 single-line mutants with Python's random and the seed 20261225 over arbuno/bench.tcl, check.tcl, predict.tcl, reset.tcl, merge.tcl, netlist.tcl, outline.tcl, size.tcl, ota.tcl and spec.tcl, and ran each against `tclsh tests/all.tcl`, `bin/arbuno check designs/bpamp_sky130` and `make design-check`. By the issue's figures 27 were caught, 4 of them only by design-check (ota.tcl line 253 and size.tcl lines 14, 198 and 209, which CI runs), one is equivalent (the starting value of `tail` in ota.tcl's search, which the loop body always sets before it is read), and two survived. Both are kept below as m26 and m27. The survivor in ota.tcl sat at line 499; the refusal that it changed was rewritten with its case, and the same mutation now sits at line 512. size-f-high-inside now runs a whole `arbuno size` that succeeds in the unit tests; the four mutants that only design-check caught have not been run against it.
+A second draw, recorded in the issue that asked for its repair, took 30 single-line mutants with Python's random and the seed 20261225 over arbuno/bench.tcl, check.tcl, predict.tcl, reset.tcl, merge.tcl, netlist.tcl, outline.tcl, size.tcl, ota.tcl and spec.tcl, and ran each against `tclsh tests/all.tcl`, `bin/arbuno check designs/bpamp_sky130` and `make design-check`. By the issue's figures 27 were caught, 4 of them only by design-check (ota.tcl line 253 and size.tcl lines 14, 198 and 209, which CI runs), one is equivalent (the starting value of `tail` in ota.tcl's search, which the loop body always sets before it is read), and two survived. Both are kept below as m26 and m27. The survivor in ota.tcl sat at line 499; the refusal that it changed was rewritten with its case, and the same mutation now sits at line 511. size-f-high-inside now runs a whole `arbuno size` that succeeds in the unit tests; the four mutants that only design-check caught have not been run against it.
 
 | Mutant | Change | Cases that fail now |
 |---|---|---|
