@@ -14,7 +14,7 @@ DESIGN_FILES := sizes.tcl bpamp.spice sizing.txt bpamp_pair.spice bpamp_caparray
 	ac.sp noise.sp op.sp thd.sp psrr.sp cmrr.sp recovery.sp overload.sp check.sp
 
 .DELETE_ON_ERROR:
-.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff merged-netlist overload rebuild pending test clean
+.PHONY: all gds design design-check schematics tables tables-check predict check mutants signoff merged-netlist couplings overload rebuild pending test clean
 
 all: gds signoff
 
@@ -88,6 +88,18 @@ merged-netlist: gds
 	signoff extract signoff/bpamp_sky130.toml bpamp -D merged=
 	bin/arbuno merge build/extracted/bpamp.spice --nets 'fgp,fgn,prp*,prn*' --out build/extracted/bpamp_merged.spice
 
+# The floating nodes' coupling to every net of Magic's extraction, which
+# make merged-netlist writes, both sides beside each other. A net that
+# moves with vdd or with the inputs' common mode and couples dC more to one
+# side puts dC/C2 on vout against the signal's C1/C2, so a row of 80 dB
+# allows 1e-4 C1 in all: 1.167 fF with C1 of 101 units at the low cap
+# corner (115.5 fF). The circuit itself takes 0.732 fF of that (psrr of
+# 84.05 dB at ff_hot on the schematic, studies/supply), so the sum of the
+# differences over every net may be at most 0.43 fF.
+COUPLING_LIMIT := 0.43
+couplings:
+	bin/arbuno couplings build/extracted/bpamp.spice --limit $(COUPLING_LIMIT)
+
 # The datasheet's late figures after an overload without reset, on the
 # schematic at every corner
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot sf fs
@@ -115,7 +127,8 @@ test:
 	             "mutants:$(MAKE) --no-print-directory mutants" \
 	             "predictions:$(MAKE) --no-print-directory predict" \
 	             "check:$(MAKE) --no-print-directory check" \
-	             "signoff bpamp_sky130:$(MAKE) --no-print-directory signoff"; do \
+	             "signoff bpamp_sky130:$(MAKE) --no-print-directory signoff" \
+	             "couplings:$(MAKE) --no-print-directory couplings"; do \
 	  start=$$(date +%s); sh -c "$${stage#*:}" || status=1; \
 	  echo "stage $${stage%%:*}: $$(( $$(date +%s) - start )) s on $$(nproc) cores"; \
 	done; \

@@ -85,8 +85,16 @@ proc ::arbuno::ota::headroom {sizes kit corner} {
     if {$top < [dict get $mirror vdsat] + $saturation} {
         dict set highs mirror -1e9
     }
+    # The p-side cascode's drain is the top mirror's gate, one VSG under vdd
+    # whatever vref is, so a mirror that leaves it too little room closes
+    # the window outright.
+    set diode_vds [expr {$vdd - [dict get $mirror vgs] - $fold}]
+    if {$diode_vds < [dict get $cascode vdsat] + $saturation} {
+        dict set highs diode -1e9
+    }
     dict create lows $lows highs $highs pair_vsg [dict get $pair vgs] fold $fold drop $drop top $top \
-        sink_vds [expr {$fold - $drop}] sink_vdsat [dict get $sink vdsat] mirror_vds $top mirror_vdsat [dict get $mirror vdsat]
+        sink_vds [expr {$fold - $drop}] sink_vdsat [dict get $sink vdsat] mirror_vds $top mirror_vdsat [dict get $mirror vdsat] \
+        diode_vds $diode_vds
 }
 
 # Each device's VDS at the typical corner, from the headroom with vref set,
@@ -132,6 +140,30 @@ proc ::arbuno::ota::chains {sizes kit} {
     }
     dict set sizes cascode_bias resistors [expr {$sink_units + $extra}]
     dict set sizes mirror_bias resistors $top
+    return $sizes
+}
+
+# TOP MIRROR FLAVOUR
+# The first p-channel flavour of the kit whose diode leaves the p-side
+# cascode its vdsat plus the margin at every corner, with the chains set
+# for it. Where none does, the last one tried is kept and its window shows
+# the corner.
+proc ::arbuno::ota::top_mirror {sizes kit} {
+    set flavours [lmap {name device} [dict get $kit devices] {
+        expr {[dict get $device type] eq "p" ? $name : [continue]}
+    }]
+    foreach flavour $flavours {
+        dict set sizes mirror flavour $flavour
+        set sizes [chains $sizes $kit]
+        set room 1
+        foreach corner [dict get $kit corners] {
+            if {[dict exists [dict get [headroom $sizes $kit $corner] highs] diode]} {
+                set room 0
+                break
+            }
+        }
+        if {$room} break
+    }
     return $sizes
 }
 
@@ -417,6 +449,65 @@ proc ::arbuno::ota::widest {flavours} {
     list $chosen $best
 }
 
+# STEP 9: CASCODE LENGTH
+# The p-side cascode's output resistance sets the supply rejection
+# (psrr_db of ::arbuno::predict). The chosen candidate is sized again with
+# each longer length of the kit in turn, and the shortest whose predicted
+# rejection meets the row at every corner is kept; where none does, the one
+# with the best worst corner. A length is tried only while the diodes that
+# copy the cascode at cascode_scale times its length stay within the
+# models' range, and it is kept only where every row still holds.
+proc ::arbuno::ota::cascode_length {spec kit chosen} {
+    set sizes [dict get $chosen sizes]
+    set flavour [dict get $sizes cascode flavour]
+    set device [::arbuno::kit::device $kit $flavour]
+    set scale [expr {round([dict get $sizes cascode current_ua] / [dict get $sizes bias ibias_ua])}]
+    set least [dict get $sizes cascode l]
+    set target [expr {[dict exists $spec psrr_db] ? [dict get $spec psrr_db min] : ""}]
+    set lines {}
+    set best $chosen
+    set best_worst ""
+    foreach l [lsort -real [dict get $device lengths]] {
+        if {$l < $least - 1e-9} continue
+        if {[dict exists $device l_max] && $l * $scale > [dict get $device l_max] + 1e-9} {
+            lappend lines [format "  %g um: diodes of %g um, past the models' %g um" $l [expr {$l * $scale}] [dict get $device l_max]]
+            break
+        }
+        set trial $chosen
+        if {$l != $least} {
+            set base $sizes
+            dict set base cascode l $l
+            try {
+                set trial [candidate $spec $kit $base]
+            } trap {ARBUNO TABLES OUTSIDE} {} {
+                lappend lines [format "  %g um: a bias outside the tables" $l]
+                break
+            }
+            set missed [expr {[dict get $trial fails] ne "" ? [list [dict get $trial fails]] : [misses $spec $trial]}]
+            if {$missed ne ""} {
+                lappend lines [format "  %g um: misses %s" $l [join $missed {, }]]
+                break
+            }
+        }
+        lassign [worst [dict get $trial results] psrr_db min] worst at
+        set line [format "  %g um: %.1f dB at %s" $l $worst $at]
+        if {$best_worst eq "" || $worst > $best_worst} {
+            set best $trial
+            set best_worst $worst
+        }
+        if {$target eq "" || $worst >= $target} {
+            lappend lines "$line, kept"
+            set best $trial
+            dict set best cascode_choice $lines
+            return $best
+        }
+        lappend lines $line
+    }
+    lappend lines [format "  kept %g um, the best worst corner, under the row" [dict get $best sizes cascode l]]
+    dict set best cascode_choice $lines
+    return $best
+}
+
 proc ::arbuno::ota::enough {width} {
     variable window_least
     expr {$width >= $window_least}
@@ -440,7 +531,7 @@ proc ::arbuno::ota::size {spec kit} {
     foreach flavour $p_flavours {
         set sizes [with_pair [base $spec $kit $currents $flavour] $kit 2 80]
         dict set sizes degeneration l [lindex $resistors 0]
-        set sizes [chains $sizes $kit]
+        set sizes [top_mirror $sizes $kit]
         set window [window $sizes $kit]
         dict set flavours $flavour $window
     }
@@ -478,7 +569,7 @@ proc ::arbuno::ota::size {spec kit} {
                     # a bias that the tables do not reach is no candidate;
                     # any other error stops the search
                     try {
-                        set sizes [chains $sizes $kit]
+                        set sizes [top_mirror $sizes $kit]
                         set window [window $sizes $kit]
                         if {![enough [expr {[dict get $window high] - [dict get $window low]}]]} {
                             incr narrow
@@ -521,7 +612,7 @@ proc ::arbuno::ota::size {spec kit} {
             (pair [dict get $sizes pair w]/[dict get $sizes pair l] um, degeneration l = [dict get $sizes degeneration l] um)\
             misses: [join $missed {, }]"
     }
-    set chosen_candidate [lindex [lsort -real -index 0 $passing] 0 1]
+    set chosen_candidate [cascode_length $spec $kit [lindex [lsort -real -index 0 $passing] 0 1]]
     dict set chosen_candidate flavours $flavours
     dict set chosen_candidate flavour $chosen
     dict set chosen_candidate currents $currents

@@ -49,10 +49,26 @@ proc ::arbuno::outline::gates {sizes kit} {
         resistor_strips [expr {2 * (max(2 + $replica_resistors + $mirror_bias, $cascode_bias) + 2)}]
 }
 
+# CL's units in the fewest rows whose width fits the cell's widest, as
+# layout/sky130/bpamp_cload.tcl places them, a short row included
+proc ::arbuno::outline::load_area {count outline} {
+    foreach key {load_pitch_x load_pitch_y load_block_w load_block_h load_width_most} {
+        set $key [dict get $outline $key]
+    }
+    for {set rows 1} {$rows <= $count} {incr rows} {
+        set columns [expr {($count + $rows - 1) / $rows}]
+        set width [expr {($columns - 1) * $load_pitch_x + $load_block_w}]
+        if {$width <= $load_width_most} {
+            return [expr {$width * (($rows - 1) * $load_pitch_y + $load_block_h)}]
+        }
+    }
+    error "load.cl: $count units fit no row of $load_width_most um" {} [list ARBUNO SIZE area]
+}
+
 # AREA ESTIMATE
 # Each cell's outline as the layout draws it. The arrays come from their
 # shape and pitch, the pair and the OTA from their gate area, the reset and
-# pseudo-resistor cell from its device count, and CL from its units. The
+# pseudo-resistor cell from its device count, and CL from its rows of units. The
 # resistors take two groups of strips, the cascode chain in one and the rest
 # in the other, both padded with dummies to the taller one's count plus one
 # at each end. CL lies over the resistors, so the two count once, at the
@@ -75,7 +91,7 @@ proc ::arbuno::outline::estimate {sizes kit routing} {
     set resistor_l [expr {[dict get $sizes degeneration l] + [dict get $outline resistor_extra]}]
     set resistors [expr {[dict get $gates resistor_strips] * [dict get $outline resistor_pitch] * $resistor_l
         + [dict get $outline resistor_margin]}]
-    set load [expr {[dict get $sizes load cl] * [dict get $outline load_unit] + [dict get $outline load_margin]}]
+    set load [load_area [dict get $sizes load cl] $outline]
     set cells [dict create \
         arrays [expr {2 * $array_w * $array_h}] \
         pair [expr {[dict get $gates pair] * [dict get $outline pair_per_gate]}] \

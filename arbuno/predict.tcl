@@ -12,6 +12,8 @@ namespace eval ::arbuno::predict {
         co_pf           pF      1e12    %.3f  "C_o"
         b               -       1       %.6f  "B"
         a0_db           dB      1       %.1f  "OTA DC gain A0"
+        diode_vds_v     V       1       %.3f  "VDS that the top mirror's diode leaves the p-side cascode"
+        psrr_db         dB      1       %.1f  "supply rejection through the p-side cascode"
         gain_ideal_db   dB      1       %.3f  "C1/C2"
         gain_db         dB      1       %.3f  "midband gain with finite loop gain"
         tau_h_us        us      1e6     %.2f  "tau_h"
@@ -197,6 +199,24 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     set r_up [expr {[dict get $mirror_cascode gm] / [dict get $mirror_cascode gds] / [dict get $devices mirror gds]}]
     set r_out [expr {$r_down * $r_up / ($r_down + $r_up)}]
     set a0 [expr {$gm * $r_out}]
+
+    # SUPPLY REJECTION
+    # The top mirror's diode holds the p-side cascode's drain one VSG under
+    # vdd, so a step on vdd reaches that branch through r_down of the p side
+    # and the mirror hands it to vout. Referred to the input through gm and
+    # C_T/C1 it bounds the rejection at (C1/C_T) gm r_down, with the cascode
+    # read at the VDS that the diode leaves it, clamped to the tables' grid.
+    set vds_grid [dict get $kit vds]
+    if {$degenerated && [dict exists $sizes cascode_bias resistors]} {
+        set fold [expr {[dict get $sizes cascode_bias resistors] * [dict get $sizes bias ibias_ua] * 1e-6 * $r_source}]
+    } else {
+        set fold [expr {[dict get $sizes bias vref] - [dict get $sizes cascode vds]}]
+    }
+    set diode_vds [expr {[dict get $corner vdd] - [dict get $devices mirror vgs] - $fold}]
+    set cascode_p [point $table $kit [dict get $sizes cascode] $i_branch \
+        [expr {min([tcl::mathfunc::max {*}$vds_grid], max([tcl::mathfunc::min {*}$vds_grid], $diode_vds))}]]
+    set r_down_p [expr {[dict get $cascode_p gm] / [dict get $cascode_p gds] * $below}]
+    set psrr [expr {20 * log10($c1 / $ct * $gm * $r_down_p)}]
     set tau [::arbuno::afga::tau_h $ut $ct $co $b $kappa $i_pair $c2]
     set gain [::arbuno::afga::gain_midband $c1 $c2 $ct $a0]
 
@@ -276,7 +296,7 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
 
     set result [dict create \
         pair_gm_id [dict get $pair gm_id] kappa $kappa gm_us $gm cin_pf $cin ct_pf $ct co_pf $co b $b \
-        a0_db [expr {20 * log10($a0)}] gain_ideal_db [expr {20 * log10($c1 / $c2)}] \
+        a0_db [expr {20 * log10($a0)}] diode_vds_v $diode_vds psrr_db $psrr gain_ideal_db [expr {20 * log10($c1 / $c2)}] \
         gain_db [expr {20 * log10($gain)}] tau_h_us $tau f_high_hz $f_high \
         a_h [::arbuno::afga::a_h $c1 $ct $b] a_h_printed [::arbuno::afga::a_h_printed $c1 $c2 $ct] \
         v_li_mv $v_li v_lo_v $v_lo dv_fg_clip_mv $dv_fg v_li_clip_mv $v_li_clip v_lo_clip_v $v_lo_clip \

@@ -60,15 +60,23 @@ proc ::arbuno::size::report {spec kit candidate spec_shown} {
         [dict get $sizes bias vref]]
     lappend lines ""
     lappend lines "Headroom at each corner, V:"
-    lappend lines [format "  %-8s %8s %8s %8s %8s %8s %8s" corner pair_vsg drop fold sink_vds mirror_vds vref_low]
+    lappend lines [format "  %-8s %8s %8s %8s %8s %8s %8s %8s" corner pair_vsg drop fold sink_vds mirror_vds diode_vds vref_low]
     dict for {corner room} [dict get $window corners] {
-        lappend lines [format "  %-8s %8.3f %8.3f %8.3f %8.3f %8.3f %8.3f" $corner [dict get $room pair_vsg] \
+        lappend lines [format "  %-8s %8.3f %8.3f %8.3f %8.3f %8.3f %8.3f %8.3f" $corner [dict get $room pair_vsg] \
             [dict get $room drop] [dict get $room fold] [dict get $room sink_vds] [dict get $room mirror_vds] \
-            [dict get $room lows output]]
+            [dict get $room diode_vds] [dict get $room lows output]]
     }
+    lappend lines "diode_vds is the p-side cascode's, under the top mirror's diode, which must keep its vdsat plus\
+        [format %.0f [expr {$::arbuno::ota::saturation * 1000}]] mV."
+    set mirror [dict get $sizes mirror flavour]
+    lappend lines "The top mirror is $mirror, the first p-channel flavour of the kit whose diode leaves the p-side cascode that room at every corner."
     lappend lines ""
     lappend lines "Search: [dict get $candidate searched] candidates met every row with the margins,\
         [dict get $candidate outside] fell outside the tables. The one with the least noise at its worst corner was kept."
+    lappend lines ""
+    lappend lines "Cascode lengths, shortest first (predicted supply rejection through the p-side cascode at its worst corner,\
+        against the row's [dict get $spec psrr_db min] dB):"
+    lappend lines {*}[dict get $candidate cascode_choice]
     lappend lines ""
     lappend lines "Pseudo-resistor chains, shortest length first at each element count, one unit of C2\
         (beta at least $::arbuno::ota::beta_least, f_low at most [dict get $spec f_low_hz max] Hz):"

@@ -50,7 +50,8 @@ vds {0.1 0.2 0.4 0.9}
 
 # DEVICES
 # Widths and lengths in um, drawn as the layout draws them: fingers of
-# finger_w, with diffusion beside each finger of diffusion_l.
+# finger_w, with diffusion beside each finger of diffusion_l. l_max, where
+# given, is the longest length that the models bin (nshort_model, 20.2 um).
 devices {
     nfet_01v8 {
         model sky130_fd_pr__nfet_01v8
@@ -59,6 +60,7 @@ devices {
         fingers 8
         lengths {0.5 1 2 4 8}
         diffusion_l 0.29
+        l_max 20.2
     }
     pfet_01v8 {
         model sky130_fd_pr__pfet_01v8
@@ -145,16 +147,21 @@ bias {
 # Measured on the cells of layout/sky130/ for the area estimate: each
 # array's margin beyond its slots, outline per um2 of gate for the pair and
 # the OTA, per device for the reset and pseudo-resistor cell, the resistor
-# strips' pitch, length beyond l and ring, and CL's unit and margin.
+# strips' pitch, length beyond l and ring, and CL's pitch, the block of
+# one unit with its bus and edge, and the widest row that fits over the
+# resistors.
 outline {
     array_margin_x 6.0
     array_margin_y -1.18
-    pair_per_gate 4.65
+    pair_per_gate 4.765
     ota_per_gate 2.06
     pseudo_per_device 34
     resistor_pitch 1.0
     resistor_extra 4.16
     resistor_margin 548
-    load_unit 87.074
-    load_margin 324
+    load_pitch_x 9.85
+    load_pitch_y 8.84
+    load_block_w 11.36
+    load_block_h 10.74
+    load_width_most 165
 }

@@ -132,8 +132,9 @@ test check-log-garbled "a log with a garbled band figure fails the check" -body 
         $message]
 } -result {1 1}
 
-# The same figures at every corner: 45 dB misses the gain by about 4.9 dB,
-# while tau_h (-19% to +21%) and the noise (-24% to +15%) stay met.
+# The same figures at every corner, those of the committed design's check
+# deck at tt with the gain raised to 45 dB: 45 dB misses the gain by about
+# 5.0 dB, while tau_h (-20% to +19%) and the noise (-26% to +27%) stay met.
 test check-log-gain-unlisted "a gain miss that is not listed fails the command" -body {
     lassign [check_stub check_ngspice_gain_high.txt check_pending_empty.txt] code message
     list $code [regexp {gain missed at 7 corners .* arbuno:predict:gain is not on the pending list} $message] \
@@ -152,8 +153,8 @@ test check-log-limits "every printed limit reads 0.5 dB, 25% or 30%" -body {
     }
     list [lsort -unique [dict get $table gain]] [lsort -unique [dict get $table tau_h]] \
         [lsort -unique [dict get $table noise]] [llength [dict get $table tau_h]] \
-        [regexp {\ntau_h: met at every corner, worst \+20\.5% at ss_hot, limit 25%\n} $message] \
-        [regexp {\nnoise: met at every corner, worst -25\.8% at ss_cold, limit 30%\n} $message] \
+        [regexp {\ntau_h: met at every corner, worst -19\.8% at ff_cold, limit 25%\n} $message] \
+        [regexp {\nnoise: met at every corner, worst \+27\.0% at ff_hot, limit 30%\n} $message] \
         [regexp {at ff_hot, limit 0\.5 dB, and} $message]
 } -result {{{0.5 dB}} 25% 30% 7 1 1 1}
 
@@ -166,7 +167,7 @@ test check-log-gain-listed "the same miss with its row listed passes the command
 # Each column of the printed table against its source: eq12, excess, pair
 # and sink are arbuno predict's figures, eq12_exc is eq12 times the square
 # root of excess, total is the root of the sum of the squares of eq12_exc,
-# flicker and pseudo, simulated is the log's 466.9 uVrms, and ratio is total
+# flicker and pseudo, simulated is the log's 443.403 uVrms, and ratio is total
 # over simulated. Each to the rounding of its printed digits.
 lassign [::arbuno::predict::report [file join $root designs bpamp_sky130 sizes.tcl] \
     [file join $root specs bpamp.spec]] - check_predicted
@@ -192,7 +193,7 @@ proc check_whole_table {message} {
                 sink $sink [dict get $figures sink_th_2qi] 0.00051 \
                 eq12_exc $exc [expr {$eq12 * sqrt($excess)}] 0.25 \
                 total $total [expr {sqrt($exc ** 2 + $flicker ** 2 + $pseudo ** 2)}] 0.2 \
-                simulated $simulated 466.9 0.051 \
+                simulated $simulated 443.403 0.051 \
                 ratio $ratio [expr {$total / $simulated}] 0.001] {
             if {abs($printed - $expected) > $tolerance} {
                 lappend bad "$corner $name $printed, not [format %.4f $expected]"

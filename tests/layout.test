@@ -142,7 +142,7 @@ test layout-refuses-bpamp-nokit "the top cell refuses sizes on the kit nokit" -b
 } -result [list 1 "layout bpamp: [file join $::work layout_bpamp_nokit.tcl]: kit: nokit is not sky130, which these scripts draw" 0]
 
 test layout-refuses-bpamp-cl-over "the top cell stops where CL's cell refuses 65 units" -body {
-    set path [bpamp_sizes_copy bpamp_cl_65 "    cl 45\n" "    cl 65\n"]
+    set path [bpamp_sizes_copy bpamp_cl_65 "    cl 46\n" "    cl 65\n"]
     build_layout bpamp $path
 } -result [list 1 "layout bpamp: [file join $::work layout_bpamp_cl_65.tcl]: load.cl: 65 units do not fit in 165 um by 45 um at a pitch of 9.85 um by 8.84 um" 0]
 

@@ -53,7 +53,7 @@ test netlist-c2-doubled "two C2 units on each side from the patched sizes" -body
     set body [netlist_body $out]
     list $code [llength [lsearch -all $body {XC2P_*}]] [llength [lsearch -all $body {XC2N_*}]] \
         [llength [lsearch -all $body {XC1P_*}]] [llength $body]
-} -result [list 0 2 2 103 [expr {[llength [netlist_body [file join $root designs bpamp_sky130 bpamp.spice]]] + 2}]]
+} -result [list 0 2 2 101 [expr {[llength [netlist_body [file join $root designs bpamp_sky130 bpamp.spice]]] + 2}]]
 
 test netlist-usage "no sizes, or an unknown option, prints the usage" -body {
     list [lindex [netlist_run] 0] [lindex [netlist_run $netlist_sizes --kit sky130] 0] \

@@ -393,3 +393,17 @@ test predict-whole-run "a run from 1 mHz to 1 GHz adds the flicker and pseudo-re
 test predict-whole-run-pseudo "the whole-band pseudo-resistor part at tt against a hand calculation" -body {
     near [dict get [::arbuno::predict::whole_run $tt 1e-3 1e9] pseudo] 6.10251e-8 2e-5
 } -result 1
+
+# SUPPLY REJECTION AGAINST A SECOND SIMULATION
+# The committed design's psrr bench on the schematic at tt reads 85.67 dB
+# (signoff sim signoff/bpamp_sky130.toml psrr --corner tt --schematic, on
+# the commit that changed the top mirror and the cascodes). The prediction
+# counts only the path through the p-side cascode and reads the sink's
+# output conductance high, so it lies 3.92 dB under the bench. A window of
+# 2 to 6 dB under catches that path doubled (9.94 dB under) or halved
+# (2.10 dB over).
+test predict-psrr-bench "the committed design's predicted psrr at tt lies 2 to 6 dB under the bench" -body {
+    lassign [::arbuno::predict::report [file join $::root designs bpamp_sky130 sizes.tcl] $::spec] - committed
+    set gap [expr {85.67 - [dict get $committed tt psrr_db]}]
+    list [expr {$gap > 2 && $gap < 6}] [format %.2f $gap] [format %.3f [dict get $committed tt diode_vds_v]]
+} -result {1 3.92 0.917}

@@ -45,7 +45,7 @@ proc device_lines {text} {
     lsort [regexp -all -line -inline {^X\S+ .*$} $text]
 }
 
-# 45 units of CL, 78 resistors, 23 transistors of the OTA and 8 of the
+# 46 units of CL, 82 resistors, 23 transistors of the OTA and 8 of the
 # reset and pseudo-resistor cell
 test schematics-core-cover "the four core cells hold every device of the amplifier but the arrays and the pair, once each" -body {
     set amplifier [device_lines [read_text [file join $root designs bpamp_sky130 bpamp.spice]]]
@@ -55,7 +55,7 @@ test schematics-core-cover "the four core cells hold every device of the amplifi
         lappend found {*}[device_lines [read_text [file join $fresh $cell.spice]]]
     }
     list [llength $expected] [expr {[lsort $found] eq $expected}]
-} -result {154 1}
+} -result {159 1}
 
 # a made-up amplifier of three devices, split two ways
 set small "XA n1 vinp vss sky130_fd_pr__nfet_01v8 w=1 l=1\nXB vout n1 vss sky130_fd_pr__nfet_01v8 w=1 l=1\nXR n1 vss vss sky130_fd_pr__res_high_po_0p35 l=10\n"

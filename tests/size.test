@@ -33,22 +33,22 @@ test size-supply-small "0.6 uA of supply leaves no tail current" -body {
     list $code [string match "*supply_ua: 0.6 uA leaves no tail current*" $message] $written
 } -result {1 1 0}
 
-# With one unit of CL the highest of the searched sizes reaches 122,284 Hz
-# at its lowest corner, against 1.2 times the row. 102 kHz (122,400 Hz) is
-# refused with each cause counted, and 101.8 kHz (122,160 Hz) is sized.
+# With one unit of CL the highest of the searched sizes reaches 123,343 Hz
+# at its lowest corner, against 1.2 times the row. 102.8 kHz (123,360 Hz) is
+# refused with each cause counted, and 102.6 kHz (123,120 Hz) is sized.
 test size-f-high-past "an upper corner just past every size's reach stops the search and names each cause" -body {
     lassign [size_run [size_case size_f_high_past.spec]] code message written
     list $code [string match "*no size of the pfet_01v8_lvt pair is a candidate. Of the 570 sizes tried:*" $message] \
         [regexp {\n  194 leave less than the least vref window of 200 mV\n} $message] \
         [regexp {\n  266 bias a device outside the tables\n} $message] \
-        [regexp {\n  110 keep f_high under its target of 122400 Hz with one unit of CL, at best 122284 Hz$} $message] \
+        [regexp {\n  110 keep f_high under its target of 123360 Hz with one unit of CL, at best 123343 Hz$} $message] \
         $written
 } -result {1 1 1 1 1 0}
 
 test size-f-high-inside "an upper corner just inside the reach of one size is sized and written" -body {
     lassign [size_run [size_case size_f_high_inside.spec]] code message written
     set out [file join $::work size size_f_high_inside]
-    list $code [string match "*Search: 4 candidates met every row*" $message] \
+    list $code [string match "*Search: 2 candidates met every row*" $message] \
         [file exists [file join $out sizes.tcl]] [file exists [file join $out bpamp.spice]]
 } -result {0 1 1 1}
 
@@ -125,18 +125,20 @@ test size-margins-past "just past each margin or bound, each row is named" -body
 } -result 6
 
 # AREA ESTIMATE
-# Hand count for the committed sizes. The 105 active units lie in 15 rows
-# of 7 with a ring, so 17 by 9 slots of 9.54 by 11.0 um with the drawn
-# margins give 105.0 by 161.0 um a side, as bpamp_caparray is drawn. CL is
-# 45 units of 9.85 by 8.84 um with the drawn margin.
+# Hand count for the committed sizes. The 103 active units take 13 rows of
+# 8 with a ring, so 15 by 10 slots of 9.54 by 11.0 um with the drawn
+# margins give 116.0 by 141.92 um a side (bpamp_caparray is drawn 116.0 by
+# 141.96 um). CL's 46 units take 3 rows of 16 (one row of 46 or two of 23
+# is wider than 165 um), 15 x 9.85 + 11.36 by 2 x 8.84 + 10.74 um, which
+# is 159.11 by 28.42 um as drawn.
 test size-area-hand "the arrays and CL in the estimate match a hand count of slots" -body {
     set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
     set kit [::arbuno::kit::load sky130]
     set area [::arbuno::outline::estimate $sizes $kit 1.0]
     list [dict get $area array_rows] [dict get $area array_columns] \
-        [expr {abs([dict get $area cells arrays] - 2 * 105.0 * 161.0) < 0.01}] \
-        [expr {abs([dict get $area cells load] - (45 * 9.85 * 8.84 + 324)) < 0.01}]
-} -result {15 7 1 1}
+        [expr {abs([dict get $area cells arrays] - 2 * 116.0 * 141.92) < 0.01}] \
+        [expr {abs([dict get $area cells load] - 159.11 * 28.42) < 0.01}]
+} -result {13 8 1 1}
 
 # Every transistor and resistor of the netlist counts: the gate areas and
 # unit counts of the estimate against the sums over each cell's schematic.
@@ -267,30 +269,93 @@ test size-flavour-order "the wider window wins whichever flavour comes first" -b
     list [::arbuno::ota::widest [dict create a $narrow b $wide]] [::arbuno::ota::widest [dict create b $wide a $narrow]]
 } -result {{b 0.30000000000000004} {b 0.30000000000000004}}
 
+# TOP MIRROR AND CASCODE LENGTH
+# At ss_cold the pfet_01v8 diode leaves the p-side cascode 0.046 V, under
+# its vdsat plus 50 mV, and pfet_01v8_lvt leaves it 0.506 V. With the margin
+# moved to 1 mV either side of the lvt diode's room, the lvt mirror is kept
+# or refused at that corner.
+proc size_room {flavour corner} {
+    set kit [::arbuno::kit::load sky130]
+    set sizes [size_design_sizes]
+    dict set sizes mirror flavour $flavour
+    ::arbuno::ota::headroom $sizes $kit [::arbuno::kit::corner $kit $corner]
+}
+
+test size-diode-room "the diode of pfet_01v8 closes the window at ss_cold and that of pfet_01v8_lvt does not" -body {
+    set plain [size_room pfet_01v8 ss_cold]
+    set low [size_room pfet_01v8_lvt ss_cold]
+    list [format %.3f [dict get $plain diode_vds]] [dict exists $plain highs diode] \
+        [format %.3f [dict get $low diode_vds]] [dict exists $low highs diode] \
+        [dict get [::arbuno::ota::top_mirror [size_design_sizes] [::arbuno::kit::load sky130]] mirror flavour]
+} -result {0.046 1 0.506 0 pfet_01v8_lvt}
+
+test size-diode-room-limit "the lvt diode's room at ss_cold passes with the margin 1 mV under it and fails 1 mV over it" -body {
+    set room [size_room pfet_01v8_lvt ss_cold]
+    set kit [::arbuno::kit::load sky130]
+    set table [::arbuno::tables::corner sky130 ss_cold]
+    set vdsat [dict get [::arbuno::ota::row $table $kit [dict get [size_design_sizes] cascode]] vdsat]
+    set saved $::arbuno::ota::saturation
+    set result {}
+    foreach step {-0.001 0.001} {
+        set ::arbuno::ota::saturation [expr {[dict get $room diode_vds] - $vdsat + $step}]
+        lappend result [dict exists [size_room pfet_01v8_lvt ss_cold] highs diode]
+    }
+    set ::arbuno::ota::saturation $saved
+    return $result
+} -result {0 1}
+
+# The committed candidate sized again from a 1 um cascode predicts 74.747 dB
+# at its worst corner, 74.471 dB at 2 um and 78.876 dB at 4 um. Targets
+# 0.05 dB either side of the 1 um and the 4 um figures pick 1 um, 4 um,
+# 4 um and none, and with the models cut short of 4 um the best of 1 and
+# 2 um is kept.
+proc size_cascode_choice {target {l_max ""}} {
+    set kit [::arbuno::kit::load sky130]
+    if {$l_max ne ""} {
+        dict set kit devices nfet_01v8 l_max $l_max
+    }
+    set spec [::arbuno::spec::read [file join $::root specs bpamp.spec] sky130]
+    dict set spec psrr_db min $target
+    set sizes [size_design_sizes]
+    dict set sizes cascode l 1
+    set chosen [::arbuno::ota::candidate $spec $kit $sizes]
+    set result [::arbuno::ota::cascode_length $spec $kit $chosen]
+    list [dict get $result sizes cascode l] [lindex [dict get $result cascode_choice] end]
+}
+
+test size-cascode-length "the shortest cascode whose predicted rejection meets the row is kept" -body {
+    list [size_cascode_choice 74.70] [size_cascode_choice 74.80] [size_cascode_choice 78.83] [size_cascode_choice 78.93]
+} -result {{1 {  1 um: 74.7 dB at ff_hot, kept}} {4 {  4 um: 78.9 dB at ff_hot, kept}} {4 {  4 um: 78.9 dB at ff_hot, kept}} {4 {  kept 4 um, the best worst corner, under the row}}}
+
+test size-cascode-models "a length whose diodes pass the models' longest bin is not tried" -body {
+    size_cascode_choice 78.93 11.9
+} -result {1 {  kept 1 um, the best worst corner, under the row}}
+
 test size-window-least "a window of 0.2 V is enough, and 1 mV less is not" -body {
     list [::arbuno::ota::enough 0.2] [::arbuno::ota::enough 0.199]
 } -result {1 0}
 
 # WHOLE AREA ESTIMATE
 # Hand sum for the committed sizes. It takes the arrays as above, the
-# pair's 1,600 um2 of gate and the OTA's 2,118 um2 at their outline
-# factors, eight small devices, and 86 resistor strips of 89.4 + 4.16 um on
+# pair's 1,600 um2 of gate and the OTA's 2,358 um2 at their outline
+# factors, eight small devices, and 94 resistor strips of 89.4 + 4.16 um on
 # a 1 um pitch with the ring. CL lies over the resistors and counts at the
 # larger of the two. The channels add 25%.
 test size-area-total "the whole estimate matches a hand sum" -body {
     set sizes [::arbuno::sizes::read [file join $::root designs bpamp_sky130 sizes.tcl]]
     set kit [::arbuno::kit::load sky130]
-    set resistors [expr {86 * 1.0 * (89.4 + 4.16) + 548}]
-    set load [expr {45 * 9.85 * 8.84 + 324}]
-    set hand [expr {(2 * 105.0 * 161.0 + 1600 * 4.65 + 2118 * 2.06 + 8 * 34 + max($resistors, $load)) * 1.25}]
+    set resistors [expr {94 * 1.0 * (89.4 + 4.16) + 548}]
+    set load [expr {159.11 * 28.42}]
+    set hand [expr {(2 * 116.0 * 141.92 + 1600 * 4.765 + 2358 * 2.06 + 8 * 34 + max($resistors, $load)) * 1.25}]
     set total [dict get [::arbuno::outline::estimate $sizes $kit $::arbuno::ota::routing] total]
     list [expr {abs($total - $hand) < 1e-6 * $hand}] [format %.0f $hand]
-} -result {1 68099}
+} -result {1 68777}
 
 # A specification whose area leaves every candidate of the search over the
 # sizer's margin stops with the area named, and writes nothing. The least
-# estimate of any candidate of the search is 64,148 um2, and 71,200 um2
-# gives a margin of 64,080 um2, just under it.
+# estimate of any candidate of the search, the cascode lengths of the last
+# step included, is 64,377.85 um2, and 71,530 um2 gives a margin of
+# 64,377 um2, just under it.
 test size-area-unmet "an area limit that every candidate passes stops the search" -body {
     lassign [size_run [size_case size_area_small.spec]] code message written
     list $code [string match "*no size meets the specification*misses: *area *um2*" $message] $written

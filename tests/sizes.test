@@ -40,7 +40,7 @@ set design_sizes [::arbuno::sizes::read [file join $root designs bpamp_sky130 si
 
 test sizes-counts-design "the core's counts of the design" -body {
     ::arbuno::sizes::counts d $design_sizes
-} -result {tail_fingers 34 sink_fingers 4 cascode_fingers 1 mirror_cascode_fingers 1 replica_stack 5 replica_resistors 20 cascode_scale 3 cascode_bias 37 mirror_bias 19}
+} -result {tail_fingers 34 sink_fingers 4 cascode_fingers 1 mirror_cascode_fingers 1 replica_stack 5 replica_resistors 20 cascode_scale 3 cascode_bias 37 mirror_bias 23}
 
 foreach {name path value message} {
     sink-between sink.current_ua 2.05 "d: sink.current_ua: the sink current per finger over ibias is 5.125, not a whole number"

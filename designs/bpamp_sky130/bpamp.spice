@@ -104,8 +104,6 @@ XC1P_98 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1P_99 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1P_100 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1P_101 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XC1P_102 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XC1P_103 fgp vinp sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC2P_1 fgp vref sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCWP_1 fgp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1N_1 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -209,8 +207,6 @@ XC1N_98 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1N_99 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1N_100 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1N_101 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XC1N_102 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XC1N_103 fgn vinn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC2N_1 fgn vout sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCWN_1 fgn vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_1 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -258,6 +254,7 @@ XCL_42 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_43 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_44 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_45 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCL_46 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * PSEUDO-RESISTORS
 XPRP1A prp1m prp1m fgp vref sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -283,11 +280,11 @@ XRDEGP degp vss vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRDEGN degn vss vss sky130_fd_pr__res_high_po_0p35 l=89.4
 
 * CASCODES AND OUTPUT MIRROR
-XCASP mirror ncas foldp vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCASN vout ncas foldn vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMIRP topp mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCASP mirror ncas foldp vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCASN vout ncas foldn vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMIRP topp mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCASP mirror pcas topp vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMIRN topn mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMIRN topn mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMCASN vout pcas topn vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * BIAS FROM IBIAS
@@ -299,7 +296,7 @@ XREPF nsink pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd
 XNCF ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * SINK REPLICA
-XREPC nsink ncas rep0 vss sky130_fd_pr__nfet_01v8 w=10 l=3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XREPC nsink ncas rep0 vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XREPS1 rep0 nsink reps1 vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XREPS2 reps1 nsink reps2 vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XREPS3 reps2 nsink reps3 vss sky130_fd_pr__nfet_01v8 w=10 l=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -327,7 +324,7 @@ XRREP19 repr18 repr19 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRREP20 repr19 vss vss sky130_fd_pr__res_high_po_0p35 l=89.4
 
 * CASCODE GATES
-XNCD ncas ncas ncd vss sky130_fd_pr__nfet_01v8 w=10 l=3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XNCD ncas ncas ncd vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNC1 ncd rnc1 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRNC2 rnc1 rnc2 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRNC3 rnc2 rnc3 vss sky130_fd_pr__res_high_po_0p35 l=89.4
@@ -383,6 +380,10 @@ XRPC15 rpc14 rpc15 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRPC16 rpc15 rpc16 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRPC17 rpc16 rpc17 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRPC18 rpc17 rpc18 vss sky130_fd_pr__res_high_po_0p35 l=89.4
-XRPC19 rpc18 pcd vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC19 rpc18 rpc19 vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC20 rpc19 rpc20 vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC21 rpc20 rpc21 vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC22 rpc21 rpc22 vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC23 rpc22 pcd vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XPCD pcas pcas pcd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends bpamp

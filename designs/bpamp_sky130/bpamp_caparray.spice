@@ -102,8 +102,6 @@ XC1_98 fg c1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1_99 fg c1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1_100 fg c1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XC1_101 fg c1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XC1_102 fg c1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XC1_103 fg c1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * C2
 XC2_1 fg c2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * CW

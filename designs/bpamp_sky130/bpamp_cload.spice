@@ -45,4 +45,5 @@ XCL_42 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_43 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_44 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCL_45 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCL_46 vout vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 .ends bpamp_cload

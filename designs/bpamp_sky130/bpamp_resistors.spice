@@ -77,5 +77,9 @@ XRPC15 rpc14 rpc15 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRPC16 rpc15 rpc16 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRPC17 rpc16 rpc17 vss sky130_fd_pr__res_high_po_0p35 l=89.4
 XRPC18 rpc17 rpc18 vss sky130_fd_pr__res_high_po_0p35 l=89.4
-XRPC19 rpc18 pcd vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC19 rpc18 rpc19 vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC20 rpc19 rpc20 vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC21 rpc20 rpc21 vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC22 rpc21 rpc22 vss sky130_fd_pr__res_high_po_0p35 l=89.4
+XRPC23 rpc22 pcd vss sky130_fd_pr__res_high_po_0p35 l=89.4
 .ends bpamp_resistors

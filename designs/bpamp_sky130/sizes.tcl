@@ -14,7 +14,7 @@ pair {
 caparray {
     unit_w 8
     unit_l 8
-    c1 103
+    c1 101
     c2 1
     cw 1
 }
@@ -28,7 +28,7 @@ bias {
 
 input {
     current_ua 1.7
-    vds 0.867
+    vds 0.862
 }
 
 tail {
@@ -38,7 +38,7 @@ tail {
     finger_w 10
     fingers 34
     current_ua 3.4
-    vds 0.601
+    vds 0.606
 }
 
 sink {
@@ -60,13 +60,13 @@ cascode_bias {
 }
 
 mirror_bias {
-    resistors 19
+    resistors 23
 }
 
 cascode {
     flavour nfet_01v8
     w 10
-    l 1
+    l 4
     finger_w 10
     fingers 1
     current_ua 0.3
@@ -74,13 +74,13 @@ cascode {
 }
 
 mirror {
-    flavour pfet_01v8
+    flavour pfet_01v8_lvt
     w 10
     l 8
     finger_w 10
     fingers 1
     current_ua 0.3
-    vds 0.171
+    vds 0.207
 }
 
 mirror_cascode {
@@ -90,7 +90,7 @@ mirror_cascode {
     finger_w 10
     fingers 1
     current_ua 0.3
-    vds 0.779
+    vds 0.743
 }
 
 pseudo {
@@ -112,7 +112,7 @@ reset {
 }
 
 load {
-    cl 45
+    cl 46
 }
 
 wiring {

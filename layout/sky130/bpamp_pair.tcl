@@ -66,6 +66,17 @@ proc bpamp_pair_shape {units pitch_x pitch_y} {
     return [lrange $best 1 2]
 }
 
+# Height of a net's track in a row. Odd rows swap the tracks of the two
+# devices, so over each pair of rows every net of one side has the same
+# neighbours as its twin on the other: the drain track beside the gate
+# tracks, and the gate track beside the n-tap strip.
+proc bpamp_pair_track {track_y net row} {
+    if {$row % 2 == 1} {
+        set net [string map {1 2 2 1} $net]
+    }
+    return [dict get $track_y $net]
+}
+
 # Dummies at both ends of each row, and a checkerboard between them
 proc bpamp_pair_role {row column last_column} {
     if {$column == 0 || $column == $last_column} {
@@ -133,7 +144,7 @@ proc bpamp_pair_draw {path sizes} {
                 } else {
                     set net d$device
                 }
-                ::draw::via via1 [expr {$x + $strip}] [expr {$y + [dict get $track_y $net]}] 0.26 0.5
+                ::draw::via via1 [expr {$x + $strip}] [expr {$y + [bpamp_pair_track $track_y $net $row]}] 0.26 0.5
             }
 
             # gate pads
@@ -148,7 +159,7 @@ proc bpamp_pair_draw {path sizes} {
                 ::draw::rect metal1 [expr {$x + $pad_x1 - 0.012}] [expr {$y + $metal_y2 - 0.23}] \
                     [expr {$x + $pad_x2 + 0.012}] [expr {$y + $metal_y2}]
                 set stub_x [expr {$x + ($pad_x1 + $pad_x2) / 2.0}]
-                set gy [expr {$y + [dict get $track_y g$device]}]
+                set gy [expr {$y + [bpamp_pair_track $track_y g$device $row]}]
                 ::draw::rect metal1 [expr {$stub_x - 0.2}] [expr {$y + $metal_y2 - 0.2}] \
                     [expr {$stub_x + 0.2}] [expr {$gy + 0.25}]
                 ::draw::via via1 $stub_x $gy 0.4 0.5
@@ -167,7 +178,11 @@ proc bpamp_pair_draw {path sizes} {
     set well_x1 [expr {$left_x - 3.6}]
     set well_x2 [expr {$right_x + 3.6}]
     set well_y1 [expr {$poly_y1 - 2.0}]
-    set well_y2 [expr {($rows - 1) * $pitch_y + $tap_y2 + 0.6}]
+    # A source track where a next row's would lie shields the top row's
+    # upper gate track from the substrate beyond the well, as the next row
+    # does for every other row.
+    set shield_y [expr {$rows * $pitch_y + [dict get $track_y s]}]
+    set well_y2 [expr {$shield_y + 1.6}]
     set ring_x1 [expr {$well_x1 + 0.3}]
     set ring_x2 [expr {$well_x2 - 0.3}]
     set ring_y1 [expr {$well_y1 + 0.3}]
@@ -176,7 +191,7 @@ proc bpamp_pair_draw {path sizes} {
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
         foreach net {s d1 d2 g1 g2} {
-            set ty [expr {$y + [dict get $track_y $net]}]
+            set ty [expr {$y + [bpamp_pair_track $track_y $net $row]}]
             set y1 [expr {$ty - $track_w / 2}]
             set y2 [expr {$ty + $track_w / 2}]
             if {$net eq "s"} {
@@ -190,6 +205,9 @@ proc bpamp_pair_draw {path sizes} {
             ::draw::rect via2 $sx1 $y1 $sx2 $y2
         }
     }
+    ::draw::rect metal2 [expr {$ring_x1 + 0.1}] [expr {$shield_y - $track_w / 2}] [expr {$ring_x2 - 0.1}] [expr {$shield_y + $track_w / 2}]
+    ::draw::rect via1 [expr {$ring_x1 + 0.15}] [expr {$shield_y - $track_w / 2}] [expr {$ring_x1 + 0.45}] [expr {$shield_y + $track_w / 2}]
+    ::draw::rect via1 [expr {$ring_x2 - 0.45}] [expr {$shield_y - $track_w / 2}] [expr {$ring_x2 - 0.15}] [expr {$shield_y + $track_w / 2}]
     set spine_y1 [dict get $track_y s]
     set spine_y2 [expr {($rows - 1) * $pitch_y + $row_top}]
     foreach net {d1 g1 d2 g2} {
@@ -203,7 +221,9 @@ proc bpamp_pair_draw {path sizes} {
     # and a p-tap ring outside it for the substrate
     ::draw::rect nwell $well_x1 $well_y1 $well_x2 $well_y2
     ::draw::ring nsubdiff nsubdiffcont $ring_x1 $ring_y1 $ring_x2 $ring_y2
-    for {set row 0} {$row < $rows - 1} {incr row} {
+    # The top row gets its own strip too, so that its upper gate track sees
+    # what every other row's does.
+    for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
         ::draw::tap nsubdiff nsubdiffcont $ring_x1 [expr {$y + $tap_y1}] $ring_x2 [expr {$y + $tap_y2}]
     }

@@ -1,0 +1,235 @@
+#!/usr/bin/env tclsh
+# Which devices carry vdd to vout at the supply rejection's frequency, on the
+# amplifier's schematic before and after the change of its top mirror and
+# cascodes. Writes the table on stdout; each run's deck and log stay in runs/.
+
+set here [file normalize [file dirname [info script]]]
+set root [file dirname [file dirname $here]]
+foreach part {kit spec tables afga sizes outline predict merge bench} {
+    source [file join $root arbuno $part.tcl]
+}
+source [file join $here supply.tcl]
+set runs [file join $here runs]
+set parallel 4
+set before 97e587b
+
+# DESIGNS
+# The design before the change comes from its commit, the one after from
+# the working tree.
+file delete -force $runs
+file mkdir $runs
+set designs {}
+foreach {design commit} [list before $before after ""] {
+    set folder [file join $runs $design]
+    file mkdir $folder
+    foreach file {bpamp.spice sizes.tcl} {
+        set path [file join $folder $file]
+        if {$commit eq ""} {
+            file copy [file join $root designs bpamp_sky130 $file] $path
+        } else {
+            exec git -C $root show $commit:designs/bpamp_sky130/$file > $path
+        }
+    }
+    set channel [open [file join $folder bpamp.spice]]
+    set text [read $channel]
+    close $channel
+    dict set designs $design [dict create text $text sizes [::arbuno::sizes::read [file join $folder sizes.tcl]]]
+}
+
+set kit [::arbuno::kit::load sky130]
+set spec [::arbuno::spec::read [file join $root specs bpamp.spec] sky130]
+set frequency [dict get $spec psrr_db f_hz]
+set corners [dict get $kit corners]
+
+# DECKS
+# The amplifier as the benches drive it, with the three groups' supplies
+# apart. Each source in turn carries the AC volt, then all three together.
+proc deck {kit corner sizes netlist vhold} {
+    global frequency
+    set internal [list ::arbuno::tables::internal $kit]
+    set lines [list "* supply paths of bpamp at [dict get $corner name]"]
+    lappend lines {*}[::arbuno::kit::corner_lines $kit $corner] ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd] vref=[dict get $sizes bias vref]"
+    if {$vhold ne ""} {
+        lappend lines ".param vhold=$vhold"
+    }
+    # the benches' settings for the floating nodes
+    lappend lines ".option gmin=1e-14 klu" "btemp bench_temp 0 v=temper" "rtemp bench_temp 0 1" \
+        "baidp xdut.fgp vref i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgp) - v(vref))" \
+        "baidn xdut.fgn vout i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgn) - v(vout))" \
+        ".include $netlist" \
+        "vdd vdd 0 dc {vdd}" "vtop vdd_top 0 dc {vdd} ac 0" "vbias vdd_bias 0 dc {vdd} ac 0" \
+        "vrst vdd_reset 0 dc {vdd} ac 0" "vss vss 0 0" "vref vref 0 dc {vref}" "ibias vdd ibias 1e-07" \
+        "vreset reset 0 0" "xdut vinp vinn vout vref ibias reset vdd vss vdd_top vdd_bias vdd_reset bpamp" \
+        "vinp vinp 0 dc {vref} ac 0" "vinn vinn 0 dc {vref}" \
+        ".control" "op" "if v(bench_temp) >= 0" "  option gmin=1e-22" "end" "op"
+    set n [::arbuno::tables::internal $kit dut.xcasp sky130_fd_pr__nfet_01v8]
+    set p [::arbuno::tables::internal $kit dut.xinp sky130_fd_pr__pfet_01v8_lvt]
+    set s [::arbuno::tables::internal $kit dut.xsinkp sky130_fd_pr__nfet_01v8]
+    lappend lines "let mirror_v = v(xdut.mirror)" "let cas_gm = @$n\[gm\]" "let cas_gds = @$n\[gds\]" \
+        "let cas_vds = @$n\[vds\]" "let pair_gm = @$p\[gm\]" "let pair_gds = @$p\[gds\]" "let pair_cgg = @$p\[cgg\]" \
+        "let sink_gm = @$s\[gm\]" "let sink_gds = @$s\[gds\]" "let r_deg = v(xdut.degp) / @$s\[id\]" \
+        "print mirror_v cas_gm cas_gds cas_vds pair_gm pair_gds pair_cgg sink_gm sink_gds r_deg"
+    set steps [list diff {vinp} top {vtop} bias {vbias} reset {vrst} all {vtop vbias vrst}]
+    if {$vhold ne ""} {
+        set steps [list held {vtop}]
+    }
+    foreach {name sources} $steps {
+        foreach source $sources {
+            lappend lines "alter $source acmag=1"
+        }
+        lappend lines "ac lin 1 $frequency $frequency" "let ${name}_re = real(v(vout))" "let ${name}_im = imag(v(vout))" \
+            "print ${name}_re ${name}_im"
+        foreach source $sources {
+            lappend lines "alter $source acmag=0"
+        }
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc figures {held} {
+    set names {mirror_v cas_gm cas_gds cas_vds pair_gm pair_gds pair_cgg sink_gm sink_gds r_deg}
+    foreach step [expr {$held ? {held} : {diff top bias reset all}}] {
+        lappend names ${step}_re ${step}_im
+    }
+    return $names
+}
+
+# RUNS
+# One folder and one ngspice thread a run, several runs at once
+proc start {name folder text held} {
+    global active channels
+    file mkdir $folder
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel $text
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10"
+    close $channel
+    set pipe [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list finish $pipe $name $folder $held]
+    incr active
+}
+
+proc finish {pipe name folder held} {
+    global active results failures
+    read $pipe
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    incr active -1
+    if {[catch {close $pipe}]} {
+        puts stderr "$name: ngspice stopped ([file join $folder run.log])"
+        incr failures
+        set ::done $name
+        return
+    }
+    set channel [open [file join $folder run.log]]
+    set text [read $channel]
+    close $channel
+    if {[catch {::arbuno::bench::figures $text [figures $held] [file join $folder run.log]} values]} {
+        puts stderr "$name: $values"
+        incr failures
+    } else {
+        dict set results $name $values
+    }
+    set ::done $name
+}
+
+proc drain {queue} {
+    global active parallel failures
+    while {[llength $queue] > 0 || $active > 0} {
+        while {$active < $parallel && [llength $queue] > 0} {
+            start {*}[lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        vwait ::done
+    }
+    if {$failures > 0} {
+        puts stderr "$failures runs failed, so no table is written"
+        exit 1
+    }
+}
+
+set active 0
+set failures 0
+set results [dict create]
+
+# whole supply by groups, then with the p-side cascode's drain held at the
+# DC level that the first run found
+set queue {}
+dict for {design entry} $designs {
+    set netlist [file join $runs $design split.spice]
+    set channel [open $netlist w]
+    puts $channel [::supply::split [dict get $entry text]]
+    close $channel
+    set netlist_held [file join $runs $design held.spice]
+    set channel [open $netlist_held w]
+    puts $channel [::supply::split [dict get $entry text] 1]
+    close $channel
+    foreach corner $corners {
+        set name $design/[dict get $corner name]
+        lappend queue [list $name [file join $runs $name] \
+            [deck $kit $corner [dict get $entry sizes] $netlist ""] 0]
+    }
+}
+drain $queue
+set queue {}
+dict for {design entry} $designs {
+    foreach corner $corners {
+        set name $design/[dict get $corner name]
+        set vhold [dict get $results $name mirror_v]
+        lappend queue [list $name/held [file join $runs $name held] \
+            [deck $kit $corner [dict get $entry sizes] [file join $runs $design held.spice] $vhold] 1]
+    }
+}
+drain $queue
+
+# TABLE
+proc pair {values name} {
+    list [dict get $values ${name}_re] [dict get $values ${name}_im]
+}
+
+puts "Written by studies/supply/run.tcl (make -C studies/supply), on the schematic of designs/bpamp_sky130"
+puts "before ($before) and after (the working tree). vout per volt of each group's vdd at $frequency Hz,"
+puts "as a magnitude, and the rejection of each against the differential gain."
+puts ""
+puts "Groups: top is the top mirror, its cascodes and the chain of their gate (XMIRP XMIRN XMCASP XMCASN XPCD XRPC1),"
+puts "bias the tail and the pbias sources (XTAIL XPB XREPF XNCF), reset the reset inverter (XINVP)."
+puts "held is top with the p-side cascode's drain held at its DC level; path_a = top - held, the mirror node's"
+puts "swing through the p-side cascode; hand is the estimate of path_a, (C_T/C_2) / (gm r_down)."
+puts ""
+puts [format "%-7s %-8s %8s %9s %9s %9s %9s %8s | %9s %9s %9s %6s | %8s %8s %8s" \
+    design corner gain_dB top bias reset all psrr_dB held path_a hand ratio \
+    top_dB bias_dB cas_vds]
+dict for {design entry} $designs {
+    set sizes [dict get $entry sizes]
+    foreach corner $corners {
+        set name $design/[dict get $corner name]
+        set values [dict get $results $name]
+        set held [pair [dict get $results $name/held] held]
+        set gain [pair $values diff]
+        set groups [lmap group {top bias reset} { pair $values $group }]
+        set sum [::supply::add {*}$groups]
+        set all [pair $values all]
+        if {[::supply::magnitude [::supply::minus $sum $all]] > 1e-3 * [::supply::magnitude $all]} {
+            error "$name: the groups add up to [::supply::magnitude $sum] V/V, the whole supply gives [::supply::magnitude $all]"
+        }
+        set path_a [::supply::minus [lindex $groups 0] $held]
+        set unit [::arbuno::predict::unit_capacitance $kit $corner]
+        set c2 [expr {[dict get $sizes caparray c2] * $unit}]
+        set ct [expr {([dict get $sizes caparray c1] + [dict get $sizes caparray c2] + [dict get $sizes caparray cw]) * $unit
+            + [dict get $values pair_cgg]}]
+        dict set values ct $ct
+        dict set values c2 $c2
+        set hand [dict get [::supply::hand $values] vout]
+        puts [format "%-7s %-8s %8.2f %9.3g %9.3g %9.3g %9.3g %8.2f | %9.3g %9.3g %9.3g %6.2f | %8.2f %8.2f %8.3f" \
+            $design [dict get $corner name] [expr {20 * log10([::supply::magnitude $gain])}] \
+            {*}[lmap group $groups { ::supply::magnitude $group }] [::supply::magnitude $all] \
+            [::supply::rejection $gain $all] [::supply::magnitude $held] [::supply::magnitude $path_a] $hand \
+            [expr {$hand / [::supply::magnitude $path_a]}] \
+            [::supply::rejection $gain [lindex $groups 0]] [::supply::rejection $gain [lindex $groups 1]] \
+            [dict get $values cas_vds]]
+    }
+}

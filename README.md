@@ -29,7 +29,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 
 signoff judges the rows on our own extraction of bpamp, named by the cell's `extracted` key, which signoff matches against the schematic and against its own capacitance. `make merged-netlist` writes it from signoff's rc extraction of bpamp with `arbuno merge`, which makes the pieces of fgp, fgn and the pseudo-resistor chains' inner nets one node each. In signoff's rc extraction those nets are split into pieces joined by resistors of under an ohm, while their only DC path is a pseudo-resistor of about 1e-15 S. Double precision cannot resolve that, so the operating point lands wherever the rounding falls and rows fail that hold on the schematic. The merge drops only the resistance between pieces of those four nets (419 resistors on fgp, from 0.19 ohm to 61 kohm, 594 kohm in all) and keeps every device and every capacitance to other nets. At ss_hot and ff_hot, where the raw extraction's operating point landed within 1 mV of vref, the raw and merged figures agree within 0.02% (design note "Bandpass amplifier on SKY130: sizing and schematic", The floating nodes on the extraction).
 
-The psrr and cmrr stretch rows, which signoff judges but gates nothing on, are missed at every corner. They stand in signoff/pending with their worst figures, and `arbuno stretch` holds that list to the run's report. `make test` prints the pending list at the end.
+The stretch rows, which signoff judges but gates nothing on, are met at every corner on the extraction: the lower corner, psrr and cmrr. A stretch row that is missed must stand in signoff/pending with its worst figure, and `arbuno stretch` holds that list to the run's report. `make couplings`, the stage after signoff in `make test`, holds the difference between the two floating nodes' coupling to every net of the extraction within the share of the 80 dB rows that the layout may take (design note "Cells of the SKY130 bandpass amplifier", Floating nodes' coupling). `make test` prints the pending list at the end.
 
 ## Sizing tool
 
@@ -41,20 +41,21 @@ The psrr and cmrr stretch rows, which signoff judges but gates nothing on, are m
 | `bin/arbuno size specs/bpamp.spec --kit sky130` | sizes the amplifier and writes designs/bpamp_sky130/: sizes.tcl, bpamp.spice, the benches and sizing.txt; a specification that no size meets, an unknown kit or a missing table stops it with its reason, and nothing is written |
 | `bin/arbuno check designs/bpamp_sky130 ?--spec FILE? ?--pending FILE?` | simulates the schematic at every corner and prints the predicted gain, tau_h and output noise against ngspice, with each error and limit; a miss fails unless its row is on the pending list, and so does a listed row that is met |
 | `bin/arbuno merge NETLIST --nets NET,NET... --out FILE` | makes the pieces NET__SUFFIX of each named net (glob patterns allowed) in an extracted netlist one node, and drops the resistors and capacitors between pieces of one net; a missing net, a short line, an element of another kind or a continuation line stops it |
+| `bin/arbuno couplings NETLIST --limit FF` | sums each floating node's capacitors to every other net of an extraction, over the pieces of both, prints the two sides beside each other and fails when the differences add up to more than the limit; a missing file, a garbled value, a continuation line or a missing floating node fails it |
 | `bin/arbuno stretch REPORT ?--pending FILE?` | reads the stretch rows from the spec check of a signoff report.json and requires each missed one, and only those, to be listed as arbuno:stretch:ROW with a figure in its reason; `make` runs it after `signoff run` |
 
 The design note "Sizing tool: specification, kits, gm/ID tables and closed forms" in doc/ describes the specification keys, the table grid and method, the table points checked against direct ngspice runs, the printed forms of the paper that differ from the derived ones, and the predictions for the hand-written sizes in tests/cases/. The design note "Bandpass amplifier on SKY130: sizing and schematic" describes the circuit, the sizing steps and margins, the benches with their calibration, every row at every corner on the extraction and on the schematic, the wiring capacitance and the gain ratio by hand, and the planted faults.
 
 ## Predictions against ngspice
 
-`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` in the clean-clone CI run of commit 1433e90:
+`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` on COMMIT_X:
 
 | Figure | Worst error | Corner | Limit | Status |
 |---|---|---|---|---|
-| Midband gain | -0.100 dB | ss_hot | 0.5 dB | met at every corner |
-| tau_h | -5.0% | ss_cold | 25% | met at every corner |
-| Output noise, 10 Hz to 10 kHz | -12.3% of the rms figure | ss_cold | 30% | met at every corner |
-| Whole-band output noise (eq. 12 with the excess factor, flicker and pseudo-resistors) | predicted 0.989 to 1.130 times the .noise run | | printed only | |
+| Midband gain | -0.066 dB | ff_hot | 0.5 dB | met at every corner |
+| tau_h | -5.4% | ss_cold | 25% | met at every corner |
+| Output noise, 10 Hz to 10 kHz | -12.5% of the rms figure | ss_cold | 30% | met at every corner |
+| Whole-band output noise (eq. 12 with the excess factor, flicker and pseudo-resistors) | predicted 0.982 to 1.134 times the .noise run | | printed only | |
 
 The design note "Predictions against ngspice" in doc/ gives every corner, the whole-band parts and the planted fault kappa_dropped, which signoff's faults check plants and the check catches.
 
@@ -74,7 +75,7 @@ The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The c
 
 ## Studies
 
-Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/.
+Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/. studies/supply finds which devices carry vdd to vout at 1 kHz on the schematic before and after the change of the top mirror and cascodes (`make -C studies/supply`, table in studies/supply/supply.txt), and its report is the section "Supply and common-mode rejection" of the amplifier's design note.
 
 ## Tests
 

@@ -13,7 +13,7 @@ Each cell's schematic is written by designs/bpamp_sky130/write_cells.tcl from th
 | bpamp_pseudo | fgp fgn vout vref reset vdd vss | the pseudo-resistor devices, both reset switches, the reset inverter |
 | bpamp_cload | vout vss | the units of CL |
 
-Build one cell with `make build/gds/bpamp_ota.gds`, or all of them with `make gds`. The pair and the array were first measured in the signoff run in `make test` on commit a37492e. Every figure below, theirs included, comes from the signoff run in the clean-clone CI of commit 1433e90, on the sizes that the tool wrote there, and the two first cells gave the same figures in both runs.
+Build one cell with `make build/gds/bpamp_ota.gds`, or all of them with `make gds`. The pair and the array were first measured in the signoff run in `make test` on commit a37492e. The figures of the input pair, the top cell, the floating nodes' coupling and the area estimate come from COMMIT_X, which changed the top mirror, the cascodes and the pair's tracks. The others come from the signoff run in the clean-clone CI of commit 1433e90, on the sizes that the tool wrote there.
 
 ## Input pair (bpamp_pair)
 
@@ -28,19 +28,21 @@ Each device is pfet_01v8_lvt, W = 400 um and L = 2 um, drawn as 40 fingers of 10
 
 The script picks the rows and columns as the squarest outline with an even count of each, which the checkerboard needs for a common centroid. A finger count that cannot be split into an even number of units is refused.
 
-Routing runs on metal2 tracks along each row: source, drain 1 and drain 2 over the devices, and gate 1 and gate 2 above the gate contacts. Metal3 spines join the rows, with device 1 on the left and device 2 on the right. The pair sits in its own n-well inside an n-tap ring that the source tracks tie to s, and a p-tap ring outside carries sub. LU.3 wants an n-tap within 15 um of every p-diffusion, so a tap strip also runs between the rows.
+Routing runs on metal2 tracks along each row: source, drain 1 and drain 2 over the devices, and gate 1 and gate 2 above the gate contacts. Metal3 spines join the rows, with device 1 on the left and device 2 on the right. The pair sits in its own n-well inside an n-tap ring that the source tracks tie to s, and a p-tap ring outside carries sub. LU.3 wants an n-tap within 15 um of every p-diffusion, so a tap strip runs above every row.
 
-The outline is 51.3 um by 145.0 um (7,438 um2 in the signoff run). Ten rows of two units are the squarest outline with an even count of rows and of columns, so the cell is tall. Wiring capacitance from the extraction:
+The two sides must see the same wiring, or a net that moves with the supply or with the inputs' common mode reaches vout through the difference (Floating nodes' coupling, below). So the odd rows swap the heights of the two devices' tracks: over each pair of rows, each gate track lies once next to the tap strip and once next to the other gate, and each drain track once next to a gate track. The top row has a tap strip of its own, and a source track lies above it where a next row's source track would be, so the top row's upper gate track sees what every other row's does and not the substrate beyond the well. With the tracks in the same order in every row, as first drawn, gate 2 lay next to the tap strip in every row and gate 1 next to drain 2, and the extraction gave 86.8 fF from g1 to s against 96.7 fF from g2, and 13.1 fF from g1 to d2 against 5.5 fF from g2 to d1.
 
-| Nets | Capacitance |
-|---|---|
-| g1 to s, g2 to s | 86.8 fF, 96.7 fF |
-| d1 to g1, d2 to g2 | 47.1 fF, 47.1 fF |
-| g1 to d2, g2 to d1 | 13.1 fF, 5.5 fF |
-| g1 to g2 | 36.9 fF |
-| s to sub | 680 fF |
+The outline is 51.3 um by 148.7 um (7,624 um2, signoff's bpamp_pair.area_um2). Ten rows of two units are the squarest outline with an even count of rows and of columns, so the cell is tall. Wiring capacitance from Magic's extraction of the cell alone (`ext2spice cthresh 0` on the layout of COMMIT_X):
 
-The gate-to-source wiring of the two devices differs by 9.9 fF. The gate 2 track is the one nearer the tap strip above each row, which is the likely cause. Against a C_T of about 15.6 pF this moves the two sides' gain by under 0.1%.
+| Nets | Device 1 | Device 2 |
+|---|---|---|
+| gate to s | 92.32 fF | 92.18 fF |
+| gate to sub | 1.20 fF | 1.16 fF |
+| gate to own drain | 46.82 fF | 46.85 fF |
+| gate to the other drain | 9.28 fF | 9.28 fF |
+| drain to s | 67.03 fF | 67.03 fF |
+| g1 to g2 | 36.90 fF | |
+| s to sub | 706 fF | |
 
 ## Capacitor array (bpamp_caparray)
 
@@ -78,7 +80,7 @@ The OTA's devices sit in three rows, each in its own rings.
 | middle, right | XNCD, XREPC, XREPS1 to XREPS5 | p-tap ring on vss |
 | bottom | dummy, XSINKP and XSINKN as A B B A A B B A, dummy, XCASP, XCASN, XREF, XPBN, XPCN | p-tap ring on vss |
 
-Each unit is one finger of 10 um (two for the tail), every matched unit has the same orientation, and vss is the only net that taps the substrate. The sinks' four fingers a side in A B B A order give both devices one centroid, and the bias devices that mirror the tail (XPB, XREPF, XNCF) are fingers of the tail's own row. The top mirror has one finger a side, so its two devices sit side by side between dummies and their centroids lie one pitch apart. The replica's five-device stack, the cascode-gate diodes (l = 3 um, three cascode lengths) and the reference devices take their sizes from the same counts as the netlist (::arbuno::sizes::counts).
+Each unit is one finger of 10 um (two for the tail), every matched unit has the same orientation, and vss is the only net that taps the substrate. The sinks' four fingers a side in A B B A order give both devices one centroid, and the bias devices that mirror the tail (XPB, XREPF, XNCF) are fingers of the tail's own row. The top mirror has one finger a side, so its two devices sit side by side between dummies and their centroids lie one pitch apart. The replica's five-device stack, the cascode-gate diodes (three cascode lengths, 12 um for the n-cascodes) and the reference devices take their sizes from the same counts as the netlist (::arbuno::sizes::counts).
 
 Each placed unit carries its device's name in the GDS (XSINKP_1 and so on, Magic's instance name). layout/sky130/centroids.py reads them with KLayout's Python module and requires every device of a matched group to have its centroid within one finger pitch of every other's, the pitch being the least distance between two of the group's units. In the drawn OTA the sinks' centroids coincide at (45.53, 6.52) um, and the mirror's lie 8.92 um apart on a pitch of 8.92 um. tests/layout.test draws the OTA from the committed sizes and checks both groups, and draws it again from a copy patched with tests/cases/ota_sinks_apart.patch, a deliberate test bug that orders the sinks A A A A B B B B. The patched sinks lie 35.68 um apart and the check fails. With one finger a side the mirror's two units are the group's pitch apart, so its check passes at the limit and cannot fail on these sizes. The test case ota_mirror_two draws two fingers a side as A B B A, whose centroids coincide, and tests/cases/ota_mirror_apart.patch orders them A A B B, which the check refuses.
 
@@ -91,7 +93,7 @@ The script refuses a sink finger count that is odd, because one row in common ce
 | vdd, ibias | bottom, metal3 |
 | vss | bottom, metal2 |
 
-The outline is 105.63 um by 41.33 um (4,365 um2), with 589 fF of wiring capacitance.
+The outline is 118.85 um by 41.33 um (4,911 um2 on COMMIT_X), with 608 fF of capacitors in all in Magic's extraction of the cell alone (`ext2spice cthresh 0`). It was 105.63 um wide before the cascodes grew to 4 um and their diodes to 12 um.
 
 ## Resistors (bpamp_resistors)
 
@@ -157,26 +159,48 @@ layout/sky130/bpamp.tcl draws the top cell bpamp from the six cells in the floor
 - vss runs on metal4 and vdd on metal5 in a 6 um band under the lower row. vss is the only net on the substrate.
 - Every port and fgp and fgn carry labels on metal in the top cell.
 
-The drawn outline is 306.95 um by 223.79 um, 68,692 um2 (signoff's bpamp.area_um2 is 68,720 um2, which counts the tap implant's margin). That is 1,710 um2 over the paper floorplan, mostly the supply band, and 593 um2 over the tool's estimate of 68,099 um2, within the sizer's margin of 72,000 um2 and the limit of 80,000 um2.
+The drawn outline is 320.30 um by 225.26 um, 72,148 um2 (signoff's bpamp.area_um2 on the layout of COMMIT_X). That is 4.9% over the tool's estimate of 68,777 um2 and 0.2% over the sizer's margin of 72,000 um2, within the limit of 80,000 um2. The lower row, the resistors with eight more strips and the OTA with its 4 um cascodes, is now the wider, 320.2 um against the upper row's 307.3 um, and the channels take 31% over the cells' sum rather than the estimate's 25%.
 
 Signoff's rc extraction splits a net at every contact cut. A tap strip with a contact all along it, and a source column with contacts over its whole width, gave the extraction of bpamp 32,744 resistors, 25,338 of them on tail (the pair's source columns, its n-well and its taps), and an operating point of 135 s at fs (`signoff sim` of the op bench with the Sparse solver, before 2a9576f). Tap strips now carry a contact every 2 um, and the pair's and the OTA's columns are contacted over a fifth of the finger (diffcov 20 in the kit's generator). The extraction holds 12,667 resistors and the same operating point takes 18 s (the same run on 2a9576f). The currents are microamperes, so the contacts' resistance is of no consequence.
+
+## Floating nodes' coupling
+
+A net that moves by v with the supply or with the inputs' common mode, and couples dC more to one floating node than to the other, puts v dC/C2 on vout, while the signal reaches vout as C1/C2. So its rejection is C1/dC. A difference in the nodes' coupling to a quiet net changes C_T on one side only, and the common mode then reaches the two sides unequally, with the same rejection C_T/dC in the worst case. Every net is therefore held to the same budget: the stretch rows' 80 dB allow 1e-4 of C1 for the circuit and the layout together, 1.167 fF with C1 of 101 units at the low cap corner (115.5 fF a unit). The schematic takes 0.732 fF of that, its worst psrr being 84.05 dB at ff_hot (studies/supply on COMMIT_X), so the differences of every net may add up to 0.43 fF. `make couplings`, a stage of `make test`, runs `arbuno couplings build/extracted/bpamp.spice --limit 0.43` on Magic's rc extraction, which sums each floating node's capacitors to every other net over the pieces of both, and fails when the sum of the differences passes the limit (tests/couplings.test, with a netlist whose 0.6 fF of differences was added by hand). On the layout of COMMIT_X:
+
+| Net (fgp side / fgn side) | fgp, fF | fgn, fF | Difference, fF |
+|---|---|---|---|
+| vinp / vinn | 737.348 | 737.348 | 0.000 |
+| vss | 113.670 | 113.670 | 0.000 |
+| tail | 92.858 | 92.815 | 0.042 |
+| foldp / foldn | 46.892 | 46.929 | -0.037 |
+| fgn / fgp | 36.902 | 36.902 | 0.000 |
+| foldn / foldp | 9.583 | 9.559 | 0.024 |
+| vref / vout | 7.954 | 7.834 | 0.120 |
+| prp1m / prn1m | 0.135 | 0.141 | -0.006 |
+| resetb | 0.038 | 0.041 | -0.003 |
+| vout / vref | 0.000 | 0.142 | -0.142 |
+| sum of the differences | | | 0.375 |
+
+No wire of vdd couples to either node. The pairs vref / vout and vout / vref are the feedback capacitors' ends and the pseudo-resistor cell, where the fgp chain ends on vref and the fgn chain on vout while both wells are on vref. fgp sees 0.272 fF of vref there and fgn 0.129 fF of vref and 0.142 fF of vout, the same in all, so their 0.262 fF is a difference of names rather than of wiring, and neither net moves in the psrr or cmrr bench. With the pair's tracks in the same order in every row, the extraction of the same sizes gave tail 87.1 fF against 97.1 fF, foldn / foldp 13.4 fF against 5.8 fF and vss 113.6 fF against 115.0 fF, 19.2 fF of differences in all. On 97e587b, whose pair was drawn that way, cmrr on the extraction was 66.6 to 68.8 dB.
 
 ## Area estimate against the drawn cells
 
 `arbuno size` estimates the area from the outline of each cell as the layout draws it: the arrays from their shape rule (::arbuno::outline::array_shape, which the array's script also uses) and pitch with the drawn margins, the pair and the OTA from their gate area at 4.65 and 2.06 um2 of outline per um2 of gate, the pseudo-resistor cell at 34 um2 a device, the resistors from their strips (pitch, length beyond l, two groups with their dummies, and the ring), and CL from its units. Every transistor and resistor of the netlist is counted (tests/size.test compares the estimate's gates and units with the cells' schematics). CL lies over the resistors, so the two count once, at the larger. The channels add 25%, the ratio of the floorplan's bounding box to the sum of the cells (66,982 against 54,479 um2 is 1.23). The factors were measured on the cells of this run, so the agreement below shows the model's form, not a prediction. tests/layout.test draws the OTA, the resistors, the pseudo-resistor cell and CL from the committed sizes and holds each estimate within 2% of the drawn outline, so a factor that drifts from the drawing is caught.
 
-| Cell | Estimate, um2 | Drawn, um2 (signoff run of 1433e90) |
+| Cell | Estimate, um2 | Drawn, um2 (signoff run of COMMIT_X) |
 |---|---|---|
-| bpamp_caparray, each | 16,905 | 16,909 |
-| bpamp_pair | 7,440 | 7,438 |
-| bpamp_ota | 4,363 | 4,365 |
+| bpamp_caparray, each | 16,463 | 16,467 |
+| bpamp_pair | 7,624 | 7,624 |
+| bpamp_ota | 4,857 | 4,911 |
 | bpamp_pseudo | 272 | 272 |
-| bpamp_resistors | 8,594 | 8,621 |
-| bpamp_cload, over the resistors | 4,242 | 4,242 |
-| sum of the cells, CL counted once | 54,479 | 54,514 |
-| with the channels | 68,099 | 66,982 (floorplan) |
+| bpamp_resistors | 9,343 | 9,387 |
+| bpamp_cload, over the resistors | 4,522 | 4,522 |
+| sum of the cells, CL counted once | 55,022 | 55,128 |
+| with the channels | 68,777 | 72,148 (top cell) |
 
-Other sizes, drawn from the test cases: CL of 17 units is estimated at 1,804 um2 and drawn at 1,765 um2, the pseudo-resistor cell with three elements a side at 544 um2 against 272 um2 (its width is fixed by the script), and 25 resistor units of 0.51 um at 782 um2 against 372 um2 (the ring's margin dominates). The estimate errs high for small cells, which costs nothing at these sizes.
+The pair's factor was measured again on its taller cell (7,624 um2 over 1,600 um2 of gate, 4.765, against 4.65 before the source track above the top row). CL is now estimated from its rows as the cell's script lays them out, the fewest rows of the 9.85 by 8.84 um pitch whose width fits 165 um: with 46 units the last row is short, which a count of units times a unit's area missed by 4.3%. The channels' 25% no longer covers the top cell (Top cell, above).
+
+Other sizes, drawn from the test cases: CL of 17 units is estimated and drawn at 1,765 um2, the pseudo-resistor cell with three elements a side at 544 um2 against 272 um2 (its width is fixed by the script), and 25 resistor units of 0.51 um at 782 um2 against 372 um2 (the ring's margin dominates). The estimate errs high for small cells, which costs nothing at these sizes.
 
 The earlier estimate counted 4.5 um2 of outline per um2 of signal-path gate and left the bias devices out, which overstated the OTA about twice, and it put the arrays in an 11 by 10 block. With the outlines the sizer found room for longer degeneration (89.4 um against 79.3 um) at slightly lower noise, and it now keeps that design at 68,099 um2.
 

@@ -13,35 +13,35 @@ The check deck is written by `arbuno size` beside the seven signoff benches, fro
 
 ## Results
 
-From `bin/arbuno check designs/bpamp_sky130` in the clean-clone CI run of commit 1433e90, whose sizes have the degeneration of 89.4 um. The simulated gain and f_high at ss_hot (40.172 dB, 5958.4 Hz) are the figures of signoff's ac bench at that corner in the same run.
+From `bin/arbuno check designs/bpamp_sky130` (`make check`) on COMMIT_X, whose top mirror is pfet_01v8_lvt and whose cascodes are 4 um long. The simulated gain at ss_hot, 40.038 dB, is the figure of signoff's ac bench on the schematic at that corner on the same commit.
 
 | Corner | Gain, predicted (dB) | Gain, simulated (dB) | Error (dB) | tau_h, predicted (us) | tau_h, simulated (us) | Error | Noise, predicted (uVrms) | Noise, simulated (uVrms) | Error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 40.106 | 40.181 | -0.074 | 21.26 | 21.78 | -2.4% | 337.2 | 367.6 | -8.3% |
-| ss_hot | 40.072 | 40.172 | -0.100 | 25.97 | 26.71 | -2.8% | 361.0 | 384.8 | -6.2% |
-| ss_cold | 40.136 | 40.178 | -0.042 | 21.84 | 22.99 | -5.0% | 276.9 | 315.5 | -12.3% |
-| ff_cold | 40.121 | 40.160 | -0.039 | 17.50 | 17.79 | -1.7% | 315.3 | 349.2 | -9.7% |
-| ff_hot | 40.038 | 40.136 | -0.098 | 20.76 | 21.20 | -2.0% | 456.7 | 429.6 | +6.3% |
-| sf | 40.107 | 40.173 | -0.066 | 20.88 | 21.20 | -1.5% | 333.6 | 360.3 | -7.4% |
-| fs | 40.104 | 40.181 | -0.077 | 21.67 | 22.37 | -3.1% | 343.9 | 375.6 | -8.4% |
+| tt | 40.001 | 40.047 | -0.047 | 21.35 | 21.92 | -2.6% | 321.7 | 350.1 | -8.1% |
+| ss_hot | 39.983 | 40.038 | -0.055 | 26.08 | 26.86 | -2.9% | 347.6 | 369.0 | -5.8% |
+| ss_cold | 40.015 | 40.038 | -0.023 | 21.93 | 23.18 | -5.4% | 259.9 | 297.2 | -12.5% |
+| ff_cold | 40.007 | 40.028 | -0.022 | 17.57 | 17.94 | -2.1% | 297.5 | 329.6 | -9.8% |
+| ff_hot | 39.963 | 40.029 | -0.066 | 20.86 | 21.17 | -1.5% | 444.5 | 412.9 | +7.6% |
+| sf | 40.002 | 40.038 | -0.036 | 20.97 | 21.35 | -1.8% | 319.0 | 345.0 | -7.5% |
+| fs | 39.998 | 40.050 | -0.052 | 21.76 | 22.49 | -3.3% | 327.4 | 355.3 | -7.9% |
 
-Every row is met at every corner. The worst errors are -0.100 dB (ss_hot), -5.0% and -12.3% (both ss_cold). The band noise reads low at every corner but ff_hot because the prediction leaves out the cascodes, the tail and the bias devices. At ff_hot the predicted pseudo-resistor part (2.1 uV at the input, with f_low at 10.5 Hz) outweighs that shortfall. The simulated gain lies 0.04 to 0.10 dB above the prediction at every corner, as it did with the degeneration of 79.3 um (07cdbd0). The run of 864edd1, with the former chain of two 0.42/4 um elements, gave -0.039 to +0.054 dB. We have not traced that shift, which stays well within the limit.
+Every row is met at every corner. The worst errors are -0.066 dB (ff_hot), -5.4% and -12.5% (both ss_cold). The band noise reads low at every corner but ff_hot because the prediction leaves out the cascodes, the tail and the bias devices. At ff_hot the predicted pseudo-resistor part (2.1 uV at the input, with f_low at 10.5 Hz) outweighs that shortfall. The simulated gain lies 0.02 to 0.07 dB above the prediction at every corner. Before the change of the top mirror and cascodes (clean-clone CI run of 1433e90) it lay 0.04 to 0.10 dB above, and the other worst errors were -5.0% and -12.3%.
 
 Whole-band output noise from 1 mHz to 1 GHz, same run, in uVrms:
 
 | Corner | Eq. 12 (2qI) | Excess factor | Eq. 12 with excess | Flicker | Pseudo-resistors | Predicted | Simulated | Ratio | Pair over 2qI | Sink over 2qI |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 390.8 | 0.967 | 384.3 | 239.6 | 247.0 | 515.9 | 469.8 | 1.098 | 0.560 | 1.737 |
-| ss_hot | 378.9 | 1.090 | 395.5 | 197.0 | 255.4 | 510.4 | 462.9 | 1.103 | 0.670 | 1.855 |
-| ss_cold | 347.5 | 0.717 | 294.2 | 255.2 | 5.9 | 389.5 | 394.0 | 0.989 | 0.399 | 1.500 |
-| ff_cold | 407.3 | 0.780 | 359.6 | 285.2 | 21.9 | 459.5 | 452.3 | 1.016 | 0.400 | 1.497 |
-| ff_hot | 443.7 | 1.175 | 481.0 | 193.4 | 292.7 | 595.3 | 526.8 | 1.130 | 0.666 | 1.853 |
-| sf | 387.3 | 0.975 | 382.5 | 265.4 | 138.2 | 485.6 | 471.8 | 1.029 | 0.568 | 1.734 |
-| fs | 394.5 | 0.961 | 386.8 | 213.0 | 249.7 | 507.3 | 465.9 | 1.089 | 0.554 | 1.734 |
+| tt | 383.3 | 0.951 | 373.8 | 208.8 | 247.0 | 494.3 | 443.4 | 1.115 | 0.560 | 1.737 |
+| ss_hot | 371.6 | 1.081 | 386.5 | 170.9 | 255.4 | 493.8 | 443.5 | 1.113 | 0.670 | 1.855 |
+| ss_cold | 340.8 | 0.697 | 284.5 | 221.6 | 5.9 | 360.7 | 367.2 | 0.982 | 0.399 | 1.500 |
+| ff_cold | 399.6 | 0.757 | 347.6 | 250.6 | 21.9 | 429.1 | 424.9 | 1.010 | 0.400 | 1.497 |
+| ff_hot | 435.3 | 1.163 | 469.5 | 170.8 | 292.7 | 579.1 | 510.6 | 1.134 | 0.666 | 1.853 |
+| sf | 380.0 | 0.961 | 372.4 | 232.6 | 138.2 | 460.4 | 444.4 | 1.036 | 0.568 | 1.734 |
+| fs | 387.0 | 0.942 | 375.6 | 184.4 | 249.7 | 487.2 | 440.5 | 1.106 | 0.554 | 1.734 |
 
-Eq. 12 assumes two devices at 2qI each. The excess factor is the OTA's drain noise from the tables (both sides of the pair, the degenerated sinks, their resistors and the top mirror) over that 4qI. The pair's own thermal density is 0.40 to 0.67 of 2qI and the sink's 1.50 to 1.85, so the two nearly cancel and the excess lies between 0.72 and 1.18. The flicker part integrates the output's 1/f density through both corners, and the pseudo-resistor part is 2 kT/C2 times its share of the run.
+Eq. 12 assumes two devices at 2qI each. The excess factor is the OTA's drain noise from the tables (both sides of the pair, the degenerated sinks, their resistors and the top mirror) over that 4qI. The pair's own thermal density is 0.40 to 0.67 of 2qI and the sink's 1.50 to 1.85, so the two nearly cancel and the excess lies between 0.70 and 1.16. The flicker part integrates the output's 1/f density through both corners, and the pseudo-resistor part is 2 kT/C2 times its share of the run.
 
-The prediction reads from 1% low to 13% high. It is closest at ss_cold and ff_cold, where the predicted lower corner (1.3e-6 and 1.4e-5 Hz) lies near the run's start and the pseudo-resistor part nearly vanishes, and at sf (5.2e-4 Hz). Below 0 C the deck runs at gmin 1e-14 S with the reset's stand-in conductances, so the simulated figure there carries their noise-free 1e-13 S in place of the chain.
+The prediction reads from 2% low to 13% high. It is closest at ss_cold and ff_cold, where the predicted lower corner (1.3e-6 and 1.4e-5 Hz) lies near the run's start and the pseudo-resistor part nearly vanishes, and at sf (5.2e-4 Hz). Below 0 C the deck runs at gmin 1e-14 S with the reset's stand-in conductances, so the simulated figure there carries their noise-free 1e-13 S in place of the chain.
 
 ## Misses and the pending list
 
@@ -53,7 +53,7 @@ tests/faults/kappa_dropped.patch drops kappa from tau_h in arbuno/afga.tcl, whic
 
 ## Tests
 
-tests/check.test covers the check itself. It holds errors just inside and just past each limit in both senses, two corners with unequal errors in both orders for each row, every state of the pending list, and a missing or garbled pending list. A stand-in for ngspice (tests/cases/stub/ngspice) prints a fixed log at every corner. The whole command must fail on a log without the whole-band figure, on one with a garbled band figure, and on one whose gain misses by 4.9 dB with no row listed, and it must pass on that last log once its row is listed. The kit's corner files at tt are compared with the library's own tt section. At tt the whole-band prediction must lie within 20% of its .noise run. With the parts at tt above, that window catches twice the power of any one part (ratio 1.404, 1.261 or 1.232) and the thermal part dropped (0.754), but not half the power of a part (0.959, 1.053, 1.070) nor the flicker or pseudo-resistor part dropped (0.974, 1.010). The pseudo-resistor part is compared with a hand calculation of 2 kT/C2 times its share in tests/predict.test, and each column of the printed whole-band table is checked against its source at every corner in tests/check.test. tests/benches.test runs the check deck on an RC low-pass at 10 kHz (gain 0 dB, f_high 9976 Hz, 11.403 uV in the band and 16.132 uV in all, against 11.40 and 16.14 uV by hand), and tests/afga.test checks the flicker integral through both corners against Simpson's rule and its wide-band limit.
+tests/check.test covers the check itself. It holds errors just inside and just past each limit in both senses, two corners with unequal errors in both orders for each row, every state of the pending list, and a missing or garbled pending list. A stand-in for ngspice (tests/cases/stub/ngspice) prints a fixed log at every corner. The whole command must fail on a log without the whole-band figure, on one with a garbled band figure, and on one whose gain misses by 5.0 dB with no row listed, and it must pass on that last log once its row is listed. The kit's corner files at tt are compared with the library's own tt section. At tt the whole-band prediction must lie within 20% of its .noise run. With the parts at tt above, that window catches twice the power of any one part (ratio 1.398, 1.210 or 1.246) and the thermal part dropped (0.729), but not half the power of a part (0.942, 1.064, 1.043) nor the flicker or pseudo-resistor part dropped (1.010, 0.966). The pseudo-resistor part is compared with a hand calculation of 2 kT/C2 times its share in tests/predict.test, and each column of the printed whole-band table is checked against its source at every corner in tests/check.test. tests/benches.test runs the check deck on an RC low-pass at 10 kHz (gain 0 dB, f_high 9976 Hz, 11.403 uV in the band and 16.132 uV in all, against 11.40 and 16.14 uV by hand), and tests/afga.test checks the flicker integral through both corners against Simpson's rule and its wide-band limit.
 
 The check runs in `make test` as the stage "check", after the predictions.
 

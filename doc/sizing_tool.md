@@ -103,7 +103,7 @@ The same run puts the clip of the folded cascode at 15.1 mV on the floating node
 
 ## Predictions
 
-`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. The noise band and the amplitude of the full-power bandwidth come from the specification (specs/bpamp.spec unless `--spec` names another), which must list the sizes' kit. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. The fgn chain is a ladder of 2 n devices of conductance g_ch, with two junctions g_j at each inner node and at fgn (the first device and the reset switch). Its transfer conductance y_t sets f_low = y_t / (2 pi C2), and the DC feedback fraction beta = y_t / (y_in + 2 g_j), with y_in the conductance of fgn into the chain, gives how far fgn follows vout at DC. The OTA's input offset reaches vout times 1 / beta. A sizes file with a degeneration section divides the sinks' own noise by (1 + gm R)^2 and adds the resistor's 4kT/R times (gm R / (1 + gm R))^2, with R at the corner's res setting and temperature. Cascodes and the tail add next to nothing and are left out. The unit capacitor follows the corner's cap setting. Two hand-written sizes files (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl) keep the tests of this command apart from the sizer, and `make test` prints both.
+`arbuno predict SIZES` evaluates every figure at every corner of the kit from a sizes file. The noise band and the amplitude of the full-power bandwidth come from the specification (specs/bpamp.spec unless `--spec` names another), which must list the sizes' kit. Each device is looked up at its own current and VDS from the sizes, at the table length. The noise in the band is each device's thermal and flicker density referred to the input through the pair's gm and C_T/C1, for both devices of the pair, the sinks and the top mirror, plus the pseudo-resistors' 2 kT/C2 share over the squared gain. The fgn chain is a ladder of 2 n devices of conductance g_ch, with two junctions g_j at each inner node and at fgn (the first device and the reset switch). Its transfer conductance y_t sets f_low = y_t / (2 pi C2), and the DC feedback fraction beta = y_t / (y_in + 2 g_j), with y_in the conductance of fgn into the chain, gives how far fgn follows vout at DC. The OTA's input offset reaches vout times 1 / beta. A sizes file with a degeneration section divides the sinks' own noise by (1 + gm R)^2 and adds the resistor's 4kT/R times (gm R / (1 + gm R))^2, with R at the corner's res setting and temperature. Cascodes and the tail add next to nothing and are left out. The supply rejection psrr_db is (C1/C_T) gm r_down, with the p-side cascode read at the VDS that the top mirror's diode leaves it, vdd less the mirror's VSG and the folding node's level (diode_vds_v). That is the path that carries vdd to vout (design note "Bandpass amplifier on SKY130: sizing and schematic", Supply and common-mode rejection), and the sizer sets the cascode's length by it. The unit capacitor follows the corner's cap setting. Two hand-written sizes files (tests/cases/bpamp_sky130_sizes.tcl and bpamp_sg13g2_sizes.tcl) keep the tests of this command apart from the sizer, and `make test` prints both.
 
 Selected figures for the SKY130 case, from `bin/arbuno predict tests/cases/bpamp_sky130_sizes.tcl` on the tables and kit of commit 07cdbd0, where the unit capacitor follows each corner's cap setting and the pseudo-resistor is one 0.42/0.35 element a side:
 
