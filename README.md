@@ -48,7 +48,7 @@ The design note "Sizing tool: specification, kits, gm/ID tables and closed forms
 
 ## Predictions against ngspice
 
-`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` on COMMIT_X:
+`make check` runs in CI. Worst errors over the seven corners, from `bin/arbuno check designs/bpamp_sky130` on bcbc345:
 
 | Figure | Worst error | Corner | Limit | Status |
 |---|---|---|---|---|

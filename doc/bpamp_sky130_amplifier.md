@@ -57,7 +57,7 @@ The tool follows the plan's eight steps, with its own margins printed in sizing.
 
 With these sizes the window is 0.750 V (ss_hot, the output's low end) to 0.956 V (ss_cold, the tail), and vref is 0.85 V. Each device's share of the noise, the predicted figures at every corner and the headroom at each corner are in sizing.txt.
 
-The area estimate takes each cell's outline as the layout draws it, with every device of the netlist, CL over the resistors counted once and 25% for the channels between the cells (design note "Cells of the SKY130 bandpass amplifier", Area estimate against the drawn cells). It gives 68,777 um2 against 72,000 um2, which is 90% of the limit. The top cell is drawn at 72,148 um2 (signoff's bpamp.area_um2 on COMMIT_X), 4.9% above the estimate, because the lower row is now the wider and leaves more channel than the estimate's 25% (design note "Cells of the SKY130 bandpass amplifier", Top cell), so the area row passes with 10% to spare.
+The area estimate takes each cell's outline as the layout draws it, with every device of the netlist, CL over the resistors counted once and 25% for the channels between the cells (design note "Cells of the SKY130 bandpass amplifier", Area estimate against the drawn cells). It gives 68,777 um2 against 72,000 um2, which is 90% of the limit. The top cell is drawn at 72,148 um2 (signoff's bpamp.area_um2 on bcbc345), 4.9% above the estimate, because the lower row is now the wider and leaves more channel than the estimate's 25% (design note "Cells of the SKY130 bandpass amplifier", Top cell), so the area row passes with 10% to spare.
 
 The fault pair_quartered (pair 100 um by 0.5 um) is predicted at 4.08 to 5.06 uV, and at ff_hot its bias lies below the tables' first gate voltage, so it is printed as outside. The noise bench on the netlist with the pair quartered reads 5.95 uV at tt (tests/size.test, run on 1433e90), 29% above the prediction of 4.60 uV. The prediction reads low for the unfaulted design too (3.87 against 4.16 uV at tt), as it leaves out the cascodes, the tail and the bias.
 
@@ -126,7 +126,7 @@ The merged netlist loses only the floating nets' own resistance: 419 resistors o
 
 ### Every row at every corner
 
-After the change of the top mirror, the cascodes and the pair's tracks. Extracted: the whole run of signoff/bpamp_sky130.toml (`make signoff`) on COMMIT_X, on the merged netlist; it passed all 11 rows and met the three stretch rows. Schematic: `signoff sim signoff/bpamp_sky130.toml BENCH --corner CORNER --schematic --samples 0` on COMMIT_X for each bench and corner. Each cell gives the extracted figure, then the schematic's.
+After the change of the top mirror, the cascodes and the pair's tracks. Extracted: the whole run of signoff/bpamp_sky130.toml (`make signoff`) on bcbc345, on the merged netlist; it passed all 11 rows and met the three stretch rows. Schematic: `signoff sim signoff/bpamp_sky130.toml BENCH --corner CORNER --schematic --samples 0` on bcbc345 for each bench and corner. Each cell gives the extracted figure, then the schematic's.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -193,7 +193,7 @@ The lower corner follows the ladder's prediction (10.5 Hz at ff_hot, 0.0287 Hz a
 
 ### Wiring capacitance and the gain ratio
 
-From signoff's extraction of the layout of COMMIT_X (`make merged-netlist`), summing the coupling capacitors by net:
+From signoff's extraction of the layout of bcbc345 (`make merged-netlist`), summing the coupling capacitors by net:
 
 | Net | Wiring capacitance, fF | Largest parts, fF |
 |---|---|---|
@@ -213,12 +213,12 @@ The p side gives the same: 737.3 fF to vinp and 8.0 fF from fgp to vref. The ben
 
 ### Faults on the extracted block
 
-signoff plants the specification's four faults in a copy, writes the netlist, the cells, the layout and the merged netlist again (`make rebuild merged-netlist`, or for kappa_dropped the tool's patch alone), and judges the row that each must fail. In the whole run of COMMIT_X (`make signoff`):
+signoff plants the specification's four faults in a copy, writes the netlist, the cells, the layout and the merged netlist again (`make rebuild merged-netlist`, or for kappa_dropped the tool's patch alone), and judges the row that each must fail. In the whole run of bcbc345 (`make signoff`):
 
 - c2_doubled: the gain reads 34.009 to 34.025 dB at the seven corners, so spec:gain catches it.
 - pair_quartered: the noise reads 5.24 to 6.70 uV and misses the row's 6 uV at ss_hot (6.44 uV), ff_hot (6.70 uV) and fs (6.10 uV), so spec:noise catches it. At tt it reads 5.87 uV, under the row, where before the change it read 6.01 uV.
-- kappa_dropped: the tool's prediction of tau_h loses kappa, and `arbuno check designs/bpamp_sky130` on a patched copy of COMMIT_X misses tau_h at every corner (-44.3% to -58.3%, -49.3% at tt, against the 25% limit), as the fault requires (design note "Predictions against ngspice").
-- tail_doubled: not caught, as design review R4 expects. The supply current reads 4.47 to 4.72 uA (4.62 uA at tt) with the fault against 4.40 to 4.63 uA (4.54 uA at tt) without it, within the current row's 5 uA. Every microampere from vdd returns through the sinks (20 units of ibias each) and the bias branches, so the doubled tail can only take the top mirror's 0.3 uA a side: the output branches starve, and the block stops amplifying. In `signoff run --only spec` of a copy of COMMIT_X's design with the patch applied and built (`make rebuild merged-netlist`), the fault fails gain (-58.5 to -51.1 dB), f_high (no corner found), noise, thd, gain_mismatch, both recovery rows, fg_offset and, with 34 more tail fingers drawn, area (89,121 um2). It stays open as bpamp_sky130:faults:tail_doubled in signoff/pending, which holds the run at SIGNOFF OPEN.
+- kappa_dropped: the tool's prediction of tau_h loses kappa, and `arbuno check designs/bpamp_sky130` on a patched copy of bcbc345 misses tau_h at every corner (-44.3% to -58.3%, -49.3% at tt, against the 25% limit), as the fault requires (design note "Predictions against ngspice").
+- tail_doubled: not caught, as design review R4 expects. The supply current reads 4.47 to 4.72 uA (4.62 uA at tt) with the fault against 4.40 to 4.63 uA (4.54 uA at tt) without it, within the current row's 5 uA. Every microampere from vdd returns through the sinks (20 units of ibias each) and the bias branches, so the doubled tail can only take the top mirror's 0.3 uA a side: the output branches starve, and the block stops amplifying. In `signoff run --only spec` of a copy of bcbc345's design with the patch applied and built (`make rebuild merged-netlist`), the fault fails gain (-58.5 to -51.1 dB), f_high (no corner found), noise, thd, gain_mismatch, both recovery rows, fg_offset and, with 34 more tail fingers drawn, area (89,121 um2). It stays open as bpamp_sky130:faults:tail_doubled in signoff/pending, which holds the run at SIGNOFF OPEN.
 
 On one extraction of the faulted block, in an earlier whole run of the same design, the op bench at ss_cold fell to ngspice's transient fallback after gmin and source stepping failed. That point drove about 30 uA into each input, and the supply current read -8.5 uA, so signoff counted the fault as caught by a point that was no DC solution. With Newton's limit at 1000 instead of 100 the same netlist reached 4.47 uA, as on the schematic. The op deck now refuses a point that drives more than 1 nA into the inputs, and solves once more with that limit before it does (Benches). The ac, noise, thd, psrr and cmrr decks have no such guard.
 

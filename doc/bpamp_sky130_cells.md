@@ -13,7 +13,7 @@ Each cell's schematic is written by designs/bpamp_sky130/write_cells.tcl from th
 | bpamp_pseudo | fgp fgn vout vref reset vdd vss | the pseudo-resistor devices, both reset switches, the reset inverter |
 | bpamp_cload | vout vss | the units of CL |
 
-Build one cell with `make build/gds/bpamp_ota.gds`, or all of them with `make gds`. The pair and the array were first measured in the signoff run in `make test` on commit a37492e. The figures of the input pair, the top cell, the floating nodes' coupling and the area estimate come from COMMIT_X, which changed the top mirror, the cascodes and the pair's tracks. The others come from the signoff run in the clean-clone CI of commit 1433e90, on the sizes that the tool wrote there.
+Build one cell with `make build/gds/bpamp_ota.gds`, or all of them with `make gds`. The pair and the array were first measured in the signoff run in `make test` on commit a37492e. The figures of the input pair, the top cell, the floating nodes' coupling and the area estimate come from bcbc345, which changed the top mirror, the cascodes and the pair's tracks. The others come from the signoff run in the clean-clone CI of commit 1433e90, on the sizes that the tool wrote there.
 
 ## Input pair (bpamp_pair)
 
@@ -32,7 +32,7 @@ Routing runs on metal2 tracks along each row: source, drain 1 and drain 2 over t
 
 The two sides must see the same wiring, or a net that moves with the supply or with the inputs' common mode reaches vout through the difference (Floating nodes' coupling, below). So the odd rows swap the heights of the two devices' tracks: over each pair of rows, each gate track lies once next to the tap strip and once next to the other gate, and each drain track once next to a gate track. The top row has a tap strip of its own, and a source track lies above it where a next row's source track would be, so the top row's upper gate track sees what every other row's does and not the substrate beyond the well. With the tracks in the same order in every row, as first drawn, gate 2 lay next to the tap strip in every row and gate 1 next to drain 2, and the extraction gave 86.8 fF from g1 to s against 96.7 fF from g2, and 13.1 fF from g1 to d2 against 5.5 fF from g2 to d1.
 
-The outline is 51.3 um by 148.7 um (7,624 um2, signoff's bpamp_pair.area_um2). Ten rows of two units are the squarest outline with an even count of rows and of columns, so the cell is tall. Wiring capacitance from Magic's extraction of the cell alone (`ext2spice cthresh 0` on the layout of COMMIT_X):
+The outline is 51.3 um by 148.7 um (7,624 um2, signoff's bpamp_pair.area_um2). Ten rows of two units are the squarest outline with an even count of rows and of columns, so the cell is tall. Wiring capacitance from Magic's extraction of the cell alone (`ext2spice cthresh 0` on the layout of bcbc345):
 
 | Nets | Device 1 | Device 2 |
 |---|---|---|
@@ -93,7 +93,7 @@ The script refuses a sink finger count that is odd, because one row in common ce
 | vdd, ibias | bottom, metal3 |
 | vss | bottom, metal2 |
 
-The outline is 118.85 um by 41.33 um (4,911 um2 on COMMIT_X), with 608 fF of capacitors in all in Magic's extraction of the cell alone (`ext2spice cthresh 0`). It was 105.63 um wide before the cascodes grew to 4 um and their diodes to 12 um.
+The outline is 118.85 um by 41.33 um (4,911 um2 on bcbc345), with 608 fF of capacitors in all in Magic's extraction of the cell alone (`ext2spice cthresh 0`). It was 105.63 um wide before the cascodes grew to 4 um and their diodes to 12 um.
 
 ## Resistors (bpamp_resistors)
 
@@ -159,13 +159,13 @@ layout/sky130/bpamp.tcl draws the top cell bpamp from the six cells in the floor
 - vss runs on metal4 and vdd on metal5 in a 6 um band under the lower row. vss is the only net on the substrate.
 - Every port and fgp and fgn carry labels on metal in the top cell.
 
-The drawn outline is 320.30 um by 225.26 um, 72,148 um2 (signoff's bpamp.area_um2 on the layout of COMMIT_X). That is 4.9% over the tool's estimate of 68,777 um2 and 0.2% over the sizer's margin of 72,000 um2, within the limit of 80,000 um2. The lower row, the resistors with eight more strips and the OTA with its 4 um cascodes, is now the wider, 320.2 um against the upper row's 307.3 um, and the channels take 31% over the cells' sum rather than the estimate's 25%.
+The drawn outline is 320.30 um by 225.26 um, 72,148 um2 (signoff's bpamp.area_um2 on the layout of bcbc345). That is 4.9% over the tool's estimate of 68,777 um2 and 0.2% over the sizer's margin of 72,000 um2, within the limit of 80,000 um2. The lower row, the resistors with eight more strips and the OTA with its 4 um cascodes, is now the wider, 320.2 um against the upper row's 307.3 um, and the channels take 31% over the cells' sum rather than the estimate's 25%.
 
 Signoff's rc extraction splits a net at every contact cut. A tap strip with a contact all along it, and a source column with contacts over its whole width, gave the extraction of bpamp 32,744 resistors, 25,338 of them on tail (the pair's source columns, its n-well and its taps), and an operating point of 135 s at fs (`signoff sim` of the op bench with the Sparse solver, before 2a9576f). Tap strips now carry a contact every 2 um, and the pair's and the OTA's columns are contacted over a fifth of the finger (diffcov 20 in the kit's generator). The extraction holds 12,667 resistors and the same operating point takes 18 s (the same run on 2a9576f). The currents are microamperes, so the contacts' resistance is of no consequence.
 
 ## Floating nodes' coupling
 
-A net that moves by v with the supply or with the inputs' common mode, and couples dC more to one floating node than to the other, puts v dC/C2 on vout, while the signal reaches vout as C1/C2. So its rejection is C1/dC. A difference in the nodes' coupling to a quiet net changes C_T on one side only, and the common mode then reaches the two sides unequally, with the same rejection C_T/dC in the worst case. Every net is therefore held to the same budget: the stretch rows' 80 dB allow 1e-4 of C1 for the circuit and the layout together, 1.167 fF with C1 of 101 units at the low cap corner (115.5 fF a unit). The schematic takes 0.732 fF of that, its worst psrr being 84.05 dB at ff_hot (studies/supply on COMMIT_X), so the differences of every net may add up to 0.43 fF. `make couplings`, a stage of `make test`, runs `arbuno couplings build/extracted/bpamp.spice --limit 0.43` on Magic's rc extraction, which sums each floating node's capacitors to every other net over the pieces of both, and fails when the sum of the differences passes the limit (tests/couplings.test, with a netlist whose 0.6 fF of differences was added by hand). On the layout of COMMIT_X:
+A net that moves by v with the supply or with the inputs' common mode, and couples dC more to one floating node than to the other, puts v dC/C2 on vout, while the signal reaches vout as C1/C2. So its rejection is C1/dC. A difference in the nodes' coupling to a quiet net changes C_T on one side only, and the common mode then reaches the two sides unequally, with the same rejection C_T/dC in the worst case. Every net is therefore held to the same budget: the stretch rows' 80 dB allow 1e-4 of C1 for the circuit and the layout together, 1.167 fF with C1 of 101 units at the low cap corner (115.5 fF a unit). The schematic takes 0.732 fF of that, its worst psrr being 84.05 dB at ff_hot (studies/supply on bcbc345), so the differences of every net may add up to 0.43 fF. `make couplings`, a stage of `make test`, runs `arbuno couplings build/extracted/bpamp.spice --limit 0.43` on Magic's rc extraction, which sums each floating node's capacitors to every other net over the pieces of both, and fails when the sum of the differences passes the limit (tests/couplings.test, with a netlist whose 0.6 fF of differences was added by hand). On the layout of bcbc345:
 
 | Net (fgp side / fgn side) | fgp, fF | fgn, fF | Difference, fF |
 |---|---|---|---|
@@ -187,7 +187,7 @@ No wire of vdd couples to either node. The pairs vref / vout and vout / vref are
 
 `arbuno size` estimates the area from the outline of each cell as the layout draws it: the arrays from their shape rule (::arbuno::outline::array_shape, which the array's script also uses) and pitch with the drawn margins, the pair and the OTA from their gate area at 4.65 and 2.06 um2 of outline per um2 of gate, the pseudo-resistor cell at 34 um2 a device, the resistors from their strips (pitch, length beyond l, two groups with their dummies, and the ring), and CL from its units. Every transistor and resistor of the netlist is counted (tests/size.test compares the estimate's gates and units with the cells' schematics). CL lies over the resistors, so the two count once, at the larger. The channels add 25%, the ratio of the floorplan's bounding box to the sum of the cells (66,982 against 54,479 um2 is 1.23). The factors were measured on the cells of this run, so the agreement below shows the model's form, not a prediction. tests/layout.test draws the OTA, the resistors, the pseudo-resistor cell and CL from the committed sizes and holds each estimate within 2% of the drawn outline, so a factor that drifts from the drawing is caught.
 
-| Cell | Estimate, um2 | Drawn, um2 (signoff run of COMMIT_X) |
+| Cell | Estimate, um2 | Drawn, um2 (signoff run of bcbc345) |
 |---|---|---|
 | bpamp_caparray, each | 16,463 | 16,467 |
 | bpamp_pair | 7,624 | 7,624 |

@@ -13,7 +13,7 @@ The check deck is written by `arbuno size` beside the seven signoff benches, fro
 
 ## Results
 
-From `bin/arbuno check designs/bpamp_sky130` (`make check`) on COMMIT_X, whose top mirror is pfet_01v8_lvt and whose cascodes are 4 um long. The simulated gain at ss_hot, 40.038 dB, is the figure of signoff's ac bench on the schematic at that corner on the same commit.
+From `bin/arbuno check designs/bpamp_sky130` (`make check`) on bcbc345, whose top mirror is pfet_01v8_lvt and whose cascodes are 4 um long. The simulated gain at ss_hot, 40.038 dB, is the figure of signoff's ac bench on the schematic at that corner on the same commit.
 
 | Corner | Gain, predicted (dB) | Gain, simulated (dB) | Error (dB) | tau_h, predicted (us) | tau_h, simulated (us) | Error | Noise, predicted (uVrms) | Noise, simulated (uVrms) | Error |
 |---|---|---|---|---|---|---|---|---|---|
