@@ -83,19 +83,20 @@ Studies run outside CI and keep their decks, their run script and a short report
 
 ## CI
 
-.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on a clean clone of commit 773541d with an empty HOME, limited to 2 cores with `taskset -c 0,1`; it ended green with SIGNOFF OPEN and STRETCH PASS. CI must end within 60 minutes on 2 cores.
+.ci/run installs its Debian packages, checks that the machine's tools and the kit are present, and calls `make test`, which prints each stage's time with the core count. The times below come from `bash .ci/run` on a clean clone of commit 4cc814e with an empty HOME, limited to 2 cores with `taskset -c 0,1`; it ended green with SIGNOFF OPEN, STRETCH PASS and COUPLINGS PASS. CI must end within 60 minutes on 2 cores.
 
 | Stage | 2 cores |
 |---|---|
-| install | 3 s |
-| tables (14 ngspice runs, rebuilt and compared) | 67 s |
-| design (`arbuno size` again, compared with the committed files) | 14 s |
+| install | 4 s |
+| tables (14 ngspice runs, rebuilt and compared) | 78 s |
+| design (`arbuno size` again, compared with the committed files) | 18 s |
 | layouts (six cells and the top cell) | 4 s |
-| tests (535 cases) | 132 s |
-| mutants (ten mutated copies and four unchanged ones, each running one test file) | 165 s |
-| predictions | 1 s |
-| check (7 ngspice runs, predictions against simulation) | 9 s |
-| signoff bpamp_sky130 (extraction and merge of bpamp; drc, lvs and pex of seven cells; every row at 7 corners and 30 samples on the merged extraction; four planted faults; the stretch rows against the pending list) | 640 s |
-| whole run | 1,035 s |
+| tests (563 cases) | 145 s |
+| mutants (ten mutated copies and four unchanged ones, each running one test file) | 205 s |
+| predictions | 2 s |
+| check (7 ngspice runs, predictions against simulation) | 8 s |
+| signoff bpamp_sky130 (extraction and merge of bpamp; drc, lvs and pex of seven cells; every row at 7 corners and 30 samples on the merged extraction; four planted faults; the stretch rows against the pending list) | 657 s |
+| couplings (the floating nodes' coupling on both sides, from the extraction) | 0 s |
+| whole run | 1,117 s |
 
-The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 6.7 core-minutes, and 12.2 with the mutants, which the plan does not budget; sizing and layouts took 0.6, signoff bpamp_sky130 21.3 and the prediction check 0.3. Most of the signoff stage is the spec check (427 s) and the faults check (201 s).
+The plan gives install, tables and unit tests a budget of 8 core-minutes, sizing, netlists and layouts 4, signoff bpamp_sky130 40, and the prediction check 12. On 2 cores, counted as wall time on both cores, install, tables and unit tests took 7.6 core-minutes, and 14.4 with the mutants, which the plan does not budget; sizing and layouts took 0.7, signoff bpamp_sky130 21.9 and the prediction check 0.3. Most of the signoff stage is the spec check (501 s) and the faults check (145 s).
