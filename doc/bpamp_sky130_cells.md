@@ -135,19 +135,19 @@ The whole amplifier is placed from the drawn outlines as below, in um with the o
 
 | Cell | Drawn size | Place (lower left) | Note |
 |---|---|---|---|
-| bpamp_resistors | 191.57 x 45.0 | (0, 0) | ports on the right edge, facing the OTA |
-| bpamp_cload | 149.26 x 28.42 | (21.2, 8.3) | over the resistors, mirrored so that vout faces the OTA |
-| bpamp_ota | 105.63 x 41.33 | (201.6, 0) | 10 um channel to the resistors |
-| bpamp_caparray, side p | 105.0 x 161.04 | (21.9, 57.0) | fg spine towards the pair |
-| bpamp_pseudo | 44.25 x 6.15 | (142.4, 57.0) | under the pair, fgp and fgn on its top edge |
-| bpamp_pair | 51.28 x 145.05 | (138.9, 67.2) | 12 um channels to both arrays |
-| bpamp_caparray, side n | 105.0 x 161.04 | (202.2, 57.0) | mirrored, fg spine towards the pair |
+| bpamp_resistors | 191.32 x 48.75 | (0, 0) | ports on the right edge, facing the OTA |
+| bpamp_cload | 159.11 x 28.42 | (11.1, 10.2) | over the resistors, mirrored so that vout faces the OTA |
+| bpamp_ota | 118.85 x 41.33 | (201.3, 0) | 10 um channel to the resistors |
+| bpamp_caparray, side p | 116.0 x 141.96 | (13.1, 60.75) | fg spine towards the pair |
+| bpamp_pseudo | 44.0 x 5.9 | (144.7, 60.75) | under the pair, fgp and fgn on its top edge |
+| bpamp_pair | 51.28 x 148.68 | (141.0, 70.6) | 12 um channels to both arrays |
+| bpamp_caparray, side n | 116.0 x 141.96 | (204.2, 60.75) | mirrored, fg spine towards the pair |
 
 - Each floating node runs from its array's fg spine across the 12 um channel to the pair's gate spine and down to the pseudo-resistor cell, crossing nothing but its own array's edge.
 - The 12 um channel between the rows carries tail, foldp, foldn and vout from the OTA's top edge to the pair and to the side n array's c2, and vref to the side p array's c2 and the pseudo-resistor cell. vout, the supplies, ibias and reset keep to this channel and the one between the resistors and the OTA, away from fgp and fgn.
-- The lower row is 307.2 um wide and 45.0 um tall, the upper row 285.3 um wide (right-aligned over the lower one) and 161.04 um tall.
+- The lower row is 320.17 um wide and 48.75 um tall, the upper row 307.0 um wide (right-aligned over the lower one) and 158.5 um tall, from the arrays' lower edge to the pair's top.
 
-The bounding box on paper is 307.2 um by 218.04 um, 66,982 um2, against the sizer's margin of 72,000 um2 and the limit of 80,000 um2.
+The placed cells span 320.17 um by 219.26 um, 70,200 um2, before the 6 um supply band under the lower row (placements from the GDS of bcbc345), against the sizer's margin of 72,000 um2 and the limit of 80,000 um2.
 
 ## Top cell (bpamp)
 
