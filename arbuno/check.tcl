@@ -88,7 +88,8 @@ proc ::arbuno::check::listing {missed pending key} {
 
 # VERDICT
 # comparisons holds corner -> row -> {predicted simulated error}, and a row
-# misses where an error passes its limit at some corner. The worst corner is the one with the largest error, the first on a tie.
+# misses where an error passes its limit at some corner. The worst corner
+# is the one with the largest error, the first on a tie.
 proc ::arbuno::check::judge {comparisons pending} {
     variable rows
     set verdicts {}

@@ -126,12 +126,13 @@ proc ::arbuno::couplings::report {rows limit_ff} {
 
 # arbuno couplings NETLIST --limit FF
 proc ::arbuno::couplings::command {arguments} {
-    set usage "usage: arbuno couplings NETLIST --limit FF"
-    if {[llength $arguments] != 3 || [lindex $arguments 1] ne "--limit"} {
-        puts stderr $usage
+    set parsed [::arbuno::pairs::arguments $arguments [dict create --limit ""]]
+    if {$parsed eq "" || [dict get [lindex $parsed 1] --limit] eq ""} {
+        puts stderr "usage: arbuno couplings NETLIST --limit FF"
         return 2
     }
-    lassign $arguments path - limit
+    lassign $parsed path options
+    set limit [dict get $options --limit]
     if {![string is double -strict $limit] || !($limit > 0) || $limit == Inf} {
         puts stderr "arbuno couplings: --limit '$limit' is not a positive number of fF"
         return 2

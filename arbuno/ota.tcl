@@ -88,7 +88,7 @@ proc ::arbuno::ota::headroom {sizes kit corner} {
     # The p-side cascode's drain is the top mirror's gate, one VSG under vdd
     # whatever vref is, so a mirror that leaves it too little room closes
     # the window outright.
-    set diode_vds [expr {$vdd - [dict get $mirror vgs] - $fold}]
+    set diode_vds [::arbuno::predict::diode_vds $sizes $kit $corner [dict get $mirror vgs]]
     if {$diode_vds < [dict get $cascode vdsat] + $saturation} {
         dict set highs diode -1e9
     }
@@ -461,7 +461,7 @@ proc ::arbuno::ota::cascode_length {spec kit chosen} {
     set sizes [dict get $chosen sizes]
     set flavour [dict get $sizes cascode flavour]
     set device [::arbuno::kit::device $kit $flavour]
-    set scale [expr {round([dict get $sizes cascode current_ua] / [dict get $sizes bias ibias_ua])}]
+    set scale [dict get [::arbuno::sizes::counts sizes $sizes] cascode_scale]
     set least [dict get $sizes cascode l]
     set target [expr {[dict exists $spec psrr_db] ? [dict get $spec psrr_db min] : ""}]
     set lines {}

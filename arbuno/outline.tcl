@@ -49,20 +49,31 @@ proc ::arbuno::outline::gates {sizes kit} {
         resistor_strips [expr {2 * (max(2 + $replica_resistors + $mirror_bias, $cascode_bias) + 2)}]
 }
 
-# CL's units in the fewest rows whose width fits the cell's widest, as
-# layout/sky130/bpamp_cload.tcl places them, a short row included
-proc ::arbuno::outline::load_area {count outline} {
-    foreach key {load_pitch_x load_pitch_y load_block_w load_block_h load_width_most} {
-        set $key [dict get $outline $key]
-    }
+# SHAPE OF CL
+# Rows and columns of CL's units, which the layout draws and the area
+# estimate counts: the fewest rows whose width fits, which gives the
+# flattest block, or nothing where no row count fits both ways.
+proc ::arbuno::outline::load_shape {count pitch_x pitch_y block_w block_h width_most height_most} {
     for {set rows 1} {$rows <= $count} {incr rows} {
         set columns [expr {($count + $rows - 1) / $rows}]
-        set width [expr {($columns - 1) * $load_pitch_x + $load_block_w}]
-        if {$width <= $load_width_most} {
-            return [expr {$width * (($rows - 1) * $load_pitch_y + $load_block_h)}]
+        if {($rows - 1) * $pitch_y + $block_h > $height_most} break
+        if {($columns - 1) * $pitch_x + $block_w <= $width_most} {
+            return [list $rows $columns]
         }
     }
-    error "load.cl: $count units fit no row of $load_width_most um" {} [list ARBUNO SIZE area]
+    return {}
+}
+
+proc ::arbuno::outline::load_area {count outline} {
+    foreach key {load_pitch_x load_pitch_y load_block_w load_block_h load_width_most load_height_most} {
+        set $key [dict get $outline $key]
+    }
+    set shape [load_shape $count $load_pitch_x $load_pitch_y $load_block_w $load_block_h $load_width_most $load_height_most]
+    if {$shape eq ""} {
+        error "load.cl: $count units do not fit in $load_width_most um by $load_height_most um" {} [list ARBUNO SIZE area]
+    }
+    lassign $shape rows columns
+    expr {(($columns - 1) * $load_pitch_x + $load_block_w) * (($rows - 1) * $load_pitch_y + $load_block_h)}
 }
 
 # AREA ESTIMATE

@@ -134,6 +134,19 @@ proc ::arbuno::predict::ladder {g_ch g_j elements} {
     dict create y_t [expr {1.0 / $b}] y_in [expr {$d / $b}] beta [expr {1.0 / ($d + $shunt * $b)}]
 }
 
+# VDS that the top mirror's diode leaves the p-side cascode: vdd less the
+# mirror's VSG and the folding node's level, which the cascode-gate chain
+# sets, or vref less the cascode's VDS where the sizes hold no chain
+proc ::arbuno::predict::diode_vds {sizes kit corner mirror_vgs} {
+    if {[dict exists $sizes degeneration l] && [dict exists $sizes cascode_bias resistors]} {
+        set r [resistance $kit $corner [dict get $sizes degeneration l]]
+        set fold [expr {[dict get $sizes cascode_bias resistors] * [dict get $sizes bias ibias_ua] * 1e-6 * $r}]
+    } else {
+        set fold [expr {[dict get $sizes bias vref] - [dict get $sizes cascode vds]}]
+    }
+    expr {[dict get $corner vdd] - $mirror_vgs - $fold}
+}
+
 # FIGURES OF ONE CORNER
 proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     namespace upvar ::arbuno::afga charge q boltzmann boltzmann
@@ -207,12 +220,7 @@ proc ::arbuno::predict::corner_figures {sizes kit corner {folder ""}} {
     # C_T/C1 it bounds the rejection at (C1/C_T) gm r_down, with the cascode
     # read at the VDS that the diode leaves it, clamped to the tables' grid.
     set vds_grid [dict get $kit vds]
-    if {$degenerated && [dict exists $sizes cascode_bias resistors]} {
-        set fold [expr {[dict get $sizes cascode_bias resistors] * [dict get $sizes bias ibias_ua] * 1e-6 * $r_source}]
-    } else {
-        set fold [expr {[dict get $sizes bias vref] - [dict get $sizes cascode vds]}]
-    }
-    set diode_vds [expr {[dict get $corner vdd] - [dict get $devices mirror vgs] - $fold}]
+    set diode_vds [diode_vds $sizes $kit $corner [dict get $devices mirror vgs]]
     set cascode_p [point $table $kit [dict get $sizes cascode] $i_branch \
         [expr {min([tcl::mathfunc::max {*}$vds_grid], max([tcl::mathfunc::min {*}$vds_grid], $diode_vds))}]]
     set r_down_p [expr {[dict get $cascode_p gm] / [dict get $cascode_p gds] * $below}]

@@ -148,8 +148,8 @@ bias {
 # array's margin beyond its slots, outline per um2 of gate for the pair and
 # the OTA, per device for the reset and pseudo-resistor cell, the resistor
 # strips' pitch, length beyond l and ring, and CL's pitch, the block of
-# one unit with its bus and edge, and the widest row that fits over the
-# resistors.
+# one unit with its bus and edge, and the widest and tallest block that
+# fits over the resistors.
 outline {
     array_margin_x 6.0
     array_margin_y -1.18
@@ -164,4 +164,5 @@ outline {
     load_block_w 11.36
     load_block_h 10.74
     load_width_most 165
+    load_height_most 45
 }

@@ -87,6 +87,19 @@ test couplings-refuse-limit "a limit that is no positive number is a usage error
     lmap limit {0 -1 x} { lindex [couplings_run couplings_small.spice $limit] 0 }
 } -result {2 2 2}
 
+test couplings-usage "a netlist without --limit, or with an unknown option, is a usage error" -body {
+    set results {}
+    foreach extra {{} {--limit 1 --sides fgp}} {
+        set code 0
+        if {[catch {exec tclsh [file join $::root bin arbuno] couplings \
+                [file join $::root tests cases couplings_small.spice] {*}$extra 2>@1} output options]} {
+            set code [lindex [dict get $options -errorcode] end]
+        }
+        lappend results $code [string match "*usage: arbuno couplings NETLIST --limit FF*" $output]
+    }
+    return $results
+} -result {2 1 2 1}
+
 test couplings-scale-letters "values with ext2spice's scale letters read as farads" -body {
     lmap text {67.01305f 1.5p 2e-15 300a} { format %.4g [::arbuno::couplings::farads $text] }
 } -result {6.701e-14 1.5e-12 2e-15 3e-16}

@@ -22,21 +22,16 @@ proc cload_check {path sizes} {
     return [dict create unit_w [dict get $cap unit_w] unit_l [dict get $cap unit_l] count $count]
 }
 
-# Rows and columns of the units. The fewest rows whose width fits win,
-# which gives the flattest block.
+# Rows and columns of the units, by the rule that the area estimate uses
 proc cload_shape {path count pitch_x pitch_y block_w block_h} {
     global cload_width_most cload_height_most
-    for {set rows 1} {$rows <= $count} {incr rows} {
-        set columns [expr {($count + $rows - 1) / $rows}]
-        set width [expr {($columns - 1) * $pitch_x + $block_w}]
-        set height [expr {($rows - 1) * $pitch_y + $block_h}]
-        if {$height > $cload_height_most} break
-        if {$width <= $cload_width_most} {
-            return [list $rows $columns]
-        }
+    set shape [::arbuno::outline::load_shape $count $pitch_x $pitch_y $block_w $block_h \
+        $cload_width_most $cload_height_most]
+    if {$shape eq ""} {
+        error "$path: load.cl: $count units do not fit in $cload_width_most um by $cload_height_most um\
+            at a pitch of $pitch_x um by $pitch_y um"
     }
-    error "$path: load.cl: $count units do not fit in $cload_width_most um by $cload_height_most um\
-        at a pitch of $pitch_x um by $pitch_y um"
+    return $shape
 }
 
 proc bpamp_cload_draw {path sizes} {

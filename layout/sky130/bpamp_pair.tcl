@@ -188,26 +188,30 @@ proc bpamp_pair_draw {path sizes} {
     set ring_y1 [expr {$well_y1 + 0.3}]
     set ring_y2 [expr {$well_y2 - 0.3}]
 
+    # Source tracks, the shield above the top row among them, each tied to
+    # the ring at both ends
+    set sources [list $shield_y]
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend sources [expr {$row * $pitch_y + [dict get $track_y s]}]
+    }
+    foreach ty $sources {
+        set y1 [expr {$ty - $track_w / 2}]
+        set y2 [expr {$ty + $track_w / 2}]
+        ::draw::rect metal2 [expr {$ring_x1 + 0.1}] $y1 [expr {$ring_x2 - 0.1}] $y2
+        ::draw::rect via1 [expr {$ring_x1 + 0.15}] $y1 [expr {$ring_x1 + 0.45}] $y2
+        ::draw::rect via1 [expr {$ring_x2 - 0.45}] $y1 [expr {$ring_x2 - 0.15}] $y2
+    }
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
-        foreach net {s d1 d2 g1 g2} {
+        foreach net {d1 d2 g1 g2} {
             set ty [expr {$y + [bpamp_pair_track $track_y $net $row]}]
             set y1 [expr {$ty - $track_w / 2}]
             set y2 [expr {$ty + $track_w / 2}]
-            if {$net eq "s"} {
-                ::draw::rect metal2 [expr {$ring_x1 + 0.1}] $y1 [expr {$ring_x2 - 0.1}] $y2
-                ::draw::rect via1 [expr {$ring_x1 + 0.15}] $y1 [expr {$ring_x1 + 0.45}] $y2
-                ::draw::rect via1 [expr {$ring_x2 - 0.45}] $y1 [expr {$ring_x2 - 0.15}] $y2
-                continue
-            }
             lassign [dict get $spine_x $net] sx1 sx2
             ::draw::rect metal2 [expr {min($sx1, $left_x)}] $y1 [expr {max($sx2, $right_x)}] $y2
             ::draw::rect via2 $sx1 $y1 $sx2 $y2
         }
     }
-    ::draw::rect metal2 [expr {$ring_x1 + 0.1}] [expr {$shield_y - $track_w / 2}] [expr {$ring_x2 - 0.1}] [expr {$shield_y + $track_w / 2}]
-    ::draw::rect via1 [expr {$ring_x1 + 0.15}] [expr {$shield_y - $track_w / 2}] [expr {$ring_x1 + 0.45}] [expr {$shield_y + $track_w / 2}]
-    ::draw::rect via1 [expr {$ring_x2 - 0.45}] [expr {$shield_y - $track_w / 2}] [expr {$ring_x2 - 0.15}] [expr {$shield_y + $track_w / 2}]
     set spine_y1 [dict get $track_y s]
     set spine_y2 [expr {($rows - 1) * $pitch_y + $row_top}]
     foreach net {d1 g1 d2 g2} {

@@ -10,7 +10,6 @@ foreach part {kit spec tables afga sizes outline predict merge bench} {
 }
 source [file join $here supply.tcl]
 set runs [file join $here runs]
-set parallel 4
 set before 97e587b
 
 # DESIGNS
@@ -42,27 +41,24 @@ set frequency [dict get $spec psrr_db f_hz]
 set corners [dict get $kit corners]
 
 # DECKS
-# The amplifier as the benches drive it, with the three groups' supplies
+# The amplifier as the benches drive it (the benches' head, with its gmin
+# and the floating nodes' stand-ins), with the three groups' supplies
 # apart. Each source in turn carries the AC volt, then all three together.
-proc deck {kit corner sizes netlist vhold} {
+# The held deck has the p-side cascode's drain on a source at vhold.
+proc deck {kit sizes held} {
     global frequency
-    set internal [list ::arbuno::tables::internal $kit]
-    set lines [list "* supply paths of bpamp at [dict get $corner name]"]
-    lappend lines {*}[::arbuno::kit::corner_lines $kit $corner] ".temp [dict get $corner temp]"
-    lappend lines ".param vdd=[dict get $corner vdd] vref=[dict get $sizes bias vref]"
-    if {$vhold ne ""} {
-        lappend lines ".param vhold=$vhold"
+    set steps [expr {$held ? {held {vtop}} : {diff {vinp} top {vtop} bias {vbias} reset {vrst} all {vtop vbias vrst}}}]
+    set figures {mirror_v cas_gm cas_gds cas_vds pair_gm pair_gds pair_cgg sink_gm sink_gds r_deg}
+    foreach {name sources} $steps {
+        lappend figures ${name}_re ${name}_im
     }
-    # the benches' settings for the floating nodes
-    lappend lines ".option gmin=1e-14 klu" "btemp bench_temp 0 v=temper" "rtemp bench_temp 0 1" \
-        "baidp xdut.fgp vref i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgp) - v(vref))" \
-        "baidn xdut.fgn vout i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgn) - v(vout))" \
-        ".include $netlist" \
-        "vdd vdd 0 dc {vdd}" "vtop vdd_top 0 dc {vdd} ac 0" "vbias vdd_bias 0 dc {vdd} ac 0" \
-        "vrst vdd_reset 0 dc {vdd} ac 0" "vss vss 0 0" "vref vref 0 dc {vref}" "ibias vdd ibias 1e-07" \
+    set settings [dict create cell bpamp netlist bpamp.spice vref [dict get $sizes bias vref]]
+    set lines [::arbuno::bench::header $settings "supply paths" $figures]
+    lappend lines "vdd vdd 0 dc {vdd}" "vtop vdd_top 0 dc {vdd} ac 0" "vbias vdd_bias 0 dc {vdd} ac 0" \
+        "vrst vdd_reset 0 dc {vdd} ac 0" "vss vss 0 0" "vref vref 0 dc {vref}" \
+        "ibias vdd ibias [::arbuno::bench::number [expr {[dict get $sizes bias ibias_ua] * 1e-6}]]" \
         "vreset reset 0 0" "xdut vinp vinn vout vref ibias reset vdd vss vdd_top vdd_bias vdd_reset bpamp" \
-        "vinp vinp 0 dc {vref} ac 0" "vinn vinn 0 dc {vref}" \
-        ".control" "op" "if v(bench_temp) >= 0" "  option gmin=1e-22" "end" "op"
+        "vinp vinp 0 dc {vref} ac 0" "vinn vinn 0 dc {vref}" ".control" {*}[::arbuno::bench::gmin_lines] "op"
     set n [::arbuno::tables::internal $kit dut.xcasp sky130_fd_pr__nfet_01v8]
     set p [::arbuno::tables::internal $kit dut.xinp sky130_fd_pr__pfet_01v8_lvt]
     set s [::arbuno::tables::internal $kit dut.xsinkp sky130_fd_pr__nfet_01v8]
@@ -70,10 +66,6 @@ proc deck {kit corner sizes netlist vhold} {
         "let cas_vds = @$n\[vds\]" "let pair_gm = @$p\[gm\]" "let pair_gds = @$p\[gds\]" "let pair_cgg = @$p\[cgg\]" \
         "let sink_gm = @$s\[gm\]" "let sink_gds = @$s\[gds\]" "let r_deg = v(xdut.degp) / @$s\[id\]" \
         "print mirror_v cas_gm cas_gds cas_vds pair_gm pair_gds pair_cgg sink_gm sink_gds r_deg"
-    set steps [list diff {vinp} top {vtop} bias {vbias} reset {vrst} all {vtop vbias vrst}]
-    if {$vhold ne ""} {
-        set steps [list held {vtop}]
-    }
     foreach {name sources} $steps {
         foreach source $sources {
             lappend lines "alter $source acmag=1"
@@ -84,107 +76,39 @@ proc deck {kit corner sizes netlist vhold} {
             lappend lines "alter $source acmag=0"
         }
     }
-    lappend lines ".endc" ".end"
-    return [join $lines \n]\n
-}
-
-proc figures {held} {
-    set names {mirror_v cas_gm cas_gds cas_vds pair_gm pair_gds pair_cgg sink_gm sink_gds r_deg}
-    foreach step [expr {$held ? {held} : {diff top bias reset all}}] {
-        lappend names ${step}_re ${step}_im
-    }
-    return $names
+    concat $lines [::arbuno::bench::footer]
 }
 
 # RUNS
-# One folder and one ngspice thread a run, several runs at once
-proc start {name folder text held} {
-    global active channels
-    file mkdir $folder
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel $text
-    close $channel
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ngbehavior=hsa\nset numdgt=10"
-    close $channel
-    set pipe [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]
-    fconfigure $pipe -blocking 0
-    fileevent $pipe readable [list finish $pipe $name $folder $held]
-    incr active
-}
-
-proc finish {pipe name folder held} {
-    global active results failures
-    read $pipe
-    if {![eof $pipe]} return
-    fconfigure $pipe -blocking 1
-    incr active -1
-    if {[catch {close $pipe}]} {
-        puts stderr "$name: ngspice stopped ([file join $folder run.log])"
-        incr failures
-        set ::done $name
-        return
-    }
-    set channel [open [file join $folder run.log]]
-    set text [read $channel]
-    close $channel
-    if {[catch {::arbuno::bench::figures $text [figures $held] [file join $folder run.log]} values]} {
-        puts stderr "$name: $values"
-        incr failures
-    } else {
-        dict set results $name $values
-    }
-    set ::done $name
-}
-
-proc drain {queue} {
-    global active parallel failures
-    while {[llength $queue] > 0 || $active > 0} {
-        while {$active < $parallel && [llength $queue] > 0} {
-            start {*}[lindex $queue 0]
-            set queue [lrange $queue 1 end]
-        }
-        vwait ::done
-    }
-    if {$failures > 0} {
-        puts stderr "$failures runs failed, so no table is written"
-        exit 1
-    }
-}
-
-set active 0
-set failures 0
+# ::arbuno::bench::run gives each run its own folder and one ngspice thread
+# and refuses a log with an error or a missing figure. The held run takes
+# the mirror node's DC level from the first run at its corner.
 set results [dict create]
-
-# whole supply by groups, then with the p-side cascode's drain held at the
-# DC level that the first run found
-set queue {}
 dict for {design entry} $designs {
-    set netlist [file join $runs $design split.spice]
-    set channel [open $netlist w]
-    puts $channel [::supply::split [dict get $entry text]]
-    close $channel
-    set netlist_held [file join $runs $design held.spice]
-    set channel [open $netlist_held w]
-    puts $channel [::supply::split [dict get $entry text] 1]
-    close $channel
+    foreach held {0 1} file {split held} {
+        set netlist [file join $runs $design $file.spice]
+        set channel [open $netlist w]
+        puts $channel [::supply::split [dict get $entry text] $held]
+        close $channel
+        set path [file join $runs $design $file.sp]
+        set channel [open $path w]
+        puts -nonewline $channel [join [deck $kit [dict get $entry sizes] $held] \n]\n
+        close $channel
+        dict set entry $file [list $path $netlist]
+    }
     foreach corner $corners {
         set name $design/[dict get $corner name]
-        lappend queue [list $name [file join $runs $name] \
-            [deck $kit $corner [dict get $entry sizes] $netlist ""] 0]
+        set head [::arbuno::kit::corner_lines $kit $corner]
+        lassign [dict get $entry split] deck netlist
+        set values [::arbuno::bench::run $deck [file join $runs $name] "" "" [dict get $corner temp] \
+            -netlist $netlist -head $head -parameters [list vdd [dict get $corner vdd]]]
+        dict set results $name $values
+        lassign [dict get $entry held] deck netlist
+        dict set results $name/held [::arbuno::bench::run $deck [file join $runs $name held] "" "" \
+            [dict get $corner temp] -netlist $netlist -head $head \
+            -parameters [list vdd [dict get $corner vdd] vhold [dict get $values mirror_v]]]
     }
 }
-drain $queue
-set queue {}
-dict for {design entry} $designs {
-    foreach corner $corners {
-        set name $design/[dict get $corner name]
-        set vhold [dict get $results $name mirror_v]
-        lappend queue [list $name/held [file join $runs $name held] \
-            [deck $kit $corner [dict get $entry sizes] [file join $runs $design held.spice] $vhold] 1]
-    }
-}
-drain $queue
 
 # TABLE
 proc pair {values name} {

@@ -198,7 +198,7 @@ No wire of vdd couples to either node. The pairs vref / vout and vout / vref are
 | sum of the cells, CL counted once | 55,022 | 55,128 |
 | with the channels | 68,777 | 72,148 (top cell) |
 
-The pair's factor was measured again on its taller cell (7,624 um2 over 1,600 um2 of gate, 4.765, against 4.65 before the source track above the top row). CL is now estimated from its rows as the cell's script lays them out, the fewest rows of the 9.85 by 8.84 um pitch whose width fits 165 um: with 46 units the last row is short, which a count of units times a unit's area missed by 4.3%. The channels' 25% no longer covers the top cell (Top cell, above).
+The pair's factor was measured again on its taller cell (7,624 um2 over 1,600 um2 of gate, 4.765, against 4.65 before the source track above the top row). CL is now estimated from its rows by the rule that the cell's script also uses (::arbuno::outline::load_shape), the fewest rows of the 9.85 by 8.84 um pitch whose width fits 165 um: with 46 units the last row is short, which a count of units times a unit's area missed by 4.3%. The channels' 25% no longer covers the top cell (Top cell, above).
 
 Other sizes, drawn from the test cases: CL of 17 units is estimated and drawn at 1,765 um2, the pseudo-resistor cell with three elements a side at 544 um2 against 272 um2 (its width is fixed by the script), and 25 resistor units of 0.51 um at 782 um2 against 372 um2 (the ring's margin dominates). The estimate errs high for small cells, which costs nothing at these sizes.
 
