@@ -55,10 +55,12 @@ proc ::arbuno::kit::fail {path key reason} {
     error "$path: $key: $reason" {} [list ARBUNO KIT $key]
 }
 
-# CORNERS OF THE LOCKED LIMITS
-# Reads the [[corner]] tables of a limits file: name, process, vdd, temp and
-# the optional res and cap. Any other line inside a corner table stops.
-proc ::arbuno::kit::corners {path} {
+# TABLES OF THE LOCKED LIMITS
+# Every [[TABLE]] of a limits file, in the file's order, as a dictionary
+# with the line where it starts. types gives each key that the table may
+# hold and its type: string, number, boolean or strings (an array of
+# strings on one line). Any other key or value inside such a table stops.
+proc ::arbuno::kit::tables {path table types} {
     if {![file readable $path]} {
         error "$path: cannot be read"
     }
@@ -66,33 +68,73 @@ proc ::arbuno::kit::corners {path} {
     set lines [split [read $channel] \n]
     close $channel
 
-    set corners {}
+    set records {}
     set current ""
     set number 0
     foreach line $lines {
         incr number
-        set line [string trim [regsub {#.*$} $line ""]]
+        regexp {^((?:[^"#]|"[^"]*")*)} $line - line
+        set line [string trim $line]
         if {$line eq ""} continue
         if {[string match {\[*} $line]} {
-            if {$current ne ""} { lappend corners [finish $path $current] }
-            set current [expr {$line eq {[[corner]]} ? [dict create line $number] : ""}]
+            if {$current ne ""} { lappend records $current }
+            set current [expr {$line eq "\[\[$table\]\]" ? [dict create line $number] : ""}]
             continue
         }
         if {$current eq ""} continue
         if {![regexp {^(\w+)\s*=\s*(.+)$} $line - key value]} {
             error "$path:$number: cannot read '$line'"
         }
-        if {$key ni {name process vdd temp res cap}} {
-            error "$path:$number: unknown corner key '$key'"
+        if {![dict exists $types $key]} {
+            error "$path:$number: unknown $table key '$key'"
         }
-        if {[regexp {^"([^"]*)"$} $value - word]} {
-            set value $word
-        } elseif {![regexp {^[-+]?[0-9]+(\.[0-9]+)?$} $value]} {
-            error "$path:$number: '$value' is neither a string nor a number"
+        if {[dict exists $current $key]} {
+            error "$path:$number: $key given twice"
         }
-        dict set current $key $value
+        dict set current $key [value $path $number $key [dict get $types $key] $value]
     }
-    if {$current ne ""} { lappend corners [finish $path $current] }
+    if {$current ne ""} { lappend records $current }
+    return $records
+}
+
+proc ::arbuno::kit::value {path number key type value} {
+    set word {"([^"]*)"}
+    switch -- $type {
+        string {
+            if {[regexp "^$word\$" $value - text]} { return $text }
+        }
+        number {
+            if {[regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} { return $value }
+        }
+        boolean {
+            if {$value in {true false}} { return [expr {$value eq "true"}] }
+        }
+        strings {
+            if {[regexp {^\[\s*(.*?)\s*,?\s*\]$} $value - inside]} {
+                set items {}
+                set rest $inside
+                while {$rest ne ""} {
+                    if {![regexp "^$word\\s*(,\\s*(.*))?\$" $rest - item - rest]} break
+                    lappend items $item
+                }
+                if {$rest eq "" && [llength $items] > 0} { return $items }
+            }
+        }
+        default {
+            error "$path:$number: $key has no known type '$type'"
+        }
+    }
+    set names {string "a string" number "a number" boolean "true or false" strings "an array of strings"}
+    error "$path:$number: $key is '$value', not [dict get $names $type]"
+}
+
+# CORNERS OF THE LOCKED LIMITS
+# name, process, vdd, temp and the optional res and cap
+proc ::arbuno::kit::corners {path} {
+    set corners [lmap corner [tables $path corner {name string process string vdd number temp number
+            res string cap string}] {
+        finish $path $corner
+    }]
     if {[llength $corners] == 0} {
         error "$path: no corners"
     }
@@ -118,8 +160,11 @@ proc ::arbuno::kit::corner {kit name} {
 
 # MODELS OF ONE CORNER
 # The switches, then each of the kit's corner files with the corner's
-# process, res and cap put in
-proc ::arbuno::kit::corner_lines {kit corner} {
+# process, res and cap put in. The paired files take res and cap only
+# where both are among the kit's paired values, and their nominal names
+# otherwise. A seed turns the kit's mismatch switch on and seeds ngspice's
+# draws, so that each seed is one sample.
+proc ::arbuno::kit::corner_lines {kit corner {seed ""}} {
     set name [dict get $corner name]
     if {![dict exists $kit corner_files]} {
         error "kit [dict get $kit name] gives no corner files"
@@ -130,14 +175,27 @@ proc ::arbuno::kit::corner_lines {kit corner} {
     foreach key {res cap} {
         if {[dict exists $corner $key]} {
             dict set names $key [dict get $corner $key]
-            dict set names ${key}_set [dict get $corner $key]
         }
+    }
+    if {[dict get $names res] in [dict get $files paired] && [dict get $names cap] in [dict get $files paired]} {
+        dict set names res_set [dict get $names res]
+        dict set names cap_set [dict get $names cap]
     }
     set map {}
     dict for {key value} $names {
         lappend map %$key% $value
     }
-    set lines [lmap {parameter value} [dict get $files switches] { string cat .param " " $parameter = $value }]
+    set switches [dict get $files switches]
+    if {$seed ne ""} {
+        if {![string is digit -strict $seed] || $seed == 0} {
+            error "corner $name: seed '$seed' is not a whole number above 0"
+        }
+        dict set switches [dict get $files mismatch_switch] 1
+    }
+    set lines [lmap {parameter value} $switches { string cat .param " " $parameter = $value }]
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
     set folder [file join [::arbuno::tables::pdk_root] [dict get $files folder]]
     foreach file [dict get $files files] {
         set path [file join $folder [string map $map $file]]

@@ -11,11 +11,16 @@ scale 1
 # The combined library's files for one process corner, with the corner's own
 # res and cap settings, which its .lib sections cannot pair freely. The
 # signoff decks include the same list. A corner without res or cap takes the
-# nominal names.
+# nominal names. The rescap files exist for low and high paired in any way
+# and for typical with typical, so a corner that crosses nom with low or
+# high takes the typical pair. They set the wiring's tolerances, the generic
+# layers' sheets and the vpp capacitors, which no device of ours reads.
 corner_files {
     folder sky130A/libs.tech/combined
     switches {MC_MM_SWITCH 0 MC_PR_SWITCH 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1}
     nominal {res nom cap nom res_set typical cap_set typical}
+    paired {low high}
+    mismatch_switch MC_MM_SWITCH
     files {
         continuous/parameters_fet_%process%.spice
         continuous/parameters_res_%res%.spice

@@ -288,6 +288,39 @@ test check-corner-ss-hot "ss_hot takes the ss files with res and cap high" -body
     }
 } -result {parameters_fet_ss.spice parameters_res_high.spice parameters_cap_high.spice res_high__cap_high.spice res_high__cap_high__lin.spice}
 
+test check-corner-crossed "res high with cap nom takes each one's own parameters and the typical pair" -body {
+    set kit [::arbuno::kit::load sky130]
+    set corner [dict create name crossed process ff vdd 1.62 temp 85 res high cap nom]
+    lmap file [check_included [::arbuno::kit::corner_lines $kit $corner]] {
+        if {![regexp {parameters_(res|cap)|rescap} $file]} continue
+        file tail $file
+    }
+} -result {parameters_res_high.spice parameters_cap_nom.spice res_typical__cap_typical.spice res_typical__cap_typical__lin.spice}
+
+test check-corner-low-high "res low with cap high takes their own pair" -body {
+    set kit [::arbuno::kit::load sky130]
+    set corner [dict create name crossed process ss vdd 1.62 temp -40 res low cap high]
+    lmap file [check_included [::arbuno::kit::corner_lines $kit $corner]] {
+        if {![regexp {parameters_(res|cap)|rescap} $file]} continue
+        file tail $file
+    }
+} -result {parameters_res_low.spice parameters_cap_high.spice res_low__cap_high.spice res_low__cap_high__lin.spice}
+
+test check-corner-seed "a seed turns the mismatch switch on and seeds ngspice, and no seed leaves it off" -body {
+    set kit [::arbuno::kit::load sky130]
+    set corner [::arbuno::kit::corner $kit tt]
+    set seeded [::arbuno::kit::corner_lines $kit $corner 7]
+    set plain [::arbuno::kit::corner_lines $kit $corner]
+    list [lsearch -inline $seeded {.param MC_MM_SWITCH=*}] [lsearch -inline $seeded {.option seed=*}] \
+        [lsearch -inline $plain {.param MC_MM_SWITCH=*}] [lsearch -inline $plain {.option seed=*}]
+} -result {{.param MC_MM_SWITCH=1} {.option seed=7} {.param MC_MM_SWITCH=0} {}}
+
+test check-corner-seed-refused "a seed of 0 or a word is refused" -body {
+    set kit [::arbuno::kit::load sky130]
+    set corner [::arbuno::kit::corner $kit tt]
+    lmap seed {0 seven} { catch {::arbuno::kit::corner_lines $kit $corner $seed} }
+} -result {1 1}
+
 test check-corner-no-files "a kit without corner files is refused" -body {
     set kit [::arbuno::kit::load sg13g2]
     list [catch {::arbuno::kit::corner_lines $kit [::arbuno::kit::corner $kit tt]} message] $message

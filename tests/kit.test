@@ -21,7 +21,7 @@ test kit-corners-order "corners keep the file's order with other tables between 
 foreach {case message} {
     kit_corner_no_vdd "kit_corner_no_vdd.toml:3: corner without vdd"
     kit_corner_unknown_key "kit_corner_unknown_key.toml:6: unknown corner key 'voltage'"
-    kit_corner_garbled "kit_corner_garbled.toml:4: '1.8.0' is neither a string nor a number"
+    kit_corner_garbled "kit_corner_garbled.toml:4: vdd is '1.8.0', not a number"
     kit_no_corners "kit_no_corners.toml: no corners"
     kit_absent "kit_absent.toml: cannot be read"
 } {

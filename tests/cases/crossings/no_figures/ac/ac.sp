@@ -1,0 +1,2 @@
+* bpamp ac testbench
+.end
