@@ -9,7 +9,7 @@ SAMPLES := $(shell seq 1 200)
 TABLE := $(ROOT)/doc/bpamp_sky130_crossings_table.md
 HISTOGRAM := $(ROOT)/doc/bpamp_sky130_mismatch.png
 
-all: $(TABLE) $(HISTOGRAM) chain.txt current.txt
+all: $(TABLE) $(HISTOGRAM) chain.txt current.txt offset.txt
 
 runs/bpamp_merged.spice:
 	@test -r $(ROOT)/build/extracted/bpamp_merged.spice || { echo "run make merged-netlist in $(ROOT) first"; exit 1; }
@@ -58,10 +58,15 @@ current.txt: $(VARIANTS:%=runs/current/%.line)
 	  cat $^; } > $@.partial
 	mv $@.partial $@
 
+# The output's offset over mismatch where the chain's feedback is least
+offset.txt: runs/bpamp_merged.spice offset.tcl
+	tclsh offset.tcl > offset.txt.partial
+	mv offset.txt.partial offset.txt
+
 $(HISTOGRAM): $(TABLE) histogram.gp
 	gnuplot -e "data='runs/mismatch.dat'; image='$@'" histogram.gp
 
 clean:
-	rm -rf runs $(TABLE).partial chain.txt.partial current.txt.partial
+	rm -rf runs $(TABLE).partial chain.txt.partial current.txt.partial offset.txt.partial
 
 .PHONY: all clean
