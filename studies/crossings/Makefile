@@ -39,7 +39,7 @@ $(TABLE): $(RUNS) table.tcl crossings.tcl
 # The fgn chain's device at each process and temperature, its predicted
 # lower corner against the measured one
 chain.txt: $(RUNS) chain.tcl
-	tclsh chain.tcl > chain.txt.partial
+	tclsh chain.tcl chain.txt.partial
 	mv chain.txt.partial chain.txt
 
 # The supply current over the samples on the schematic, as drawn and with

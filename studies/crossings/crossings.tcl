@@ -1,4 +1,7 @@
 namespace eval ::crossings {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $here]]
+    variable runs [file join $here runs]
     variable processes {tt ss ff sf fs}
     variable supplies {1.62 1.80 1.98}
     variable temperatures {-40 27 85}
@@ -8,6 +11,10 @@ namespace eval ::crossings {
     variable sample_benches {ac ac.sp noise noise.sp op op_offset.sp}
     variable sample_figures {ac.gain_db ac.f_high_hz noise.vin_uvrms op.idd_ua op.vout_offset_mv}
     variable voltages_benches {op op_voltages.sp}
+}
+
+foreach part {number kit spec tables afga sizes outline predict bench} {
+    source [file join $::crossings::root arbuno $part.tcl]
 }
 
 # CROSSINGS

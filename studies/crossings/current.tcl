@@ -5,12 +5,8 @@
 # the reference units XREF, XPBN and XPCN (reference), the pbias units XPB,
 # XREPF and XNCF (pbias), or both. Prints one line of the table.
 
-set here [file normalize [file dirname [info script]]]
-set root [file dirname [file dirname $here]]
-foreach part {number kit tables bench} {
-    source [file join $root arbuno $part.tcl]
-}
-source [file join $here crossings.tcl]
+source [file join [file dirname [info script]] crossings.tcl]
+set root $::crossings::root
 set variants {
     base {}
     reference {XREF XPBN XPCN}
@@ -22,7 +18,7 @@ if {[llength $argv] != 1 || ![dict exists $variants $variant]} {
     puts stderr "usage: tclsh current.tcl [join [dict keys $variants] |]"
     exit 2
 }
-set folder [file join $here runs current $variant]
+set folder [file join $::crossings::runs current $variant]
 file delete -force $folder
 file mkdir $folder
 

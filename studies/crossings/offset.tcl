@@ -5,13 +5,9 @@
 # from vref, on the extracted block of runs/bpamp_merged.spice. Prints the
 # table.
 
-set here [file normalize [file dirname [info script]]]
-set root [file dirname [file dirname $here]]
-foreach part {number kit tables bench} {
-    source [file join $root arbuno $part.tcl]
-}
-source [file join $here crossings.tcl]
-set runs [file join $here runs]
+source [file join [file dirname [info script]] crossings.tcl]
+set root $::crossings::root
+set runs $::crossings::runs
 set kit [::arbuno::kit::load sky130]
 puts "Written by studies/crossings/offset.tcl (make -C studies/crossings offset.txt). vout - vref and the larger"
 puts "offset of fgp and fgn from vref (fg_offset), in mV, over 30 mismatch samples (seeds 1 to 30) on the merged"

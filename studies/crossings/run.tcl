@@ -4,13 +4,9 @@
 # extracted block that runs/bpamp_merged.spice holds, each bench in its own
 # folder under runs/ with one ngspice thread.
 
-set here [file normalize [file dirname [info script]]]
-set root [file dirname [file dirname $here]]
-foreach part {number kit tables bench} {
-    source [file join $root arbuno $part.tcl]
-}
-source [file join $here crossings.tcl]
-set runs [file join $here runs]
+source [file join [file dirname [info script]] crossings.tcl]
+set root $::crossings::root
+set runs $::crossings::runs
 set netlist [file join $runs bpamp_merged.spice]
 set designs [file join $root designs bpamp_sky130]
 

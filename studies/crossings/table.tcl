@@ -3,13 +3,9 @@
 # Reads every crossing's and every sample's logs under runs/ and writes the
 # Markdown table TABLE and the samples' figures to DATA for the histogram.
 
-set here [file normalize [file dirname [info script]]]
-set root [file dirname [file dirname $here]]
-foreach part {number kit tables bench} {
-    source [file join $root arbuno $part.tcl]
-}
-source [file join $here crossings.tcl]
-set runs [file join $here runs]
+source [file join [file dirname [info script]] crossings.tcl]
+set root $::crossings::root
+set runs $::crossings::runs
 lassign $argv table_path data_path
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh table.tcl TABLE DATA"
