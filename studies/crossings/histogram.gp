@@ -23,6 +23,7 @@ do for [index = 1:5] {
     width = (STATS_max - STATS_min) / 20.0
     if (width <= 0) { width = 1 }
     set xlabel labels[index]
+    set boxwidth width absolute
     plot data using (bin(column(columns[index]), width, low)):(1) smooth frequency with boxes
 }
 unset multiplot

@@ -24,6 +24,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `netgen`, `klayout` | run by signoff |
 | `python3` with KLayout's Python module (or `$PYTHON_EXE`) | the centroid check of matched devices in tests/layout.test |
 | `tclsh` 8.6 with tcltest, and tcllib's json package | bin/arbuno, the tests and the schematic writer |
+| `gnuplot` (Debian gnuplot-nox) | the crossing study's histograms, outside CI |
 
 `signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier (`make`, a stage of `make test`). Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. The seven cells, the top cell included, pass drc, lvs and pex. Every row of the specification passes at the seven corners and over 30 mismatch samples, and three of the four planted faults are caught. tail_doubled is not caught by the supply current row, as design review R4 expects, and stays open in signoff/pending.
 
@@ -75,7 +76,7 @@ The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The c
 
 ## Studies
 
-Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/. studies/supply finds which devices carry vdd to vout at 1 kHz on the schematic before and after the change of the top mirror and cascodes (`make -C studies/supply`, table in studies/supply/supply.txt), and its report is the section "Supply and common-mode rejection" of the amplifier's design note.
+Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/. studies/supply finds which devices carry vdd to vout at 1 kHz on the schematic before and after the change of the top mirror and cascodes (`make -C studies/supply`, table in studies/supply/supply.txt), and its report is the section "Supply and common-mode rejection" of the amplifier's design note. studies/crossings runs the ac, noise, op and recovery benches on the merged extraction at all 405 crossings of process, supply, temperature, res and cap, and 200 mismatch samples at tt (`make merged-netlist`, then `make -C studies/crossings -j6`). Its report is the design note "SKY130 amplifier: crossings and mismatch on the extraction", with the generated note "SKY130 amplifier: figures at every crossing" and the histograms in doc/. Every binding row holds at every crossing; the lower corner at fs and 85 C, the supply current over mismatch and the output's offset over mismatch at sf stay listed in signoff/pending.
 
 ## Tests
 

@@ -143,7 +143,7 @@ After the change of the top mirror, the cascodes and the pair's tracks. Extracte
 | psrr, dB (stretch) | at least 80 | 84.1 / 85.7 | 84.2 / 85.7 | 83.6 / 85.0 | 83.4 / 84.9 | 82.7 / 84.1 | 84.0 / 85.8 | 84.2 / 85.5 |
 | cmrr, dB (stretch) | at least 80 | 89.9 / 91.2 | 88.3 / 89.5 | 90.0 / 91.2 | 91.4 / 92.8 | 89.9 / 91.5 | 90.1 / 91.5 | 89.8 / 90.9 |
 
-The gain over 30 mismatch samples at tt is 39.981 to 40.017 dB extracted (sigma 0.0074 dB). The area is signoff's bpamp.area_um2 in the same run, against the tool's estimate of 68,777 um2.
+The gain over 30 mismatch samples at tt is 39.981 to 40.017 dB extracted (sigma 0.0074 dB). Over 200 samples at tt the crossing study reads 39.979 to 40.023 dB (sigma 0.0067 dB), and every binding row holds at all 405 crossings of process, supply, temperature, res and cap. Mismatch takes the supply current over its row in 3 of the 200 samples and, at sf, the output up to 0.56 V from vref (design note "SKY130 amplifier: crossings and mismatch on the extraction", runs of a2390c5 and tables of eed5729). The area is signoff's bpamp.area_um2 in the same run, against the tool's estimate of 68,777 um2.
 
 Before the change, on 97e587b. Extracted: the whole run of signoff/bpamp_sky130.toml in the clean-clone CI run of 8e87c85, on the merged netlist. Schematic: `signoff sim signoff/bpamp_sky130_fg.toml BENCH --corner CORNER --schematic --samples 0` on ac0d6d8 for each bench and corner (the configuration of that commit, which judged the same rows and benches). The sizes, netlist and decks of 8e87c85 are those of ac0d6d8 but for the op deck's second try, which does not run at a DC point that drives no current into the inputs, and 97e587b changed none of them.
 

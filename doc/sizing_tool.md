@@ -30,7 +30,7 @@ The file is read as key and value pairs and never evaluated. Every key at every 
 
 ## Kits
 
-A kit file in kits/ names the PDK, the model library and its process sections, the device flavours with the finger width and count that the layout draws, the table grid, the names that ngspice gives each device's operating-point parameters and noise generators, the pseudo-resistor sizes to table, and the unit capacitor. The corners are not repeated there. Each kit reads them from the locked limits (signoff/bpamp_sky130.limits.toml and signoff/bpamp_sg13g2.limits.toml), so the tables and the predictions always run at the process, supply and temperature that signoff uses. The SKY130 kit also lists the combined library's files for one corner (corner_files), with the process, res and cap settings filled in from the corner, which `arbuno check` includes to simulate the res and cap corners that the library's .lib sections do not pair.
+A kit file in kits/ names the PDK, the model library and its process sections, the device flavours with the finger width and count that the layout draws, the table grid, the names that ngspice gives each device's operating-point parameters and noise generators, the pseudo-resistor sizes to table, and the unit capacitor. The corners are not repeated there. Each kit reads them from the locked limits (signoff/bpamp_sky130.limits.toml and signoff/bpamp_sg13g2.limits.toml), so the tables and the predictions always run at the process, supply and temperature that signoff uses. The SKY130 kit also lists the combined library's files for one corner (corner_files), with the process, res and cap settings filled in from the corner, which `arbuno check` includes to simulate the res and cap corners that the library's .lib sections do not pair. The library's paired rescap files exist only for low and high in any pairing and for typical with typical, so a corner that crosses nom with low or high (as the crossing study does) takes the typical pair, whose parameters none of the block's devices reads. Given a seed, the same files come with the mismatch switch on and ngspice seeded, one sample a seed, which draws the samples of signoff's mismatch rows for the same seeds (design note "SKY130 amplifier: crossings and mismatch on the extraction").
 
 | Kit | Devices, finger width x fingers | Lengths (um) | VDS (V) | VGS (V) |
 |---|---|---|---|---|
