@@ -520,13 +520,10 @@ proc ::arbuno::bench::run {deck folder models section temp args} {
     dict for {name value} [dict get $options -parameters] {
         lappend parameters ".param $name=$value"
     }
-    set figures {}
+    set figures [figure_names [lrange $lines 1 end]]
     set includes 0
     set body {}
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\*\s*figures:(.*)$} $line - names]} {
-            set figures [concat $figures $names]
-        }
         if {[regexp -nocase {^\s*\.include\s+"?([^"]+?)"?\s*$} $line - file]} {
             incr includes
             if {[dict get $options -netlist] ne ""} {
@@ -580,14 +577,52 @@ proc ::arbuno::bench::run {deck folder models section temp args} {
     } finally {
         cd $here
     }
-    set channel [open [file join $folder $log] r]
+    if {$failed} {
+        error "[file join $folder $log]: ngspice stopped: $message"
+    }
+    read_run $folder $name
+}
+
+# The names on the Figures lines among a deck's lines after its title
+proc ::arbuno::bench::figure_names {lines} {
+    set names {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\*\s*figures:(.*)$} $line - more]} {
+            set names [concat $names $more]
+        }
+    }
+    return $names
+}
+
+# The figures of a deck file, of which it must name one or more
+proc ::arbuno::bench::deck_figures {path} {
+    set channel [open $path r]
+    set names [figure_names [lrange [split [read $channel] \n] 1 end]]
+    close $channel
+    if {[llength $names] == 0} {
+        error "$path: no '* Figures:' line"
+    }
+    return $names
+}
+
+# A run that ::arbuno::bench::run left in folder, read again: its deck's
+# copy gives the figures' names and its log their values. A missing deck or
+# log, or a deck without a Figures line, refuses the run as figures does a
+# bad log.
+proc ::arbuno::bench::read_run {folder deck} {
+    set name [file tail $deck]
+    set path [file join $folder $name]
+    set log [file join $folder [file rootname $name].log]
+    foreach file [list $path $log] {
+        if {![file readable $file]} {
+            error "$file: cannot be read"
+        }
+    }
+    set names [deck_figures $path]
+    set channel [open $log r]
     set text [read $channel]
     close $channel
-    set where [file join $folder $log]
-    if {$failed} {
-        error "$where: ngspice stopped: $message"
-    }
-    figures $text $figures $where
+    figures $text $names $log
 }
 
 # READING THE LOG

@@ -104,7 +104,9 @@ proc ::arbuno::kit::value {path number key type value} {
             if {[regexp "^$word\$" $value - text]} { return $text }
         }
         number {
-            if {[regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value]} { return $value }
+            if {[regexp {^[-+]?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$} $value] && [::arbuno::number::finite $value]} {
+                return $value
+            }
         }
         boolean {
             if {$value in {true false}} { return [expr {$value eq "true"}] }

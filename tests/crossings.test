@@ -4,10 +4,6 @@ namespace import ::tcltest::*
 # The crossing and mismatch study (studies/crossings): its grid, the rows
 # it reads from a limits file, its reader of the runs' logs and its worst
 # case and spread.
-source [file join $root arbuno number.tcl]
-source [file join $root arbuno kit.tcl]
-source [file join $root arbuno tables.tcl]
-source [file join $root arbuno bench.tcl]
 source [file join $root studies crossings crossings.tcl]
 
 proc crossings_case {name} {
@@ -77,6 +73,7 @@ foreach {case message} {
     crossings_limits_no_limit.toml "row current has no limit"
     crossings_limits_text_limit.toml {max is '"5"', not a number}
     crossings_limits_repeated.toml "max given twice"
+    crossings_limits_overflow.toml "max is '1e999', not a number"
     crossings_limits_stretch_word.toml "stretch is 'yes', not true or false"
     crossings_limits_unknown_key.toml "unknown spec key 'stretched'"
     crossings_absent.toml "cannot be read"
@@ -149,7 +146,7 @@ set crossings_benches {ac ac.sp op op_offset.sp}
 
 test crossings-read "a run's figures by bench, from the decks' Figures lines" -body {
     ::crossings::read_run [crossings_case crossings/good] $crossings_benches
-} -result {ac.gain_db 3.998714e+01 ac.f_low_hz 3.077307e-02 ac.f_high_hz 7.265338e+03 op.idd_ua 4.4782210856e+00 op.fg_offset_mv 9.2906461078e-03 op.vout_offset_mv -1.552085085e+00}
+} -result {ac.gain_db 3.998714e+01 ac.f_high_hz 7.265338e+03 ac.f_low_hz 3.077307e-02 op.idd_ua 4.4782210856e+00 op.fg_offset_mv 9.2906461078e-03 op.vout_offset_mv -1.552085085e+00}
 
 foreach {case message} {
     log_missing "op_offset.log: cannot be read"

@@ -5,7 +5,6 @@
 # bench measured at 1.80 V with nominal res. Writes the table on stdout.
 
 source [file join [file dirname [info script]] crossings.tcl]
-set root $::crossings::root
 set runs $::crossings::runs
 
 if {[llength $argv] != 1} {
@@ -13,7 +12,7 @@ if {[llength $argv] != 1} {
     exit 2
 }
 set kit [::arbuno::kit::load sky130]
-set sizes [::arbuno::sizes::read [file join $root designs bpamp_sky130 sizes.tcl]]
+set sizes [::arbuno::sizes::read [file join $::crossings::designs sizes.tcl]]
 set corners {}
 foreach process $::crossings::processes {
     foreach temp $::crossings::temperatures {

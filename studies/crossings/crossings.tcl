@@ -2,6 +2,7 @@ namespace eval ::crossings {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
     variable runs [file join $here runs]
+    variable designs [file join $root designs bpamp_sky130]
     variable processes {tt ss ff sf fs}
     variable supplies {1.62 1.80 1.98}
     variable temperatures {-40 27 85}
@@ -11,6 +12,8 @@ namespace eval ::crossings {
     variable sample_benches {ac ac.sp noise noise.sp op op_offset.sp}
     variable sample_figures {ac.gain_db ac.f_high_hz noise.vin_uvrms op.idd_ua op.vout_offset_mv}
     variable voltages_benches {op op_voltages.sp}
+    # decks that the study writes from the design's op deck
+    variable derived {op_offset.sp offset_deck op_voltages.sp voltages_deck}
 }
 
 foreach part {number kit spec tables afga sizes outline predict bench} {
@@ -158,40 +161,32 @@ proc ::crossings::voltages_deck {from to} {
     extend_deck $from $to {vout_v vref_v} {"let vout_v = v(vout)" "let vref_v = v(vref)" "print vout_v vref_v"}
 }
 
+# The path of a deck for a run in folder: the design's own, or one that
+# the study writes there from the design's op deck
+proc ::crossings::deck {folder name} {
+    variable derived
+    variable designs
+    if {![dict exists $derived $name]} {
+        return [file join $designs $name]
+    }
+    file mkdir $folder
+    set path [file join $folder $name]
+    [dict get $derived $name] [file join $designs op.sp] $path
+    return $path
+}
+
 # READING THE RUNS
-# A run folder holds one folder for each bench, with the deck that the
-# runner copied there and its log. The figures are those of the deck's
-# Figures line, read as the benches' runner reads them, so an ngspice error,
-# a figure missing, repeated or not a finite number, or a missing deck or log
-# refuses the run. Returns BENCH.FIGURE -> value.
+# A run folder holds one folder for each bench, which the benches' runner
+# left, so its reader refuses a missing deck or log, an ngspice error and a
+# figure missing, repeated or not a finite number. Returns BENCH.FIGURE ->
+# value for the figures of each deck's Figures line.
 proc ::crossings::read_run {folder benches} {
     set values [dict create]
     foreach {bench deck} $benches {
-        set path [file join $folder $bench $deck]
-        set log [file join $folder $bench [file rootname $deck].log]
-        foreach file [list $path $log] {
-            if {![file readable $file]} {
-                error "$file: cannot be read"
-            }
-        }
-        set channel [open $path r]
-        set names {}
-        foreach line [split [read $channel] \n] {
-            if {[regexp -nocase {^\s*\*\s*figures:(.*)$} $line - more]} {
-                set names [concat $names $more]
-            }
-        }
-        close $channel
-        if {[llength $names] == 0} {
-            error "$path: no '* Figures:' line"
-        }
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        dict for {name value} [::arbuno::bench::figures $text $names $log] {
-            if {$name in $names} {
-                dict set values $bench.$name $value
-            }
+        set where [file join $folder $bench]
+        set figures [::arbuno::bench::read_run $where $deck]
+        foreach name [::arbuno::bench::deck_figures [file join $where $deck]] {
+            dict set values $bench.$name [dict get $figures $name]
         }
     }
     return $values

@@ -6,7 +6,6 @@
 # XREPF and XNCF (pbias), or both. Prints one line of the table.
 
 source [file join [file dirname [info script]] crossings.tcl]
-set root $::crossings::root
 set variants {
     base {}
     reference {XREF XPBN XPCN}
@@ -25,7 +24,7 @@ file mkdir $folder
 # NETLIST
 # Only w changes; the diffusion areas stay those of the drawn width, which
 # moves the junctions' leakage alone.
-set channel [open [file join $root designs bpamp_sky130 bpamp.spice] r]
+set channel [open [file join $::crossings::designs bpamp.spice] r]
 set lines [split [read $channel] \n]
 close $channel
 set widened 0
@@ -50,8 +49,7 @@ close $channel
 # SAMPLES
 set kit [::arbuno::kit::load sky130]
 set corner [::arbuno::kit::corner $kit tt]
-set deck [file join $folder op_offset.sp]
-::crossings::offset_deck [file join $root designs bpamp_sky130 op.sp] $deck
+set deck [::crossings::deck $folder op_offset.sp]
 set values {}
 for {set seed 1} {$seed <= 200} {incr seed} {
     set figures [::arbuno::bench::run $deck [file join $folder $seed] "" "" [dict get $corner temp] \

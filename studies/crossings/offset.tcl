@@ -6,7 +6,6 @@
 # table.
 
 source [file join [file dirname [info script]] crossings.tcl]
-set root $::crossings::root
 set runs $::crossings::runs
 set kit [::arbuno::kit::load sky130]
 puts "Written by studies/crossings/offset.tcl (make -C studies/crossings offset.txt). vout - vref and the larger"
@@ -20,8 +19,7 @@ foreach name {sf_1.80_27_nom_nom sf_1.80_85_nom_nom} {
     set folder [file join $runs offset $name]
     file delete -force $folder
     file mkdir $folder
-    set deck [file join $folder op_offset.sp]
-    ::crossings::offset_deck [file join $root designs bpamp_sky130 op.sp] $deck
+    set deck [::crossings::deck $folder op_offset.sp]
 
     set samples [dict create]
     set fg {}
@@ -37,7 +35,7 @@ foreach name {sf_1.80_27_nom_nom sf_1.80_85_nom_nom} {
     set worst [::crossings::farthest $samples 0]
     set thd {}
     foreach seed [list $worst ""] part {worst nominal} {
-        set figures [::arbuno::bench::run [file join $root designs bpamp_sky130 thd.sp] [file join $folder thd_$part] \
+        set figures [::arbuno::bench::run [::crossings::deck $folder thd.sp] [file join $folder thd_$part] \
             "" "" [dict get $crossing temp] -netlist [file join $runs bpamp_merged.spice] \
             -head [::arbuno::kit::corner_lines $kit $crossing $seed] -parameters [list vdd [dict get $crossing vdd]]]
         lappend thd [dict get $figures thd_pct]

@@ -5,24 +5,16 @@
 # folder under runs/ with one ngspice thread.
 
 source [file join [file dirname [info script]] crossings.tcl]
-set root $::crossings::root
 set runs $::crossings::runs
 set netlist [file join $runs bpamp_merged.spice]
-set designs [file join $root designs bpamp_sky130]
 
 # Each bench runs even when one before it fails, so every log is left for
 # the table, which refuses a failed one.
 proc run_benches {folder benches head corner} {
-    global designs netlist
-    file mkdir $folder
-    ::crossings::offset_deck [file join $designs op.sp] [file join $folder op_offset.sp]
-    ::crossings::voltages_deck [file join $designs op.sp] [file join $folder op_voltages.sp]
+    global netlist
     set failed {}
     foreach {bench deck} $benches {
-        set path [file join $designs $deck]
-        if {$deck in {op_offset.sp op_voltages.sp}} {
-            set path [file join $folder $deck]
-        }
+        set path [::crossings::deck $folder $deck]
         if {[catch {::arbuno::bench::run $path [file join $folder $bench] "" "" [dict get $corner temp] \
                 -netlist $netlist -head $head -parameters [list vdd [dict get $corner vdd]]} message]} {
             lappend failed "$bench: $message"

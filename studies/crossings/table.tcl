@@ -4,7 +4,7 @@
 # Markdown table TABLE and the samples' figures to DATA for the histogram.
 
 source [file join [file dirname [info script]] crossings.tcl]
-set root $::crossings::root
+
 set runs $::crossings::runs
 lassign $argv table_path data_path
 if {[llength $argv] != 2} {
@@ -12,7 +12,7 @@ if {[llength $argv] != 2} {
     exit 2
 }
 
-set limits [file join $root signoff bpamp_sky130.limits.toml]
+set limits [file join $::crossings::root signoff bpamp_sky130.limits.toml]
 set rows [::crossings::rows $limits {ac noise op recovery}]
 set channel [open [file join $runs commit] r]
 set commit [string trim [read $channel]]
