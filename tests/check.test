@@ -158,6 +158,18 @@ test check-log-limits "every printed limit reads 0.5 dB, 25% or 30%" -body {
         [regexp {at ff_hot, limit 0\.5 dB, and} $message]
 } -result {{{0.5 dB}} 25% 30% 7 1 1 1}
 
+# 45 dB misses the gain at every corner, and tau_h and the noise are met
+test check-log-row-word "each row of the table ends in missed past its limit and met inside it" -body {
+    lassign [check_stub check_ngspice_gain_high.txt check_pending_empty.txt] code message
+    set words {}
+    foreach line [split $message \n] {
+        if {[regexp {^(gain|tau_h|noise)\s+\S+\s+\S+\s+\S+\s+\S+(?: dB|%)\s+\S+(?: dB)?\s+(\S+)$} $line -> row word]} {
+            dict lappend words $row $word
+        }
+    }
+    dict map {row list} $words { lsort -unique $list }
+} -result {gain missed tau_h met noise met}
+
 test check-log-gain-listed "the same miss with its row listed passes the command" -body {
     lassign [check_stub check_ngspice_gain_high.txt check_pending_gain.txt] code message
     list $code [regexp {gain missed at 7 corners .* listed as arbuno:predict:gain\n.*CHECK PASS} $message]

@@ -210,3 +210,54 @@ test crossings-offset-deck-other "a deck without a control part is refused" -bod
     list [catch {::crossings::offset_deck [crossings_case crossings/good/ac/ac.sp] [file join $::work crossings_bad.sp]} message] \
         [string match "*needs exactly one Figures line and one .endc" $message]
 } -result {1 1}
+
+# THE TABLE
+# table.tcl reads the runs folder beside it, so the child tclsh traces
+# ::crossings::runs and sets it back to the test's folder when crossings.tcl
+# sets it. Every crossing and every sample links to the one run in
+# tests/cases/crossings_table.
+set crossings_table_script [file join $root studies crossings table.tcl]
+
+proc crossings_table_runs {} {
+    set fixture [crossings_case crossings_table]
+    set runs [file join $::work crossings_table_runs]
+    file delete -force $runs
+    file mkdir [file join $runs crossings] [file join $runs mismatch] [file join $runs voltages]
+    file copy [file join $fixture commit] $runs
+    foreach crossing [::crossings::grid] {
+        file link -symbolic [file join $runs crossings [dict get $crossing name]] [file join $fixture run]
+    }
+    for {set seed 1} {$seed <= 200} {incr seed} {
+        file link -symbolic [file join $runs mismatch $seed] [file join $fixture run]
+    }
+    file link -symbolic [file join $runs voltages 1] [file join $fixture voltages]
+    return $runs
+}
+
+test crossings-table-parentheses "fg_offset is plain where it is judged and in parentheses at -40 C, and no other figure is" -body {
+    set runs [crossings_table_runs]
+    set table [file join $::work crossings_table.md]
+    file delete $table
+    set child [join [list [list namespace eval ::crossings {}] \
+        [list trace add variable ::crossings::runs write [list apply {{runs args} { set ::crossings::runs $runs }} $runs]] \
+        [list set argv [list $table [file join $::work crossings_table.dat]]] \
+        [list source $::crossings_table_script]] \n]
+    exec [info nameofexecutable] << $child
+    set channel [open $table r]
+    set lines [split [read $channel] \n]
+    close $channel
+    lmap name {tt_1.80_-40_nom_nom tt_1.80_27_nom_nom tt_1.80_85_nom_nom} {
+        lsearch -inline -glob $lines "| $name |*"
+    }
+} -result {{| tt_1.80_-40_nom_nom | 40.012 | 7021 | 0.113 | 3.609 | 4.409 | (0.003) | 0.006 | 0.0283 | 0.0232 |  |} {| tt_1.80_27_nom_nom | 40.012 | 7021 | 0.113 | 3.609 | 4.409 | 0.003 | 0.006 | 0.0283 | 0.0232 |  |} {| tt_1.80_85_nom_nom | 40.012 | 7021 | 0.113 | 3.609 | 4.409 | 0.003 | 0.006 | 0.0283 | 0.0232 |  |}}
+
+test crossings-table-usage "table.tcl with one or three arguments stops with its usage and status 2, and writes nothing" -body {
+    set table [file join $::work crossings_table_usage.md]
+    file delete $table
+    set codes [lmap arguments [list [list $table] [list $table [file join $::work crossings_table_usage.dat] extra]] {
+        set output [open |[list [info nameofexecutable] $::crossings_table_script {*}$arguments 2>@1] r]
+        set text [read $output]
+        list [expr {[catch {close $output}] ? [lindex $::errorCode 2] : 0}] [string trim $text]
+    }]
+    list $codes [file exists $table]
+} -result {{{2 {usage: tclsh table.tcl TABLE DATA}} {2 {usage: tclsh table.tcl TABLE DATA}}} 0}

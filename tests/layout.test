@@ -333,17 +333,26 @@ print(box.width() * box.height() * layout.dbu ** 2)}
     exec [python_exe] -c $script $gds
 }
 
-test layout-estimate-drawn "the estimate of each cell with a fitted outline lies within 2% of the drawn cell" -body {
+proc estimate_off {cells} {
+    global root
     set path [file join $root designs bpamp_sky130 sizes.tcl]
     set estimate [dict get [::arbuno::outline::estimate [::arbuno::sizes::read $path] \
         [::arbuno::kit::load sky130] 1.0] cells]
     set off {}
-    foreach {cell key} {bpamp_ota ota bpamp_resistors resistors bpamp_pseudo pseudo bpamp_cload load} {
+    foreach {cell key} $cells {
         build_layout $cell $path
         set drawn [drawn_area [file join $::work layout_$cell.gds]]
         if {abs([dict get $estimate $key] / $drawn - 1) > 0.02} {
             lappend off [format "%s estimated %.0f um2, drawn %.0f um2" $cell [dict get $estimate $key] $drawn]
         }
     }
-    set off
+    return $off
+}
+
+test layout-estimate-drawn "the estimate of each cell with a fitted outline lies within 2% of the drawn cell" -body {
+    estimate_off {bpamp_ota ota bpamp_resistors resistors bpamp_pseudo pseudo bpamp_cload load}
+} -result {}
+
+test layout-estimate-drawn-pair "the input pair's estimate lies within 2% of the drawn cell" -body {
+    estimate_off {bpamp_pair pair}
 } -result {}

@@ -49,5 +49,23 @@ test merge-refuse-missing-file "a netlist that is not there is refused" -body {
     exec tclsh [file join $root bin arbuno] merge [file join $::work nothing.spice] --nets fgp --out [file join $::work merged.spice]
 } -returnCodes error -match glob -result {*nothing.spice: no such file*}
 
+proc merge_read {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    string trimright $text \n
+}
+
+test merge-command "arbuno merge NETLIST --nets fgp,fgn --out FILE writes the merged netlist and prints each net's counts" -body {
+    set out [file join $::work merge_small_merged.spice]
+    file delete $out
+    set printed [exec tclsh [file join $root bin arbuno] merge [file join $root tests cases merge_small.spice] \
+        --nets fgp,fgn --out $out]
+    list [split $printed \n] [expr {[merge_read $out] eq [merge_read [file join $root tests cases merge_small_merged.spice]]}]
+} -cleanup {
+    file delete $out
+} -result [list [list "fgn: 3 pieces made one node, 2 resistors and capacitors between them dropped" \
+    "fgp: 3 pieces made one node, 2 resistors and capacitors between them dropped" \
+    "wrote [file join $::work merge_small_merged.spice]"] 1]
 
 cleanupTests

@@ -81,6 +81,16 @@ test size-garbled-spec "a garbled specification stops before any sizing" -body {
     list $code [string match "*spec_nan.spec:*" $message] $written
 } -result {1 1 0}
 
+# exec fails on the message to stderr whatever the status, so the status is
+# read from the error code.
+test size-refused-status "a specification that no size meets exits with status 1 and writes nothing" -body {
+    set out [file join $::work size refused_status]
+    file delete -force $out
+    catch {exec tclsh [file join $::root bin arbuno] size [size_case size_supply_small.spec] --kit sky130 --out $out} \
+        message options
+    list [lreplace [dict get $options -errorcode] 1 1] [string match "arbuno: supply_ua: *" $message] [file exists $out]
+} -result {{CHILDSTATUS 1} 1 0}
+
 # CURRENT SPLIT
 test size-currents-default "5 uA gives a tail of 34 units, sinks of 20 and branches of 3, 4.5 uA in all" -body {
     set spec [dict create ibias_ua 0.1 supply_ua {max 5}]

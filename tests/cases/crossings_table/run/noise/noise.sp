@@ -1,0 +1,3 @@
+* bpamp noise testbench
+* Figures: vin_uvrms
+.end

@@ -1,0 +1,3 @@
+* bpamp recovery testbench
+* Figures: powerup_mv overload_mv
+.end

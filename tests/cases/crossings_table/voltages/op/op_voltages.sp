@@ -1,0 +1,3 @@
+* bpamp op testbench
+* Figures: vout_v vref_v
+.end
