@@ -165,6 +165,42 @@ test feedback-tone-currents-garbled "a current that is no finite number is refus
     list [catch {::feedback::tone_currents {i_fgn_first 2e-15 i_fgn_last inf} {}} message] $message
 } -result {1 {tone run: i_fgn_last is 'inf', not a finite number}}
 
+# INTEGRATION METHOD
+# The stand-in ngspice fails under one method with a message
+proc feedback_stub_run {fails message} {
+    set saved $::env(PATH)
+    set ::env(PATH) [feedback_case feedback_stub]:$saved
+    set ::env(STUB_FAILS) $fails
+    set ::env(STUB_MESSAGE) $message
+    set ::feedback::tone_count 0
+    set ::feedback::fallbacks 0
+    try {
+        set kit [::arbuno::kit::load sky130]
+        set code [catch {::feedback::tone_run $kit [::feedback::point tt_27] {} {} 0.25 \
+            [file join $::work feedback_stub] {0.85}} result]
+    } finally {
+        set ::env(PATH) $saved
+        unset ::env(STUB_FAILS) ::env(STUB_MESSAGE)
+    }
+    if {!$code} {
+        set result [lmap part $result { lmap value $part { format %.3g $value } }]
+    }
+    list $code $result $::feedback::fallbacks
+}
+
+test feedback-tone-run-gear "a run that Gear's method carries is read once" -body {
+    feedback_stub_run trap "doAnalyses: TRAN:  Timestep too small"
+} -result {0 {3e-15 2e-15} 0}
+
+test feedback-tone-run-fallback "a step that collapses under Gear's method is run again under the trapezoidal rule" -body {
+    feedback_stub_run gear "doAnalyses: TRAN:  Timestep too small"
+} -result {0 {3e-15 2e-15} 1}
+
+test feedback-tone-run-other "any other failure stops the run without a second method" -body {
+    lassign [feedback_stub_run gear "Error: no such vector"] code message fallbacks
+    list $code [string match "*tone_gear.log: ngspice stopped*" $message] $fallbacks
+} -result {1 1 0}
+
 # SEARCH
 test feedback-search-linear "one held level on a linear residual reaches its root in three runs" -body {
     lassign [::feedback::search {feedback_linear 2e-15 0.731 0} {0.85} 0.005 2e-4 12 5e-4] levels runs

@@ -288,7 +288,7 @@ proc ::feedback::fraction {figures} {
 # over two windows of whole periods after the settling periods. Without
 # the tone the deck solves the operating point alone, which a transient at
 # zero bias cannot always step through.
-proc ::feedback::tone_deck {side held quiet path} {
+proc ::feedback::tone_deck {side held quiet method path} {
     variable tone_hz
     variable points_per_period
     variable settle_periods
@@ -303,9 +303,8 @@ proc ::feedback::tone_deck {side held quiet path} {
         lappend figures i_${source}_first i_${source}_last
     }
     set lines [list "* fgn side under a sustained tone at vout" "* Figures: [join $figures]" \
-        "* gmin and abstol lie far below the chain's conductance and current. Gear's method steps" \
-        "* through the low-pass form's held node, where the trapezoidal rule's step collapses" \
-        ".option gmin=1e-22 abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=gear klu" \
+        "* gmin and abstol lie far below the chain's conductance and current" \
+        ".option gmin=1e-22 abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=$method klu" \
         ".param vref=0.85 vout_dc=0.85 x_dc=0.85 amplitude=0" \
         "vdd vdd 0 dc {vdd}" "vss vss 0 0" "vref vref 0 dc {vref}" "vresetb resetb 0 dc {vdd}" \
         "ibias vdd ibias 1e-07" "vfgn fgn 0 dc {vref}" \
@@ -445,19 +444,35 @@ proc ::feedback::solve {matrix vector} {
 }
 
 # One element-alone run at the given levels: vout's DC level and, where
-# held, xn's
+# held, xn's. Gear's method steps through the low-pass form's held node at
+# most levels where the trapezoidal rule's step collapses, and the
+# trapezoidal rule through the rest, so a run whose step collapses under
+# Gear's method runs once more under the trapezoidal rule.
 proc ::feedback::tone_run {kit point side held amplitude folder levels} {
-    variable runs
     incr ::feedback::tone_count
-    set run [file join $folder run$::feedback::tone_count]
-    set deck [tone_deck $side $held [expr {$amplitude == 0}] [file join $folder tone.sp]]
     set parameters [list vdd [dict get $point vdd] amplitude $amplitude vout_dc [lindex $levels 0]]
     if {"xn" in $held} {
         lappend parameters x_dc [lindex $levels 1]
     }
-    set figures [::arbuno::bench::run $deck $run "" "" [dict get $point temp] \
-        -head [::arbuno::kit::corner_lines $kit $point] -parameters $parameters]
-    tone_currents $figures $held
+    foreach method {gear trap} {
+        set run [file join $folder run$::feedback::tone_count[expr {$method eq "gear" ? "" : "_trap"}]]
+        set deck [tone_deck $side $held [expr {$amplitude == 0}] $method [file join $folder tone_$method.sp]]
+        if {![catch {::arbuno::bench::run $deck $run "" "" [dict get $point temp] \
+                -head [::arbuno::kit::corner_lines $kit $point] -parameters $parameters} figures]} {
+            return [tone_currents $figures $held]
+        }
+        set log [file join $run tone_$method.log]
+        if {$method eq "trap" || ![file readable $log]} {
+            error $figures
+        }
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {![string match "*Timestep too small*" $text]} {
+            error $figures
+        }
+        incr ::feedback::fallbacks
+    }
 }
 
 # vout's settled DC level with and without the tone, and the shift in mV
@@ -469,6 +484,7 @@ proc ::feedback::tone_shift {kit point side held folder} {
     variable drift_v
     set start [lrepeat [expr {1 + [llength $held]}] 0.85]
     set result {}
+    set ::feedback::fallbacks 0
     foreach amplitude [list 0 $tone_v] part {quiet tone} {
         set ::feedback::tone_count 0
         lassign [search [list ::feedback::tone_run $kit $point $side $held $amplitude \
@@ -481,6 +497,7 @@ proc ::feedback::tone_shift {kit point side held folder} {
         }
     }
     dict set result shift_mv [expr {1e3 * ([dict get $result tone_v] - [dict get $result quiet_v])}]
+    dict set result trapezoidal_runs $::feedback::fallbacks
     return $result
 }
 
