@@ -10,7 +10,7 @@ COLD := cold_tt cold_ss cold_ff cold_sf cold_fs
 JOBS := $(foreach form,$(FORMS),$(foreach job,$(POINTS) $(SAMPLES) $(COLD) cost,runs/$(form)/$(job)/result.tcl))
 NOTE := $(ROOT)/doc/bpamp_sky130_feedback_table.md
 
-all: $(NOTE) devices.txt sustained.txt mechanism.txt
+all: $(NOTE) devices.txt sustained.txt mechanism.txt lengths.txt integration.txt
 
 runs/netlists: feedback.tcl run.tcl $(ROOT)/designs/bpamp_sky130/bpamp.spice
 	tclsh run.tcl netlists
@@ -33,12 +33,22 @@ sustained.txt: $(JOBS) sustained.tcl
 	tclsh sustained.tcl $@.partial
 	mv $@.partial $@
 
-# The element's rectification with its body on four nodes
+# The element's rectification with its bodies on five nodes
 mechanism.txt: mechanism.tcl feedback.tcl
 	tclsh mechanism.tcl $@.partial
 	mv $@.partial $@
 
+# Each form's lower corner at its chain length and at the next shorter one
+lengths.txt: runs/netlists lengths.tcl
+	tclsh lengths.tcl $@.partial
+	mv $@.partial $@
+
+# One tone run under other integration settings
+integration.txt: runs/netlists integration.tcl
+	tclsh integration.tcl $@.partial
+	mv $@.partial $@
+
 clean:
-	rm -rf runs $(NOTE).partial devices.txt.partial sustained.txt.partial mechanism.txt.partial
+	rm -rf runs $(NOTE).partial $(foreach file,devices sustained mechanism lengths integration,$(file).txt.partial)
 
 .PHONY: all clean

@@ -144,9 +144,13 @@ proc ::feedback::additions {name} {
 
 # The block's netlist with the fgn side of form name: every fgn-side device
 # (the chain and the reset switch) on the form's well and the chain at the
-# form's length, and the form's own devices before the end
-proc ::feedback::netlist {name from to} {
+# form's length, or at element_l where given, and the form's own devices
+# before the end
+proc ::feedback::netlist {name from to {element_l ""}} {
     set form [form $name]
+    if {$element_l ne ""} {
+        dict set form element_l $element_l
+    }
     set channel [open $from r]
     set lines [split [string trimright [read $channel] \n] \n]
     close $channel

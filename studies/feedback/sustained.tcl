@@ -21,8 +21,8 @@ set cases {
     vref tt_85 600
     vout tt_85 600
     lowpass fs_85 200
-    follower fs_85 200
-    middle fs_85 200
+    follower fs_85 600
+    middle fs_85 600
 }
 
 set rows {}

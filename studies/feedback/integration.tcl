@@ -1,0 +1,65 @@
+#!/usr/bin/env tclsh
+# tclsh integration.tcl OUT
+# One element-alone tone run of two forms under the study's options and
+# under other integration settings, with the held currents and their
+# differences from the study's own, into the table OUT.
+
+source [file join [file dirname [info script]] feedback.tcl]
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh integration.tcl OUT"
+    exit 2
+}
+set runs $::feedback::runs
+set kit [::arbuno::kit::load sky130]
+
+# form, point and held levels: vout's, then xn's where the form holds it
+set cases {
+    vref sf_27 {0.85}
+    lowpass tt_27 {0.75 0.849}
+}
+set study "abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=gear"
+set variants [list $study "abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=trap" \
+    "abstol=1e-18 reltol=1e-4 chgtol=1e-22 method=gear" "abstol=1e-17 reltol=1e-3 chgtol=1e-22 method=gear"]
+
+set rows {}
+foreach {form point_name levels} $cases {
+    set point [::feedback::point $point_name]
+    set side [::feedback::side_lines [file join $runs $form bpamp.spice]]
+    set held [expr {[llength $levels] > 1 ? "xn" : ""}]
+    set parameters [list vdd [dict get $point vdd] amplitude $::feedback::tone_v vout_dc [lindex $levels 0]]
+    if {$held ne ""} {
+        lappend parameters x_dc [lindex $levels 1]
+    }
+    set base ""
+    set index 0
+    foreach options $variants {
+        incr index
+        set folder [file join $runs integration ${form}_$point_name]
+        set deck [file join $folder tone_$index.sp]
+        ::feedback::tone_deck $side $held 0 gear $deck
+        set channel [open $deck r]
+        set text [read $channel]
+        close $channel
+        set channel [open $deck w]
+        puts -nonewline $channel [string map [list "abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=gear" $options] $text]
+        close $channel
+        set figures [::arbuno::bench::run $deck [file join $folder run_$index] "" "" [dict get $point temp] \
+            -head [::arbuno::kit::corner_lines $kit $point] -parameters $parameters]
+        set current [dict get $figures i_fgn_last]
+        if {$base eq ""} {
+            set base $current
+        }
+        lappend rows [format "%-8s %-6s %-52s %12.5e %9.4f%%" $form $point_name $options $current \
+            [expr {100.0 * ($current - $base) / abs($base)}]]
+    }
+}
+
+set channel [open [lindex $argv 0] w]
+puts $channel "Written by studies/feedback/integration.tcl (make -C studies/feedback integration.txt). fgn's held"
+puts $channel "current in A under the sustained tone, element alone, at one held level, with the study's options (first row"
+puts $channel "of each case) and with others, and its difference from the first row."
+puts $channel ""
+puts $channel [format "%-8s %-6s %-52s %12s %10s" form point options i_fgn difference]
+puts $channel [join $rows \n]
+close $channel
