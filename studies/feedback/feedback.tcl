@@ -8,7 +8,6 @@ namespace eval ::feedback {
     variable cold -40
     variable vdd 1.80
     variable samples 30
-    variable sample_processes {tt sf}
 
     # The choice's limits: the DC feedback fraction at every process and
     # temperature, vout's mean under the sustained tone against its value
@@ -66,7 +65,7 @@ proc ::feedback::forms {} {
         vout {well vout element_l 1 adds {well_diode}}
         lowpass {well wn element_l 1 adds {well_diode follower lowpass} follower_input xn
             lowpass_device pfet_01v8 lowpass_l 0.2 lowpass_units 24}
-        follower {well wn element_l 0.5 adds {well_diode follower} follower_input fgn}
+        follower {well wn element_l 0.4 adds {well_diode follower} follower_input fgn}
         middle {well wn element_l 0.5 adds {well_diode follower} follower_input prn1m}
     }
 }

@@ -13,17 +13,20 @@ if {[llength $argv] != 1} {
 set runs $::feedback::runs
 set kit [::arbuno::kit::load sky130]
 
-# form, point and held levels: vout's, then xn's where the form holds it
-set cases {
-    vref sf_27 {0.85}
-    lowpass tt_27 {0.75 0.849}
-}
+# form, point, held levels (vout's, then xn's where the form holds it),
+# and the settings beside the study's own. On the low-pass form Gear's
+# method at reltol 1e-4 collapses its step, so that case tries abstol.
 set study "abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=gear"
-set variants [list $study "abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=trap" \
-    "abstol=1e-18 reltol=1e-4 chgtol=1e-22 method=gear" "abstol=1e-17 reltol=1e-3 chgtol=1e-22 method=gear"]
+set cases {
+    vref sf_27 {0.85} {"abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=trap"
+        "abstol=1e-18 reltol=1e-4 chgtol=1e-22 method=gear"}
+    lowpass tt_27 {0.75 0.849} {"abstol=1e-18 reltol=1e-3 chgtol=1e-22 method=trap"
+        "abstol=1e-17 reltol=1e-3 chgtol=1e-22 method=gear"}
+}
 
 set rows {}
-foreach {form point_name levels} $cases {
+foreach {form point_name levels others} $cases {
+    set variants [concat [list $study] $others]
     set point [::feedback::point $point_name]
     set side [::feedback::side_lines [file join $runs $form bpamp.spice]]
     set held [expr {[llength $levels] > 1 ? "xn" : ""}]

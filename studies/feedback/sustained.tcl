@@ -48,7 +48,7 @@ foreach form [dict keys [::feedback::forms]] {
         set corner [::arbuno::kit::corner $kit $corner_name]
         set folder [file join $runs sustained ${form}_$corner_name]
         file delete -force $folder
-        set deck [::feedback::sustained_deck $settings 600 [file join $folder sustained.sp]]
+        set deck [::feedback::sustained_deck $settings 1500 [file join $folder sustained.sp]]
         if {[catch {::arbuno::bench::run $deck [file join $folder run] "" "" [dict get $corner temp] \
                 -netlist [file join $runs $form bpamp.spice] -head [::arbuno::kit::corner_lines $kit $corner] \
                 -parameters [list vdd [dict get $corner vdd]]} figures]} {
@@ -69,7 +69,7 @@ puts $channel ""
 puts $channel [format "%-9s %-6s %7s %10s %10s %10s %9s" form point periods loop_mv alone_mv difference thd_pct]
 puts $channel [join $rows \n]
 puts $channel ""
-puts $channel "The same whole-loop run of 600 periods at the limits' hot corners (their supply, res and cap), for every form."
+puts $channel "The same whole-loop run of 1500 periods at the limits' hot corners (their supply, res and cap), for every form."
 puts $channel ""
 puts $channel [format "%-9s %-7s %10s %9s" form corner loop_mv thd_pct]
 puts $channel [join $hot \n]
