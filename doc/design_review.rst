@@ -387,3 +387,58 @@ Found while building the reset
      - benches-op-cold and benches-op-gmin in tests/benches.test, and the
        cold corners' rows in signoff (THD 0.031% at ss_cold).
 
+
+Fifth review: the feedback element's junctions and the bottom mirror
+--------------------------------------------------------------------
+
+The fifth review ("Design review of the architecture", section Fifth
+review) read the plan's revision of the fgn-side wells and of the OTA's
+mirror for the planted fault tail_doubled. F1 and F2 are covered by the
+study of the feedback element's junctions (design note "SKY130 amplifier:
+the feedback element's junctions"), which changes no design. F3 waits for
+the selection, which is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - The fgn-side wells on vout. Every negative swing forward-biases the
+       fgn-side diffusions, and vout's mean climbs 0.11 to 0.17 V under a
+       sustained 0.5 Vpp tone.
+     - high
+     - A study of the fgn side's forms against the DC feedback fraction,
+       the sustained tone and the lower corner before the design changes.
+     - The study's sustained-tone runs of every form at five processes, 27
+       and 85 C: the well on vout moves vout's mean up by 174 to 184 mV,
+       and no form holds the 10 mV, since the element itself rectifies the
+       tone (the block as designed moves it down by 115 to 192 mV). The
+       element-alone method agrees with a long transient of the whole loop
+       at 85 C within 2.1 mV for five forms (sustained.txt of the study).
+       Listed as arbuno:found:sustained_tone.
+   * - F2
+     - Junctions that face the feedback set a floor under the lower corner,
+       16.6 Hz at ff_hot for two fgn diffusions on vout.
+     - medium
+     - The lower corner counts every junction on fgn at fs, 85 C and the
+       low cap corner, and the element is sized into what is left above the
+       floor.
+     - The study's lower corner of every form at fs, 85 C and cap low, with
+       the chain at the form's length and at the next shorter one
+       (lengths.txt): the well on vout needs 0.42/1 um for 18.6 Hz, where
+       0.42/0.5 um reads 24.4 Hz. The sizer's case just past 20 Hz comes
+       with the change that builds the chosen form;
+       arbuno:crossings:bpamp_sky130:f_low stays listed.
+   * - F3
+     - A bias DAC that moves only the tail with the mirror at the bottom
+       takes the folding device to its vdsat at 1.54 times the tail.
+     - low
+     - The DAC switches the mirror's fingers with their own degeneration
+       units, in matched pairs, with the tail's.
+     - Not yet, as the selection is not built (arbuno:select:corners and
+       bpsel_sky130:*).

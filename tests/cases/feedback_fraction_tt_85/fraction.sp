@@ -28,7 +28,7 @@ baidp xdut.fgp vref i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgp) - v(vref))
 baidn xdut.fgn vout i=(temper < 0 ? 1e-13 : 0) * (v(xdut.fgn) - v(vout))
 * KLU finds the operating point of the extracted block four times as fast as Sparse 1.3
 .option klu
-.include "/work/main/studies/feedback/runs/vref/bpamp.spice"
+.include "bpamp.spice"
 * vdd is the run's: signoff sets it for each corner ahead of these lines, and a .param here would override it
 .param vref=0.85
 vdd vdd 0 dc {vdd}

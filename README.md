@@ -76,7 +76,7 @@ The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The c
 
 ## Studies
 
-Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/. studies/supply finds which devices carry vdd to vout at 1 kHz on the schematic before and after the change of the top mirror and cascodes (`make -C studies/supply`, table in studies/supply/supply.txt), and its report is the section "Supply and common-mode rejection" of the amplifier's design note. studies/crossings runs the ac, noise, op and recovery benches on the merged extraction at all 405 crossings of process, supply, temperature, res and cap, and 200 mismatch samples at tt (`make merged-netlist`, then `make -C studies/crossings -j6`). Its report is the design note "SKY130 amplifier: crossings and mismatch on the extraction", with the generated note "SKY130 amplifier: figures at every crossing" and the histograms in doc/. Every binding row holds at every crossing; the lower corner at fs and 85 C, the supply current over mismatch and the output's offset over mismatch at sf stay listed in signoff/pending.
+Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/. studies/supply finds which devices carry vdd to vout at 1 kHz on the schematic before and after the change of the top mirror and cascodes (`make -C studies/supply`, table in studies/supply/supply.txt), and its report is the section "Supply and common-mode rejection" of the amplifier's design note. studies/crossings runs the ac, noise, op and recovery benches on the merged extraction at all 405 crossings of process, supply, temperature, res and cap, and 200 mismatch samples at tt (`make merged-netlist`, then `make -C studies/crossings -j6`). Its report is the design note "SKY130 amplifier: crossings and mismatch on the extraction", with the generated note "SKY130 amplifier: figures at every crossing" and the histograms in doc/. Every binding row holds at every crossing; the lower corner at fs and 85 C, the supply current over mismatch and the output's offset over mismatch at sf stay listed in signoff/pending. studies/feedback compares five forms of the fgn side on the schematic (today's well on vref, a well on vout, and wells on followers of a low-passed vout, of fgn and of the chain's inner node) for the DC feedback fraction, the lower corner, vout's mean under a sustained 0.5 Vpp tone, mismatch at tt and sf, cold recovery and cost (`make -C studies/feedback -j6`). Its report is the design note "SKY130 amplifier: the feedback element's junctions", with the generated note "SKY130 amplifier: feedback forms at every point". No form holds every figure: the element itself rectifies a sustained tone, every form moves vout's mean by 88 mV or more or leaves it no level, and the block as designed moves it by up to 192 mV, which stays listed as arbuno:found:sustained_tone.
 
 ## Tests
 

@@ -67,6 +67,8 @@ While reset is high the inverter pulls resetb to vss and both switches conduct a
 
 The predicted step of fgp is 7.58 uV at tt, against 8.3 uV in the recovery bench on the schematic (`signoff sim ... recovery --schematic` on ac0d6d8), and 4.11 to 11.91 uV over the corners against 4.5 to 13.2 uV, so the prediction reads 9% to 11% low at each corner. tests/size.test holds the tt figure within 0.75 to 1.4 times the simulated one.
 
+Under a sustained tone at the output the fgn chain rectifies: its body sits at vref while the inner node follows vout, so it conducts more on one half of the tone than on the other, and vout's mean falls by 115 to 192 mV at 0.5 Vpp on the schematic (design note "SKY130 amplifier: the feedback element's junctions"). No row judges it, and it stays listed as arbuno:found:sustained_tone.
+
 Without a reset the output recovers from an overload only as fast as the pseudo-resistors let the floating node's charge go. While the output clips, the input step of 0.18 V moves fgn by about 0.16 V through C1/C_T. The overload bench shows almost no recovery within 1 s at five corners, which we read as the chain carrying little more than its saturation current with that much across it. The run ends at 1 s, so the time to recover is not measured. The overload bench reads, for the datasheet, on the schematic (`make overload`, the same decks as ac0d6d8):
 
 | Output offset after an overload, no reset | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs |
