@@ -60,6 +60,7 @@ set designs $::feedback::designs
 
 switch -- $command {
     netlists {
+        file mkdir $runs
         set channel [open [file join $runs commit] w]
         puts $channel [exec git -C $::feedback::root describe --always --dirty]
         close $channel
