@@ -402,7 +402,6 @@ proc ::arbuno::bench::thd {settings} {
     variable settle_periods
     variable analysed_periods
     variable points_per_period
-    variable harmonics
     set frequency [number [dict get $settings thd_f_hz]]
     set amplitude [number [expr {[dict get $settings thd_vout_pp] / 2.0}]]
     set step [number [expr {1.0 / ($frequency * $points_per_period)}]]
@@ -422,7 +421,15 @@ proc ::arbuno::bench::thd {settings} {
         "reset" {*}[gmin_lines] \
         "tran $step $stop 0 $step" \
         "linearize v(vout)" \
-        "let wave = v(vout)\[$first,$last\] - mean(v(vout)\[$first,$last\])" \
+        {*}[distortion_lines $frequency $first $last "mean(v(vout)\[$first,$last\])"]
+    concat $lines [footer]
+}
+
+# THD of v(vout) over the points first to last of a linearised transient,
+# about the level that the expression mean gives
+proc ::arbuno::bench::distortion_lines {frequency first last mean} {
+    variable harmonics
+    list "let wave = v(vout)\[$first,$last\] - $mean" \
         "let phase = 2 * pi * $frequency * time\[$first,$last\]" \
         "let re = mean(wave * cos(phase))" \
         "let im = mean(wave * sin(phase))" \
@@ -437,7 +444,6 @@ proc ::arbuno::bench::thd {settings} {
         "end" \
         "let thd_pct = 100 * sqrt(distortion / fundamental)" \
         "print thd_pct"
-    concat $lines [footer]
 }
 
 # REJECTION

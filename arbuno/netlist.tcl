@@ -18,8 +18,12 @@ proc ::arbuno::netlist::model {kit name} {
 # One transistor instance, in the kit's own units and with the diffusion
 # that the layout draws.
 proc ::arbuno::netlist::mos {kit name nodes flavour w l fingers} {
+    add [mos_line $kit $name $nodes $flavour $w $l $fingers]
+}
+
+proc ::arbuno::netlist::mos_line {kit name nodes flavour w l fingers} {
     set device [::arbuno::kit::device $kit $flavour]
-    add "$name [join $nodes] [dict get $device model] [::arbuno::tables::geometry $kit $device $w $l $fingers]"
+    return "$name [join $nodes] [dict get $device model] [::arbuno::tables::geometry $kit $device $w $l $fingers]"
 }
 
 proc ::arbuno::netlist::section_mos {kit sizes section name nodes} {

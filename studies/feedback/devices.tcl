@@ -6,11 +6,8 @@
 
 source [file join [file dirname [info script]] feedback.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh devices.tcl OUT"
-    exit 2
-}
-set kit [::arbuno::kit::load sky130]
+set out [::feedback::output_path devices.tcl]
+set kit $::feedback::kit
 
 set values [dict create]
 foreach process $::feedback::processes {
@@ -20,21 +17,23 @@ foreach process $::feedback::processes {
     }
 }
 
-set channel [open [lindex $argv 0] w]
-puts $channel "Written by studies/feedback/devices.tcl (make -C studies/feedback devices.txt). The channel of one"
-puts $channel "diode-connected device of width 0.42 um and the junction of one of its diffusions, at zero bias with the"
-puts $channel "body on the source, at 1.80 V with res and cap nom; ratio is channel over junction."
-puts $channel ""
-puts $channel [format "%-15s %5s %-4s %4s %11s %11s %10s" device l process temp channel_S junction_S ratio]
+set rows {}
 foreach candidate $::feedback::candidates {
     lassign $candidate device l
     foreach process $::feedback::processes {
         foreach temp {-40 27 85} {
             set measured [dict get $values $process $temp $device/$l]
-            puts $channel [format "%-15s %5s %-4s %4d %11.3e %11.3e %10.3g" $device $l $process $temp \
+            lappend rows [format "%-15s %5s %-4s %4d %11.3e %11.3e %10.3g" $device $l $process $temp \
                 [dict get $measured channel] [dict get $measured junction] \
                 [expr {[dict get $measured channel] / [dict get $measured junction]}]]
         }
     }
 }
-close $channel
+
+::feedback::write_lines $out [list \
+    "Written by studies/feedback/devices.tcl (make -C studies/feedback devices.txt). The channel of one" \
+    "diode-connected device of width 0.42 um and the junction of one of its diffusions, at zero bias with the" \
+    "body on the source, at 1.80 V with res and cap nom; ratio is channel over junction." \
+    "" \
+    [format "%-15s %5s %-4s %4s %11s %11s %10s" device l process temp channel_S junction_S ratio] \
+    {*}$rows]

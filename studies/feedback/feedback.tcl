@@ -24,8 +24,6 @@ namespace eval ::feedback {
     variable points_per_period 128
     variable settle_periods 1000
     variable window_periods 20
-    # harmonics that the whole loop's THD sums, as the block's THD deck does
-    variable harmonics 9
     # held levels: finite-difference step, the change at which the search
     # stops, the most runs it may take, and the largest drift between the
     # two windows, in volts of the held level, that counts as settled. At sf
@@ -53,6 +51,7 @@ namespace eval ::feedback {
 foreach part {number kit spec tables afga sizes outline predict ota netlist bench size} {
     source [file join $::feedback::root arbuno $part.tcl]
 }
+set ::feedback::kit [::arbuno::kit::load sky130]
 source [file join $::feedback::root studies crossings crossings.tcl]
 
 # FORMS
@@ -78,16 +77,10 @@ proc ::feedback::form {name} {
     dict get $forms $name
 }
 
-# Diffusion areas of a device of one finger of width w, as the block's
-# netlist gives them
-proc ::feedback::diffusion {w} {
-    set side 0.29
-    format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" [expr {$w * $side}] [expr {$w * $side}] \
-        [expr {2 * ($w + $side)}] [expr {2 * ($w + $side)}]
-}
-
-proc ::feedback::mos {name d g s b model w l} {
-    return "$name $d $g $s $b sky130_fd_pr__$model w=$w l=$l nf=1 [diffusion $w]"
+# One single-finger device of the kit, as the block's netlist writes it
+proc ::feedback::mos {name d g s b flavour w l} {
+    variable kit
+    ::arbuno::netlist::mos_line $kit $name [list $d $g $s $b] $flavour $w $l 1
 }
 
 # The fgn-side well: the minimum well around its row of 0.42 um devices,
@@ -228,7 +221,7 @@ proc ::feedback::point {name} {
 proc ::feedback::settings {} {
     variable designs
     variable root
-    set kit [::arbuno::kit::load sky130]
+    variable kit
     set sizes [::arbuno::sizes::read [file join $designs sizes.tcl]]
     set spec [::arbuno::spec::read [file join $root specs bpamp.spec] sky130]
     ::arbuno::size::bench_settings $sizes $spec $kit
@@ -250,10 +243,11 @@ proc ::feedback::fraction_deck {settings path} {
         "let fgn_low_v = v(xdut.fgn)" "let vout_low_v = v(vout)" "print fgn_low_v vout_low_v" \
         "alterparam forced = $step" "reset" {*}[::arbuno::bench::gmin_lines] "op" \
         "let fgn_high_v = v(xdut.fgn)" "let vout_high_v = v(vout)" "print fgn_high_v vout_high_v"
-    write_deck $path [concat $lines [::arbuno::bench::footer]]
+    write_lines $path [concat $lines [::arbuno::bench::footer]]
 }
 
-proc ::feedback::write_deck {path lines} {
+# A text file of lines, a deck or a study's table, in a folder made for it
+proc ::feedback::write_lines {path lines} {
     file mkdir [file dirname $path]
     set channel [open $path w]
     puts -nonewline $channel [join $lines \n]\n
@@ -333,7 +327,7 @@ proc ::feedback::tone_deck {side held quiet method path} {
         }
     }
     lappend lines ".endc" ".end"
-    write_deck $path $lines
+    write_lines $path $lines
 }
 
 # The held sources' mean currents from a run: the last window's, and the
@@ -574,15 +568,14 @@ proc ::feedback::device_run {kit process temp folder} {
         lassign $candidate device l
         incr index
         set model [dict get [::arbuno::kit::device $kit $device] model]
-        lappend lines "xa$index m$index m$index 0 0 $model w=0.42 l=$l nf=1 [diffusion 0.42]" \
-            "xb$index m$index m$index 0 0 $model w=0.42 l=$l nf=1 [diffusion 0.42]"
+        lappend lines [mos xa$index m$index m$index 0 0 $device 0.42 $l] [mos xb$index m$index m$index 0 0 $device 0.42 $l]
         foreach quantity {gm gds gbd} {
             lappend vectors "@[::arbuno::tables::internal $kit a$index $model]\[[dict get $kit op $quantity]\]"
         }
     }
     lappend lines ".control" "op" {*}[lmap vector $vectors { string cat "print " $vector }] \
         "let done = 1" "print done" ".endc" ".end"
-    set deck [write_deck [file join $folder devices.sp] $lines]
+    set deck [write_lines [file join $folder devices.sp] $lines]
     ::arbuno::bench::run $deck [file join $folder run] "" "" $temp \
         -head [::arbuno::kit::corner_lines $kit $point] -parameters [list vdd $vdd]
     set channel [open [file join $folder run devices.log] r]
@@ -637,8 +630,17 @@ proc ::feedback::sustained_deck {settings periods path} {
         "linearize v(vout)" \
         "let vout_before_v = mean(v(vout)\[$before,[expr {$first - 1}]\])" \
         "let vout_mean_v = mean(v(vout)\[$first,$last\])" "print vout_before_v vout_mean_v" \
-        {*}[thd_lines $first $last]
-    write_deck $path [concat $lines [::arbuno::bench::footer]]
+        {*}[::arbuno::bench::distortion_lines $frequency $first $last vout_mean_v]
+    write_lines $path [concat $lines [::arbuno::bench::footer]]
+}
+
+# The output path of a study script that takes it as its only argument
+proc ::feedback::output_path {script} {
+    if {[llength $::argv] != 1} {
+        puts stderr "usage: tclsh $script OUT"
+        exit 2
+    }
+    lindex $::argv 0
 }
 
 # RESULTS
@@ -674,20 +676,6 @@ proc ::feedback::leaves {path key value} {
     dict for {name inner} $value {
         leaves $path "$key $name" $inner
     }
-}
-
-# THD over the last ten periods, as the block's THD deck reads it
-proc ::feedback::thd_lines {first last} {
-    variable tone_hz
-    variable harmonics
-    set lines [list "let wave = v(vout)\[$first,$last\] - vout_mean_v" \
-        "let phase = 2 * pi * [::arbuno::bench::number $tone_hz] * time\[$first,$last\]" \
-        "let re = mean(wave * cos(phase))" "let im = mean(wave * sin(phase))" \
-        "let fundamental = re * re + im * im" "let distortion = 0" "let order = 2" \
-        "while order <= $harmonics" \
-        "  let re = mean(wave * cos(order * phase))" "  let im = mean(wave * sin(order * phase))" \
-        "  let distortion = distortion + re * re + im * im" "  let order = order + 1" "end" \
-        "let thd_pct = 100 * sqrt(distortion / fundamental)" "print thd_pct"]
 }
 
 # The whole loop's shift from a sustained run in mV. The two last windows'

@@ -6,12 +6,9 @@
 
 source [file join [file dirname [info script]] feedback.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh integration.tcl OUT"
-    exit 2
-}
+set out [::feedback::output_path integration.tcl]
 set runs $::feedback::runs
-set kit [::arbuno::kit::load sky130]
+set kit $::feedback::kit
 
 # form, point, held levels (vout's, then xn's where the form holds it),
 # and the settings beside the study's own. On the low-pass form Gear's
@@ -58,11 +55,10 @@ foreach {form point_name levels others} $cases {
     }
 }
 
-set channel [open [lindex $argv 0] w]
-puts $channel "Written by studies/feedback/integration.tcl (make -C studies/feedback integration.txt). fgn's held"
-puts $channel "current in A under the sustained tone, element alone, at one held level, with the study's options (first row"
-puts $channel "of each case) and with others, and its difference from the first row."
-puts $channel ""
-puts $channel [format "%-8s %-6s %-52s %12s %10s" form point options i_fgn difference]
-puts $channel [join $rows \n]
-close $channel
+::feedback::write_lines $out [list \
+    "Written by studies/feedback/integration.tcl (make -C studies/feedback integration.txt). fgn's held" \
+    "current in A under the sustained tone, element alone, at one held level, with the study's options (first row" \
+    "of each case) and with others, and its difference from the first row." \
+    "" \
+    [format "%-8s %-6s %-52s %12s %10s" form point options i_fgn difference] \
+    {*}$rows]

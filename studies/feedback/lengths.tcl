@@ -6,12 +6,9 @@
 
 source [file join [file dirname [info script]] feedback.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh lengths.tcl OUT"
-    exit 2
-}
+set out [::feedback::output_path lengths.tcl]
 set runs $::feedback::runs
-set kit [::arbuno::kit::load sky130]
+set kit $::feedback::kit
 set lengths [dict get $kit pseudo lengths]
 set point [dict replace [::feedback::point fs_85] cap low]
 set design [file join $::feedback::designs bpamp.spice]
@@ -37,11 +34,10 @@ foreach form [dict keys [::feedback::forms]] {
     }
 }
 
-set channel [open [lindex $argv 0] w]
-puts $channel "Written by studies/feedback/lengths.tcl (make -C studies/feedback lengths.txt). Each form's lower corner in"
-puts $channel "Hz at fs, 85 C, 1.80 V and cap low, from the block's ac deck, with the chain at the form's length and at the"
-puts $channel "kit's next shorter pseudo-resistor length."
-puts $channel ""
-puts $channel [format "%-9s %5s %10s" form l f_low_hz]
-puts $channel [join $rows \n]
-close $channel
+::feedback::write_lines $out [list \
+    "Written by studies/feedback/lengths.tcl (make -C studies/feedback lengths.txt). Each form's lower corner in" \
+    "Hz at fs, 85 C, 1.80 V and cap low, from the block's ac deck, with the chain at the form's length and at the" \
+    "kit's next shorter pseudo-resistor length." \
+    "" \
+    [format "%-9s %5s %10s" form l f_low_hz] \
+    {*}$rows]

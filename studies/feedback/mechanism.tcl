@@ -9,11 +9,8 @@
 
 source [file join [file dirname [info script]] feedback.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh mechanism.tcl OUT"
-    exit 2
-}
-set kit [::arbuno::kit::load sky130]
+set out [::feedback::output_path mechanism.tcl]
+set kit $::feedback::kit
 set rows {}
 foreach point_name {tt_27 fs_85} {
     set point [::feedback::point $point_name]
@@ -30,13 +27,12 @@ foreach point_name {tt_27 fs_85} {
     }
 }
 
-set channel [open [lindex $argv 0] w]
-puts $channel "Written by studies/feedback/mechanism.tcl (make -C studies/feedback mechanism.txt). The shift of vout's"
-puts $channel "held level under the sustained 0.5 Vpp tone, in mV, for the block's element (one pair of 0.42/0.35 um) alone"
-puts $channel "with fgn held at vref and both bodies on the node named: vref, vout, an ideal source at the midpoint of fgn"
-puts $channel "and vout, or an ideal source that copies the chain's inner node; split puts the fgn-side device's body on vref"
-puts $channel "and the vout-side device's on vout. No reset switch and no well diode."
-puts $channel ""
-puts $channel [format "%-6s %-9s %10s" point body shift_mv]
-puts $channel [join $rows \n]
-close $channel
+::feedback::write_lines $out [list \
+    "Written by studies/feedback/mechanism.tcl (make -C studies/feedback mechanism.txt). The shift of vout's" \
+    "held level under the sustained 0.5 Vpp tone, in mV, for the block's element (one pair of 0.42/0.35 um) alone" \
+    "with fgn held at vref and both bodies on the node named: vref, vout, an ideal source at the midpoint of fgn" \
+    "and vout, or an ideal source that copies the chain's inner node; split puts the fgn-side device's body on vref" \
+    "and the vout-side device's on vout. No reset switch and no well diode." \
+    "" \
+    [format "%-6s %-9s %10s" point body shift_mv] \
+    {*}$rows]

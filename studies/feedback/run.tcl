@@ -7,7 +7,7 @@
 
 source [file join [file dirname [info script]] feedback.tcl]
 set runs $::feedback::runs
-set kit [::arbuno::kit::load sky130]
+set kit $::feedback::kit
 
 proc netlist_of {form} {
     file join $::feedback::runs $form bpamp.spice

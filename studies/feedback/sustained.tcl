@@ -6,12 +6,9 @@
 
 source [file join [file dirname [info script]] feedback.tcl]
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh sustained.tcl OUT"
-    exit 2
-}
+set out [::feedback::output_path sustained.tcl]
 set runs $::feedback::runs
-set kit [::arbuno::kit::load sky130]
+set kit $::feedback::kit
 set settings [::feedback::settings]
 
 # form, point and periods of the tone: five of the slowest loop time
@@ -59,18 +56,17 @@ foreach form [dict keys [::feedback::forms]] {
     }
 }
 
-set channel [open [lindex $argv 0] w]
-puts $channel "Written by studies/feedback/sustained.tcl (make -C studies/feedback sustained.txt). vout's mean under"
-puts $channel "a sustained 0.5 Vpp tone at 1 kHz against its level without it, in mV: from a transient of the whole block"
-puts $channel "on the schematic with each form's fgn side, over the periods given and read over the last ten, beside the"
-puts $channel "element-alone figure of the same point (runs/FORM/POINT/result.tcl), and the THD of vout over the last"
-puts $channel "ten periods of the whole loop."
-puts $channel ""
-puts $channel [format "%-9s %-6s %7s %10s %10s %10s %9s" form point periods loop_mv alone_mv difference thd_pct]
-puts $channel [join $rows \n]
-puts $channel ""
-puts $channel "The same whole-loop run of 1500 periods at the limits' hot corners (their supply, res and cap), for every form."
-puts $channel ""
-puts $channel [format "%-9s %-7s %10s %9s" form corner loop_mv thd_pct]
-puts $channel [join $hot \n]
-close $channel
+::feedback::write_lines $out [list \
+    "Written by studies/feedback/sustained.tcl (make -C studies/feedback sustained.txt). vout's mean under" \
+    "a sustained 0.5 Vpp tone at 1 kHz against its level without it, in mV: from a transient of the whole block" \
+    "on the schematic with each form's fgn side, over the periods given and read over the last ten, beside the" \
+    "element-alone figure of the same point (runs/FORM/POINT/result.tcl), and the THD of vout over the last" \
+    "ten periods of the whole loop." \
+    "" \
+    [format "%-9s %-6s %7s %10s %10s %10s %9s" form point periods loop_mv alone_mv difference thd_pct] \
+    {*}$rows \
+    "" \
+    "The same whole-loop run of 1500 periods at the limits' hot corners (their supply, res and cap), for every form." \
+    "" \
+    [format "%-9s %-7s %10s %9s" form corner loop_mv thd_pct] \
+    {*}$hot]
