@@ -26,7 +26,7 @@ The project needs these tools on the PATH, with `PDK_ROOT` pointing at a folder 
 | `tclsh` 8.6 with tcltest, and tcllib's json package | bin/arbuno, the tests and the schematic writer |
 | `gnuplot` (Debian gnuplot-nox) | the crossing study's histograms, outside CI |
 
-`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier (`make`, a stage of `make test`). Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. The seven cells, the top cell included, pass drc, lvs and pex. Every row of the specification passes at the seven corners and over 30 mismatch samples, and three of the four planted faults are caught. tail_doubled is not caught by the supply current row, as design review R4 expects, and stays open in signoff/pending.
+`signoff run signoff/bpamp_sky130.toml` judges the SKY130 amplifier (`make`, a stage of `make test`). Only a run whose last line is SIGNOFF PASS is signed off. Today the run ends in SIGNOFF OPEN. The seven cells, the top cell included, pass drc, lvs and pex. Every row of the specification passes at the seven corners, and the gain in each of 30 mismatch samples. Three of the four planted faults are caught. tail_doubled is not caught by the supply current row, as design review R4 expects, and stays open in signoff/pending.
 
 signoff judges the rows on our own extraction of bpamp, named by the cell's `extracted` key, which signoff matches against the schematic and against its own capacitance. `make merged-netlist` writes it from signoff's rc extraction of bpamp with `arbuno merge`, which makes the pieces of fgp, fgn and the pseudo-resistor chains' inner nets one node each. In signoff's rc extraction those nets are split into pieces joined by resistors of under an ohm, while their only DC path is a pseudo-resistor of about 1e-15 S. Double precision cannot resolve that, so the operating point lands wherever the rounding falls and rows fail that hold on the schematic. The merge drops only the resistance between pieces of those four nets (419 resistors on fgp, from 0.19 ohm to 61 kohm, 594 kohm in all) and keeps every device and every capacitance to other nets. At ss_hot and ff_hot, where the raw extraction's operating point landed within 1 mV of vref, the raw and merged figures agree within 0.02% (design note "Bandpass amplifier on SKY130: sizing and schematic", The floating nodes on the extraction).
 
@@ -64,7 +64,7 @@ The design note "Predictions against ngspice" in doc/ gives every corner, the wh
 
 | Cell | Contents | Status in the signoff run of `make test` |
 |---|---|---|
-| bpamp | the whole amplifier, drawn by layout/sky130/bpamp.tcl from the six cells below | drc, lvs and pex pass, 68,720 um2; every row met on the merged extraction; faults: three of four caught, tail_doubled listed in signoff/pending |
+| bpamp | the whole amplifier, drawn by layout/sky130/bpamp.tcl from the six cells below | drc, lvs and pex pass, 72,148 um2; every row met at the seven corners on the merged extraction; faults: three of four caught, tail_doubled listed in signoff/pending |
 | bpamp_pair | input pair, two pfet_01v8_lvt of 400 um by 2 um, 20 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 7,438 um2 |
 | bpamp_caparray | one side's capacitor array, 105 cap_mim_m3_1 units of 8 um by 8 um (C1 103, C2 1, Cw 1) in a ring of 48 dummies | drc, lvs and pex pass, 16,909 um2 |
 | bpamp_ota | tail, sinks in common centroid, cascodes, top mirror interdigitated, bias branch, sink replica and cascode-gate diodes, n-tap and p-tap rings | drc, lvs and pex pass, 4,365 um2 |
@@ -76,7 +76,7 @@ The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The c
 
 ## Studies
 
-Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/. studies/supply finds which devices carry vdd to vout at 1 kHz on the schematic before and after the change of the top mirror and cascodes (`make -C studies/supply`, table in studies/supply/supply.txt), and its report is the section "Supply and common-mode rejection" of the amplifier's design note. studies/crossings runs the ac, noise, op and recovery benches on the merged extraction at all 405 crossings of process, supply, temperature, res and cap, and 200 mismatch samples at tt (`make merged-netlist`, then `make -C studies/crossings -j6`). Its report is the design note "SKY130 amplifier: crossings and mismatch on the extraction", with the generated note "SKY130 amplifier: figures at every crossing" and the histograms in doc/. Every binding row holds at every crossing; the lower corner at fs and 85 C, the supply current over mismatch and the output's offset over mismatch at sf stay listed in signoff/pending. studies/feedback compares five forms of the fgn side on the schematic (today's well on vref, a well on vout, and wells on followers of a low-passed vout, of fgn and of the chain's inner node) for the DC feedback fraction, the lower corner, vout's mean under a sustained 0.5 Vpp tone, mismatch at tt and sf, cold recovery and cost (`make -C studies/feedback -j6`). Its report is the design note "SKY130 amplifier: the feedback element's junctions", with the generated note "SKY130 amplifier: feedback forms at every point". No form holds every figure: the element itself rectifies a sustained tone, every form moves vout's mean by 88 mV or more or leaves it no level, and the block as designed moves it by up to 192 mV, which stays listed as arbuno:found:sustained_tone.
+Studies run outside CI and keep their decks, their run script and a short report. studies/pseudo_resistor measures the zero-bias resistance of a MOS pseudo-resistor over temperature, gmin and corner (`make -C studies/pseudo_resistor`), and its report is the design note "Pseudo-resistor leakage over temperature" in doc/. studies/supply finds which devices carry vdd to vout at 1 kHz on the schematic before and after the change of the top mirror and cascodes (`make -C studies/supply`, table in studies/supply/supply.txt), and its report is the section "Supply and common-mode rejection" of the amplifier's design note. studies/crossings runs the ac, noise, op and recovery benches on the merged extraction at all 405 crossings of process, supply, temperature, res and cap, and 200 mismatch samples at tt (`make merged-netlist`, then `make -C studies/crossings -j6`). Its report is the design note "SKY130 amplifier: crossings and mismatch on the extraction", with the generated note "SKY130 amplifier: figures at every crossing" and the histograms in doc/. Every binding row of those four benches holds at every crossing (the THD bench was not run there); the lower corner at fs and 85 C, the supply current over mismatch and the output's offset over mismatch at sf stay listed in signoff/pending. studies/feedback compares five forms of the fgn side on the schematic (today's well on vref, a well on vout, and wells on followers of a low-passed vout, of fgn and of the chain's inner node) for the DC feedback fraction, the lower corner, vout's mean under a sustained 0.5 Vpp tone, mismatch at tt and sf, cold recovery and cost (`make -C studies/feedback -j6`). Its report is the design note "SKY130 amplifier: the feedback element's junctions", with the generated note "SKY130 amplifier: feedback forms at every point". No form holds every figure: the element itself rectifies a sustained tone, every form moves vout's mean by 88 mV or more or leaves it no level, and the block as designed moves it by up to 192 mV, which stays listed as arbuno:found:sustained_tone.
 
 ## Tests
 
@@ -96,7 +96,7 @@ Studies run outside CI and keep their decks, their run script and a short report
 | mutants (ten mutated copies and four unchanged ones, each running one test file) | 205 s |
 | predictions | 2 s |
 | check (7 ngspice runs, predictions against simulation) | 8 s |
-| signoff bpamp_sky130 (extraction and merge of bpamp; drc, lvs and pex of seven cells; every row at 7 corners and 30 samples on the merged extraction; four planted faults; the stretch rows against the pending list) | 657 s |
+| signoff bpamp_sky130 (extraction and merge of bpamp; drc, lvs and pex of seven cells; every row at 7 corners and the gain at 30 samples on the merged extraction; four planted faults; the stretch rows against the pending list) | 657 s |
 | couplings (the floating nodes' coupling on both sides, from the extraction) | 0 s |
 | whole run | 1,117 s |
 

@@ -9,9 +9,9 @@ The ports are in the order `vinp vinn vout vref ibias reset vdd vss`.
 | Port | Direction | Description |
 |---|---|---|
 | vinp, vinn | input | signal inputs, through C1 to fgp and fgn; vinp is non-inverting |
-| vout | output | output, DC level equal to vref |
+| vout | output | output, DC level equal to vref; meant for a high-impedance input such as the buffer's gate, since an external load adds to CL and lowers f_high, whose margin at ss_hot is 9.3% |
 | vref | input | reference voltage, 0.85 V for these sizes |
-| ibias | input | reference current of 0.1 uA sunk by the block |
+| ibias | input | reference current of 0.1 uA sunk by the block; f_high falls nearly in proportion to it, so at ss_hot, 9.3% over its row, ibias must stay above about 0.0915 uA (5000/5466 of 0.1 uA); the supply current follows it too, as every branch is a whole number of its units, and by that ratio (not simulated) reaches the current row's 5 uA at ff_hot near 0.108 uA (5/4.63 of 0.1 uA) |
 | reset | input | active high at vdd levels; while high, fgp is held at vref and fgn at vout |
 | vdd, vss | supply | 1.8 V (1.62 V to 1.98 V) and ground |
 
@@ -67,7 +67,7 @@ While reset is high the inverter pulls resetb to vss and both switches conduct a
 
 The predicted step of fgp is 7.58 uV at tt, against 8.3 uV in the recovery bench on the schematic (`signoff sim ... recovery --schematic` on ac0d6d8), and 4.11 to 11.91 uV over the corners against 4.5 to 13.2 uV, so the prediction reads 9% to 11% low at each corner. tests/size.test holds the tt figure within 0.75 to 1.4 times the simulated one.
 
-Under a sustained tone at the output the fgn chain rectifies: its body sits at vref while the inner node follows vout, so it conducts more on one half of the tone than on the other, and vout's mean falls by 115 to 192 mV at 0.5 Vpp on the schematic (design note "SKY130 amplifier: the feedback element's junctions"). No row judges it, and it stays listed as arbuno:found:sustained_tone.
+Under a sustained tone at the output the fgn chain rectifies: its body sits at vref while the inner node follows vout, so it conducts more on one half of the tone than on the other, and vout's mean falls by 115 to 192 mV at 0.5 Vpp on the schematic (design note "SKY130 amplifier: the feedback element's junctions"). The THD row's figures are those of a tone's first eight periods from the operating point, the state that a reset leaves (Benches). Under a sustained tone THD rises as vout's mean falls: on the extraction of 39c3a77 (capacitance only, each run until vout's mean moved by less than 0.4 mV/s), at ss and 1.98 V between the corner temperatures the settled THD exceeds 1%, as it does on the schematic in some mismatch samples at ss_hot. Both stay listed as arbuno:found:sustained_tone.
 
 Without a reset the output recovers from an overload only as fast as the pseudo-resistors let the floating node's charge go. While the output clips, the input step of 0.18 V moves fgn by about 0.16 V through C1/C_T. The overload bench shows almost no recovery within 1 s at five corners, which we read as the chain carrying little more than its saturation current with that much across it. The run ends at 1 s, so the time to recover is not measured. The overload bench reads, for the datasheet, on the schematic (`make overload`, the same decks as ac0d6d8):
 
@@ -136,7 +136,7 @@ After the change of the top mirror, the cascodes and the pair's tracks. Extracte
 | f_high, Hz | at least 5000 | 6648 / 7260 | 5466 / 5925 | 6332 / 6866 | 8066 / 8870 | 6822 / 7518 | 6767 / 7454 | 6537 / 7075 |
 | noise, uV | at most 6 | 4.11 / 4.05 | 4.57 / 4.49 | 3.49 / 3.43 | 3.70 / 3.65 | 4.87 / 4.80 | 4.08 / 3.97 | 4.15 / 4.13 |
 | current, uA | at most 5 | 4.54 / 4.54 | 4.52 / 4.52 | 4.40 / 4.41 | 4.56 / 4.56 | 4.63 / 4.63 | 4.54 / 4.53 | 4.55 / 4.56 |
-| thd, % | at most 1 | 0.019 / 0.016 | 0.135 / 0.133 | 0.016 / 0.014 | 0.015 / 0.013 | 0.466 / 0.487 | 0.019 / 0.016 | 0.066 / 0.067 |
+| thd, % (a tone's first eight periods from the operating point) | at most 1 | 0.019 / 0.016 | 0.135 / 0.133 | 0.016 / 0.014 | 0.015 / 0.013 | 0.466 / 0.487 | 0.019 / 0.016 | 0.066 / 0.067 |
 | recovery after power-up, mV | at most 25 | 0.046 / 0.036 | 0.097 / 0.010 | 0.048 / 0.013 | 0.028 / 0.000 | 0.195 / 0.197 | 0.025 / 0.025 | 0.036 / 0.085 |
 | recovery after an overload, mV | at most 25 | 0.025 / 0.008 | 0.017 / 0.001 | 0.001 / 0.004 | 0.006 / 0.129 | 0.061 / 0.027 | 0.011 / 0.017 | 0.120 / 0.052 |
 | fg_offset, mV | at most 5 (tt and hot) | 0.016 / 0.022 | 0.011 / 0.011 |  |  | 0.047 / 0.047 | 0.015 / 0.018 | 0.026 / 0.027 |
@@ -145,7 +145,7 @@ After the change of the top mirror, the cascodes and the pair's tracks. Extracte
 | psrr, dB (stretch) | at least 80 | 84.1 / 85.7 | 84.2 / 85.7 | 83.6 / 85.0 | 83.4 / 84.9 | 82.7 / 84.1 | 84.0 / 85.8 | 84.2 / 85.5 |
 | cmrr, dB (stretch) | at least 80 | 89.9 / 91.2 | 88.3 / 89.5 | 90.0 / 91.2 | 91.4 / 92.8 | 89.9 / 91.5 | 90.1 / 91.5 | 89.8 / 90.9 |
 
-The gain over 30 mismatch samples at tt is 39.981 to 40.017 dB extracted (sigma 0.0074 dB). Over 200 samples at tt the crossing study reads 39.979 to 40.023 dB (sigma 0.0067 dB), and every binding row holds at all 405 crossings of process, supply, temperature, res and cap. Mismatch takes the supply current over its row in 3 of the 200 samples and, at sf, the output up to 0.56 V from vref (design note "SKY130 amplifier: crossings and mismatch on the extraction", runs of a2390c5 and tables of eed5729). The area is signoff's bpamp.area_um2 in the same run, against the tool's estimate of 68,777 um2.
+The gain over 30 mismatch samples at tt is 39.981 to 40.017 dB extracted (sigma 0.0074 dB). Over 200 samples at tt the crossing study reads 39.979 to 40.023 dB (sigma 0.0067 dB), and every binding row of its four benches (ac, noise, op and recovery) holds at all 405 crossings of process, supply, temperature, res and cap; it does not run the THD bench. Mismatch takes the supply current over its row in 3 of the 200 samples and, at sf, the output up to 0.56 V from vref (design note "SKY130 amplifier: crossings and mismatch on the extraction", runs of a2390c5 and tables of eed5729). The area is signoff's bpamp.area_um2 in the same run, against the tool's estimate of 68,777 um2.
 
 Before the change, on 97e587b. Extracted: the whole run of signoff/bpamp_sky130.toml in the clean-clone CI run of 8e87c85, on the merged netlist. Schematic: `signoff sim signoff/bpamp_sky130_fg.toml BENCH --corner CORNER --schematic --samples 0` on ac0d6d8 for each bench and corner (the configuration of that commit, which judged the same rows and benches). The sizes, netlist and decks of 8e87c85 are those of ac0d6d8 but for the op deck's second try, which does not run at a DC point that drives no current into the inputs, and 97e587b changed none of them.
 

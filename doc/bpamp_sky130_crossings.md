@@ -2,7 +2,7 @@
 
 The seven corners of the locked limits pair the slow process with 1.62 V and the fast one with 1.98 V, and tie res and cap to the process. The operating range allows every other pairing as well. We ran the amplifier's four shortest benches (ac, noise, op and recovery) on the merged extraction of bpamp at all 405 crossings of process (tt, ss, ff, sf, fs), supply (1.62, 1.80, 1.98 V), temperature (-40, 27, 85 C), res (low, nom, high) and cap (low, nom, high). Every crossing was run, so the report needs no argument for a subset. We also ran 200 mismatch samples at tt.
 
-Every binding row holds at all 405 crossings. The stretch row of the lower corner is missed at the 27 crossings of fs at 85 C. Two weaknesses show only with mismatch: the supply current passes its 5 uA row in 3 of the 200 samples at tt, and at the sf corner the output's DC offset reaches 0.56 V, which clips the output (THD 40%). The three stay listed in signoff/pending, since none has a mend in this change.
+Every binding row of the four benches holds at all 405 crossings; the THD bench was not run at the crossings. The stretch row of the lower corner is missed at the 27 crossings of fs at 85 C. Two weaknesses show only with mismatch: the supply current passes its 5 uA row in 3 of the 200 samples at tt, and at the sf corner the output's DC offset reaches 0.56 V, which clips the output (THD 40%). The three stay listed in signoff/pending, since none has a mend in this change.
 
 ## What was run
 

@@ -107,7 +107,7 @@ The whole loop at the limits' hot corners (1500 periods, their supply, res and c
 | follower | -154.1 mV, 0.22% | -167.8 mV, 0.27% |
 | middle | -188.6 mV, 0.84% | -189.3 mV, 0.81% |
 
-The THD stays within its 1% at both corners in every form, so the sustained tone costs the output's DC level, which the buffer and the ADC behind it need within vref plus and minus 0.25 V, rather than linearity. At 27 C the whole loop takes seconds to settle, so the study does not take it to its settled mean there.
+On the schematic the THD stays within its 1% at these two corners in every form. On the extraction of the block as designed (39c3a77, capacitance only, run until vout's mean settles), at ss and 1.98 V between the corner temperatures, the settled THD exceeds 1%, so the sustained tone costs linearity as well as the output's DC level, which the buffer and the ADC behind it need within vref plus and minus 0.25 V. At 27 C the whole loop takes seconds to settle, so the study does not take it to its settled mean there.
 
 ## Why the element rectifies
 
@@ -161,5 +161,5 @@ The well on vout misses one figure, at no cost in current, noise or area, and ho
 
 ## Listed items
 
-- arbuno:found:sustained_tone: the block as designed moves vout's mean by up to 192 mV under a sustained tone. No row judges it, and no form of this study holds it.
+- arbuno:found:sustained_tone: the block as designed moves vout's mean by up to 192 mV under a sustained tone, and its settled THD on the extraction exceeds 1% at ss and 1.98 V between the corner temperatures (Sustained tone, above). No form of this study holds the 10 mV.
 - The rows arbuno:crossings:bpamp_sky130:f_low and :offset stay, since the design does not change here.
