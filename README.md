@@ -62,15 +62,15 @@ The design note "Predictions against ngspice" in doc/ gives every corner, the wh
 
 ## Cells
 
-| Cell | Contents | Status in the signoff run of `make test` |
+| Cell | Contents | Status in the signoff run of `make test` (areas from the CI run of f66b8cc) |
 |---|---|---|
 | bpamp | the whole amplifier, drawn by layout/sky130/bpamp.tcl from the six cells below | drc, lvs and pex pass, 72,148 um2; every row met at the seven corners on the merged extraction; faults: three of four caught, tail_doubled listed in signoff/pending |
-| bpamp_pair | input pair, two pfet_01v8_lvt of 400 um by 2 um, 20 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 7,438 um2 |
-| bpamp_caparray | one side's capacitor array, 105 cap_mim_m3_1 units of 8 um by 8 um (C1 103, C2 1, Cw 1) in a ring of 48 dummies | drc, lvs and pex pass, 16,909 um2 |
-| bpamp_ota | tail, sinks in common centroid, cascodes, top mirror interdigitated, bias branch, sink replica and cascode-gate diodes, n-tap and p-tap rings | drc, lvs and pex pass, 4,365 um2 |
-| bpamp_resistors | 78 res_high_po_0p35 units of 89.4 um in two groups of strips with dummies, p-tap ring, nothing above metal2 | drc, lvs and pex pass, 8,621 um2 |
+| bpamp_pair | input pair, two pfet_01v8_lvt of 400 um by 2 um, 20 units of 4 fingers in common centroid, own n-well, n-tap and p-tap rings | drc, lvs and pex pass, 7,624 um2 |
+| bpamp_caparray | one side's capacitor array, 103 cap_mim_m3_1 units of 8 um by 8 um (C1 101, C2 1, Cw 1) in a ring of dummies | drc, lvs and pex pass, 16,467 um2 |
+| bpamp_ota | tail, sinks in common centroid, cascodes, top mirror interdigitated, bias branch, sink replica and cascode-gate diodes, n-tap and p-tap rings | drc, lvs and pex pass, 4,911 um2 |
+| bpamp_resistors | 82 res_high_po_0p35 units of 89.4 um in two groups of strips with dummies, p-tap ring, nothing above metal2 | drc, lvs and pex pass, 9,387 um2 |
 | bpamp_pseudo | pseudo-resistors and reset switches in n-wells on vref, reset inverter | drc, lvs and pex pass, 272 um2 |
-| bpamp_cload | CL, 45 cap_mim_m3_1 units on one metal3 sheet on vss, to lie over bpamp_resistors | drc, lvs and pex pass, 4,242 um2 |
+| bpamp_cload | CL, 46 cap_mim_m3_1 units on one metal3 sheet on vss, to lie over bpamp_resistors | drc, lvs and pex pass, 4,522 um2 |
 
 The sizes are in designs/bpamp_sky130/sizes.tcl, written by `arbuno size`. The cells' schematics beside them are written by designs/bpamp_sky130/write_cells.tcl, and the layout scripts are in layout/sky130/. layout/sky130/centroids.py checks from the GDS that the matched devices of a cell share one centroid (it needs KLayout's Python module in python3 or $PYTHON_EXE). The cells, their floorplan and the area estimate against the drawn cells are described in doc/, in the design note "Cells of the SKY130 bandpass amplifier".
 
